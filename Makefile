@@ -23,12 +23,12 @@ gds: $(GDS)
 
 .SECONDEXPANSION:
 build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.rb ruby/obpulse.rb tech/row.toml obpulse/build.py | $(VENV)
-	$(PYTHON) -m obpulse.build $*
+	$(call stage,$(PYTHON) -m obpulse.build $*,layout $*)
 
 lef: build/lef/obp.lef
 
 build/lef/obp.lef: $(GDS) cells/cells.toml tech/row.toml obpulse/lef.py | $(VENV)
-	$(PYTHON) -m obpulse.lef --out $@ $(GDS)
+	$(call stage,$(PYTHON) -m obpulse.lef --out $@ $(GDS),lef)
 
 extract: $(GDS)
 	$(SIGNOFF) extract signoff/obpulse.toml $(CELLS)
