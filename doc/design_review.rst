@@ -1,0 +1,91 @@
+Design review
+=============
+
+The obpulse architecture, the plan for this library, went through two reviews. The first was made from the requirements and the plan alone, by reviews that had no part in the plan, each hunting one kind of failure across the whole design (ordinary operation, limits and errors, budgets). Every finding was checked against the plan and the kit's files, as set out in "Design review of the plan". The second review found two more cases by reading the plan and the specification, and each was checked with a schematic sketch in ngspice.
+
+The plan was changed for every finding of the first review, and the fixes for S1 and S2 are open items. The delay cell obp_dly_1 is the only part built so far, with its layout and the sign-off of its drawing checks, so almost every row below is covered by a later step of the plan. Steps are numbered as in the obpulse architecture, section "Order of work", and the open items are listed in signoff/pending.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - With the input inverter writing NOT D onto s and a NAND2 storage gate, obp_pfrq_1 showed Q = 1 while RESET_B was low. With a NOR2 storage gate, the set cell could never store D.
+     - high
+     - Reset cells store with NOR2(s, RESET), where RESET is RESET_B inverted inside the cell, and the set cell with NAND2(s, SET_B). Q comes from a second gate of the same kind, so reset and set reach Q even during a pulse.
+     - Sign-off's logic check of every flop at both corners, with reset released while CLK is idle, from obp_pfrq_1 (steps 6 and 7) on.
+   * - R2
+     - On a slow falling CLK edge, MP1 starts to recharge p while the NAND2 still reads CLK as high, so P fires and the flop takes D on the falling edge.
+     - high
+     - CLK max_transition stays at 0.3294 ns. MP1 is driven late enough that p cannot reach the NAND2 threshold before the NAND2 reads CLK low.
+     - The falling-edge row (P under 10 % of VDD at 329.4 ps slew, Q unchanged) of every pulser bench, added with obp_pgen_1 (step 4) and with each flop.
+   * - R3
+     - After the pulse, p floats while CLK is held high. At the slow corner, leakage lifts it to the NAND2 threshold, so a stopped clock fires a pulse without an edge.
+     - high
+     - A weak long-channel keeper from p to n, gated by PB, holds p low for the rest of the high phase.
+     - The idle-high row (CLK high for 100 us at both corners) of every pulser bench, added with obp_pgen_1 (step 4).
+   * - R4
+     - A lengthened MFB widens the pulse of obp_pgen_1, but the width was only printed and the cell has no hold arc, so the fault could never be caught.
+     - high
+     - Every pulser has a pulse-width window whose two ends bind at both corners. A second fault strengthens MFB in obp_pfrq_1 until its pulse no longer writes.
+     - The lengthened-MFB fault against the upper end of the obp_pgen_1 pulse-width row (step 4), and the strengthened-MFB fault against the written and write margin rows of obp_pfrq_1 (step 6).
+   * - R5
+     - A pulse too short to write left t_write without a crossing, so ngspice voided the run instead of failing it. After a layout fault, probes of unlabelled inner nets did not resolve.
+     - high
+     - The write bench prints ``written`` (0 or 1) and a margin of 0 when m never crosses. Every probed inner node carries a text label in the top cell, outside the pin shapes.
+     - The precharge fault (step 4) and the write-limit fault (step 6), each run by ``signoff run``.
+   * - R6
+     - The write margin was taken on s alone and at the widest pulse, so it accepted pulses that the latch loop cannot hold.
+     - high
+     - t_write ends when m crosses 50 %. The margin is the worst of both CLK slew limits and both data values.
+     - The written and write margin rows of every flop, from obp_pfrq_1 (step 6) on.
+   * - R7
+     - The PCell floors sizes that are off its grid, for example L = 0.1349 um to 0.130 um, which LVS finds 3.6 % off the schematic against a tolerance of 1 %.
+     - high
+     - The sizing loop decodes every candidate onto the PCell grid (5 nm, and 10 nm for fingers under 0.3 um) before it simulates it.
+     - tests/test_pcell_grid.py (decoded sizes land on the grid) and tests/test_build.py (an off-grid size stops the build), in place now, and LVS of every cell. The test that draws each decoded size and reads it back is added with the sizing loop (step 3).
+   * - R8
+     - The CI budget did not close on 2 cores, and running many copies of a cell in one deck cost more than running them apart.
+     - high
+     - Every grid point is its own single-thread run with a 10 ps step and interpolated measures. Constraint tables use 3 by 3 points read off the push-out curve. The budget is set in core-minutes on 2 cores, and the demonstrator runs outside CI.
+     - The stage times that ``make`` prints now, and runs/ci_times.md with the measured characterisation times (step 2). A stage over its budget becomes a row of signoff/pending.
+   * - R9
+     - OpenSTA counts registers in its Sequential group, so its Clock group alone leaves out the flops' clock energy. A one-bit pulser switches about as much as the kit flop's clock inverters, so obp_pfrq_1 can at best tie sg13g2_dfrbpq_1.
+     - high
+     - Clock power is the Clock and Sequential groups with data held, with the registers' share listed and one figure checked by hand. The per-bit CLK energy is measured as soon as obp_pfrq_1 exists, and sharing one pulser among several latches is the lever for the saving.
+     - The per-bit clock energy row (study:pfrq_clock_energy, step 6) and doc/demonstrator.md (step 10).
+   * - R10
+     - The pulse had no upper bound, so on a direct Q to D or Q to SCD link the hold time could exceed the shortest clock-to-Q less skew.
+     - medium
+     - Every flop has a hold-bound row (hold at most the shortest clock-to-Q less 30 ps), and every pulse-width window has an upper end.
+     - The hold-bound row (bench:hold_bound) of every flop (steps 6 and 7), and the scan agreement check (step 8).
+   * - R11
+     - In the extracted netlist the taps merge the bulks with the rails, so a substrate step moves VSS itself and cannot judge the sizing.
+     - medium
+     - The sizing bench disturbs the substrate and the NWell as separate bulk nodes on the schematic. The sign-off bench applies a rail bounce of 0.1 V and judges each node against its own rail.
+     - The substrate safeguard of the sizing loop (step 3), and the rail bounce row (bench:rail_bounce) of every cell, starting with obp_dly_1 (step 3).
+   * - R12
+     - MPC and MN1 conduct together on every rising CLK edge, because CLK passes both thresholds.
+     - low
+     - None in the topology, because the overlap is inherent to a precharge device on CLK. MPC is made weak and its charge is counted in the sizing objective.
+     - The charge figures of the obp_pgen_1 sizing run (step 4) and of the pulse generator study (step 5).
+   * - S1
+     - P is both the output pin and the gate of MFB, so a load on P slows the feedback and the NAND2 ends the pulse before P reaches VDD. In runs/review/pgen_load.sp, P peaked at 0.86 V (72 % of VDD) with 100 fF and its width grew from 151 to 346 ps, while a width row at no stated load passes.
+     - high
+     - The pulse width and full-swing rows of every pulser are taken at zero load and at the Liberty max_capacitance of P, at both CLK slew limits, for a named receiving latch, and max_capacitance is set so that both pass. Moving MFB onto an internal node does not help alone. In a copy of the same deck a separate sg13g2_inv_4 reached only 0.64 V at 50 fF.
+     - runs/review/pgen_load.sp (schematic, typical corner), and the load rows of the obp_pgen_1 bench (bench:pulse_width_load), added with obp_pgen_1 (step 4).
+   * - S2
+     - With the pulse at the least that the write margin allows (1.5 t_write), the hold time of obp_pfrq_1 exceeds its shortest clock-to-Q less 30 ps, so a direct shift link can race. In runs/review/pfrq_hold.sp the hold was 160 ps against a bound of 145 ps, and 25 ps over the bound with a symmetric transmission gate and the pulse set again to 1.5 t_write.
+     - high
+     - Every flop has a non-inverting delay between its data input and the inverter that drives the transmission gate, sized so that the hold-bound row passes at both corners and counted in setup, area and energy. In the same deck, sg13g2_buf_1 in that place brought the hold to 105 ps, 40 ps inside the bound.
+     - runs/review/pfrq_hold.sp (schematic, typical corner), and the hold-bound row with the delay before the D inverter (bench:hold_bound) of obp_pfrq_1 (steps 6 and 7) and of every later flop.
+
+The sketches for S1 and S2 use near-minimum devices and the kit's gate cells without wiring, at the typical corner (tt, 1.2 V, 25 C) only, and their sizes were set by hand. MFB was sized so that the sketched flop has a write margin of 1.50, which is the most favourable pulse for the hold bound. The slow corner, the extracted netlists and a latch receiving a reduced-swing pulse were not simulated. The decks, the command that runs them and the full figures are in runs/review/README.md.
