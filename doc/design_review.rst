@@ -60,7 +60,7 @@ Findings
    * - R9
      - OpenSTA counts registers in its Sequential group, so its Clock group alone leaves out the flops' clock energy. A one-bit pulser switches about as much as the kit flop's clock inverters, so obp_pfrq_1 can at best tie sg13g2_dfrbpq_1.
      - high
-     - Clock power is the Clock and Sequential groups with data held, with the registers' share listed and one figure checked by hand. The per-bit CLK energy is measured as soon as obp_pfrq_1 exists, and sharing one pulser among several latches is the lever for the saving.
+     - Clock power is the Clock and Sequential groups with data held, with the registers' share listed and one figure compared with a hand calculation. The per-bit CLK energy is measured as soon as obp_pfrq_1 exists, and sharing one pulser among several latches is the lever for the saving.
      - The per-bit clock energy row (study:pfrq_clock_energy, step 6) and doc/demonstrator.md (step 10).
    * - R10
      - The pulse had no upper bound, so on a direct Q to D or Q to SCD link the hold time could exceed the shortest clock-to-Q less skew.
@@ -88,4 +88,4 @@ Findings
      - Every flop has a non-inverting delay between its data input and the inverter that drives the transmission gate, sized so that the hold-bound row passes at both corners and counted in setup, area and energy. In the same deck, sg13g2_buf_1 in that place brought the hold to 105 ps, 40 ps inside the bound.
      - runs/review/pfrq_hold.sp (schematic, typical corner), and the hold-bound row with the delay before the D inverter (bench:hold_bound) of obp_pfrq_1 (steps 6 and 7) and of every later flop.
 
-The sketches for S1 and S2 use near-minimum devices and the kit's gate cells without wiring, at the typical corner (tt, 1.2 V, 25 C) only, and their sizes were set by hand. MFB was sized so that the sketched flop has a write margin of 1.50, which is the most favourable pulse for the hold bound. The slow corner, the extracted netlists and a latch receiving a reduced-swing pulse were not simulated. The decks, the command that runs them and the full figures are in runs/review/README.md.
+The sketches for S1 and S2 use near-minimum devices and the kit's gate cells without wiring, at the typical corner (tt, 1.2 V, 25 C) only, and their sizes were written into the decks rather than found by the sizing loop. MFB was sized so that the sketched flop has a write margin of 1.50, which is the most favourable pulse for the hold bound. The slow corner, the extracted netlists and a latch receiving a reduced-swing pulse were not simulated. The decks, the command that runs them and the full figures are in runs/review/README.md.
