@@ -40,11 +40,6 @@ module Obp
     def gate
       @gates.first
     end
-
-    def pad_centre(index)
-      pad = @pads[index]
-      (pad[0] + pad[1]) / 2.0
-    end
   end
 
   class Builder
