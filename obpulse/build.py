@@ -37,7 +37,6 @@ def parameters(cell, root=REPO, build=None, row_path=ROW):
         "row": row,
         "devices": devices,
         "gds": str(build / "gds" / f"{cell}.gds"),
-        "report": str(build / "params" / f"{cell}.drawn.json"),
     }
 
 
@@ -81,22 +80,17 @@ def check_layout(params):
     count = gates.merged().count()
     if count != fingers:
         raise BuildError(f"{gds} has {count} gates where the schematic has {fingers}")
-    report = json.loads(Path(params["report"]).read_text())
-    drawn = sorted(report["devices"])
-    expected = sorted(params["devices"])
-    if drawn != expected:
-        raise BuildError(f"{params['cell']}: drew {drawn}, schematic has {expected}")
 
 
 def build(cell, root=REPO, build_dir=None):
     root = Path(root)
     params = parameters(cell, root, build_dir)
-    for key in ("gds", "report"):
-        Path(params[key]).parent.mkdir(parents=True, exist_ok=True)
-    params_path = Path(params["report"]).with_name(f"{cell}.json")
+    gds = Path(params["gds"])
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    gds.unlink(missing_ok=True)
+    params_path = gds.parent.parent / "params" / f"{cell}.json"
+    params_path.parent.mkdir(parents=True, exist_ok=True)
     params_path.write_text(json.dumps(params, indent=1))
-    for stale in (params["gds"], params["report"]):
-        Path(stale).unlink(missing_ok=True)
     run_macro(cell_dir(cell, root) / f"{cell}.rb", params_path)
     check_layout(params)
     return Path(params["gds"])

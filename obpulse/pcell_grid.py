@@ -48,6 +48,4 @@ def decode(w, l, ng=1):
     finger = max(MIN_FINGER, _nm(w) / ng)
     grid = NARROW_GRID if finger < NARROW_FINGER else GRID
     finger = math.ceil(finger / grid - 1e-9) * grid
-    if finger >= NARROW_FINGER:
-        finger = math.ceil(finger / GRID - 1e-9) * GRID
     return round(finger * ng / NM, 3), round(length / NM, 3)

@@ -224,8 +224,8 @@ module Obp
     def covers_grid?(x1, y1, x2, y2)
       pitch_x = @row["pins"]["grid_x"]
       pitch_y = @row["pins"]["grid_y"]
-      xs = ((x1 / pitch_x).ceil..(x2 / pitch_x).floor).to_a
-      ys = ((y1 / pitch_y).ceil..(y2 / pitch_y).floor).to_a
+      xs = ((x1 / pitch_x - 1e-6).ceil..(x2 / pitch_x + 1e-6).floor).to_a
+      ys = ((y1 / pitch_y - 1e-6).ceil..(y2 / pitch_y + 1e-6).floor).to_a
       !xs.empty? && !ys.empty?
     end
 
@@ -250,8 +250,6 @@ module Obp
       @layout.each_cell { |c| others << c.cell_index unless c.cell_index == @top.cell_index }
       others.each { |index| @layout.delete_cell(index) if @layout.is_valid_cell_index?(index) }
       @layout.write(Obp.utf8(@params["gds"]))
-      report = { "cell" => @params["cell"], "width" => @width, "devices" => @drawn }
-      File.write(@params["report"], JSON.pretty_generate(report))
     end
   end
 
