@@ -3,15 +3,14 @@ import json
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
-from obpulse import pcell_grid, schematic
+from obpulse import pcell_grid, row, schematic
 
 REPO = Path(__file__).resolve().parent.parent
-ROW = REPO / "tech" / "row.toml"
+ROW = row.PATH
 
 
 class BuildError(RuntimeError):
@@ -25,8 +24,7 @@ def cell_dir(cell, root=REPO):
 def parameters(cell, root=REPO, build=None, row_path=ROW):
     root = Path(root)
     build = Path(build) if build else root / "build"
-    with open(row_path, "rb") as handle:
-        row = tomllib.load(handle)
+    template = row.load(row_path)
     circuit = schematic.read(cell_dir(cell, root) / f"{cell}.spice", cell)
     devices = {}
     for device in circuit.devices:
@@ -34,7 +32,7 @@ def parameters(cell, root=REPO, build=None, row_path=ROW):
         devices[device.name] = {"model": device.model, "w": device.w, "l": device.l, "ng": device.ng}
     return {
         "cell": cell,
-        "row": row,
+        "row": template,
         "devices": devices,
         "gds": str(build / "gds" / f"{cell}.gds"),
     }
@@ -104,7 +102,7 @@ def main(argv=None):
     for cell in args.cells:
         try:
             path = build(cell, REPO, args.build)
-        except (BuildError, pcell_grid.GridError, schematic.SchematicError, OSError) as error:
+        except (BuildError, pcell_grid.GridError, row.TemplateError, schematic.SchematicError, OSError) as error:
             print(f"build: {cell}: {error}", file=sys.stderr)
             return 1
         print(f"build: {cell}: {path}")

@@ -14,6 +14,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from obpulse.row import KINDS, TemplateError, load as load_template  # noqa: E402
+
 TECH = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
 TECH_LEF = "sg13g2_tech.lef"
@@ -40,10 +43,6 @@ EXIT_ERROR = 2
 
 
 class MeasureError(Exception):
-    pass
-
-
-class TemplateError(Exception):
     pass
 
 
@@ -859,60 +858,24 @@ def unmeasured(measurement):
     return lines
 
 
-def load_template(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise TemplateError(f"template {path} not found") from None
-    except (IsADirectoryError, PermissionError, UnicodeDecodeError) as error:
-        raise TemplateError(f"template {path} cannot be read: {error}") from None
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"template {path} is not valid toml: {error}") from None
-
-
 def compare(template, measurement):
     problems = []
     expected = measurement.template
+    if set(expected) != set(KINDS):
+        raise MeasureError("the measured keys differ from the template reader's: "
+                           + ", ".join(sorted(f"{s}.{k}" for s, k in set(expected) ^ set(KINDS))))
     for (section, key), pick in expected.items():
         name = f"{section}.{key}"
-        table = template.get(section)
-        if not isinstance(table, dict):
-            problems.append(f"{name}: missing (no [{section}] table)")
-            continue
-        if key not in table:
-            problems.append(f"{name}: missing")
-            continue
-        value = table[key]
+        value = template[section][key]
         shown = measurement.show(pick)
-
         if pick.kind == "length":
-            if not isinstance(value, float):
-                problems.append(f"{name}: wrong type {type(value).__name__}, expected a float in um")
-                continue
             dbu = value * DBU_PER_UM
             if abs(dbu - round(dbu)) > 1e-6:
                 problems.append(f"{name}: {value} is off the {1 / DBU_PER_UM} um grid, kit {shown}")
             elif round(dbu) != pick.value:
                 problems.append(f"{name}: template {value}, kit {shown}")
-        elif pick.kind == "count":
-            if not isinstance(value, int) or isinstance(value, bool):
-                problems.append(f"{name}: wrong type {type(value).__name__}, expected an integer")
-            elif value != pick.value:
-                problems.append(f"{name}: template {value}, kit {shown}")
-        elif pick.kind == "text":
-            if not isinstance(value, str):
-                problems.append(f"{name}: wrong type {type(value).__name__}, expected a string")
-            elif value != pick.value:
-                problems.append(f"{name}: template {value!r}, kit {shown}")
-        elif pick.kind == "layer":
-            if not (isinstance(value, list) and len(value) == 2
-                    and all(isinstance(item, int) and not isinstance(item, bool) for item in value)):
-                problems.append(f"{name}: wrong type, expected [layer, datatype]")
-            elif value != pick.value:
-                problems.append(f"{name}: template {value}, kit {shown}")
+        elif value != pick.value:
+            problems.append(f"{name}: template {value!r}, kit {shown}")
 
     known = {}
     for section, key in expected:

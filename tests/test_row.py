@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from obpulse import build, lef, row
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tech" / "measure_row.py"
 TEMPLATE = ROOT / "tech" / "row.toml"
@@ -68,9 +70,15 @@ def test_rail_one_unit_wider_fails(run_measured, tmp_path):
 
 
 def test_missing_key_fails(run_measured, tmp_path):
-    code, out, _ = run_measured("--check", variant(tmp_path, "\ntracks = 9\n", "\n"))
+    code, _, err = run_measured("--check", variant(tmp_path, "\ntracks = 9\n", "\n"))
+    assert code == measure_row.EXIT_ERROR
+    assert "row.tracks is missing" in err
+
+
+def test_unknown_key_is_a_mismatch(run_measured, tmp_path):
+    code, out, _ = run_measured("--check", variant(tmp_path, "\ntracks = 9\n", "\ntracks = 9\nspare = 1\n"))
     assert code == measure_row.EXIT_MISMATCH
-    assert "row.tracks: missing" in out
+    assert "row.spare: unknown key" in out
 
 
 def test_missing_template_fails(run, tmp_path):
@@ -93,3 +101,36 @@ def test_made_up_kit_fails(run, tmp_path, create):
     code, _, err = run("--pdk-root", root, "--check", TEMPLATE)
     assert code == measure_row.EXIT_ERROR
     assert "nokit" in err
+
+
+# one reader for every user of the template
+
+READERS = {
+    "reader": row.load,
+    "build": lambda path: build.parameters("obp_dly_1", root=ROOT, row_path=path),
+    "lef": lef.load_template,
+    "measure_row": measure_row.load_template,
+}
+FAILURES = {
+    "absent": (lambda tmp_path: tmp_path / "absent.toml", "not found"),
+    "garbled": (lambda tmp_path: CASES / "garbled.toml", "not valid toml"),
+    "missing key": (lambda tmp_path: variant(tmp_path, "\nwidth = 0.44\n", "\n"), "rails.width is missing"),
+    "wrong kind": (lambda tmp_path: variant(tmp_path, "\ntracks = 9\n", "\ntracks = 9.5\n"),
+                   "row.tracks must be a whole number"),
+    "zero size": (lambda tmp_path: variant(tmp_path, "\nsite_width = 0.48\n", "\nsite_width = 0.0\n"),
+                  "row.site_width must be a positive number"),
+}
+
+
+@pytest.mark.parametrize("reader", READERS)
+@pytest.mark.parametrize("failure", FAILURES)
+def test_every_reader_fails_the_same_way(tmp_path, reader, failure):
+    make_path, message = FAILURES[failure]
+    with pytest.raises((row.TemplateError, lef.LefError), match=message):
+        READERS[reader](make_path(tmp_path))
+
+
+def test_reader_accepts_the_committed_template():
+    data = row.load(TEMPLATE)
+    assert data["row"]["site"] == "CoreSite"
+    assert all(key in data[section] for section, key in row.KINDS)
