@@ -5,6 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -22,16 +23,19 @@ $(VENV): requirements.txt
 gds: $(GDS)
 
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.rb ruby/obpulse.rb tech/row.toml obpulse/build.py | $(VENV)
+build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.rb ruby/obpulse.rb tech/row.toml obpulse/build.py obpulse/row.py obpulse/schematic.py obpulse/pcell_grid.py | $(VENV)
 	$(call stage,$(PYTHON) -m obpulse.build $*,layout $*)
 
 lef: build/lef/obp.lef
 
-build/lef/obp.lef: $(GDS) cells/cells.toml tech/row.toml obpulse/lef.py | $(VENV)
-	$(call stage,$(PYTHON) -m obpulse.lef --out $@ $(GDS),lef)
+build/lef/obp.lef: $(EXTRACTED) cells/cells.toml tech/row.toml obpulse/lef.py obpulse/row.py obpulse/schematic.py | $(VENV)
+	$(call stage,$(PYTHON) -m obpulse.lef --out $@ $(CELLS),lef)
 
-extract: $(GDS)
-	$(SIGNOFF) extract signoff/obpulse.toml $(CELLS)
+extract: $(EXTRACTED)
+
+# signoff run empties its own report folder, so extraction logs go elsewhere
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
+	$(call stage,$(SIGNOFF) extract signoff/obpulse.toml $* --out build/signoff/extract-$*,extraction $*)
 
 signoff: $(GDS) build/lef/obp.lef
 	$(call stage,$(SIGNOFF) run signoff/obpulse.toml,signoff)

@@ -7,9 +7,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from obpulse import row, schematic
+
 REPO = Path(__file__).resolve().parent.parent
 CELLS_PATH = REPO / "cells" / "cells.toml"
-ROW_PATH = REPO / "tech" / "row.toml"
+ROW_PATH = row.PATH
 
 METAL = "Metal1"
 SUPPLIES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
@@ -42,6 +44,8 @@ class Pin:
     direction: str
     use: str
     rects: tuple[tuple[Decimal, Decimal, Decimal, Decimal], ...]
+    gate_area: float = 0.0
+    diff_area: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -64,35 +68,19 @@ def _read_toml(path):
         raise LefError(f"{path}: not valid TOML: {error}") from error
 
 
-def _entry(data, path, section, key, kind):
-    table = data.get(section)
-    if not isinstance(table, dict) or key not in table:
-        raise LefError(f"{path}: missing [{section}] {key}")
-    value = table[key]
-    if kind == "layer":
-        if (not isinstance(value, list) or len(value) != 2
-                or not all(isinstance(item, int) for item in value)):
-            raise LefError(f"{path}: [{section}] {key} must be [layer, datatype]")
-        return tuple(value)
-    if kind == "number":
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise LefError(f"{path}: [{section}] {key} must be a positive number")
-        return Decimal(repr(value))
-    if not isinstance(value, str) or not value:
-        raise LefError(f"{path}: [{section}] {key} must be a non-empty string")
-    return value
-
-
 def load_template(path=ROW_PATH):
-    data = _read_toml(path)
+    try:
+        data = row.load(path)
+    except row.TemplateError as error:
+        raise LefError(str(error)) from None
     return Template(
-        site=_entry(data, path, "row", "site", "name"),
-        site_width=_entry(data, path, "row", "site_width", "number"),
-        height=_entry(data, path, "row", "height", "number"),
-        boundary_layer=_entry(data, path, "boundary", "layer", "layer"),
-        metal_layer=_entry(data, path, "rails", "layer", "layer"),
-        pin_layer=_entry(data, path, "pins", "layer", "layer"),
-        text_layer=_entry(data, path, "pins", "text_layer", "layer"),
+        site=data["row"]["site"],
+        site_width=Decimal(repr(data["row"]["site_width"])),
+        height=Decimal(repr(data["row"]["height"])),
+        boundary_layer=tuple(data["boundary"]["layer"]),
+        metal_layer=tuple(data["rails"]["layer"]),
+        pin_layer=tuple(data["pins"]["layer"]),
+        text_layer=tuple(data["pins"]["text_layer"]),
     )
 
 
@@ -116,6 +104,21 @@ def load_cells(path=CELLS_PATH):
             raise LefError(f"{path}: [{name}] lists a supply pin; VDD and VSS are implied")
         cells[name] = CellPins(inputs, outputs)
     return cells
+
+
+def antenna_areas(netlist, cell):
+    """Gate and diffusion area in um2 on each net of an extracted netlist."""
+    try:
+        circuit = schematic.read(netlist, cell, extracted=True)
+    except schematic.SchematicError as error:
+        raise LefError(f"extracted netlist: {error}") from None
+    gate, diff = {}, {}
+    for device in circuit.devices:
+        drain, gate_net, source, _ = device.nets
+        gate[gate_net] = gate.get(gate_net, 0.0) + device.w * device.l * device.m
+        diff[drain] = diff.get(drain, 0.0) + device.drain_area * device.m
+        diff[source] = diff.get(source, 0.0) + device.source_area * device.m
+    return circuit.ports, gate, diff
 
 
 def _number(value):
@@ -164,9 +167,10 @@ def _open_layout(path):
     return layout, tops[0]
 
 
-def read_macro(path, template, cells):
+def read_macro(path, name, template, cells, netlist):
     layout, top = _open_layout(path)
-    name = top.name
+    if top.name != name:
+        raise LefError(f"{path}: top cell is {top.name}, not {name}")
     if name not in cells:
         raise LefError(f"{path}: cell {name} has no entry in the cell pin table")
     dbu = Decimal(f"{layout.dbu:.12g}")
@@ -231,6 +235,12 @@ def read_macro(path, template, cells):
     if missing:
         raise LefError(f"{path}: pins {', '.join(missing)} of {name} have no pin shape")
 
+    # antenna areas
+    ports, gate, diff = antenna_areas(netlist, name)
+    absent = [pin for pin in directions if pin not in ports]
+    if absent:
+        raise LefError(f"{netlist}: pins {', '.join(absent)} of {name} are not ports of the extracted netlist")
+
     # ports
     pins = []
     for pin, (direction, use) in directions.items():
@@ -239,10 +249,15 @@ def read_macro(path, template, cells):
             region.insert(polygon)
         if not (region - metal).is_empty():
             raise LefError(f"{path}: pin shape of {pin} is not covered by Metal1 drawing")
-        pins.append(Pin(pin, direction, use, _rectangles(region, path, f"pin {pin}", dbu)))
+        areas = (0.0, 0.0) if pin in SUPPLIES else (gate.get(pin, 0.0), diff.get(pin, 0.0))
+        pins.append(Pin(pin, direction, use, _rectangles(region, path, f"pin {pin}", dbu), *areas))
 
     obstructions = _rectangles(metal - pin_region, path, "Metal1 obstruction", dbu)
     return Macro(name, micron(box.width()), micron(box.height()), tuple(pins), obstructions)
+
+
+def _area(value):
+    return _number(Decimal(f"{value:.4f}"))
 
 
 def _rect_line(rect, indent):
@@ -281,6 +296,11 @@ def render_lef(macros, template):
             ]
             if pin.name in SUPPLIES:
                 lines.append("    SHAPE ABUTMENT ;")
+            if _area(pin.diff_area) != "0":
+                lines.append(f"    ANTENNADIFFAREA {_area(pin.diff_area)} LAYER {METAL} ;")
+            if _area(pin.gate_area) != "0":
+                lines += ["    ANTENNAMODEL OXIDE1 ;",
+                          f"      ANTENNAGATEAREA {_area(pin.gate_area)} LAYER {METAL} ;"]
             lines += ["    PORT", f"      LAYER {METAL} ;"]
             lines += [_rect_line(rect, "        ") for rect in pin.rects]
             lines += ["    END", f"  END {pin.name}"]
@@ -293,22 +313,20 @@ def render_lef(macros, template):
     return "\n".join(lines) + "\n"
 
 
-def build_lef(gds_paths, cells_path=CELLS_PATH, row_path=ROW_PATH):
-    if not gds_paths:
-        raise LefError("no GDS files given")
+def build_lef(names, gds_dir, extracted_dir, cells_path=CELLS_PATH, row_path=ROW_PATH):
+    if not names:
+        raise LefError("no cells given")
+    if len(set(names)) != len(names):
+        raise LefError("a cell is given twice")
     template = load_template(row_path)
     cells = load_cells(cells_path)
-    macros = {}
-    for path in gds_paths:
-        macro = read_macro(path, template, cells)
-        if macro.name in macros:
-            raise LefError(f"{path}: cell {macro.name} is given twice")
-        macros[macro.name] = macro
-    return render_lef(macros.values(), template)
+    macros = [read_macro(Path(gds_dir) / f"{name}.gds", name, template, cells,
+                         Path(extracted_dir) / f"{name}.spice") for name in names]
+    return render_lef(macros, template)
 
 
-def write_lef(gds_paths, out_path, cells_path=CELLS_PATH, row_path=ROW_PATH):
-    text = build_lef(gds_paths, cells_path, row_path)
+def write_lef(names, gds_dir, extracted_dir, out_path, cells_path=CELLS_PATH, row_path=ROW_PATH):
+    text = build_lef(names, gds_dir, extracted_dir, cells_path, row_path)
     out_path = Path(out_path)
     try:
         out_path.parent.mkdir(parents=True, exist_ok=True)
@@ -321,14 +339,17 @@ def write_lef(gds_paths, out_path, cells_path=CELLS_PATH, row_path=ROW_PATH):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m obpulse.lef",
-        description="Write one LEF abstract for the cells in the given GDS files.")
-    parser.add_argument("gds", nargs="+", type=Path, help="cell GDS, one top cell each")
+        description="Write one LEF abstract for the named cells from their GDS and extracted netlists.")
+    parser.add_argument("cells", nargs="+", help="cell names; each GDS must have that top cell")
     parser.add_argument("--out", required=True, type=Path, help="LEF file to write")
-    parser.add_argument("--cells", type=Path, default=CELLS_PATH, help="cell pin table")
+    parser.add_argument("--gds", type=Path, default=REPO / "build" / "gds", help="folder of CELL.gds")
+    parser.add_argument("--extracted", type=Path, default=REPO / "build" / "extracted",
+                        help="folder of CELL.spice written by signoff extract")
+    parser.add_argument("--pins", type=Path, default=CELLS_PATH, help="cell pin table")
     parser.add_argument("--row", type=Path, default=ROW_PATH, help="row template")
     args = parser.parse_args(argv)
     try:
-        write_lef(args.gds, args.out, args.cells, args.row)
+        write_lef(args.cells, args.gds, args.extracted, args.out, args.pins, args.row)
     except LefError as error:
         print(f"lef: error: {error}", file=sys.stderr)
         return 1

@@ -18,6 +18,9 @@ class Device:
     w: float
     l: float
     ng: int
+    m: int = 1
+    drain_area: float | None = None
+    source_area: float | None = None
 
 
 @dataclass(frozen=True)
@@ -50,7 +53,9 @@ def _lines(text):
     return joined
 
 
-def read(path, cell=None):
+def read(path, cell=None, extracted=False):
+    """Read one subcircuit of kit transistors. With extracted=True the netlist is one that
+    `signoff extract` wrote: wiring capacitors are skipped and every device must carry ad and as."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -78,7 +83,11 @@ def read(path, cell=None):
         elif subckt is None:
             raise SchematicError(f"{path}: line outside a subcircuit: {line}")
         elif head.startswith("x"):
-            devices.append(_device(path, words))
+            devices.append(_device(path, words, extracted))
+        elif extracted and head.startswith("c"):
+            if len(words) != 4:
+                raise SchematicError(f"{path}: {words[0]} needs two nets and a value")
+            number(words[3])
         else:
             raise SchematicError(f"{path}: {words[0]} is not a kit transistor instance")
     if subckt is not None:
@@ -91,7 +100,7 @@ def read(path, cell=None):
     return found
 
 
-def _device(path, words):
+def _device(path, words, extracted=False):
     name = words[0][1:]
     positional = [w for w in words[1:] if "=" not in w]
     options = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
@@ -106,5 +115,15 @@ def _device(path, words):
     ng = number(options.get("ng", "1"))
     if ng != int(ng) or ng < 1:
         raise SchematicError(f"{path}: {words[0]} has ng={options.get('ng')}")
+    multiplier = number(options.get("m", "1"))
+    if multiplier != int(multiplier) or multiplier < 1:
+        raise SchematicError(f"{path}: {words[0]} has m={options.get('m')}")
+    areas = {}
+    if extracted:
+        for key in ("ad", "as"):
+            if key not in options:
+                raise SchematicError(f"{path}: {words[0]} has no {key}")
+            areas[key] = round(number(options[key]) * 1e12, 9)
     return Device(name, model, tuple(positional[:4]), round(number(options["w"]) * 1e6, 6),
-                  round(number(options["l"]) * 1e6, 6), int(ng))
+                  round(number(options["l"]) * 1e6, 6), int(ng), int(multiplier),
+                  areas.get("ad"), areas.get("as"))

@@ -1,12 +1,22 @@
 import importlib.util
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from obpulse import lef
+from obpulse import build as cell_build, lef
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "lef"
 CELLS = CASES / "cells.toml"
+NETLIST = CASES / "obp_lef_case.spice"
+NAME = "obp_lef_case"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+KIT_CELLS = ["sg13g2_inv_1", "sg13g2_dfrbpq_1"]
+DELAY_CELL = "obp_dly_1"
 
 spec = importlib.util.spec_from_file_location("lef_make_cells", CASES / "make_cells.py")
 make_cells = importlib.util.module_from_spec(spec)
@@ -31,6 +41,8 @@ MACRO obp_lef_case
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2642 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.18 1.3 0.46 1.8 ;
@@ -39,6 +51,7 @@ MACRO obp_lef_case
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1 0.6 1.24 3.1 ;
@@ -71,9 +84,21 @@ END obp_lef_case
 """
 
 
-def build(tmp_path, **options):
-    gds = make_cells.make_cell(tmp_path / "case.gds", **options)
-    return lef.build_lef([gds], cells_path=CELLS)
+def case(tmp_path, netlist=None, **options):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    make_cells.make_cell(tmp_path / f"{NAME}.gds", **options)
+    text = netlist if netlist is not None else NETLIST.read_text()
+    (tmp_path / f"{NAME}.spice").write_text(text)
+    return tmp_path
+
+
+def build(tmp_path, netlist=None, **options):
+    folder = case(tmp_path, netlist, **options)
+    return lef.build_lef([NAME], folder, folder, cells_path=CELLS)
+
+
+def pin_block(text, pin):
+    return re.search(rf"\n  PIN {pin}\n(.*?)\n  END {pin}\n", text, re.S).group(1)
 
 
 def test_pins_and_obstructions(tmp_path):
@@ -90,32 +115,172 @@ def test_pins_and_obstructions(tmp_path):
     ({"unlabelled_pin": True}, "carries no label"),
     ({"drop_pin": "X"}, "pins X of obp_lef_case have no pin shape"),
     ({"stray_label": "B"}, "pin labels B are not pins of obp_lef_case"),
+    ({"name": "obp_other"}, "top cell is obp_other, not obp_lef_case"),
 ])
 def test_rejected_layouts(tmp_path, options, message):
     with pytest.raises(lef.LefError, match=message):
         build(tmp_path, **options)
 
 
+# antenna figures
+
+def edited(old, new):
+    text = NETLIST.read_text()
+    assert old in text
+    return text.replace(old, new)
+
+
+def test_input_with_diffusion_only(tmp_path):
+    netlist = edited("X0 X A VSS VSS sg13_lv_nmos ad=0.2516p", "X0 A n1 VSS VSS sg13_lv_nmos ad=0.05p")
+    netlist = netlist.replace("X1 X A VDD", "X1 X n1 VDD")
+    block = pin_block(build(tmp_path, netlist), "A")
+    assert "ANTENNADIFFAREA 0.05 LAYER Metal1 ;" in block
+    assert "ANTENNAGATEAREA" not in block and "ANTENNAMODEL" not in block
+
+
+def test_multiplier_counts(tmp_path):
+    netlist = edited("w=0.74u l=0.13u pre_layout=0", "w=0.74u l=0.13u m=2 pre_layout=0")
+    text = build(tmp_path, netlist)
+    assert "ANTENNAGATEAREA 0.3604 LAYER Metal1 ;" in pin_block(text, "A")
+    assert "ANTENNADIFFAREA 0.884 LAYER Metal1 ;" in pin_block(text, "X")
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (None, "No such file"),
+    ("* cut short\n.subckt obp_lef_case A X VDD VSS\nX0 X A VSS VSS sg13_lv_nmos ad=0.2p as=0.1p w=0.74u l=0.13u\n",
+     "has no .ends"),
+    (".subckt obp_lef_case A X VDD VSS\nR0 X A 10\n.ends\n", "not a kit transistor"),
+    (".subckt obp_lef_case A X VDD VSS\nX0 X A VSS VSS sg13_lv_nmos as=0.1p w=0.74u l=0.13u\n.ends\n", "has no ad"),
+    (".subckt obp_lef_case A X VDD VSS\nX0 X A VSS VSS sg13_lv_nmos ad=0.2q as=0.1p w=0.74u l=0.13u\n.ends\n",
+     "not a number"),
+    (".subckt obp_lef_case A VDD VSS\nX0 VSS A VSS VSS sg13_lv_nmos ad=0.2p as=0.1p w=0.74u l=0.13u\n.ends\n",
+     "pins X of obp_lef_case are not ports"),
+    (".subckt obp_other A X VDD VSS\n.ends\n", "no subcircuit obp_lef_case"),
+])
+def test_bad_extraction_stops_the_writer(tmp_path, netlist, message):
+    folder = case(tmp_path, netlist or "")
+    if netlist is None:
+        (folder / f"{NAME}.spice").unlink()
+    with pytest.raises(lef.LefError, match=message):
+        lef.build_lef([NAME], folder, folder, cells_path=CELLS)
+
+
+def kit_antenna_figures(cell):
+    text = (KIT / "lef" / "sg13g2_stdcell.lef").read_text()
+    macro = re.search(rf"\nMACRO {cell}\n(.*?)\nEND {cell}\n", text, re.S).group(1)
+    figures = {}
+    for pin, body in re.findall(r"\n  PIN (\S+)\n(.*?)\n  END \1", macro, re.S):
+        for kind in ("GATE", "DIFF"):
+            found = re.search(rf"ANTENNA{kind}AREA ([0-9.]+) LAYER Metal1", body)
+            if found:
+                figures[(pin, kind)] = float(found.group(1))
+    return figures
+
+
+@pytest.fixture(scope="module")
+def kit_extraction(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("kit")
+    done = subprocess.run(["signoff", "extract", "signoff/obpulse.toml", *KIT_CELLS, "--to", str(folder),
+                           "--out", str(folder / "log")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+@pytest.mark.parametrize("cell", KIT_CELLS)
+def test_areas_match_the_kit_lef(kit_extraction, cell):
+    expected = kit_antenna_figures(cell)
+    assert expected
+    ports, gate, diff = lef.antenna_areas(kit_extraction / f"{cell}.spice", cell)
+    found = {}
+    for pin in ports:
+        if pin in lef.SUPPLIES:
+            continue
+        for kind, areas in (("GATE", gate), ("DIFF", diff)):
+            if areas.get(pin, 0.0) > 0:
+                found[(pin, kind)] = areas[pin]
+    assert set(found) == set(expected)
+    for key, value in expected.items():
+        assert found[key] == pytest.approx(value, rel=0.01), key
+
+
+# the delay cell, drawn and extracted in a copy of the tree
+
+@pytest.fixture(scope="module")
+def delay_cell_lef(tmp_path_factory):
+    tree = tmp_path_factory.mktemp("tree")
+    for folder in ("ruby", "cells", "signoff", "tech"):
+        shutil.copytree(ROOT / folder, tree / folder)
+    cell_build.build(DELAY_CELL, root=tree, build_dir=tree / "build")
+    done = subprocess.run(["signoff", "extract", "signoff/obpulse.toml", DELAY_CELL, "--out", "build/log"],
+                          cwd=tree, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    out = tree / "build" / "lef" / "obp.lef"
+    assert lef.main(["--out", str(out), "--gds", str(tree / "build" / "gds"),
+                     "--extracted", str(tree / "build" / "extracted"), DELAY_CELL]) == 0
+    return out
+
+
+def test_delay_cell_antenna_figures(delay_cell_lef):
+    text = delay_cell_lef.read_text()
+    # gates of MNI and MPI, W times L
+    gate = 0.74 * 0.13 + 1.12 * 0.13
+    # drains of MNO and MPO: one contacted end of a single-finger device is 0.07 + 0.16 + 0.11 um long
+    # (Activ enclosure of Cont, Cont, Cont to GatPoly)
+    diff = (0.74 + 1.12) * (0.07 + 0.16 + 0.11)
+    found_gate = re.search(r"ANTENNAGATEAREA ([0-9.]+)", pin_block(text, "A")).group(1)
+    found_diff = re.search(r"ANTENNADIFFAREA ([0-9.]+)", pin_block(text, "X")).group(1)
+    assert float(found_gate) == pytest.approx(gate, rel=0.01)
+    assert float(found_diff) == pytest.approx(diff, rel=0.01)
+    assert "ANTENNADIFFAREA" not in pin_block(text, "A")
+    assert "ANTENNAGATEAREA" not in pin_block(text, "X")
+
+
+def openroad_warnings(lef_path, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_lef {KIT / 'lef' / 'sg13g2_tech.lef'}\nputs obpulse-start\n"
+                      f"read_lef {lef_path}\nputs obpulse-end\n")
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert "obpulse-start" in output and "obpulse-end" in output, output
+    ours = output.split("obpulse-start", 1)[1].split("obpulse-end", 1)[0]
+    assert "created 1 library cells" in ours, ours
+    return [line for line in ours.splitlines() if "WARNING" in line or "ERROR" in line]
+
+
+def test_openroad_reads_the_lef(delay_cell_lef, tmp_path):
+    assert openroad_warnings(delay_cell_lef, tmp_path) == []
+
+
+def test_openroad_warns_on_a_bad_antenna_layer(delay_cell_lef, tmp_path):
+    bad = tmp_path / "bad.lef"
+    bad.write_text(delay_cell_lef.read_text().replace("LAYER Metal1 ;\n    PORT", "LAYER Metal9 ;\n    PORT", 1))
+    assert any("Metal9" in line for line in openroad_warnings(bad, tmp_path))
+
+
 def test_cli_output_is_stable(tmp_path):
-    gds = make_cells.make_cell(tmp_path / "case.gds")
+    folder = case(tmp_path)
     outputs = [tmp_path / "first.lef", tmp_path / "second.lef"]
     for out in outputs:
-        assert lef.main(["--out", str(out), "--cells", str(CELLS), str(gds)]) == 0
+        assert lef.main(["--out", str(out), "--pins", str(CELLS), "--gds", str(folder),
+                         "--extracted", str(folder), NAME]) == 0
     assert outputs[0].read_bytes() == outputs[1].read_bytes()
 
 
 def test_cli_fails_without_writing(tmp_path, capsys):
-    gds = make_cells.make_cell(tmp_path / "case.gds")
-    junk = tmp_path / "junk.gds"
-    junk.write_bytes(b"not a stream file")
+    folder = case(tmp_path / "good")
+    junk = tmp_path / "junk"
+    junk.mkdir()
+    (junk / f"{NAME}.gds").write_bytes(b"not a stream file")
     out = tmp_path / "rejected.lef"
     runs = [
-        (["--cells", str(CASES / "missing.toml"), str(gds)], "cannot read"),
-        (["--cells", str(CELLS), str(tmp_path / "none.gds")], "no such file"),
-        (["--cells", str(CELLS), str(junk)], "cannot read GDS"),
-        ([str(gds)], "obp_lef_case has no entry"),
+        (["--pins", str(CASES / "missing.toml"), "--gds", str(folder)], "cannot read"),
+        (["--pins", str(CELLS), "--gds", str(tmp_path / "none")], "no such file"),
+        (["--pins", str(CELLS), "--gds", str(junk)], "cannot read GDS"),
+        (["--gds", str(folder)], "obp_lef_case has no entry"),
     ]
     for arguments, message in runs:
-        assert lef.main(["--out", str(out), *arguments]) == 1
+        assert lef.main(["--out", str(out), "--extracted", str(folder), *arguments, NAME]) == 1
         assert message in capsys.readouterr().err
     assert not out.exists()

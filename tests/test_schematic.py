@@ -49,3 +49,31 @@ def test_missing_file_fails(tmp_path):
 def test_wrong_cell_name_fails():
     with pytest.raises(schematic.SchematicError, match="no subcircuit"):
         schematic.read(ROOT / "cells" / "obp_dly_1" / "obp_dly_1.spice", "obp_pgen_1")
+
+
+EXTRACTED = """\
+.subckt c A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=60.4f ps=0.74u w=0.74u l=0.13u pre_layout=0
+Cw0 A VSS 1.2e-16
+.ends c
+"""
+
+
+def test_extracted_netlist_areas(tmp_path):
+    device = schematic.read(write(tmp_path, EXTRACTED), extracted=True).devices[0]
+    assert (device.drain_area, device.source_area, device.m) == (0.2516, 0.0604, 1)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("Cw0 A VSS 1.2e-16", "Cw0 A VSS", "two nets and a value"),
+    ("Cw0 A VSS 1.2e-16", "Cw0 A VSS 1.2x", "not a number"),
+    (" as=60.4f", "", "has no as"),
+])
+def test_garbled_extraction_fails(tmp_path, old, new, reason):
+    with pytest.raises(schematic.SchematicError, match=reason):
+        schematic.read(write(tmp_path, EXTRACTED.replace(old, new)), extracted=True)
+
+
+def test_capacitor_is_refused_in_a_schematic(tmp_path):
+    with pytest.raises(schematic.SchematicError, match="not a kit transistor"):
+        schematic.read(write(tmp_path, EXTRACTED))

@@ -20,10 +20,10 @@ INNER_WIRE = (560, 2000, 800, 3200)
 INNER_LABEL = ("n1", (680, 2600))
 
 
-def make_cell(path, *, boundary=True, drop_pin=None, unlabelled_pin=False, stray_label=None):
+def make_cell(path, *, name=NAME, boundary=True, drop_pin=None, unlabelled_pin=False, stray_label=None):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell(NAME)
+    cell = layout.create_cell(name)
 
     def add(layer, shape):
         cell.shapes(layout.layer(*layer)).insert(shape)

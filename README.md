@@ -2,11 +2,11 @@
 
 obpulse is a library of pulse-clocked flip-flops, pulse generators and delay cells for IHP SG13G2, built on the break-before-make (BBM) inverter of "Break-before-Make CMOS Inverter for Power-Efficient Delay Implementation". The cells sit in the 3.78 um rows of sg13g2_stdcell (9 tracks of 0.42 um, a 0.48 um site, rails and pins on Metal1), so they abut the kit's cells and can be placed beside them without a new floorplan.
 
-Every cell is rebuilt from source on each run. A KLayout Ruby macro draws the layout from the kit's PCells (SG13_dev), a Python 3.11 driver runs it in batch, the LEF abstract is written from the layout, and the `signoff` command judges the result.
+Every cell is rebuilt from source on each run. A KLayout Ruby macro draws the layout from the kit's PCells (SG13_dev), a Python 3.11 driver runs it in batch, and the `signoff` command judges the result. The LEF abstract is written from the layout, with the antenna gate and diffusion areas of each pin taken from the netlist that `signoff extract` writes.
 
 ## Set-up
 
-The machine must provide the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The machine must provide the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice, OpenROAD (read by the LEF tests), Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
     make          # builds every listed cell and its views, then runs signoff run signoff/obpulse.toml
     make test     # runs the unit tests, then the same as make
@@ -39,7 +39,7 @@ Figures are from `make signoff` (signoff 1.6c) on the commit that added obp_dly_
 | `ruby/` | shared layout code for the macros |
 | `cells/NAME/` | schematic (`NAME.spice`) and layout macro (`NAME.rb`) of each cell |
 | `cells/cells.toml` | pin directions and function of each cell |
-| `obpulse/` | Python drivers: `build`, `lef`, `schematic`, `pcell_grid` |
+| `obpulse/` | Python drivers: `build`, `lef`, `row` (the one reader of `tech/row.toml`), `schematic`, `pcell_grid` |
 | `views/` | committed LEF, compared with the rebuilt one by sign-off |
 | `signoff/` | `obpulse.toml`, the locked `obpulse.limits.toml`, and `pending` |
 | `tests/` | pytest files, `cases/` (inputs written here), `fixtures/` (files from elsewhere) |
