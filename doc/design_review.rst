@@ -1,9 +1,9 @@
 Design review
 =============
 
-The obpulse architecture, the plan for this library, went through two reviews. The first was made from the requirements and the plan alone, by reviews that had no part in the plan, each hunting one kind of failure across the whole design (ordinary operation, limits and errors, budgets). Every finding was checked against the plan and the kit's files, as set out in "Design review of the plan". The second review found two more cases by reading the plan and the specification, and each was checked with a schematic sketch in ngspice.
+The obpulse architecture, the plan for this library, went through three reviews. The first was made from the requirements and the plan alone, by reviews that had no part in the plan, each hunting one kind of failure across the whole design (ordinary operation, limits and errors, budgets). Every finding was checked against the plan and the kit's files, as set out in "Design review of the plan". The second review found two more cases by reading the plan and the specification, and each was checked with a schematic sketch in ngspice. The third review covered the changes made after the first landing (rows T1 to T5). It ran OpenSTA 3.1.0 on Liberty variants of a pulse generator clocking two sg13g2_dlhrq_1, and ngspice sketches at both corners.
 
-The plan was changed for every finding of the first review, and the fixes for S1 and S2 are open items. The delay cell obp_dly_1 is the only part built so far, with its layout and the sign-off of its drawing checks, so almost every row below is covered by a later step of the plan. Steps are numbered as in the obpulse architecture, section "Order of work", and the open items are listed in signoff/pending.
+The plan was changed for every finding. The fixes for S1, S2 and T1 to T4 are open items, and T5 is covered by the LEF writer's tests. The delay cell obp_dly_1 is the only part built so far, with its layout and the sign-off of its drawing checks, so almost every row below is covered by a later step of the plan. Steps are numbered as in the obpulse architecture, section "Order of work", and the open items are listed in signoff/pending.
 
 Findings
 --------
@@ -87,5 +87,30 @@ Findings
      - high
      - Every flop has a non-inverting delay between its data input and the inverter that drives the transmission gate, sized so that the hold-bound row passes at both corners and counted in setup, area and energy. In the same deck, sg13g2_buf_1 in that place brought the hold to 105 ps, 40 ps inside the bound.
      - runs/review/pfrq_hold.sp (schematic, typical corner), and the hold-bound row with the delay before the D inverter (bench:hold_bound) of obp_pfrq_1 (steps 6 and 7) and of every later flop.
+   * - T1
+     - The max_capacitance target of the pulse generator counted the average GATE capacitance of sg13g2_dlhrq_1 (2.19 fF). OpenSTA counts the top of its rise_capacitance_range (2.81 fF), so eight latches with 16 fF of wiring came to 38.5 fF and OpenSTA reported a max_capacitance violation of 4.5 fF.
+     - medium
+     - Each GATE pin is budgeted at 2.81 fF, so the target load is 39 fF for obp_pgen_1 and 78 fF for obp_pgen_2. P nets are marked dont_touch in every flow.
+     - The load rows of the obp_pgen_1 bench at the max_capacitance written to Liberty (bench:pulse_width_load, step 4).
+   * - T2
+     - OpenSTA timed a latch clocked by P as open from P rising to P falling only with pulse_clock, a positive_unate combinational_rise arc, a negative_unate combinational_fall arc and a propagated clock. Any other form dropped the setup check, took a zero-width pulse or opened the latch for half the period. With a 30 ps pulse it made no minimum pulse width check, where sg13g2_dlhrq_1 needs 79.8 ps.
+     - medium
+     - Liberty of every pulse generator uses that arc form, and blocks time P as a propagated clock. Every block that uses obp_pgen_1 gets its own check of the P fall less P rise arrival at each GATE pin against the lower end of the pulse width window.
+     - The OpenSTA report of step 4, and the pulse width check of the routed exerciser (step 9).
+   * - T3
+     - With t_write taken as the bench defines it (D at the Liberty setup time), hold met its bound by 14 ps at one CLK slew. At 329.4 ps CLK slew the pulser delay grows by about 89 ps at the typical corner (112 ps at the slow corner), so hold at that slew against clock-to-Q at 18.6 ps was about 68 ps over.
+     - high
+     - The hold-bound row pairs hold and clock-to-Q at the same CLK slew, at each end of the slew range, at both corners. A CLK slew mismatch between neighbouring flops counts as skew inside the 30 ps. The data delay is sized against these pairs, and its setup cost at the slow corner is counted.
+     - The hold-bound row of every flop (bench:hold_bound, steps 6 and 7).
+   * - T4
+     - A deck with a 1 V source on P and 1 kOhm from each of P and p to ground read v(p) = 1.000 V and drew 2.0 mA, so ngspice treats the two names as one node and a probe of p silently reads P.
+     - medium
+     - The inner node is named pint in every netlist, label and bench of a pulser.
+     - A test that refuses two probe names that differ only in case, and the bench rows that probe the inner node, both added with obp_pgen_1 (step 4).
+   * - T5
+     - signoff runs no antenna rules and its lef check covers size, site, rails, pins and obstructions only, so antenna figures off by a factor of 2 would pass every run.
+     - low
+     - The LEF writer takes ANTENNAGATEAREA and ANTENNADIFFAREA from the netlist that ``signoff extract`` writes from the layout. Its area code is run on the kit's sg13g2_inv_1 and sg13g2_dfrbpq_1 and must give every gate and diffusion area of the kit's LEF.
+     - tests/test_lef.py, in place now: the kit's two cells within 1 % (sg13g2_inv_1: 0.2418 and 0.6324 um2), obp_dly_1 against a calculation from its drawn devices, and OpenROAD reading the LEF without a warning. check_antennas on the routed exerciser follows in step 9.
 
 The sketches for S1 and S2 use near-minimum devices and the kit's gate cells without wiring, at the typical corner (tt, 1.2 V, 25 C) only, and their sizes were written into the decks rather than found by the sizing loop. MFB was sized so that the sketched flop has a write margin of 1.50, which is the most favourable pulse for the hold bound. The slow corner, the extracted netlists and a latch receiving a reduced-swing pulse were not simulated. The decks, the command that runs them and the full figures are in runs/review/README.md.
