@@ -28,6 +28,9 @@ def parameters(cell, root=REPO, build=None, row_path=ROW):
     circuit = schematic.read(cell_dir(cell, root) / f"{cell}.spice", cell)
     devices = {}
     for device in circuit.devices:
+        # the macros draw ng fingers of one device, so a multiplier would be dropped from the layout
+        if device.m != 1:
+            raise BuildError(f"{cell}/{device.name}: m={device.m}; give the size as ng fingers")
         pcell_grid.check(device.w, device.l, device.ng, name=f"{cell}/{device.name}")
         devices[device.name] = {"model": device.model, "w": device.w, "l": device.l, "ng": device.ng}
     return {

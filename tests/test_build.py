@@ -26,10 +26,9 @@ def edit_schematic(tree, old, new):
     path.write_text(text.replace(old, new))
 
 
-def test_cell_is_drawn(tree):
-    gds = build.build(CELL, root=tree, build_dir=tree / "build")
+def test_cell_is_drawn(drawn_tree):
     layout = db.Layout()
-    layout.read(str(gds))
+    layout.read(str(drawn_tree / "build" / "gds" / f"{CELL}.gds"))
     assert [c.name for c in layout.top_cells()] == [CELL]
 
 
@@ -48,6 +47,12 @@ def test_undrawn_device_stops_the_build(tree):
 def test_unknown_model_is_refused(tree):
     edit_schematic(tree, "XMNF po y no VSS sg13_lv_nmos", "XMNF po y no VSS sg13_lv_nfet")
     with pytest.raises(schematic.SchematicError, match="sg13_lv_nfet"):
+        build.parameters(CELL, root=tree)
+
+
+def test_multiplier_is_refused(tree):
+    edit_schematic(tree, "w=0.16u l=0.255u ng=1", "w=0.16u l=0.255u ng=1 m=2")
+    with pytest.raises(build.BuildError, match="MPT: m=2"):
         build.parameters(CELL, root=tree)
 
 

@@ -1,13 +1,12 @@
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from obpulse import build as cell_build, lef
+from obpulse import lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "lef"
@@ -206,11 +205,8 @@ def test_areas_match_the_kit_lef(kit_extraction, cell):
 # the delay cell, drawn and extracted in a copy of the tree
 
 @pytest.fixture(scope="module")
-def delay_cell_lef(tmp_path_factory):
-    tree = tmp_path_factory.mktemp("tree")
-    for folder in ("ruby", "cells", "signoff", "tech"):
-        shutil.copytree(ROOT / folder, tree / folder)
-    cell_build.build(DELAY_CELL, root=tree, build_dir=tree / "build")
+def delay_cell_lef(drawn_tree):
+    tree = drawn_tree
     done = subprocess.run(["signoff", "extract", "signoff/obpulse.toml", DELAY_CELL, "--out", "build/log"],
                           cwd=tree, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
