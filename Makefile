@@ -4,12 +4,18 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+COMPARE_obp_dly_1 := sg13g2_dlygate4sd3_1
+
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHAR := $(foreach cell,$(CELLS),$(CORNERS:%=build/char/$(cell)/%.json))
+LIBS := $(CORNERS:%=build/lib/obp_%.lib)
+DATASHEETS := $(CELLS:%=build/doc/cells/%.md)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds lef extract signoff pending unit test views clean
+.PHONY: all gds lef extract char lib verilog datasheet check-char signoff pending unit test views clean
 
 all: signoff
 
@@ -37,7 +43,33 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	$(call stage,$(SIGNOFF) extract signoff/obpulse.toml $* --out build/signoff/extract-$*,extraction $*)
 
-signoff: $(GDS) build/lef/obp.lef
+char: $(CHAR)
+
+# each characterisation runs its own pool of single-thread ngspice processes over every core
+build/char/%.json: build/extracted/$$(firstword $$(subst /, ,$$*)).spice build/lef/obp.lef cells/cells.toml obpulse/characterise.py obpulse/spice.py obpulse/measure.py | $(VENV)
+	$(call stage,$(PYTHON) -m obpulse.characterise $(firstword $(subst /, ,$*)) --corner $(notdir $*),characterisation $*)
+
+check-char: $(CHAR) | $(VENV)
+	$(call stage,$(PYTHON) -m pytest -q tests/results,characterisation checks)
+
+lib: $(LIBS)
+
+build/lib/obp_%.lib: $(CELLS:%=build/char/%/$$*.json) obpulse/liberty.py | $(VENV)
+	@mkdir -p $(dir $@)
+	$(call stage,$(PYTHON) -m obpulse.liberty --corner $* --out $@ $(CELLS:%=build/char/%/$*.json),liberty $*)
+
+verilog: build/verilog/obp.v
+
+build/verilog/obp.v: build/lib/obp_typ_1p20V_25C.lib obpulse/verilog.py | $(VENV)
+	@mkdir -p $(dir $@)
+	$(call stage,$(PYTHON) -m obpulse.verilog --out $@ $<,verilog)
+
+datasheet: $(DATASHEETS)
+
+build/doc/cells/%.md: $$(foreach corner,$$(CORNERS),build/char/$$*/$$(corner).json) cells/cells.toml obpulse/datasheet.py | $(VENV)
+	$(call stage,$(PYTHON) -m obpulse.datasheet --out build/doc/cells $* --char build/char --compare $(COMPARE_$*) --cells cells/cells.toml,datasheet $*)
+
+signoff: $(GDS) build/lef/obp.lef $(LIBS) build/verilog/obp.v $(DATASHEETS) check-char
 	$(call stage,$(SIGNOFF) run signoff/obpulse.toml,signoff)
 	@$(MAKE) --no-print-directory pending
 
@@ -46,13 +78,17 @@ pending:
 	@sed 's/^/  /' signoff/pending
 
 unit: | $(VENV)
-	$(call stage,$(PYTHON) -m pytest -q tests,unit tests)
+	$(call stage,$(PYTHON) -m pytest -q tests --ignore=tests/results,unit tests)
 
 test: unit
 	$(MAKE) all
 
-views: build/lef/obp.lef
+views: build/lef/obp.lef $(LIBS) build/verilog/obp.v $(DATASHEETS)
+	mkdir -p views/lib views/verilog doc/cells
 	cp build/lef/obp.lef views/lef/obp.lef
+	cp $(LIBS) views/lib/
+	cp build/verilog/obp.v views/verilog/obp.v
+	cp build/doc/cells/* doc/cells/
 
 clean:
-	rm -rf build/gds build/lef build/params build/signoff build/extracted
+	rm -rf build/gds build/lef build/params build/signoff build/extracted build/char build/lib build/verilog build/doc

@@ -1,0 +1,18 @@
+// written by obpulse.verilog from the Liberty library obp_typ_1p20V_25C
+// specify values from Liberty tables are entries, not interpolated, at input slew 0.0186 ns
+// (the least in the library) and at each table's load index nearest 0.0234 pF (here 0.0234 pF)
+// ports are inputs first, unlike the kit's models, so cells are connected by name
+`timescale 1ns/1ps
+
+`celldefine
+module obp_dly_1 (A, X);
+  input A;
+  output X;
+
+  buf (X, A);
+
+  specify
+    (A => X) = (0.651348, 1.13348);
+  endspecify
+endmodule
+`endcelldefine
