@@ -46,6 +46,10 @@ class Cell:
     outputs: tuple[str, ...]
     functions: dict
     max_capacitance: float = 0.3
+    ff: dict | None = None
+
+    def state_names(self):
+        return ("IQ", "IQN") if self.ff else ()
 
 
 def evaluate(expression, values):
@@ -129,9 +133,17 @@ def load_cell(path, name):
         raise CharError(f"{path}: [{name}] needs inputs, outputs and function ({error})") from None
     if set(functions) != set(outputs):
         raise CharError(f"{path}: [{name}] functions are given for {sorted(functions)}, outputs are {sorted(outputs)}")
+    ff = entry.get("ff")
+    if ff is not None:
+        if not isinstance(ff, dict) or set(ff) - {"clocked_on", "next_state", "clear", "preset"} \
+                or not {"clocked_on", "next_state"} <= set(ff):
+            raise CharError(f"{path}: [{name}] ff needs clocked_on and next_state, and may have clear and preset")
+        for key, expression in ff.items():
+            evaluate(expression, dict.fromkeys(inputs, 0))
+    cell = Cell(name, inputs, outputs, functions, float(entry.get("max_capacitance", 0.3)), ff)
     for expression in functions.values():
-        evaluate(expression, dict.fromkeys(inputs, 0))
-    return Cell(name, inputs, outputs, functions, float(entry.get("max_capacitance", 0.3)))
+        evaluate(expression, dict.fromkeys(inputs + cell.state_names(), 0))
+    return cell
 
 
 def states(cell):
@@ -149,12 +161,15 @@ class Arc:
     related_pin: str
     sense: str
     side: tuple
+    kind: str = "combinational"
 
 
 def arcs(cell):
     """Every input-to-output arc with the side states that let it through."""
     found = []
     for output, expression in cell.functions.items():
+        if any(re.search(rf"\b{name}\b", expression) for name in cell.state_names()):
+            continue
         for related in cell.inputs:
             senses = {}
             others = [pin for pin in cell.inputs if pin != related]
@@ -205,14 +220,16 @@ class Bench:
         if missing:
             raise CharError(f"{netlist}: {cell.name} has no port {', '.join(missing)}")
 
-    def deck(self, title, sources, loads, analysis, probes):
-        vdd = self.corner.vdd
-        body = [f"Xdut {' '.join(self.ports)} {self.cell.name}", f"Vvdd VDD 0 {vdd:g}", "Vvss VSS 0 0"]
+    def body(self, sources, loads):
+        body = [f"Xdut {' '.join(self.ports)} {self.cell.name}", f"Vvdd VDD 0 {self.corner.vdd:g}", "Vvss VSS 0 0"]
         for pin, source in sources.items():
             body.append(f"Vpin_{pin} {pin} 0 {source}")
         for pin, load in loads.items():
             body.append(f"Cload_{pin} {pin} 0 {load:g}p")
-        return spice.deck(title, self.corner, self.netlist, body, analysis, probes)
+        return body
+
+    def deck(self, title, sources, loads, analysis, probes):
+        return spice.deck(title, self.corner, self.netlist, self.body(sources, loads), analysis, probes)
 
     def level(self, bit):
         return self.corner.vdd if bit else 0.0
@@ -320,12 +337,16 @@ def measure_leakage(bench, state, result):
 
 # grid
 
-def bends(measured, neighbours, position, tables=("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def bends(measured, neighbours, position):
     """Largest miss of linear interpolation between two neighbour points, over the delay and slew tables."""
     (low_x, low), (high_x, high) = neighbours
     share = (position - low_x) / (high_x - low_x)
     worst = 0.0
-    for name in tables:
+    for name in (name for name in TIMING_TABLES if name in measured):
         guess = low[name] + share * (high[name] - low[name])
         miss = abs(measured[name] - guess)
         if miss > max(BEND_RELATIVE * abs(measured[name]), BEND_ABSOLUTE):
@@ -345,6 +366,7 @@ class Characteriser:
         self.folder, self.workers = Path(folder), workers
         self.bench = Bench(cell, corner, self.netlist, subckt_ports(self.netlist, cell.name))
         self.decks, self.counts, self.seconds = {}, {}, {}
+        self.constraints, self.pulse_widths, self.sequential = [], [], None
 
     def batch(self, kind, jobs):
         """Run (name, text) jobs in their own folders; keep one deck of each kind for the record."""
@@ -375,16 +397,23 @@ class Characteriser:
         results = self.batch("capacitance", jobs)
         return {pin: measure_capacitance(self.bench, pin, result, times) for (pin, times), result in zip(keys, results)}
 
+    def job(self, point):
+        """Deck of one grid point and what its measurement needs to know."""
+        return delay_deck(self.bench, point)
+
+    def measure_point(self, point, result, context, leakage):
+        return measure_delay(self.bench, point, result, context, leakage)
+
     def points(self, points, leakage):
-        jobs, times = [], []
+        jobs, contexts = [], []
         for point in points:
-            text, moments = delay_deck(self.bench, point)
+            text, context = self.job(point)
             side = "_".join(f"{pin}{bit}" for pin, bit in point.side)
             jobs.append((f"delay_{point.arc.related_pin}_{point.arc.pin}_{side}_{point.slew:g}_{point.load:g}", text))
-            times.append(moments)
+            contexts.append(context)
         results = self.batch("delay", jobs)
-        return {point: measure_delay(self.bench, point, result, moments, leakage)
-                for point, result, moments in zip(points, results, times)}
+        return {point: self.measure_point(point, result, context, leakage)
+                for point, result, context in zip(points, results, contexts)}
 
     def slowest_side(self, arc, leakage):
         if len(arc.side) == 1:
@@ -401,11 +430,11 @@ class Characteriser:
         base_loads = [load for load in BASE_LOADS if load in loads]
         if len(base_loads) < 2:
             raise CharError(f"{self.cell.name}: max_capacitance {self.cell.max_capacitance:g} pF leaves too few loads")
-        extra_slews = [slew for slew in SLEWS if slew not in BASE_SLEWS]
+        base_slews, extra_slews = self.slew_grid(arc)
         extra_loads = [load for load in loads if load not in base_loads]
-        first = [Point(arc, side, slew, load) for slew, load in itertools.product(BASE_SLEWS, base_loads)]
+        first = [Point(arc, side, slew, load) for slew, load in itertools.product(base_slews, base_loads)]
         first += [Point(arc, side, slew, load) for slew, load in itertools.product(extra_slews, base_loads)]
-        first += [Point(arc, side, slew, load) for slew, load in itertools.product(BASE_SLEWS, extra_loads)]
+        first += [Point(arc, side, slew, load) for slew, load in itertools.product(base_slews, extra_loads)]
         figures = self.points(first, leakage)
 
         def at(slew, load):
@@ -413,7 +442,7 @@ class Characteriser:
 
         kept_slews, kept_loads, record = [], [], []
         for slew in extra_slews:
-            low, high = between(BASE_SLEWS, slew)
+            low, high = between(base_slews, slew)
             miss = max(bends(at(slew, load), ((low, at(low, load)), (high, at(high, load))), slew)
                        for load in base_loads)
             record.append({"index": "slew", "value": slew, "miss": round(miss, 6), "kept": miss > 0})
@@ -422,29 +451,40 @@ class Characteriser:
         for load in extra_loads:
             low, high = between(base_loads, load)
             miss = max(bends(at(slew, load), ((low, at(slew, low)), (high, at(slew, high))), load)
-                       for slew in BASE_SLEWS)
+                       for slew in base_slews)
             record.append({"index": "load", "value": load, "miss": round(miss, 6), "kept": miss > 0})
             if miss > 0:
                 kept_loads.append(load)
-        index_1 = sorted(BASE_SLEWS + tuple(kept_slews))
+        index_1 = sorted(tuple(base_slews) + tuple(kept_slews))
         index_2 = sorted(base_loads + kept_loads)
         figures.update(self.points([Point(arc, side, slew, load) for slew, load in itertools.product(kept_slews, kept_loads)],
                                    leakage))
-        tables = {name: [[round(at(slew, load)[name], 7) for load in index_2] for slew in index_1]
-                  for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        names = [name for name in TIMING_TABLES + POWER_TABLES if name in at(index_1[0], index_2[0])]
+        tables = {name: [[round(at(slew, load)[name], 7) for load in index_2] for slew in index_1] for name in names}
         return side, index_1, index_2, tables, record
+
+    def arcs(self):
+        return arcs(self.cell)
+
+    def slew_grid(self, arc):
+        """Base input slews of an arc, and the other index points that are tried for bends."""
+        return BASE_SLEWS, tuple(slew for slew in SLEWS if slew not in BASE_SLEWS)
+
+    def max_transition(self, pin):
+        return SLEWS[-1]
 
     def run(self):
         leakage = self.leakage()
         capacitance = self.capacitance()
         timing, power, bend_record = [], [], []
-        for arc in arcs(self.cell):
+        for arc in self.arcs():
             side, index_1, index_2, tables, record = self.arc_tables(arc, leakage)
             common = {"pin": arc.pin, "related_pin": arc.related_pin, "when": None,
                       "index_1": index_1, "index_2": index_2}
-            timing.append({**common, "timing_type": "combinational", "timing_sense": arc.sense,
-                           **{name: tables[name] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
-            power.append({**common, "rise_power": tables["rise_power"], "fall_power": tables["fall_power"]})
+            timing.append({**common, "timing_type": arc.kind, "timing_sense": arc.sense,
+                           **{name: tables[name] for name in TIMING_TABLES if name in tables}})
+            if all(name in tables for name in POWER_TABLES):
+                power.append({**common, **{name: tables[name] for name in POWER_TABLES}})
             bend_record.append({"pin": arc.pin, "related_pin": arc.related_pin,
                                 "side_state": when(dict(side)) if side else "", "candidates": record})
         return leakage, capacitance, timing, power, bend_record
@@ -456,12 +496,16 @@ def characterise(cell, corner, netlist, lef, folder, workers=None):
         raise CharError(f"netlist {netlist} is missing: run signoff extract signoff/obpulse.toml {cell.name} first")
     digest = hashlib.sha256(netlist.read_bytes()).hexdigest()
     ngspice = spice.version()
-    characteriser = Characteriser(cell, corner, netlist, folder, workers)
+    if cell.ff:
+        from obpulse.sequential import SequentialCharacteriser
+        characteriser = SequentialCharacteriser(cell, corner, netlist, folder, workers)
+    else:
+        characteriser = Characteriser(cell, corner, netlist, folder, workers)
     leakage, capacitance, timing, power, bend_record = characteriser.run()
     pins = {}
     for pin in cell.inputs:
         pins[pin] = {"direction": "input", **{key: round(value, 8) for key, value in capacitance[pin].items()},
-                     "max_transition": SLEWS[-1]}
+                     "max_transition": characteriser.max_transition(pin)}
     for pin in cell.outputs:
         pins[pin] = {"direction": "output", "function": cell.functions[pin],
                      "min_capacitance": LOADS[0], "max_capacitance": cell.max_capacitance}
@@ -480,9 +524,9 @@ def characterise(cell, corner, netlist, lef, folder, workers=None):
         "leakage": [{"when": state, "value": round(value, 4)} for state, value in leakage.items()],
         "arcs": timing,
         "power": power,
-        "constraints": [],
-        "min_pulse_width": [],
-        "sequential": None,
+        "constraints": characteriser.constraints,
+        "min_pulse_width": characteriser.pulse_widths,
+        "sequential": characteriser.sequential,
         "bends": bend_record,
         "runs": {kind: {"count": characteriser.counts[kind], "seconds": round(characteriser.seconds[kind], 2)}
                  for kind in characteriser.counts},
