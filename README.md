@@ -44,8 +44,14 @@ Thresholds and units are those of the kit's Liberty: delays at 50 %, slews from 
 | pin capacitance | charge into the pin over the swing, on a 0.0966 ns ramp with a 1 fF load |
 | leakage | power from VDD and the input sources at the DC operating point of every input state |
 | side state | for a multi-input arc, the state with the greatest delay at 0.174 ns and 39 fF |
+| clock to output (flops) | as the delay tables, on CLK slews 0.0186 to 0.3294 ns, both output edges in one run |
+| setup, hold, recovery and removal | on 3 by 3 slews (data 0.0186, 0.174, 0.6408 ns, CLK 0.0186, 0.174, 0.3294 ns), the data edge at which clock to output has grown by 10 %, from 12 trials and up to three finer runs of 6, read off the interpolated push-out curve; removal, where the output must not move, at a move of 10 % of VDD |
+| least pulse width | CLK high, CLK low and the clear or preset, by the same sweep at 18.6 ps slews, the greater over both stored values |
+| leakage (flops) | each reachable state is set by a transient, and the operating point is then solved from its final net voltages |
 
 Each run is a single-thread ngspice process in its own folder under `build/char/CELL/CORNER/runs/`, and the runs are spread over every core the process may use. The transient step is 10 ps and every measure interpolates. An ngspice error, a measure that finds no crossing, or an output that has not settled within 2 % of its rail before the next edge stops the run with a message, and nothing is written. The same netlist gives the same tables on any number of workers.
+
+A flop is named by an `ff` entry in `cells/cells.toml` (`clocked_on`, `next_state`, and `clear` or `preset` as one pin, inverted or not), and its outputs follow IQ or IQN. Its CLK pin takes slews up to 0.3294 ns and its data, clear and preset pins up to 0.6408 ns, which Liberty states as max_transition. Internal power of flops is not characterised yet. `runs/kit_flop.md` compares the characteriser with the kit's Liberty on sg13g2_dfrbpq_1.
 
 `tests/results/` holds the checks of the characterised figures that `make` runs after characterisation. One delay and one slew of each edge must equal a deck written apart from the characteriser (`tests/cases/char/second_delay.sp`, ngspice measures) within 1 %, the pin capacitance must lie within 30 % of the gate area times the oxide capacitance of the kit's model cards plus the extracted wiring, and the energy of a rise and a fall must lie within 30 % of the CV2 of the switched nodes (gate, zero-bias junction and wiring capacitance of ab, po, no, y and X).
 
@@ -74,7 +80,7 @@ These figures are copied from `doc/cells/obp_dly_1.md`, which names the characte
 | `ruby/` | shared layout code for the macros |
 | `cells/NAME/` | schematic (`NAME.spice`) and layout macro (`NAME.rb`) of each cell |
 | `cells/cells.toml` | pin directions and function of each cell |
-| `obpulse/` | Python drivers: `build`, `lef`, `row` (the one reader of `tech/row.toml`), `schematic`, `pcell_grid`, `spice` (the one ngspice runner), `measure`, `characterise`, `liberty`, `verilog`, `datasheet` |
+| `obpulse/` | Python drivers: `build`, `lef`, `row` (the one reader of `tech/row.toml`), `schematic`, `pcell_grid`, `spice` (the one ngspice runner), `measure`, `characterise`, `sequential`, `liberty`, `verilog`, `datasheet` |
 | `views/` | committed LEF, Liberty and Verilog, compared with the rebuilt ones by sign-off |
 | `signoff/` | `obpulse.toml`, the locked `obpulse.limits.toml`, and `pending` |
 | `tests/` | pytest files, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `results/` (checks of the characterised figures) |

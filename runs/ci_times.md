@@ -33,13 +33,13 @@ The whole characterisation of obp_dly_1 under `taskset -c 7` took 56 s for both 
 
 ## Estimate for the nine cells
 
-The plan counts, for the nine row cells at two corners, about 25 delay arcs and about 60 constraint tables of 9 points with three runs each. A delay arc here takes 40 runs (the 4 by 4 grid and the 24 candidate points that test for bends) and up to 9 more for the points kept. The flops are about three times larger than obp_dly_1, and a run of the extracted sg13g2_dfrbpq_1 over 20 ns with a 10 ps step took 1.7 s, which is taken here for every run of the larger cells.
+The kit's sg13g2_dfrbpq_1 was characterised at the typical corner as a stand-in for the flops (`runs/kit_flop.md`): 217 runs, 9.9 core-minutes, 120 of the runs and about 80 % of the time in the constraint sweeps (setup, hold, recovery and removal on 3 by 3 slews, and the least pulse widths). The plan's nine cells are six flops, two pulse generators and obp_dly_1.
 
-| part | runs | core-minutes |
-|---|---|---|
-| delay arcs, 25 of 45 runs | 1,125 | 32 |
-| constraint tables, 60 of 9 points with 3 runs | 1,620 | 46 |
-| leakage and capacitance, nine cells at two corners | about 300 | 3 |
-| total | about 3,000 | 81 |
+| part | core-minutes |
+|---|---|
+| six flops at two corners, 9.9 each | 119 |
+| two pulse generators at two corners, taken as obp_dly_1 | 4 |
+| obp_dly_1 at two corners | 1 |
+| total | 124 |
 
-About 81 core-minutes is 41 minutes on 2 cores, against 30 core-minutes (15 minutes on 2 cores) in the plan's budget, and it would take the whole CI run to about 69 minutes on 2 cores. So the estimate does not fit. It is a row of `signoff/pending` (`ci:characterisation_budget`) until the characterisation is brought back inside 30 core-minutes. The levers are the length of each run (a delay run now holds each edge for 4 ns plus 30 ns/pF of load, much longer than obp_dly_1 needs to settle), the candidate points that test for bends (24 runs an arc), and the number of trials per constraint run.
+About 124 core-minutes is 62 minutes on 2 cores, against 30 core-minutes (15 minutes on 2 cores) in the plan's budget, and it would take the whole CI run to about 90 minutes on 2 cores. So the estimate does not fit. It is a row of `signoff/pending` (`ci:characterisation_budget`) until the characterisation is brought back inside 30 core-minutes. The levers are the constraint sweeps (12 coarse trials and up to three finer runs of 6 for each table point, where a first guess from the neighbouring point would do with fewer), the length of each run (a delay run of obp_dly_1 holds each edge for 4 ns plus 30 ns/pF of load, much longer than it needs to settle), and the candidate points that test for bends (24 runs a combinational arc).
