@@ -46,13 +46,6 @@ class Flop:
     preset: tuple | None
     outputs: dict
 
-    def other_inputs(self, cell):
-        used = {self.clock, *self.data}
-        for role in (self.clear, self.preset):
-            if role:
-                used.add(role[0])
-        return [pin for pin in cell.inputs if pin not in used]
-
 
 def _control(expression, cell, role):
     """Pin and asserting level of a clear or preset such as !RESET_B."""

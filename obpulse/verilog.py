@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from obpulse import liberty
 from liberty.types import EscapedString
 
 LOAD_TARGET = 0.0234
@@ -263,18 +263,10 @@ def _number(value):
 
 
 def read_library(path):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise VerilogError(f"{path}: cannot read: {error.strerror}") from None
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise VerilogError(f"{path}: not a Liberty file: {error}") from None
-    if library.group_name != "library":
-        raise VerilogError(f"{path}: top group is {library.group_name}, not library")
-    return library
+        return liberty.read_library(path)
+    except liberty.LibertyError as error:
+        raise VerilogError(str(error)) from None
 
 
 def _load_scale(library):

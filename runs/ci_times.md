@@ -1,22 +1,22 @@
 # CI stage times
 
-Times of `bash .ci/run` on a clean clone of main with an empty HOME, at the commit that added the characteriser, Liberty, Verilog and the datasheet of obp_dly_1. The 2-core column was run under `taskset -c 0,1` on the same 8-core machine, so both columns come from measured runs.
+Times of `bash .ci/run` on a clean clone of main with an empty HOME, at the commit that added the flop characterisation (obp_dly_1 is the only library cell). The 2-core column was run under `taskset -c 0,1` on the same 8-core machine, so both columns come from measured runs.
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| install (apt-get, virtual environment) | 49 s | 38 s |
-| unit tests | 36 s | 33 s |
-| layout of obp_dly_1 | 4 s | 4 s |
-| extraction of obp_dly_1 (`signoff extract`) | 2 s | 1 s |
-| LEF | 0 s | 0 s |
-| characterisation of obp_dly_1, typical corner | 5 s | 11 s |
-| characterisation of obp_dly_1, slow corner | 5 s | 11 s |
-| Liberty, Verilog and datasheet | 4 s | 4 s |
-| checks of the characterised figures (`tests/results`) | 3 s | 3 s |
-| signoff run | 13 s | 26 s |
-| total | 121 s | 131 s |
+| install (apt-get, virtual environment) | 44 s | 47 s |
+| unit tests | 62 s | 112 s |
+| layout of obp_dly_1 | 4 s | 6 s |
+| extraction of obp_dly_1 (`signoff extract`) | 1 s | 2 s |
+| LEF | 1 s | 0 s |
+| characterisation of obp_dly_1, typical corner | 4 s | 14 s |
+| characterisation of obp_dly_1, slow corner | 4 s | 16 s |
+| Liberty, Verilog and datasheet | 5 s | 6 s |
+| checks of the characterised figures (`tests/results`) | 2 s | 3 s |
+| signoff run | 14 s | 39 s |
+| total | 141 s | 245 s |
 
-The install time depends mostly on the package mirrors. The unit tests draw and extract obp_dly_1 in a copy of the tree and extract two kit cells for the LEF writer's antenna tests. The routed exerciser and the scan check do not exist yet, so they have no row.
+The install time depends mostly on the package mirrors. The unit tests draw and extract obp_dly_1 in a copy of the tree, extract two kit cells for the LEF writer's antenna tests, and characterise the kit's sg13g2_dfrbpq_1 at one point of each kind. The routed exerciser and the scan check do not exist yet, so they have no row.
 
 ## Characterisation runs
 
