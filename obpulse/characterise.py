@@ -390,12 +390,16 @@ class Characteriser:
     def capacitance(self):
         jobs, keys = [], []
         for pin in self.cell.inputs:
-            side = tuple((other, 0) for other in self.cell.inputs if other != pin)
+            side = tuple((other, self.resting_level(other)) for other in self.cell.inputs if other != pin)
             text, times = capacitance_deck(self.bench, pin, side)
             jobs.append((f"capacitance_{pin}", text))
             keys.append((pin, times))
         results = self.batch("capacitance", jobs)
         return {pin: measure_capacitance(self.bench, pin, result, times) for (pin, times), result in zip(keys, results)}
+
+    def resting_level(self, pin):
+        """Level of an input while another one is ramped for its capacitance."""
+        return 0
 
     def job(self, point):
         """Deck of one grid point and what its measurement needs to know."""

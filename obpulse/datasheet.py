@@ -1,6 +1,5 @@
 import argparse
 import bisect
-import json
 import math
 import os
 import re
@@ -12,6 +11,8 @@ from xml.sax.saxutils import escape
 
 from liberty.parser import parse_liberty
 
+from obpulse import liberty
+
 REPO = Path(__file__).resolve().parent.parent
 CELLS_PATH = REPO / "cells" / "cells.toml"
 KIT = "ihp-sg13g2"
@@ -21,7 +22,6 @@ GENERATOR = "obpulse/datasheet.py"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 SLEW = 0.174
 LOADS = (0.001, 0.010, 0.039)
-UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "pW"}
 KIT_UNITS = {"time_unit": "1ns", "capacitive_load_unit": "1pf", "leakage_power_unit": "1pW",
              "voltage_unit": "1V"}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -122,22 +122,6 @@ def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
-def _get(data, key, kind, where):
-    if not isinstance(data, dict) or key not in data:
-        raise DatasheetError(f"{where}: missing key {key!r}")
-    value = data[key]
-    checks = {
-        "number": _is_number,
-        "text": lambda item: isinstance(item, str) and item != "",
-        "table": lambda item: isinstance(item, dict),
-        "list": lambda item: isinstance(item, list),
-    }
-    if not checks[kind](value):
-        raise DatasheetError(f"{where}: {key!r} must be a {'non-empty string' if kind == 'text' else kind},"
-                             f" found {value!r}")
-    return value
-
-
 def _index(values, where):
     if (not isinstance(values, list) or len(values) < 2 or not all(_is_number(value) for value in values)
             or any(later <= earlier for earlier, later in zip(values, values[1:]))):
@@ -165,75 +149,45 @@ def _one(entries, pin, related_pin, what, where):
 
 
 def read_run(path, cell, corner):
+    """Our cell's figures at one corner, from a result file as obpulse.liberty reads it."""
     path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path}: no characterisation result for {cell} at {corner}")
     try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no characterisation result for {cell} at {corner}") from None
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read: {error.strerror}") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: not valid JSON: {error}") from None
+        result = liberty.load_result(path)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
     where = str(path)
-    if not isinstance(data, dict):
-        raise DatasheetError(f"{where}: must hold a JSON object")
+    if result.cell != cell:
+        raise DatasheetError(f"{where}: holds cell {result.cell}, not {cell}")
+    if result.corner["name"] != corner:
+        raise DatasheetError(f"{where}: holds corner {result.corner['name']}, not {corner}")
+    if "`" in result.run:
+        raise DatasheetError(f"{where}: run {result.run!r} must be one line without backquotes")
 
-    found_cell = _get(data, "cell", "text", where)
-    if found_cell != cell:
-        raise DatasheetError(f"{where}: holds cell {found_cell}, not {cell}")
-    corner_data = _get(data, "corner", "table", where)
-    found_corner = _get(corner_data, "name", "text", f"{where} corner")
-    if found_corner != corner:
-        raise DatasheetError(f"{where}: holds corner {found_corner}, not {corner}")
-    units = _get(data, "units", "table", where)
-    if any(units.get(key) != unit for key, unit in UNITS.items()):
-        raise DatasheetError(f"{where}: units must be {UNITS}, found {units}")
-    run = _get(data, "run", "text", where)
-    if "`" in run or "\n" in run:
-        raise DatasheetError(f"{where}: run {run!r} must be one line without backquotes")
-    thresholds = _get(data, "thresholds", "table", where)
-    threshold_values = tuple(float(_get(thresholds, key, "number", f"{where} thresholds"))
-                             for key in ("delay", "slew_low", "slew_high"))
-
-    pins = []
-    for name, pin_data in _get(data, "pins", "table", where).items():
-        pin_where = f"{where} pin {name}"
-        direction = _get(pin_data, "direction", "text", pin_where)
-        function = _get(pin_data, "function", "text", pin_where) if "function" in pin_data else None
-        capacitances = [_get(pin_data, key, "number", pin_where) if direction == "input" else None
-                        for key in ("rise_capacitance", "fall_capacitance")]
-        pins.append(Pin(name, direction, function, *capacitances))
-
-    leakage = _get(data, "leakage", "list", where)
-    if not leakage:
-        raise DatasheetError(f"{where}: 'leakage' lists no state")
-    leakage_values = [_get(state, "value", "number", f"{where} leakage") for state in leakage]
-
-    arcs = [arc for arc in _get(data, "arcs", "list", where)
-            if isinstance(arc, dict) and arc.get("timing_type") == "combinational"]
+    pins = tuple(Pin(name, pin["direction"], pin.get("function"), pin.get("rise_capacitance"),
+                     pin.get("fall_capacitance")) for name, pin in result.pins.items())
+    arcs = [arc for arc in result.arcs if arc["timing_type"] == "combinational"]
     if len(arcs) != 1:
         raise DatasheetError(f"{where}: the datasheet covers one combinational arc, found {len(arcs)}")
-    arc = arcs[0]
-    pin = _get(arc, "pin", "text", f"{where} arc")
-    related_pin = _get(arc, "related_pin", "text", f"{where} arc")
+    pin, related_pin = arcs[0]["pin"], arcs[0]["related_pin"]
     arc = _one(arcs, pin, related_pin, "combinational arc", where)
-    power = _one(_get(data, "power", "list", where), pin, related_pin, "power", where)
+    power = _one(result.power, pin, related_pin, "power", where)
 
     tables = {}
     for entry, names, what in ((arc, DELAY_TABLES, "arc"), (power, ENERGY_TABLES, "power")):
-        entry_where = f"{where} {what} {related_pin} to {pin}"
-        slews = _index(_get(entry, "index_1", "list", entry_where), f"{entry_where} index_1")
-        loads = _index(_get(entry, "index_2", "list", entry_where), f"{entry_where} index_2")
         for name in names:
-            rows = _get(entry, name, "list", entry_where)
-            tables[name] = _table(rows, slews, loads, f"{entry_where} {name}")
+            if name not in entry["tables"]:
+                raise DatasheetError(f"{where}: {what} {related_pin} to {pin} has no {name}")
+            tables[name] = Table(tuple(entry["index_1"]), tuple(entry["index_2"]),
+                                 tuple(tuple(row) for row in entry["tables"][name]))
 
-    return Side(cell=cell, corner=corner, run=run, kit=False,
-                area=float(_get(data, "area", "number", where)),
-                leakage=sum(leakage_values) / len(leakage_values),
-                vdd=float(_get(corner_data, "vdd", "number", f"{where} corner")),
-                temperature=float(_get(corner_data, "temp", "number", f"{where} corner")),
-                thresholds=threshold_values, pins=tuple(pins), tables=tables), (pin, related_pin)
+    leakage = [state["value"] for state in result.leakage]
+    thresholds = tuple(result.thresholds[key] for key in ("delay", "slew_low", "slew_high"))
+    return Side(cell=cell, corner=corner, run=result.run, kit=False, area=result.area,
+                leakage=sum(leakage) / len(leakage), vdd=result.corner["vdd"],
+                temperature=result.corner["temp"], thresholds=thresholds, pins=pins,
+                tables=tables), (pin, related_pin)
 
 
 # kit Liberty

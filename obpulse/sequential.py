@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from obpulse import measure, spice
-from obpulse.characterise import (LOADS, SLEWS, STEP, THRESHOLDS, Arc, Characteriser, CharError, capacitance_deck, evaluate,
-                                  measure_capacitance, measure_leakage, ramp, states, when)
+from obpulse.characterise import (LOADS, SLEWS, STEP, THRESHOLDS, Arc, Characteriser, CharError, evaluate,
+                                  measure_leakage, ramp, states, when)
 from obpulse.measure import MeasureError
 
 CLOCK_INDEX = SLEWS[:4]
@@ -211,13 +211,18 @@ def hold(run, value, clock_slew, data_slew, offset=SAFE):
     run.expect(value, at, run.flop.clock, "rise")
 
 
-def recovery(run, clock_slew, control_slew, offset=SAFE):
-    """Release the clear or preset `offset` before a clock edge that stores the other value."""
+def forced_with_other_data(run, control_slew):
+    """Assert the clear or preset with the data pin at the other value; returns the trial edge."""
     pin, asserted, forced = run.control()
     start = run.start()
     run.edge(run.pin, run.data_level(1 - forced), start + run.prepare, control_slew)
     run.edge(pin, asserted, start + run.setback, control_slew)
-    at = start + run.trial
+    return pin, asserted, forced, start + run.trial
+
+
+def recovery(run, clock_slew, control_slew, offset=SAFE):
+    """Release the clear or preset `offset` before a clock edge that stores the other value."""
+    pin, asserted, forced, at = forced_with_other_data(run, control_slew)
     run.edge(pin, 1 - asserted, at - offset, control_slew)
     run.clock_pulse(at, HIGH, clock_slew)
     run.expect(1 - forced, at, run.flop.clock, "rise")
@@ -225,11 +230,7 @@ def recovery(run, clock_slew, control_slew, offset=SAFE):
 
 def removal(run, clock_slew, control_slew, offset=SAFE):
     """Release the clear or preset `offset` after a clock edge; the forced value must stay."""
-    pin, asserted, forced = run.control()
-    start = run.start()
-    run.edge(run.pin, run.data_level(1 - forced), start + run.prepare, control_slew)
-    run.edge(pin, asserted, start + run.setback, control_slew)
-    at = start + run.trial
+    pin, asserted, forced, at = forced_with_other_data(run, control_slew)
     run.clock_pulse(at, HIGH, clock_slew)
     run.edge(pin, 1 - asserted, at + offset, control_slew)
     run.expect(forced, at, run.flop.clock, "rise", mode="steady")
@@ -364,20 +365,23 @@ def failed(sweep, outcome, vdd):
     return not math.isfinite(outcome.delay) or outcome.delay > safest.delay * (1 + PUSHOUT)
 
 
-def settle(sweep, vdd):
-    """The limit from the points so far, or None with the offsets to try next."""
+def settle(sweep, vdd, coarse=False):
+    """The limit from the points so far, or None with the offsets to try next. A coarse sweep
+    is always refined once between the points around its first failure."""
     offsets = sorted(sweep.points, reverse=True)
-    outcomes_ = [sweep.points[offset] for offset in offsets]
-    try:
-        if sweep.steady:
-            return limit(offsets, None, [outcome.move for outcome in outcomes_], vdd), None
-        return limit(offsets, [outcome.delay for outcome in outcomes_]), None
-    except MeasureError as error:
-        reason = error
-    safe, unsafe = bracket(offsets, outcomes_, lambda outcome: failed(sweep, outcome, vdd))
-    if safe - unsafe <= RESOLUTION:
-        # capture fails before the output is pushed out by 10 %: the last safe point stands
-        return safe, None
+    found = [sweep.points[offset] for offset in offsets]
+    safe, unsafe = bracket(offsets, found, lambda outcome: failed(sweep, outcome, vdd))
+    reason = "a coarse sweep is refined"
+    if not coarse:
+        try:
+            if sweep.steady:
+                return limit(offsets, None, [outcome.move for outcome in found], vdd), None
+            return limit(offsets, [outcome.delay for outcome in found]), None
+        except MeasureError as error:
+            reason = error
+        if safe - unsafe <= RESOLUTION:
+            # capture fails before the output is pushed out by 10 %: the last safe point stands
+            return safe, None
     return None, (finer(safe, unsafe), reason)
 
 
@@ -518,16 +522,8 @@ class SequentialCharacteriser(Characteriser):
                 run.edge(pin, state[pin], moment, WIDTH_SLEW)
         run.window = moment + LEAKAGE_SETTLE
 
-    def capacitance(self):
-        jobs, keys = [], []
-        for pin in self.cell.inputs:
-            run = self.new_run()
-            side = tuple((other, run.waves[other].level) for other in self.cell.inputs if other != pin)
-            text, times = capacitance_deck(self.bench, pin, side)
-            jobs.append((f"capacitance_{pin}", text))
-            keys.append((pin, times))
-        results = self.batch("capacitance", jobs)
-        return {pin: measure_capacitance(self.bench, pin, result, times) for (pin, times), result in zip(keys, results)}
+    def resting_level(self, pin):
+        return self.new_run().waves[pin].level
 
     # constraints
 
@@ -548,12 +544,7 @@ class SequentialCharacteriser(Characteriser):
             for (index, offsets, run), result in zip(runs, results):
                 sweep = sweeps[index]
                 sweep.points.update(zip(offsets, outcomes(run, result)))
-                value, more = settle(sweep, vdd)
-                if round_ == 0 and more is None:
-                    safe, unsafe = bracket(sorted(sweep.points, reverse=True),
-                                           [sweep.points[offset] for offset in sorted(sweep.points, reverse=True)],
-                                           lambda outcome, sweep=sweep: failed(sweep, outcome, vdd))
-                    more = (finer(safe, unsafe), None)
+                value, more = settle(sweep, vdd, coarse=round_ == 0)
                 if more is None:
                     sweep.value = value
                 elif round_ == ROUNDS:

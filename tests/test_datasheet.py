@@ -211,12 +211,12 @@ def test_garbled_run_is_refused(char, tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data.pop("run"), "missing key 'run'"),
-    (lambda data: data.update(area="large"), "'area' must be a number"),
-    (lambda data: data["arcs"][0]["cell_fall"][1].pop(), "cell_fall: row 1 must hold 4 numbers"),
-    (lambda data: data["power"][0]["rise_power"].pop(), "rise_power: needs 5 rows"),
-    (lambda data: data["arcs"][0]["index_2"].reverse(), "index must be a rising list"),
-    (lambda data: data["units"].update(time="ps"), "units must be"),
-    (lambda data: data.update(leakage=[]), "'leakage' lists no state"),
+    (lambda data: data.update(area="large"), r"area: expected a number"),
+    (lambda data: data["arcs"][0]["cell_fall"][1].pop(), r"cell_fall\[1\]: ragged table"),
+    (lambda data: data["power"][0]["rise_power"].pop(), "rise_power: 4 rows for 5 index_1 values"),
+    (lambda data: data["arcs"][0]["index_2"].reverse(), "index_2: not strictly increasing"),
+    (lambda data: data["units"].update(time="ps"), "the library is written in ns"),
+    (lambda data: data.update(leakage=[]), "leakage: no states"),
     (lambda data: data.update(power=[]), "needs one power entry from A to X"),
 ])
 def test_malformed_run_is_refused(char, tmp_path, change, message):
