@@ -3,6 +3,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -53,17 +54,43 @@ def klayout_env():
     return env
 
 
-def run_macro(macro, params_path, timeout=300):
-    command = ["klayout", "-zz", "-r", str(macro), "-rd", f"params={params_path}"]
-    try:
-        done = subprocess.run(command, env=klayout_env(), capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise BuildError("klayout is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BuildError(f"{macro} ran past {timeout} s") from None
+def run_macro(macro, params_path=None, timeout=300, variables=None):
+    variables = dict(variables or {})
+    if params_path is not None:
+        variables["params"] = params_path
+    command = ["klayout", "-zz", "-r", str(macro)]
+    for name, value in variables.items():
+        command += ["-rd", f"{name}={value}"]
+    # the kit's pcell library writes scratch files of fixed names into TMPDIR, so runs side by side
+    # under make -j would overwrite each other's
+    with tempfile.TemporaryDirectory(prefix="obp-klayout-") as scratch:
+        try:
+            done = subprocess.run(command, env=dict(klayout_env(), TMPDIR=scratch), capture_output=True, text=True,
+                                  timeout=timeout)
+        except FileNotFoundError:
+            raise BuildError("klayout is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise BuildError(f"{macro} ran past {timeout} s") from None
     if done.returncode != 0:
         raise BuildError(f"{macro} failed:\n{done.stdout}{done.stderr}")
     return done
+
+
+def draw_devices(requests, folder):
+    """Draw each {kind, w, l, ng} with the kit's pcell and read back its gates (width along the
+    channel, length) and its source and drain pads (area, perimeter), in um."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes, answers = folder / "sizes.json", folder / "drawn.json"
+    sizes.write_text(json.dumps(list(requests)))
+    answers.unlink(missing_ok=True)
+    run_macro(REPO / "obpulse" / "pcell_probe.py", variables={"sizes": sizes, "out": answers})
+    if not answers.is_file():
+        raise BuildError(f"the pcell probe wrote no {answers}")
+    found = json.loads(answers.read_text())
+    if len(found) != len(requests):
+        raise BuildError(f"the pcell probe answered {len(found)} of {len(requests)} sizes")
+    return found
 
 
 def check_layout(params):

@@ -49,3 +49,36 @@ def decode(w, l, ng=1):
     grid = NARROW_GRID if finger < NARROW_FINGER else GRID
     finger = math.ceil(finger / grid - 1e-9) * grid
     return round(finger * ng / NM, 3), round(length / NM, 3)
+
+
+# diffusion of the kit's mos pcell, read from drawn devices (tests/test_pcell_grid.py redraws it)
+CONTACT_PAD = 0.09
+NARROW_NECK = 0.07
+NARROW_PERIMETER = 1.34
+END_LENGTH = 0.34
+INNER_LENGTH = 0.38
+
+
+def _pad(finger, inner):
+    """Area (um2) and perimeter (um) of one source or drain region of a finger."""
+    if finger * NM < NARROW_FINGER:
+        # under 0.3 um the pcell widens each pad to hold its contact, and an inner pad gets a neck on both sides
+        necks = 2 if inner else 1
+        return CONTACT_PAD + necks * NARROW_NECK * finger, NARROW_PERIMETER + (necks - 1) * 2 * NARROW_NECK
+    length = INNER_LENGTH if inner else END_LENGTH
+    return length * finger, 2 * (length + finger)
+
+
+def diffusion(w, ng=1):
+    """Drain and source areas and perimeters of a device as the pcell draws it, as
+    (ad, as, pd, ps) in um2 and um. Pads alternate source and drain from the first."""
+    if problems(w, 0.13, ng):
+        raise GridError(f"w={w} ng={ng}: " + "; ".join(problems(w, 0.13, ng)))
+    finger = w / ng
+    totals = {"s": [0.0, 0.0], "d": [0.0, 0.0]}
+    for index in range(ng + 1):
+        area, perimeter = _pad(finger, 0 < index < ng)
+        side = totals["s" if index % 2 == 0 else "d"]
+        side[0] += area
+        side[1] += perimeter
+    return (round(totals["d"][0], 6), round(totals["s"][0], 6), round(totals["d"][1], 6), round(totals["s"][1], 6))

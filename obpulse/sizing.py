@@ -1,0 +1,675 @@
+import argparse
+import hashlib
+import math
+import os
+import queue
+import re
+import sys
+import time
+import tomllib
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import NonlinearConstraint, differential_evolution
+
+from obpulse import measure, pcell_grid, safeguards, schematic, spice
+from obpulse.measure import MeasureError
+from obpulse.spice import SpiceError
+
+REPO = Path(__file__).resolve().parent.parent
+CORNER = "typ_1p20V_25C"
+T_MAX = {"delay": 2.0, "pulse": 1.0}
+STEP = "5p"
+THRESHOLD = 0.5
+SLEW_SPAN = 0.6
+
+# bulk disturbance, in ns and V
+BULK_STEP = 0.2
+BULK_EDGE = 0.05
+BULK_HOLD = 0.5
+BULK_GAP = 0.3
+
+FAILED = 1e6
+CONSTRAINTS = 6
+KINDS = ("ngspice", "measure")
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Variable:
+    device: str
+    quantity: str
+    low: float
+    high: float
+
+
+@dataclass
+class Setup:
+    cell: str
+    kind: str
+    input: str
+    output: str
+    sense: str
+    target: float
+    slew: float
+    load: float
+    tolerance: float
+    seed: int
+    population: int
+    generations: int
+    variables: tuple
+    finger: float | None = None
+    fingers: dict = field(default_factory=dict)
+
+
+def load_setup(path, cell):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    try:
+        kind = data["kind"]
+        if kind not in T_MAX:
+            raise SizingError(f"{path}: kind must be one of {', '.join(T_MAX)}, not {kind!r}")
+        sense = data.get("sense", "positive")
+        if sense not in ("positive", "negative"):
+            raise SizingError(f"{path}: sense must be positive or negative, not {sense!r}")
+        variables, fingers = [], {}
+        for device, ranges in data["devices"].items():
+            if "ng" in ranges:
+                fingers[device] = int(ranges["ng"])
+                if fingers[device] < 1 or fingers[device] != ranges["ng"]:
+                    raise SizingError(f"{path}: {device} ng must be a whole number of at least 1")
+            for quantity in ("w", "l"):
+                low, high = (float(value) for value in ranges[quantity])
+                if not 0 < low < high:
+                    raise SizingError(f"{path}: {device} {quantity} range {low} to {high} is not a rising pair")
+                variables.append(Variable(device, quantity, low, high))
+        setup = Setup(cell, kind, data["input"], data["output"], sense, float(data["target"]), float(data["slew"]),
+                      float(data["load"]), float(data["tolerance"]), int(data["seed"]), int(data["population"]),
+                      int(data["generations"]), tuple(variables), data.get("finger"), fingers)
+        if setup.finger is not None and not setup.finger * 1000 >= pcell_grid.MIN_FINGER:
+            raise SizingError(f"{path}: finger {setup.finger} um is below the pcell's {pcell_grid.MIN_FINGER / 1000} um")
+    except KeyError as error:
+        raise SizingError(f"{path}: no {error}") from None
+    except (TypeError, ValueError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    if setup.population < 1 or setup.generations < 1:
+        raise SizingError(f"{path}: population and generations must be whole numbers of at least 1")
+    return setup
+
+
+# candidate netlist
+
+def bounds(setup):
+    """The loop searches the logarithm of each size, because lengths span more than a decade."""
+    return [(np.log(v.low), np.log(v.high)) for v in setup.variables]
+
+
+def decode(setup, circuit, vector):
+    """(w, l, ng) of every device for one candidate, each put on the pcell grid. A sized device keeps
+    the finger count that the setup gives it, or else is split into the fewest fingers no wider than
+    the setup's finger, where it gives one."""
+    values = {(v.device, v.quantity): float(np.exp(x)) for v, x in zip(setup.variables, vector)}
+    sized = {v.device for v in setup.variables}
+    sizes = {}
+    for device in circuit.devices:
+        w = values.get((device.name, "w"), device.w)
+        l = values.get((device.name, "l"), device.l)
+        ng = device.ng
+        if device.name in setup.fingers:
+            ng = setup.fingers[device.name]
+        elif device.name in sized and setup.finger:
+            ng = max(1, math.ceil(w / setup.finger - 1e-9))
+        w, l = pcell_grid.decode(w, l, ng)
+        sizes[device.name] = (w, l, ng)
+    return sizes
+
+
+def wiring(path, circuit):
+    """Wiring capacitors of an extracted netlist of the cell, or of a study variant of it, as (name,
+    net, net, farad). The subcircuit of the cell's name is read, else the file's only one; each net
+    must be one of the schematic's."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: {error.strerror}; extract the cell first") from None
+    nets = set(circuit.ports) | set(inner_nets(circuit))
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1]
+            found[current] = []
+        elif head == ".ends":
+            current = None
+        elif current and head.startswith("c"):
+            if len(words) != 4:
+                raise SizingError(f"{path}: unreadable capacitor line {line!r}")
+            unknown = [net for net in words[1:3] if net not in nets]
+            if unknown:
+                raise SizingError(f"{path}: {words[0]} is on {', '.join(unknown)}, which the schematic of "
+                                  f"{circuit.name} does not have")
+            try:
+                found[current].append((words[0], words[1], words[2], schematic.number(words[3])))
+            except schematic.SchematicError as error:
+                raise SizingError(f"{path}: {error}") from None
+    if circuit.name in found:
+        capacitors = found[circuit.name]
+    elif len(found) == 1:
+        capacitors = next(iter(found.values()))
+    else:
+        raise SizingError(f"{path}: no subcircuit {circuit.name}, and {len(found)} others")
+    if not capacitors:
+        raise SizingError(f"{path}: no wiring capacitors of {circuit.name}")
+    return capacitors
+
+
+def netlist(circuit, sizes, name, capacitors=()):
+    """The schematic with the candidate's sizes, pcell diffusion and each bulk on its own port: NW
+    for the PMOS bulks and SUB for the NMOS bulks, so the well and the substrate can be stepped.
+    With the layout's wiring capacitors, the devices take the kit's post-layout option, as in an
+    extracted netlist, because its pre-layout option adds an estimate of the same parasitics."""
+    layout = " pre_layout=0" if capacitors else ""
+    lines = [f".subckt {name} {' '.join(circuit.ports)} NW SUB"]
+    for device in circuit.devices:
+        drain, gate, source, bulk = device.nets
+        expected = "VDD" if device.model.endswith("pmos") else "VSS"
+        if bulk != expected:
+            raise SizingError(f"{circuit.name}/{device.name}: bulk on {bulk}, where the sizing bench expects {expected}")
+        w, l, ng = sizes[device.name]
+        ad, as_, pd, ps = pcell_grid.diffusion(w, ng)
+        well = "NW" if expected == "VDD" else "SUB"
+        lines.append(f"X{device.name} {drain} {gate} {source} {well} {device.model} w={w:g}u l={l:g}u ng={ng} "
+                     f"ad={ad:g}p as={as_:g}p pd={pd:g}u ps={ps:g}u{layout}")
+    for capacitor, first, second, value in capacitors:
+        lines.append(f"{capacitor} {first} {second} {value:g}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+# bench timeline, ns
+
+@dataclass(frozen=True)
+class Timeline:
+    t_max: float
+    ramp: float
+    rise: float = 0.5
+
+    @property
+    def window(self):
+        return self.t_max + 1.0
+
+    @property
+    def disturbance_span(self):
+        return 2 * (BULK_GAP + 2 * BULK_EDGE + BULK_HOLD) + BULK_GAP
+
+    @property
+    def fall(self):
+        return self.rise + self.window + self.disturbance_span
+
+    @property
+    def stop(self):
+        return self.fall + self.window + self.disturbance_span
+
+    def edges(self):
+        """(edge, end of its window) for the rising and the falling input edge."""
+        return ((self.rise, self.rise + self.window), (self.fall, self.fall + self.window))
+
+    def disturbances(self):
+        """Windows with the input held high, then low."""
+        return tuple((end, end + self.disturbance_span) for _, end in self.edges())
+
+    def bulk_pulses(self, bulk):
+        """Start of each step of one bulk: the substrate first, then the well, in each window."""
+        offset = BULK_GAP if bulk == "SUB" else 2 * BULK_GAP + 2 * BULK_EDGE + BULK_HOLD
+        return [start + offset for start, _ in self.disturbances()]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{moment:.6g}n {level:.6g}" for moment, level in points) + ")"
+
+
+def input_source(timeline, vdd):
+    return pwl([(0, 0), (timeline.rise, 0), (timeline.rise + timeline.ramp, vdd),
+                (timeline.fall, vdd), (timeline.fall + timeline.ramp, 0)])
+
+
+def bulk_source(timeline, bulk, rest):
+    points = [(0, rest)]
+    for start in timeline.bulk_pulses(bulk):
+        points += [(start, rest), (start + BULK_EDGE, rest + BULK_STEP),
+                   (start + BULK_EDGE + BULK_HOLD, rest + BULK_STEP), (start + 2 * BULK_EDGE + BULK_HOLD, rest)]
+    return pwl(points)
+
+
+def probes(setup, circuit):
+    inner = [net for net in inner_nets(circuit) if net != setup.output]
+    return [f"v({setup.input})", f"v({setup.output})", *(f"v(xdut.{net})" for net in inner), "i(vvdd)"]
+
+
+def inner_nets(circuit):
+    ports = set(circuit.ports)
+    nets = []
+    for device in circuit.devices:
+        for net in device.nets[:3]:
+            if net not in ports and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def bench(setup, circuit, corner, netlist_path, timeline):
+    name = f"{setup.cell}_sizing"
+    ports = " ".join(circuit.ports)
+    body = [f"Xdut {ports} NW SUB {name}", f"Vvdd VDD 0 {corner.vdd:g}", "Vvss VSS 0 0",
+            f"Vin {setup.input} 0 {input_source(timeline, corner.vdd)}",
+            f"Vnw NW 0 {bulk_source(timeline, 'NW', corner.vdd)}",
+            f"Vsub SUB 0 {bulk_source(timeline, 'SUB', 0.0)}",
+            f"Cload {setup.output} 0 {setup.load:g}p"]
+    missing = [pin for pin in (setup.input, setup.output, "VDD", "VSS") if pin not in circuit.ports]
+    if missing:
+        raise SizingError(f"{circuit.name} has no port {', '.join(missing)}")
+    return spice.deck(f"{setup.cell} sizing candidate at {corner.name}", corner, netlist_path, body,
+                      f"tran {STEP} {timeline.stop:.6g}n", probes(setup, circuit))
+
+
+# figures of one run
+
+def figures(setup, circuit, result, timeline, vdd):
+    t = result["time"] * 1e9
+    vin, vout = result[f"v({setup.input})"], result[f"v({setup.output})"]
+    nodes = {net: result[f"v(xdut.{net})"] for net in inner_nets(circuit) if net != setup.output}
+    nodes[setup.output] = vout
+    supply = -result["i(vvdd)"]
+    (rise, rise_end), (fall, fall_end) = timeline.edges()
+    first, second = ("rise", "fall") if setup.sense == "positive" else ("fall", "rise")
+    found = {
+        "delay_rise_input": measure.delay(t, vin, vout, vdd, "rise", first, rise, rise_end, THRESHOLD),
+        "delay_fall_input": measure.delay(t, vin, vout, vdd, "fall", second, fall, fall_end, THRESHOLD),
+    }
+    found["delay"] = (found["delay_rise_input"] + found["delay_fall_input"]) / 2
+    found["charge_fc"] = sum(measure.integral(t, supply, start, end) for start, end in timeline.edges()) * 1e-9 * 1e15
+
+    shoots = [safeguards.overshoot(t, nodes, 0.0, vdd, start, end) for start, end in timeline.edges()]
+    finals = ((first == "rise"), (second == "rise"))
+    settles = [safeguards.settling(t, nodes, vdd, start, timeline.t_max, end, expected={setup.output: final})
+               for (start, end), final in zip(timeline.edges(), finals)]
+    moves = [safeguards.disturbance(t, nodes, vdd, start, end) for start, end in timeline.disturbances()]
+    for key, pairs in (("overshoot", shoots), ("settle", settles), ("disturbance", moves)):
+        node, value = max(pairs, key=lambda pair: pair[1])
+        found[key], found[f"{key}_node"] = value, node
+    found["toggles"] = sum(safeguards.toggles(t, vout, vdd, start, end) for start, end in timeline.disturbances())
+    return found
+
+
+@dataclass
+class Candidate:
+    sizes: dict
+    figures: dict = field(default_factory=dict)
+    failure: tuple | None = None
+    reasons: list = field(default_factory=list)
+
+    def constraints(self, setup):
+        if self.failure:
+            return np.full(CONSTRAINTS, FAILED)
+        f = self.figures
+        return np.array([abs(f["delay"] / setup.target - 1) - setup.tolerance,
+                         f["overshoot"] - safeguards.OVERSHOOT, f["settle"] - safeguards.SETTLE,
+                         f["disturbance"] - safeguards.DISTURBANCE, float(f["toggles"]), 0.0])
+
+    def objective(self):
+        return np.inf if self.failure else self.figures["charge_fc"]
+
+    def feasible(self, setup):
+        return bool(np.all(self.constraints(setup) <= 0))
+
+
+def judge(setup, candidate):
+    """Fill in (kind, reason) for each limit a measured candidate breaks."""
+    f = candidate.figures
+    candidate.reasons = safeguards.judge(f)
+    miss = abs(f["delay"] / setup.target - 1)
+    if miss > setup.tolerance:
+        candidate.reasons.append(("delay", f"delay {f['delay'] * 1e3:.1f} ps is {miss:.1%} from the target "
+                                           f"(limit {setup.tolerance:.0%})"))
+    return candidate
+
+
+# loop
+
+class Loop:
+    """Differential evolution over a batch evaluator. Each candidate is decoded before it is
+    evaluated, and a decoded candidate is evaluated once."""
+
+    def __init__(self, bounds, decode, evaluate, constraints, objective, seed, population, generations, width,
+                 log=None):
+        self.bounds = list(bounds)
+        self.width = width
+        self.log = log
+        self.decode, self.evaluate = decode, evaluate
+        self.constraint_of, self.objective_of = constraints, objective
+        self.seed, self.population, self.generations = seed, population, generations
+        self.cache = {}
+        self.history = []
+
+    def key(self, vector):
+        decoded = self.decode(vector)
+        return tuple(sorted(decoded.items())) if isinstance(decoded, dict) else tuple(decoded)
+
+    def batch(self, vectors):
+        vectors = np.atleast_2d(vectors)
+        keys = [self.key(vector) for vector in vectors]
+        fresh = [key for key in dict.fromkeys(keys) if key not in self.cache]
+        if fresh:
+            for key, value in zip(fresh, self.evaluate(fresh)):
+                self.cache[key] = value
+        return [self.cache[key] for key in keys]
+
+    def _columns(self, x):
+        x = np.asarray(x, float)
+        return (x.T if x.ndim == 2 else x[None, :]), x.ndim == 1
+
+    def constraint(self, x):
+        vectors, single = self._columns(x)
+        values = np.array([self.constraint_of(item) for item in self.batch(vectors)]).T
+        return values[:, 0] if single else values
+
+    def objective(self, x):
+        vectors, single = self._columns(x)
+        values = np.array([self.objective_of(item) for item in self.batch(vectors)])
+        return values[0] if single else values
+
+    def run(self):
+        def progress(intermediate_result):
+            self.history.append((len(self.cache), float(intermediate_result.fun)))
+            if self.log:
+                best = self.batch(np.asarray(intermediate_result.x)[None, :])[0]
+                excess = ", ".join(f"{value:.3g}" for value in np.atleast_1d(self.constraint_of(best)))
+                self.log(f"generation {len(self.history)}: {len(self.cache)} evaluations, "
+                         f"best {intermediate_result.fun:.4g}, constraints {excess}")
+
+        result = differential_evolution(
+            self.objective, self.bounds, constraints=(NonlinearConstraint(self.constraint, -np.inf, np.zeros(self.width)),),
+            rng=self.seed, popsize=self.population, maxiter=self.generations, tol=0, atol=0, polish=False,
+            init="latinhypercube", updating="deferred", vectorized=True, callback=progress)
+        best = self.batch(result.x[None, :])[0]
+        return result, best
+
+
+class Sizer:
+    def __init__(self, setup, schematic_path, folder, workers=None, extracted=None):
+        self.setup = setup
+        self.circuit = schematic.read(schematic_path, setup.cell)
+        self.extracted = Path(extracted) if extracted else None
+        self.capacitors = wiring(self.extracted, self.circuit) if self.extracted else []
+        self.corner = spice.corners(REPO / spice.LIMITS)[CORNER]
+        self.folder = Path(folder)
+        self.workers = workers or spice.workers()
+        self.timeline = Timeline(T_MAX[setup.kind], setup.slew / SLEW_SPAN)
+        names = {device.name for device in self.circuit.devices}
+        unknown = sorted({v.device for v in setup.variables} - names)
+        if unknown:
+            raise SizingError(f"{setup.cell}: sized devices {', '.join(unknown)} are not in the schematic")
+        self.failures = Counter()
+        self.refusals = Counter()
+        self.slots = queue.Queue()
+        for index in range(self.workers):
+            self.slots.put(self.folder / f"worker{index}")
+
+    def decode(self, vector):
+        return decode(self.setup, self.circuit, vector)
+
+    def wiring_note(self):
+        if not self.extracted:
+            return "none (schematic devices with the kit's pre-layout option)"
+        digest = hashlib.sha256(self.extracted.read_bytes()).hexdigest()[:12]
+        return (f"{len(self.capacitors)} capacitors of {self.extracted.name} (SHA-256 {digest}), "
+                "devices with the kit's post-layout option")
+
+    def simulate(self, sizes):
+        slot = self.slots.get()
+        try:
+            slot.parent.mkdir(parents=True, exist_ok=True)
+            path = slot.with_suffix(".spice")
+            path.write_text(netlist(self.circuit, sizes, f"{self.setup.cell}_sizing", self.capacitors))
+            text = bench(self.setup, self.circuit, self.corner, path, self.timeline)
+            candidate = Candidate(sizes)
+            try:
+                result = spice.run(text, slot)
+                candidate.figures = figures(self.setup, self.circuit, result, self.timeline, self.corner.vdd)
+            except SpiceError as error:
+                candidate.failure = ("ngspice", str(error))
+            except MeasureError as error:
+                candidate.failure = ("measure", str(error))
+            return candidate
+        finally:
+            self.slots.put(slot)
+
+    def evaluate(self, keys):
+        sizes = [dict(key) for key in keys]
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            candidates = list(pool.map(self.simulate, sizes))
+        for candidate in candidates:
+            if candidate.failure:
+                self.failures[candidate.failure[0]] += 1
+            else:
+                judge(self.setup, candidate)
+                self.refusals.update(kind for kind, _ in candidate.reasons)
+        return candidates
+
+    def loop(self):
+        return Loop(bounds(self.setup), self.decode, self.evaluate, lambda c: c.constraints(self.setup), Candidate.objective,
+                    self.setup.seed, self.setup.population, self.setup.generations, CONSTRAINTS,
+                    log=lambda line: print(f"sizing {self.setup.cell}: {line}", file=sys.stderr, flush=True))
+
+    def run(self):
+        started = time.monotonic()
+        loop = self.loop()
+        result, best = loop.run()
+        return Run(self, loop, result, best, time.monotonic() - started)
+
+
+@dataclass
+class Run:
+    sizer: Sizer
+    loop: Loop
+    result: object
+    best: Candidate
+    seconds: float
+
+    @property
+    def evaluations(self):
+        return len(self.loop.cache)
+
+    def check(self):
+        """The best candidate must be a measured one that keeps every limit."""
+        if self.best.failure:
+            raise SizingError(f"{self.sizer.setup.cell}: the best candidate failed ({self.best.failure[1]})")
+        if self.best.reasons:
+            raise SizingError(f"{self.sizer.setup.cell}: no candidate kept every limit; the least bad: "
+                              + "; ".join(reason for _, reason in self.best.reasons))
+        return self.best
+
+    def report(self, command):
+        setup, best, f = self.sizer.setup, self.best, self.best.figures
+        lines = [f"# Sizing run of {setup.cell}", "",
+                 f"{setup.cell} was sized by `{command}` for a mean delay of {setup.target * 1e3:g} ps "
+                 f"(the mean of the rising and falling input edges, within {setup.tolerance:.0%}) at "
+                 f"{self.sizer.corner.name}, with an input slew of {setup.slew * 1e3:g} ps and {setup.load * 1e3:g} fF on "
+                 f"{setup.output}. The objective is the charge drawn from VDD per input pulse. Each candidate was "
+                 f"simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source "
+                 f"areas and perimeters, and the bulks driven as their own nodes.", "",
+                 "| setting | value |", "|---|---|",
+                 f"| seed | {setup.seed} |",
+                 f"| population | {setup.population} per variable ({setup.population * len(setup.variables)} candidates) |",
+                 f"| generations | {setup.generations} |",
+                 f"| evaluations | {self.evaluations} (distinct decoded candidates) |",
+                 f"| failed simulations | {_counts(self.sizer.failures)} |",
+                 f"| refusals by limit | {_counts(self.sizer.refusals)} |",
+                 f"| t_max | {self.sizer.timeline.t_max:g} ns |",
+                 f"| wiring | {self.sizer.wiring_note()} |",
+                 f"| wall time | {self.seconds / 60:.1f} min on {self.sizer.workers} workers |",
+                 f"| ngspice | {spice.version()} |", "",
+                 "## Bounds and result", "",
+                 "| device | W range (um) | L range (um) | W (um) | L (um) | fingers |", "|---|---|---|---|---|---|"]
+        ranges = {}
+        for v in setup.variables:
+            ranges.setdefault(v.device, {})[v.quantity] = f"{v.low:g} to {v.high:g}"
+        for device in self.sizer.circuit.devices:
+            w, l, ng = best.sizes[device.name]
+            sized = ranges.get(device.name, {})
+            lines.append(f"| {device.name} | {sized.get('w', 'fixed')} | {sized.get('l', 'fixed')} | {w:g} | {l:g} | {ng} |")
+        lines += ["", "## Figures of the best candidate", ""]
+        if best.failure:
+            lines += [f"The best candidate failed ({best.failure[0]}): {best.failure[1]}", ""]
+        else:
+            lines += _figure_table(setup, f)
+        if best.reasons:
+            lines += ["It breaks these limits: " + "; ".join(reason for _, reason in best.reasons) + ".", ""]
+        lines += ["## Best charge by generation", "",
+                  "| generation | evaluations | charge (fC) |", "|---|---|---|"]
+        for generation, (count, value) in enumerate(self.loop.history, 1):
+            shown = f"{value:.2f}" if np.isfinite(value) else "no feasible candidate"
+            lines.append(f"| {generation} | {count} | {shown} |")
+        return "\n".join(lines) + "\n"
+
+
+def _figure_table(setup, f):
+    return ["| figure | value | limit |", "|---|---|---|",
+            f"| delay, rising input | {f['delay_rise_input'] * 1e3:.1f} ps | |",
+            f"| delay, falling input | {f['delay_fall_input'] * 1e3:.1f} ps | |",
+            f"| mean delay | {f['delay'] * 1e3:.1f} ps | {setup.target * 1e3:g} ps within {setup.tolerance:.0%} |",
+            f"| charge per input pulse | {f['charge_fc']:.2f} fC | smallest |",
+            f"| over- or undershoot | {f['overshoot']:.3f} V ({f['overshoot_node']}) | {safeguards.OVERSHOOT} V |",
+            f"| distance from rail at t_max | {f['settle']:.2%} of VDD ({f['settle_node']}) | {safeguards.SETTLE:.0%} |",
+            f"| move under a 0.2 V bulk step | {f['disturbance']:.2%} of VDD ({f['disturbance_node']}) | "
+            f"{safeguards.DISTURBANCE:.0%} |",
+            f"| output toggles under the bulk steps | {f['toggles']} | 0 |", ""]
+
+
+def _counts(counter):
+    if not counter:
+        return "none"
+    return ", ".join(f"{kind} {count}" for kind, count in sorted(counter.items()))
+
+
+# schematic
+
+DEVICE_LINE = re.compile(r"^(X(\S+)\s.*?)\bw=\S+\s+l=\S+(?:\s+ng=\S+)?(.*)$", re.IGNORECASE)
+
+
+def rewrite(text, cell, sizes, note, name=None):
+    """The schematic text with new (w, l, ng), its sizes note replaced, and, for a study variant, the
+    subcircuit renamed. The note is the comment block that starts with '* sizes:'."""
+    lines = text.splitlines()
+    out, seen, skipping, noted = [], set(), False, False
+    for line in lines:
+        if line.startswith("* sizes:"):
+            skipping = True
+            if not noted:
+                out += [f"* sizes: {note[0]}", *(f"* {more}" for more in note[1:])]
+                noted = True
+            continue
+        if skipping and line.startswith("*"):
+            continue
+        skipping = False
+        match = DEVICE_LINE.match(line)
+        if match and match.group(2) in sizes:
+            w, l, ng = sizes[match.group(2)]
+            line = f"{match.group(1)}w={w:g}u l={l:g}u ng={ng}{match.group(3)}"
+            seen.add(match.group(2))
+        if name and name != cell:
+            line = re.sub(rf"^(\.(?:subckt|ends)\s+){re.escape(cell)}\b", rf"\g<1>{name}", line, flags=re.IGNORECASE)
+            if line.startswith(f"* {cell}:"):
+                line = f"* {name}:" + line[len(cell) + 3:]
+        out.append(line)
+    if not noted:
+        raise SizingError(f"{cell}: the schematic has no '* sizes:' note to replace")
+    missing = sorted(set(sizes) - seen)
+    if missing:
+        raise SizingError(f"{cell}: no device line for {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+VARIANT_MACRO = 'load File.expand_path("../{base}/{base}.rb", __dir__)\n'
+
+
+REFUSED = "refused by the sizing limits:"
+
+
+def write_result(run, command, name=None, root=REPO, keep_refused=False):
+    """Write the run's report, then, when its best candidate keeps every limit, the sized schematic
+    (the cell's own, or a study variant under a new name with a macro that draws it like the cell).
+    With keep_refused, a study variant whose best candidate breaks a limit is written too, and its
+    schematic names the limits it breaks."""
+    setup = run.sizer.setup
+    name = name or setup.cell
+    report = Path(root) / "runs" / "sizing" / f"{name}.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(run.report(command))
+    if keep_refused and name == setup.cell:
+        raise SizingError(f"{setup.cell}: only a study variant may keep a refused candidate")
+    best = run.best
+    if best.failure or not keep_refused:
+        best = run.check()
+    source = Path(root) / "cells" / setup.cell / f"{setup.cell}.spice"
+    note = [f"from the sizing run in runs/sizing/{name}.md ({run.result.nit} generations, "
+            f"{run.evaluations} evaluations, seed {setup.seed}),",
+            f"mean delay {best.figures['delay'] * 1e3:.1f} ps for a target of {setup.target * 1e3:g} ps at "
+            f"{run.sizer.corner.name}, {best.figures['charge_fc']:.2f} fC per input pulse"]
+    note += [f"{REFUSED} {reason}" for _, reason in best.reasons]
+    sized = {v.device for v in setup.variables}
+    text = rewrite(source.read_text(), setup.cell, {k: v for k, v in best.sizes.items() if k in sized}, note, name)
+    target = Path(root) / "cells" / name / f"{name}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    if name != setup.cell:
+        macro = target.with_suffix(".rb")
+        if not macro.exists():
+            macro.write_text(VARIANT_MACRO.format(base=setup.cell))
+    return target, report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m obpulse.sizing")
+    parser.add_argument("cell")
+    parser.add_argument("--target-ps", type=float, help="target delay in ps (default: the cell's sizing.toml)")
+    parser.add_argument("--name", help="write a study variant of this name instead of rewriting the cell")
+    parser.add_argument("--extracted", type=Path, help="extracted netlist that gives the wiring "
+                        "(default: build/extracted/CELL.spice)")
+    parser.add_argument("--setup", type=Path, help="sizing setup (default: cells/CELL/sizing.toml)")
+    parser.add_argument("--keep-refused", action="store_true",
+                        help="write a study variant even when its best candidate breaks a limit")
+    parser.add_argument("--workers", type=int)
+    args = parser.parse_args(argv)
+    try:
+        setup = load_setup(args.setup or REPO / "cells" / args.cell / "sizing.toml", args.cell)
+        if args.target_ps:
+            setup.target = args.target_ps / 1000
+        name = args.name or args.cell
+        sizer = Sizer(setup, REPO / "cells" / args.cell / f"{args.cell}.spice",
+                      REPO / "build" / "sizing" / name, args.workers,
+                      extracted=args.extracted or REPO / "build" / "extracted" / f"{args.cell}.spice")
+        run = sizer.run()
+        command = "python -m obpulse.sizing " + " ".join(argv if argv is not None else sys.argv[1:])
+        schematic_path, report = write_result(run, command, name, keep_refused=args.keep_refused)
+    except (SizingError, SpiceError, schematic.SchematicError, pcell_grid.GridError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    print(f"sizing: {schematic_path} and {report} written")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,427 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from obpulse import build, pcell_grid, schematic, sizing, spice
+from obpulse.spice import SpiceError
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases" / "sizing"
+DELAY_CELL = REPO / "cells" / "obp_dly_1"
+
+
+@pytest.fixture
+def delay_setup():
+    return sizing.load_setup(DELAY_CELL / "sizing.toml", "obp_dly_1")
+
+
+@pytest.fixture
+def delay_circuit():
+    return schematic.read(DELAY_CELL / "obp_dly_1.spice", "obp_dly_1")
+
+
+def random_vectors(setup, count, seed=7):
+    rng = np.random.default_rng(seed)
+    return [np.array([rng.uniform(low, high) for low, high in sizing.bounds(setup)]) for _ in range(count)]
+
+
+# decoding
+
+def test_decoded_sizes_are_on_the_grid_and_inside_the_bounds(delay_setup, delay_circuit):
+    ranges = {(v.device, v.quantity): (v.low, v.high) for v in delay_setup.variables}
+    for vector in random_vectors(delay_setup, 200) + [np.array([low for low, _ in sizing.bounds(delay_setup)]),
+                                                        np.array([high for _, high in sizing.bounds(delay_setup)])]:
+        sizes = sizing.decode(delay_setup, delay_circuit, vector)
+        for device in delay_circuit.devices:
+            w, l, ng = sizes[device.name]
+            assert pcell_grid.problems(w, l, ng) == []
+            if (device.name, "w") in ranges:
+                assert w / ng <= delay_setup.finger + 1e-9
+                assert ng == 1 or w / (ng - 1) > delay_setup.finger
+            for quantity, value in (("w", w), ("l", l)):
+                low, high = ranges.get((device.name, quantity), (value, value))
+                assert low - 1e-9 <= value <= high + 1e-9
+
+
+def test_unsized_devices_keep_the_schematic_sizes(delay_setup, delay_circuit):
+    sizes = sizing.decode(delay_setup, delay_circuit, random_vectors(delay_setup, 1)[0])
+    assert sizes["MPI"] == (1.12, 0.13, 1)
+    assert sizes["MNO"] == (0.74, 0.13, 1)
+
+
+def test_decoded_sizes_read_back_from_the_pcell(delay_setup, delay_circuit, tmp_path):
+    requests = []
+    for vector in random_vectors(delay_setup, 6, seed=11):
+        for name, (w, l, ng) in sizing.decode(delay_setup, delay_circuit, vector).items():
+            kind = "pmos" if name.startswith("MP") else "nmos"
+            requests.append({"kind": kind, "w": w, "l": l, "ng": ng})
+    requests += [{"kind": "nmos", "w": 0.52, "l": 0.135, "ng": 2}, {"kind": "pmos", "w": 0.9, "l": 0.13, "ng": 3}]
+    drawn = build.draw_devices(requests, tmp_path)
+    for request, found in zip(requests, drawn):
+        assert "error" not in found, found
+        assert len(found["gates"]) == request["ng"]
+        for length, width in found["gates"]:
+            assert length == pytest.approx(request["l"], abs=1e-6)
+            assert width == pytest.approx(request["w"] / request["ng"], abs=1e-6)
+        pads = found["pads"]
+        source = [sum(p[k] for p in pads[0::2]) for k in (0, 1)]
+        drain = [sum(p[k] for p in pads[1::2]) for k in (0, 1)]
+        ad, as_, pd, ps = pcell_grid.diffusion(request["w"], request["ng"])
+        assert (ad, pd) == pytest.approx(tuple(drain), abs=1e-6)
+        assert (as_, ps) == pytest.approx(tuple(source), abs=1e-6)
+
+
+# candidate netlist
+
+def test_netlist_puts_bulks_on_their_own_ports(delay_setup, delay_circuit):
+    sizes = sizing.decode(delay_setup, delay_circuit, random_vectors(delay_setup, 1)[0])
+    text = sizing.netlist(delay_circuit, sizes, "obp_dly_1_sizing")
+    assert text.startswith(".subckt obp_dly_1_sizing A X VDD VSS NW SUB")
+    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(lines) == len(delay_circuit.devices)
+    for words in lines:
+        assert words[4] == ("NW" if words[5].endswith("pmos") else "SUB")
+        assert any(word.startswith("ad=") for word in words) and any(word.startswith("ps=") for word in words)
+
+
+def test_netlist_refuses_a_bulk_off_its_rail(tmp_path):
+    path = tmp_path / "odd.spice"
+    path.write_text(".subckt odd A X VDD VSS\nXMN X A VSS X sg13_lv_nmos w=0.74u l=0.13u ng=1\n.ends odd\n")
+    circuit = schematic.read(path, "odd")
+    with pytest.raises(sizing.SizingError, match="bulk on X"):
+        sizing.netlist(circuit, {"MN": (0.74, 0.13, 1)}, "odd_sizing")
+
+
+# setup file
+
+@pytest.mark.parametrize("change, message", [
+    (("kind = \"delay\"", "kind = \"oscillator\""), "kind must be"),
+    (("seed = 1\n", ""), "no 'seed'"),
+    (("l = [0.13, 0.14]", "l = [0.14, 0.13]"), "rising pair"),
+    (("target = 0.25", "target = fast"), "sizing.toml"),
+    (("sense = \"negative\"", "sense = \"both\""), "sense must be"),
+])
+def test_garbled_setup_fails(tmp_path, change, message):
+    text = (CASES / "sizing.toml").read_text().replace(*change)
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.load_setup(path, "obp_case_inv")
+
+
+def test_missing_setup_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="No such file"):
+        sizing.load_setup(tmp_path / "sizing.toml", "obp_case_inv")
+
+
+# schematic rewrite
+
+def test_rewrite_replaces_sizes_and_note():
+    text = (DELAY_CELL / "obp_dly_1.spice").read_text()
+    out = sizing.rewrite(text, "obp_dly_1", {"MP1": (0.2, 1.5, 1), "MNF": (0.6, 0.13, 2)}, ["new run", "more"])
+    assert "XMP1 po ab VDD VDD sg13_lv_pmos w=0.2u l=1.5u ng=1" in out
+    assert "XMNF po y no VSS sg13_lv_nmos w=0.6u l=0.13u ng=2" in out
+    assert "* sizes: new run\n* more\n" in out
+    assert out.count("* sizes:") == 1
+
+
+def test_rewrite_renames_a_study_variant(tmp_path):
+    text = (DELAY_CELL / "obp_dly_1.spice").read_text()
+    out = sizing.rewrite(text, "obp_dly_1", {"MP1": (0.2, 1.5, 1)}, ["variant"], name="obp_dly_d750")
+    path = tmp_path / "obp_dly_d750.spice"
+    path.write_text(out)
+    circuit = schematic.read(path, "obp_dly_d750")
+    assert {d.name: (d.w, d.l) for d in circuit.devices}["MP1"] == (0.2, 1.5)
+    assert ".ends obp_dly_d750" in out
+
+
+def test_rewrite_without_a_note_fails():
+    text = (DELAY_CELL / "obp_dly_1.spice").read_text().replace("* sizes:", "* widths:")
+    with pytest.raises(sizing.SizingError, match="no '\\* sizes:' note"):
+        sizing.rewrite(text, "obp_dly_1", {"MP1": (0.2, 1.5, 1)}, ["x"])
+
+
+def test_rewrite_of_an_unknown_device_fails():
+    text = (DELAY_CELL / "obp_dly_1.spice").read_text()
+    with pytest.raises(sizing.SizingError, match="no device line for MQ9"):
+        sizing.rewrite(text, "obp_dly_1", {"MQ9": (0.2, 1.5, 1)}, ["x"])
+
+
+# loop
+
+def analytic_loop(evaluated=None):
+    def decode(vector):
+        return tuple(round(float(x), 2) for x in vector)
+
+    def evaluate(keys):
+        if evaluated is not None:
+            evaluated.extend(keys)
+        return [{"x": np.array(key)} for key in keys]
+
+    def constraints(item):
+        x = item["x"]
+        return np.array([0.5 - (x[0] + x[1]), 0.0])
+
+    def objective(item):
+        x = item["x"]
+        return float((x[0] - 0.1) ** 2 + (x[1] - 0.2) ** 2 + 0.5 * x[2] ** 2)
+
+    return sizing.Loop([(0, 1), (0, 1), (-1, 1)], decode, evaluate, constraints, objective,
+                       seed=3, population=5, generations=25, width=2)
+
+
+def test_loop_repeats_with_a_fixed_seed():
+    first, second = [], []
+    result_a, best_a = analytic_loop(first).run()
+    result_b, best_b = analytic_loop(second).run()
+    assert np.array_equal(result_a.x, result_b.x)
+    assert first == second
+    assert result_a.nit == 25
+    assert best_a["x"][0] + best_a["x"][1] >= 0.5 - 1e-9
+    assert best_a["x"][0] + best_a["x"][1] == pytest.approx(0.5, abs=0.03)
+
+
+def test_loop_evaluates_a_decoded_candidate_once():
+    evaluated = []
+    analytic_loop(evaluated).run()
+    assert len(evaluated) == len(set(evaluated))
+
+
+def test_failed_candidates_are_never_best():
+    def decode(vector):
+        return (round(float(vector[0]), 2),)
+
+    def evaluate(keys):
+        # the unconstrained optimum near 0 fails to simulate
+        return [{"x": key[0], "failed": key[0] < 0.3} for key in keys]
+
+    loop = sizing.Loop([(0, 1)], decode, evaluate,
+                       lambda item: np.array([sizing.FAILED if item["failed"] else 0.0]),
+                       lambda item: np.inf if item["failed"] else item["x"],
+                       seed=1, population=8, generations=10, width=1)
+    _, best = loop.run()
+    assert not best["failed"]
+    assert best["x"] == pytest.approx(0.3)
+
+
+# bench and measurement on ngspice
+
+@pytest.fixture
+def inverter_sizer(tmp_path):
+    setup = sizing.load_setup(CASES / "sizing.toml", "obp_case_inv")
+    return sizing.Sizer(setup, CASES / "obp_case_inv.spice", tmp_path / "runs", workers=1)
+
+
+def test_charge_equals_cv_of_the_load(inverter_sizer):
+    sizes = inverter_sizer.decode(np.log([0.74, 0.13]))
+    candidate = inverter_sizer.simulate(sizes)
+    assert candidate.failure is None
+    vdd = inverter_sizer.corner.vdd
+    # one rising output edge per input pulse charges the 100 fF load from VDD
+    assert candidate.figures["charge_fc"] == pytest.approx(100 * vdd, rel=0.10)
+    assert candidate.figures["charge_fc"] > 100 * vdd
+    assert candidate.figures["delay_rise_input"] > 0 and candidate.figures["delay_fall_input"] > 0
+
+
+def test_garbled_result_fails_the_candidate_and_is_counted(inverter_sizer, monkeypatch):
+    def garbled(text, folder):
+        raw = Path(folder) / "out.raw"
+        raw.parent.mkdir(parents=True, exist_ok=True)
+        raw.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n\x00")
+        spice.read_raw(raw)
+
+    monkeypatch.setattr(spice, "run", garbled)
+    keys = [tuple(sorted(inverter_sizer.decode(np.log([0.74, 0.13])).items()))]
+    candidate = inverter_sizer.evaluate(keys)[0]
+    assert candidate.failure[0] == "ngspice" and "bytes of data" in candidate.failure[1]
+    assert inverter_sizer.failures["ngspice"] == 1
+    assert candidate.objective() == np.inf
+    assert np.all(candidate.constraints(inverter_sizer.setup) >= sizing.FAILED)
+
+
+def test_missing_signal_fails_the_candidate(inverter_sizer, monkeypatch):
+    def missing(text, folder):
+        return spice.Result(Path(folder), "tran", {"time": np.linspace(0, 1e-8, 10)})
+
+    monkeypatch.setattr(spice, "run", missing)
+    keys = [tuple(sorted(inverter_sizer.decode(np.log([0.74, 0.13])).items()))]
+    candidate = inverter_sizer.evaluate(keys)[0]
+    assert candidate.failure[0] == "ngspice" and "no signal" in candidate.failure[1]
+
+
+def test_output_that_never_switches_fails_the_measure(inverter_sizer, monkeypatch):
+    time = np.linspace(0, 20e-9, 2001)
+
+    def flat(text, folder):
+        signals = {"time": time, "v(a)": np.interp(time * 1e9, [0, 0.5, 0.53, 10], [0, 0, 1.2, 1.2]),
+                   "v(x)": np.full_like(time, 1.2), "i(vvdd)": np.zeros_like(time)}
+        return spice.Result(Path(folder), "tran", signals)
+
+    monkeypatch.setattr(spice, "run", flat)
+    keys = [tuple(sorted(inverter_sizer.decode(np.log([0.74, 0.13])).items()))]
+    candidate = inverter_sizer.evaluate(keys)[0]
+    assert candidate.failure[0] == "measure"
+    assert inverter_sizer.failures["measure"] == 1
+
+
+def test_report_counts_failures(inverter_sizer, monkeypatch):
+    def broken(text, folder):
+        raise SpiceError(f"{folder}: ngspice failed: exit status 1")
+
+    monkeypatch.setattr(spice, "run", broken)
+    monkeypatch.setattr(spice, "version", lambda: "ngspice-45")
+    run = inverter_sizer.run()
+    assert inverter_sizer.failures["ngspice"] == run.evaluations > 0
+    report = run.report("python -m obpulse.sizing obp_case_inv")
+    assert f"| failed simulations | ngspice {run.evaluations} |" in report
+    with pytest.raises(sizing.SizingError, match="best candidate failed"):
+        run.check()
+
+
+def test_the_inverter_case_sizes_end_to_end(inverter_sizer, tmp_path):
+    run = inverter_sizer.run()
+    best = run.check()
+    assert best.figures["charge_fc"] == pytest.approx(120, rel=0.10)
+    root = tmp_path / "root"
+    (root / "cells" / "obp_case_inv").mkdir(parents=True)
+    shutil.copy(CASES / "obp_case_inv.spice", root / "cells" / "obp_case_inv")
+    schematic_path, report = sizing.write_result(run, "python -m obpulse.sizing obp_case_inv", root=root)
+    circuit = schematic.read(schematic_path, "obp_case_inv")
+    assert {d.name: (d.w, d.l, d.ng) for d in circuit.devices}["MN"] == best.sizes["MN"]
+    assert "## Figures of the best candidate" in report.read_text()
+
+
+# layout wiring
+
+WIRED = """* obp_case_inv, extracted
+.subckt obp_case_inv A X VDD VSS
+X0 X A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u pre_layout=0
+X1 X A VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
+Cw0 A VSS 1.2e-16
+Cw1 X VSS 3.4e-16
+.ends obp_case_inv
+"""
+
+
+def test_wiring_is_read_and_switches_the_devices_to_post_layout(tmp_path):
+    path = tmp_path / "obp_case_inv.spice"
+    path.write_text(WIRED)
+    circuit = schematic.read(CASES / "obp_case_inv.spice", "obp_case_inv")
+    capacitors = sizing.wiring(path, circuit)
+    assert capacitors == [("Cw0", "A", "VSS", pytest.approx(1.2e-16)), ("Cw1", "X", "VSS", pytest.approx(3.4e-16))]
+    text = sizing.netlist(circuit, {"MP": (1.12, 0.13, 1), "MN": (0.74, 0.13, 1)}, "obp_case_inv_sizing", capacitors)
+    assert "Cw1 X VSS 3.4e-16" in text
+    assert all(line.endswith("pre_layout=0") for line in text.splitlines() if line.startswith("X"))
+    bare = sizing.netlist(circuit, {"MP": (1.12, 0.13, 1), "MN": (0.74, 0.13, 1)}, "obp_case_inv_sizing")
+    assert "pre_layout" not in bare and "Cw" not in bare
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Cw1 X VSS 3.4e-16", "Cw1 X Z 3.4e-16", "on Z"),
+    ("Cw1 X VSS 3.4e-16", "Cw1 X VSS", "unreadable capacitor"),
+    ("Cw1 X VSS 3.4e-16", "Cw1 X VSS lots", "not a number"),
+    ("Cw0 A VSS 1.2e-16\nCw1 X VSS 3.4e-16\n", "", "no wiring capacitors"),
+])
+def test_garbled_wiring_fails(tmp_path, old, new, message):
+    path = tmp_path / "obp_case_inv.spice"
+    path.write_text(WIRED.replace(old, new))
+    circuit = schematic.read(CASES / "obp_case_inv.spice", "obp_case_inv")
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.wiring(path, circuit)
+
+
+def test_missing_extraction_fails(tmp_path):
+    circuit = schematic.read(CASES / "obp_case_inv.spice", "obp_case_inv")
+    with pytest.raises(sizing.SizingError, match="extract the cell first"):
+        sizing.wiring(tmp_path / "none.spice", circuit)
+
+
+# refused candidates
+
+def refused_run(inverter_sizer):
+    run = inverter_sizer.run()
+    best = run.best
+    best.reasons = [("overshoot", "X goes 0.120 V outside a rail (limit 0.1 V)")]
+    return run
+
+
+def test_a_refused_study_variant_is_written_with_its_reasons(inverter_sizer, tmp_path):
+    run = refused_run(inverter_sizer)
+    root = tmp_path / "root"
+    (root / "cells" / "obp_case_inv").mkdir(parents=True)
+    shutil.copy(CASES / "obp_case_inv.spice", root / "cells" / "obp_case_inv")
+    with pytest.raises(sizing.SizingError, match="no candidate kept every limit"):
+        sizing.write_result(run, "x", name="obp_case_inv_d1", root=root)
+    assert (root / "runs" / "sizing" / "obp_case_inv_d1.md").is_file()
+    assert not (root / "cells" / "obp_case_inv_d1").exists()
+    path, _ = sizing.write_result(run, "x", name="obp_case_inv_d1", root=root, keep_refused=True)
+    text = path.read_text()
+    assert f"* {sizing.REFUSED} X goes 0.120 V outside a rail (limit 0.1 V)" in text
+    assert (root / "cells" / "obp_case_inv_d1" / "obp_case_inv_d1.rb").read_text().startswith("load ")
+
+
+def test_a_refused_candidate_never_resizes_the_cell_itself(inverter_sizer, tmp_path):
+    run = refused_run(inverter_sizer)
+    root = tmp_path / "root"
+    (root / "cells" / "obp_case_inv").mkdir(parents=True)
+    shutil.copy(CASES / "obp_case_inv.spice", root / "cells" / "obp_case_inv")
+    with pytest.raises(sizing.SizingError, match="only a study variant"):
+        sizing.write_result(run, "x", root=root, keep_refused=True)
+    assert (root / "cells" / "obp_case_inv" / "obp_case_inv.spice").read_text() == (CASES / "obp_case_inv.spice").read_text()
+
+
+def test_delays_and_charge_equal_ngspice_measures_of_the_same_run(inverter_sizer):
+    sizes = inverter_sizer.decode(np.log([0.74, 0.13]))
+    candidate = inverter_sizer.simulate(sizes)
+    folder = inverter_sizer.folder / "worker0"
+    vdd = inverter_sizer.corner.vdd
+    (rise, rise_end), (fall, fall_end) = inverter_sizer.timeline.edges()
+    measures = [
+        f"meas tran rise_input trig v(A) val={vdd / 2} rise=1 targ v(X) val={vdd / 2} fall=1",
+        f"meas tran fall_input trig v(A) val={vdd / 2} fall=1 targ v(X) val={vdd / 2} rise=1",
+        f"meas tran first integ i(vvdd) from={rise}n to={rise_end}n",
+        f"meas tran second integ i(vvdd) from={fall}n to={fall_end}n",
+    ]
+    text = (folder / "deck.sp").read_text().replace("write out.raw", "\n".join(measures) + "\nwrite out.raw")
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK_ROOT=str(spice.pdk_root()), PDK=spice.KIT))
+    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
+    assert candidate.figures["delay_rise_input"] == pytest.approx(found["rise_input"] * 1e9, rel=0.01)
+    assert candidate.figures["delay_fall_input"] == pytest.approx(found["fall_input"] * 1e9, rel=0.01)
+    assert candidate.figures["charge_fc"] == pytest.approx(-(found["first"] + found["second"]) * 1e15, rel=0.01)
+
+
+def test_wiring_of_a_study_variant_is_read_from_its_only_subcircuit(tmp_path):
+    path = tmp_path / "obp_case_inv_d1.spice"
+    path.write_text(WIRED.replace("obp_case_inv", "obp_case_inv_d1"))
+    circuit = schematic.read(CASES / "obp_case_inv.spice", "obp_case_inv")
+    assert len(sizing.wiring(path, circuit)) == 2
+    path.write_text(WIRED.replace("obp_case_inv", "obp_case_inv_d1") + WIRED.replace("obp_case_inv", "obp_case_inv_d2"))
+    with pytest.raises(sizing.SizingError, match="no subcircuit obp_case_inv, and 2 others"):
+        sizing.wiring(path, circuit)
+
+
+def test_a_fixed_finger_count_is_kept(delay_circuit, tmp_path):
+    text = (DELAY_CELL / "sizing.toml").read_text().replace("MP2 = { w = [0.15, 1.2]", "MP2 = { ng = 4, w = [0.60, 1.2]")
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    setup = sizing.load_setup(path, "obp_dly_1")
+    assert setup.fingers == {"MP2": 4}
+    for vector in random_vectors(setup, 50):
+        w, l, ng = sizing.decode(setup, delay_circuit, vector)["MP2"]
+        assert ng == 4 and pcell_grid.problems(w, l, ng) == []
+
+
+@pytest.mark.parametrize("value", ["0", "1.5"])
+def test_garbled_finger_count_fails(tmp_path, value):
+    text = (DELAY_CELL / "sizing.toml").read_text().replace("MP2 = { w =", f"MP2 = {{ ng = {value}, w =")
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match="ng must be a whole number"):
+        sizing.load_setup(path, "obp_dly_1")
