@@ -1,4 +1,5 @@
 CELLS := obp_dly_1
+STUDY_CELLS := obp_ref_chain obp_ref_chain_d200 obp_ref_chain_d750 obp_ref_chain_d1500 obp_dly_d200 obp_dly_d750 obp_dly_d1500
 PYTHON ?= build/venv/bin/python
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
@@ -12,12 +13,18 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHAR := $(foreach cell,$(CELLS),$(CORNERS:%=build/char/$(cell)/%.json))
 LIBS := $(CORNERS:%=build/lib/obp_%.lib)
 DATASHEETS := $(CELLS:%=build/doc/cells/%.md)
+STUDY_GDS := $(STUDY_CELLS:%=build/gds/%.gds)
+STUDY_EXTRACTED := $(STUDY_CELLS:%=build/extracted/%.spice)
+STUDY_KIT := sg13g2_inv_1 sg13g2_dlygate4sd3_1
+STUDY_KIT_EXTRACTED := $(STUDY_KIT:%=build/extracted/%.spice)
+STUDY_RESULTS := $(CORNERS:%=build/study/%.json)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all gds lef extract char lib verilog datasheet check-char signoff pending unit test views clean
+.PHONY: study-gds study-lef study-extract study-signoff study study-doc size-study
 
-all: signoff
+all: signoff study-signoff
 
 VENV := build/venv/.installed
 
@@ -73,6 +80,47 @@ signoff: $(GDS) build/lef/obp.lef $(LIBS) build/verilog/obp.v $(DATASHEETS) chec
 	$(call stage,$(SIGNOFF) run signoff/obpulse.toml,signoff)
 	@$(MAKE) --no-print-directory pending
 
+study-gds: $(STUDY_GDS)
+
+study-extract: $(STUDY_EXTRACTED)
+
+$(STUDY_EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/study.toml
+	$(call stage,$(SIGNOFF) extract signoff/study.toml $* --out build/signoff/extract-$*,extraction $*)
+
+study-lef: build/lef/study.lef
+
+build/lef/study.lef: $(STUDY_EXTRACTED) tech/row.toml obpulse/lef.py obpulse/row.py obpulse/schematic.py | $(VENV)
+	$(call stage,$(PYTHON) -m obpulse.lef --block --out $@ $(STUDY_CELLS),study lef)
+
+$(STUDY_KIT_EXTRACTED): build/extracted/%.spice:
+	$(call stage,$(SIGNOFF) extract signoff/obpulse.toml $* --out build/signoff/extract-$*,extraction $*)
+
+study: $(STUDY_RESULTS)
+
+# one run writes every corner
+$(STUDY_RESULTS) &: $(EXTRACTED) $(STUDY_EXTRACTED) $(STUDY_KIT_EXTRACTED) obpulse/study.py obpulse/spice.py obpulse/measure.py | $(VENV)
+	$(call stage,$(PYTHON) -m obpulse.study,study)
+
+study-doc: build/doc/study.md
+
+build/doc/study.md: $(STUDY_RESULTS) obpulse/study.py | $(VENV)
+	$(call stage,$(PYTHON) -m obpulse.study doc,study document)
+
+study-signoff: $(STUDY_GDS) build/lef/study.lef $(EXTRACTED) $(STUDY_KIT_EXTRACTED) build/doc/study.md
+	$(call stage,$(SIGNOFF) run signoff/study.toml,study signoff)
+
+# sizing runs write cells/CELL/CELL.spice and runs/sizing/CELL.md; they are not part of make all
+size-%: cells/%/sizing.toml build/extracted/%.spice | $(VENV)
+	$(PYTHON) -m obpulse.sizing $*
+
+SWEEP := 200 750 1500
+
+size-study: $(EXTRACTED) $(STUDY_EXTRACTED) | $(VENV)
+	for delay in $(SWEEP); do \
+	  $(PYTHON) -m obpulse.sizing obp_dly_1 --target-ps $$delay --name obp_dly_d$$delay --keep-refused || exit 1; \
+	  $(PYTHON) -m obpulse.sizing obp_ref_chain --target-ps $$delay --name obp_ref_chain_d$$delay --keep-refused || exit 1; \
+	done
+
 pending:
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
@@ -83,12 +131,13 @@ unit: | $(VENV)
 test: unit
 	$(MAKE) all
 
-views: build/lef/obp.lef $(LIBS) build/verilog/obp.v $(DATASHEETS)
+views: build/lef/obp.lef $(LIBS) build/verilog/obp.v $(DATASHEETS) build/doc/study.md
 	mkdir -p views/lib views/verilog doc/cells
 	cp build/lef/obp.lef views/lef/obp.lef
 	cp $(LIBS) views/lib/
 	cp build/verilog/obp.v views/verilog/obp.v
 	cp build/doc/cells/* doc/cells/
+	cp build/doc/study.md doc/study.md
 
 clean:
-	rm -rf build/gds build/lef build/params build/signoff build/extracted build/char build/lib build/verilog build/doc
+	rm -rf build/gds build/lef build/params build/signoff build/extracted build/char build/lib build/verilog build/doc build/study build/sizing

@@ -55,6 +55,7 @@ class Macro:
     height: Decimal
     pins: tuple[Pin, ...]
     obstructions: tuple[tuple[Decimal, Decimal, Decimal, Decimal], ...]
+    block: bool = False
 
 
 def _read_toml(path):
@@ -121,6 +122,23 @@ def antenna_areas(netlist, cell):
     return circuit.ports, gate, diff
 
 
+def block_directions(netlist, name, ports, gate, diff):
+    """Pin directions of a block with no pin table: a port on a drain or source is an output,
+    a port on gates alone an input."""
+    directions = {}
+    for port in ports:
+        if port in SUPPLIES:
+            continue
+        if diff.get(port, 0.0) > 0:
+            directions[port] = ("OUTPUT", "SIGNAL")
+        elif gate.get(port, 0.0) > 0:
+            directions[port] = ("INPUT", "SIGNAL")
+        else:
+            raise LefError(f"{netlist}: port {port} of {name} reaches no gate, drain or source")
+    directions.update(SUPPLIES)
+    return directions
+
+
 def _number(value):
     return format(value.normalize(), "f")
 
@@ -167,11 +185,11 @@ def _open_layout(path):
     return layout, tops[0]
 
 
-def read_macro(path, name, template, cells, netlist):
+def read_macro(path, name, template, cells, netlist, block=False):
     layout, top = _open_layout(path)
     if top.name != name:
         raise LefError(f"{path}: top cell is {top.name}, not {name}")
-    if name not in cells:
+    if not block and name not in cells:
         raise LefError(f"{path}: cell {name} has no entry in the cell pin table")
     dbu = Decimal(f"{layout.dbu:.12g}")
 
@@ -223,11 +241,15 @@ def read_macro(path, name, template, cells, netlist):
             raise LefError(f"{path}: pin shape at ({where}) carries labels {', '.join(names)}")
         groups.setdefault(names[0], []).append(polygon)
 
-    # pin names against the cell table
-    entry = cells[name]
-    directions = {pin: ("INPUT", "SIGNAL") for pin in entry.inputs}
-    directions.update({pin: ("OUTPUT", "SIGNAL") for pin in entry.outputs})
-    directions.update(SUPPLIES)
+    # pin names against the cell table, or against the extracted ports of a block
+    if block:
+        ports, gate, diff = antenna_areas(netlist, name)
+        directions = block_directions(netlist, name, ports, gate, diff)
+    else:
+        entry = cells[name]
+        directions = {pin: ("INPUT", "SIGNAL") for pin in entry.inputs}
+        directions.update({pin: ("OUTPUT", "SIGNAL") for pin in entry.outputs})
+        directions.update(SUPPLIES)
     unknown = sorted(set(groups) - set(directions))
     if unknown:
         raise LefError(f"{path}: pin labels {', '.join(unknown)} are not pins of {name}")
@@ -236,7 +258,8 @@ def read_macro(path, name, template, cells, netlist):
         raise LefError(f"{path}: pins {', '.join(missing)} of {name} have no pin shape")
 
     # antenna areas
-    ports, gate, diff = antenna_areas(netlist, name)
+    if not block:
+        ports, gate, diff = antenna_areas(netlist, name)
     absent = [pin for pin in directions if pin not in ports]
     if absent:
         raise LefError(f"{netlist}: pins {', '.join(absent)} of {name} are not ports of the extracted netlist")
@@ -253,7 +276,7 @@ def read_macro(path, name, template, cells, netlist):
         pins.append(Pin(pin, direction, use, _rectangles(region, path, f"pin {pin}", dbu), *areas))
 
     obstructions = _rectangles(metal - pin_region, path, "Metal1 obstruction", dbu)
-    return Macro(name, micron(box.width()), micron(box.height()), tuple(pins), obstructions)
+    return Macro(name, micron(box.width()), micron(box.height()), tuple(pins), obstructions, block)
 
 
 def _area(value):
@@ -266,28 +289,27 @@ def _rect_line(rect, indent):
 
 def render_lef(macros, template):
     site = template.site
-    lines = [
-        "VERSION 5.7 ;",
-        'BUSBITCHARS "[]" ;',
-        'DIVIDERCHAR "/" ;',
-        "",
-        f"SITE {site}",
-        "  CLASS CORE ;",
-        "  SYMMETRY Y ;",
-        f"  SIZE {_number(template.site_width)} BY {_number(template.height)} ;",
-        f"END {site}",
-        "",
-    ]
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    if not all(macro.block for macro in macros):
+        lines += [
+            f"SITE {site}",
+            "  CLASS CORE ;",
+            "  SYMMETRY Y ;",
+            f"  SIZE {_number(template.site_width)} BY {_number(template.height)} ;",
+            f"END {site}",
+            "",
+        ]
     for macro in sorted(macros, key=lambda item: item.name):
         lines += [
             f"MACRO {macro.name}",
-            "  CLASS CORE ;",
+            f"  CLASS {'BLOCK' if macro.block else 'CORE'} ;",
             "  ORIGIN 0 0 ;",
             f"  FOREIGN {macro.name} 0 0 ;",
             f"  SIZE {_number(macro.width)} BY {_number(macro.height)} ;",
             "  SYMMETRY X Y ;",
-            f"  SITE {site} ;",
         ]
+        if not macro.block:
+            lines.append(f"  SITE {site} ;")
         for pin in macro.pins:
             lines += [
                 f"  PIN {pin.name}",
@@ -313,20 +335,20 @@ def render_lef(macros, template):
     return "\n".join(lines) + "\n"
 
 
-def build_lef(names, gds_dir, extracted_dir, cells_path=CELLS_PATH, row_path=ROW_PATH):
+def build_lef(names, gds_dir, extracted_dir, cells_path=CELLS_PATH, row_path=ROW_PATH, block=False):
     if not names:
         raise LefError("no cells given")
     if len(set(names)) != len(names):
         raise LefError("a cell is given twice")
     template = load_template(row_path)
-    cells = load_cells(cells_path)
+    cells = None if block else load_cells(cells_path)
     macros = [read_macro(Path(gds_dir) / f"{name}.gds", name, template, cells,
-                         Path(extracted_dir) / f"{name}.spice") for name in names]
+                         Path(extracted_dir) / f"{name}.spice", block) for name in names]
     return render_lef(macros, template)
 
 
-def write_lef(names, gds_dir, extracted_dir, out_path, cells_path=CELLS_PATH, row_path=ROW_PATH):
-    text = build_lef(names, gds_dir, extracted_dir, cells_path, row_path)
+def write_lef(names, gds_dir, extracted_dir, out_path, cells_path=CELLS_PATH, row_path=ROW_PATH, block=False):
+    text = build_lef(names, gds_dir, extracted_dir, cells_path, row_path, block)
     out_path = Path(out_path)
     try:
         out_path.parent.mkdir(parents=True, exist_ok=True)
@@ -347,9 +369,12 @@ def main(argv=None):
                         help="folder of CELL.spice written by signoff extract")
     parser.add_argument("--pins", type=Path, default=CELLS_PATH, help="cell pin table")
     parser.add_argument("--row", type=Path, default=ROW_PATH, help="row template")
+    parser.add_argument("--block", action="store_true",
+                        help="write CLASS BLOCK macros with no site; pin directions come from the extracted "
+                             "netlist in place of the pin table (drain or source: output, gates alone: input)")
     args = parser.parse_args(argv)
     try:
-        write_lef(args.cells, args.gds, args.extracted, args.out, args.pins, args.row)
+        write_lef(args.cells, args.gds, args.extracted, args.out, args.pins, args.row, args.block)
     except LefError as error:
         print(f"lef: error: {error}", file=sys.stderr)
         return 1

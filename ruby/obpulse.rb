@@ -259,3 +259,116 @@ module Obp
     JSON.parse(File.read(path))
   end
 end
+
+module Obp
+
+  # a pmos over an nmos with both drains in one contact column and the gates joined at a poly contact
+  class Inverter
+    attr_reader :p, :n, :input_x, :output_x, :right
+
+    def initialize(p, n, input_x, output_x, right)
+      @p = p
+      @n = n
+      @input_x = input_x
+      @output_x = output_x
+      @right = right
+    end
+  end
+
+  class Builder
+    # centre of the input contact, left of the gates, so its metal stays clear of the drain strap
+    INPUT_CONTACT_OFFSET = 0.10
+
+    # least x of the drain pads that keeps every shape of the inverter at or right of left
+    def inverter_drain(p_name, n_name, left)
+      shapes = [probe(p_name), probe(n_name)]
+      contact_x = shapes.map { |d| d.gate[0] - d.right_pad[0] }.min - INPUT_CONTACT_OFFSET
+      reach = (shapes.map { |d| -d.right_pad[0] } + [contact_x - 0.15]).min
+      ((left - reach) * 200 - 1e-6).ceil / 200.0
+    end
+
+    # p_name over n_name with the drain pads at drain_x, and the gates joined at a poly contact in the gap at track
+    def inverter(p_name, n_name, drain_x, p_y, n_y, track)
+      p_shape = probe(p_name)
+      n_shape = probe(n_name)
+      p = device(p_name, drain_x - p_shape.right_pad[0], p_y)
+      n = device(n_name, drain_x - n_shape.right_pad[0], n_y)
+      if n.pad_span[1] + 0.20 > track - 0.08 + 1e-6 || p.pad_span[0] - 0.20 < track + 0.08 - 1e-6
+        raise "the gap between #{n_name} and #{p_name} holds no contact at #{track}"
+      end
+      psd = @row["psd"]
+      if p.channel[0] < psd["pmos_bottom"] + 0.30 - 1e-6 || p.channel[1] > psd["pmos_top"] - 0.30 + 1e-6
+        raise "#{p_name} gate is not enclosed by pSD by 0.30 um"
+      end
+      if n.channel[0] < psd["tap_top"] + 0.30 - 1e-6 || n.channel[1] > psd["pmos_bottom"] - 0.30 + 1e-6
+        raise "#{n_name} gate comes within 0.30 um of pSD"
+      end
+      rail_vss = @row["rails"]["vss_y"]
+      rail_vdd = @row["rails"]["vdd_y"]
+
+      # supply stubs and the drain strap
+      [[n, rail_vss], [p, rail_vdd]].each do |d, rail|
+        middle = Obp.snap((d.pad_span[0] + d.pad_span[1]) / 2.0)
+        metal_box(column(d.left_pad), rail, column(d.left_pad) + 0.16, middle)
+      end
+      output_x = column(p.right_pad)
+      metal_box(output_x, Obp.snap((n.pad_span[0] + n.pad_span[1]) / 2.0), output_x + 0.16,
+                Obp.snap((p.pad_span[0] + p.pad_span[1]) / 2.0))
+
+      # gates into a poly band at the track
+      input_x = Obp.snap([p.gate[0], n.gate[0]].min - INPUT_CONTACT_OFFSET)
+      gate_right = [p.gate[1], n.gate[1]].max
+      poly_box(n.gate[0], n.channel[1], n.gate[1], track)
+      poly_box(p.gate[0], track, p.gate[1], p.channel[0])
+      poly_box(input_x - 0.15, track - 0.15, gate_right, track + 0.15)
+      poly_contact(input_x, track, :x)
+
+      right = [p.right_pad[1], n.right_pad[1]].max
+      Inverter.new(p, n, input_x, output_x, right)
+    end
+  end
+end
+
+module Obp
+  class Builder
+    # left edge of a strap at or right of x_min, centred on a vertical routing track
+    def track_column(x_min, width = 0.16)
+      pitch = @row["pins"]["grid_x"]
+      track = ((x_min + width / 2.0) / pitch - 1e-6).ceil * pitch
+      Obp.snap(track - width / 2.0)
+    end
+
+    # where a gate leaves its device: the left end of the first gate, at most 0.30 um long
+    def gate_strip(device)
+      [device.gate[0], [device.gate[0] + 0.30, device.gate[1]].min]
+    end
+  end
+end
+
+module Obp
+  class Device
+    def fingers
+      @gates.size
+    end
+
+    # pads on the terminal of the end pad at side (:left or :right), as fingers alternate source and drain
+    def terminal_pads(side)
+      last = @pads.size - 1
+      @pads.each_index.select { |index| side == :left ? index.even? : (last - index).even? }.map { |index| @pads[index] }
+    end
+  end
+
+  class Builder
+    # gate_strip of every finger
+    def gate_strips(device)
+      device.gates.map { |gate| [gate[0], [gate[0] + 0.30, gate[1]].min] }
+    end
+
+    # pads of one terminal joined by a strap row from span[0] to span[1], with a riser from each pad edge at y
+    def strap_pads(pads, span, y)
+      columns = pads.map { |pad| column(pad) }
+      columns.each { |x| metal_box(x, [span[0], y].min, x + 0.16, [span[1], y].max) }
+      metal_box(columns.min, span[0], columns.max + 0.16, span[1])
+    end
+  end
+end

@@ -51,14 +51,14 @@ def test_unknown_model_is_refused(tree):
 
 
 def test_multiplier_is_refused(tree):
-    edit_schematic(tree, "w=0.16u l=0.255u ng=1", "w=0.16u l=0.255u ng=1 m=2")
-    with pytest.raises(build.BuildError, match="MPT: m=2"):
+    edit_schematic(tree, "XMNO X y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1", "XMNO X y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=2")
+    with pytest.raises(build.BuildError, match="MNO: m=2"):
         build.parameters(CELL, root=tree)
 
 
 def test_size_off_the_pcell_grid_is_refused(tree):
-    edit_schematic(tree, "w=0.16u l=0.255u", "w=0.16u l=0.2549u")
-    with pytest.raises(pcell_grid.GridError, match="MPT"):
+    edit_schematic(tree, "XMNO X y VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "XMNO X y VSS VSS sg13_lv_nmos w=0.74u l=0.1349u")
+    with pytest.raises(pcell_grid.GridError, match="MNO"):
         build.parameters(CELL, root=tree)
 
 

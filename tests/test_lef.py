@@ -280,3 +280,47 @@ def test_cli_fails_without_writing(tmp_path, capsys):
         assert lef.main(["--out", str(out), "--extracted", str(folder), *arguments, NAME]) == 1
         assert message in capsys.readouterr().err
     assert not out.exists()
+
+
+# block macros, with pin directions from the extracted netlist
+
+def test_block_macro(tmp_path):
+    folder = case(tmp_path)
+    text = lef.build_lef([NAME], folder, folder, cells_path=CASES / "missing.toml", block=True)
+    assert "SITE" not in text
+    assert f"MACRO {NAME}\n  CLASS BLOCK ;\n  ORIGIN 0 0 ;\n" in text
+    assert "DIRECTION INPUT ;" in pin_block(text, "A")
+    assert "DIRECTION OUTPUT ;" in pin_block(text, "X")
+    row = build(tmp_path / "row")
+    assert text.split("  PIN A\n", 1)[1] == row.split("  PIN A\n", 1)[1]
+
+
+def test_block_output_that_also_drives_a_gate(tmp_path):
+    netlist = edited(".ends obp_lef_case", "X2 VSS X VSS VSS sg13_lv_nmos ad=0.1p as=0.1p w=0.15u l=0.13u\n"
+                                           ".ends obp_lef_case")
+    folder = case(tmp_path, netlist)
+    text = lef.build_lef([NAME], folder, folder, block=True)
+    assert "DIRECTION OUTPUT ;" in pin_block(text, "X")
+    assert "DIRECTION INPUT ;" in pin_block(text, "A")
+
+
+def test_block_without_its_extraction(tmp_path):
+    folder = case(tmp_path)
+    (folder / f"{NAME}.spice").unlink()
+    with pytest.raises(lef.LefError, match="No such file"):
+        lef.build_lef([NAME], folder, folder, block=True)
+
+
+def test_block_port_on_nothing_is_refused(tmp_path):
+    netlist = edited("X0 X A VSS", "X0 X n1 VSS").replace("X1 X A VDD", "X1 X n1 VDD")
+    folder = case(tmp_path, netlist)
+    with pytest.raises(lef.LefError, match="port A of obp_lef_case reaches no gate, drain or source"):
+        lef.build_lef([NAME], folder, folder, block=True)
+
+
+def test_block_cli_and_openroad(tmp_path):
+    folder = case(tmp_path / "cell")
+    out = tmp_path / "block.lef"
+    assert lef.main(["--block", "--out", str(out), "--gds", str(folder), "--extracted", str(folder), NAME]) == 0
+    assert "CLASS BLOCK ;" in out.read_text()
+    assert openroad_warnings(out, tmp_path) == []

@@ -1,0 +1,4 @@
+* stand-in whose output reaches 0.91 of vdd when high
+.subckt obp_ref_chain A X VDD VSS
+BX X VSS V = 0.91 * v(A, VSS)
+.ends obp_ref_chain
