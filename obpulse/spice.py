@@ -74,10 +74,14 @@ def version():
     return f"ngspice-{match.group(1)}"
 
 
-def deck(title, corner, netlist, body, analysis, probes):
-    """A whole deck: title, corner models, the netlist as it is, the bench and a binary raw write."""
-    lines = [f"* {title}", *corner.model_lines(), f".include {Path(netlist).resolve()}",
-             f".temp {corner.temp:g}", "", *body, "", ".control", "set filetype=binary",
+def deck(title, corner, netlist, body, analysis, probes, header=None):
+    """A whole deck: title, corner models, the netlist as it is, the bench and a binary raw write.
+    A header file, such as the one signoff writes, stands in for the corner's models and temperature."""
+    if header is None:
+        setup = [*corner.model_lines(), f".include {Path(netlist).resolve()}", f".temp {corner.temp:g}"]
+    else:
+        setup = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    lines = [f"* {title}", *setup, "", *body, "", ".control", "set filetype=binary",
              "set num_threads=1", analysis, f"write out.raw {' '.join(probes)}", ".endc", ".end", ""]
     return "\n".join(lines)
 

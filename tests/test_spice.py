@@ -1,4 +1,5 @@
 import struct
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -55,6 +56,13 @@ def test_deck_names_the_corner_sections():
     assert "cornerMOSlv.lib mos_tt" in typical and "res_" not in typical and ".temp 25" in typical
     assert "mos_ss" in slow and "cornerRES.lib res_wcs" in slow and "cornerCAP.lib cap_wcs" in slow
     assert "set num_threads=1" in slow
+
+
+def test_deck_takes_a_header_in_place_of_the_corner_models():
+    text = spice.deck("t", SLOW, "n.spice", ["R1 a 0 1k"], "op", ["v(a)"], header="h.spice")
+    lines = text.splitlines()
+    assert lines[1:3] == [f".include {Path('h.spice').resolve()}", f".include {Path('n.spice').resolve()}"]
+    assert "cornerMOSlv" not in text and ".temp" not in text and "set num_threads=1" in text
 
 
 def divider(top="1.2"):
