@@ -3,7 +3,7 @@ Design review
 
 The obpulse architecture, the plan for this library, went through three reviews. The first was made from the requirements and the plan alone, by reviews that had no part in the plan, each hunting one kind of failure across the whole design (ordinary operation, limits and errors, budgets). Every finding was checked against the plan and the kit's files, as set out in "Design review of the plan". The second review found two more cases by reading the plan and the specification, and each was checked with a schematic sketch in ngspice. The third review covered the changes made after the first landing (rows T1 to T5). It ran OpenSTA 3.1.0 on Liberty variants of a pulse generator clocking two sg13g2_dlhrq_1, and ngspice sketches at both corners.
 
-The plan was changed for every finding. The fixes for S1, S2 and T1 to T4 are open items, and T5 is covered by the LEF writer's tests. The delay cell obp_dly_1 is the only part built so far, with its layout and the sign-off of its drawing checks, so almost every row below is covered by a later step of the plan. Steps are numbered as in the obpulse architecture, section "Order of work", and the open items are listed in signoff/pending.
+The plan was changed for every finding. The fixes for S1, S2 and T1 to T4 are open items, and T5 is covered by the LEF writer's tests. The delay cell obp_dly_1 is the only library cell built so far. It is drawn, characterised and sized by the sizing loop with its safeguards, so R7 and R11 are covered now, and almost every other row below is covered by a later step of the plan. Steps are numbered as in the obpulse architecture, section "Order of work", and the open items are listed in signoff/pending.
 
 Findings
 --------
@@ -51,7 +51,7 @@ Findings
      - The PCell floors sizes that are off its grid, for example L = 0.1349 um to 0.130 um, which LVS finds 3.6 % off the schematic against a tolerance of 1 %.
      - high
      - The sizing loop decodes every candidate onto the PCell grid (5 nm, and 10 nm for fingers under 0.3 um) before it simulates it.
-     - tests/test_pcell_grid.py (decoded sizes land on the grid) and tests/test_build.py (an off-grid size stops the build), in place now, and LVS of every cell. The test that draws each decoded size and reads it back is added with the sizing loop (step 3).
+     - tests/test_sizing.py (every decoded candidate lies on the grid, and decoded sizes drawn by the PCell read back unchanged), tests/test_pcell_grid.py and tests/test_build.py (an off-grid size stops the build), and LVS of every cell.
    * - R8
      - The CI budget did not close on 2 cores, and running many copies of a cell in one deck cost more than running them apart.
      - high
@@ -71,7 +71,7 @@ Findings
      - In the extracted netlist the taps merge the bulks with the rails, so a substrate step moves VSS itself and cannot judge the sizing.
      - medium
      - The sizing bench disturbs the substrate and the NWell as separate bulk nodes on the schematic. The sign-off bench applies a rail bounce of 0.1 V and judges each node against its own rail.
-     - The substrate safeguard of the sizing loop (step 3), and the rail bounce row (bench:rail_bounce) of every cell, starting with obp_dly_1 (step 3).
+     - The substrate safeguard of the sizing loop (obpulse/sizing.py, tests/test_safeguards.py), and the rail bounce row of every cell's safeguard bench, in place for obp_dly_1 and added with each later cell.
    * - R12
      - MPC and MN1 conduct together on every rising CLK edge, because CLK passes both thresholds.
      - low

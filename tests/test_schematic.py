@@ -16,10 +16,10 @@ def write(tmp_path, text):
 def test_delay_cell_schematic():
     circuit = schematic.read(ROOT / "cells" / "obp_dly_1" / "obp_dly_1.spice", "obp_dly_1")
     assert circuit.ports == ("A", "X", "VDD", "VSS")
-    sizes = {d.name: (d.model, d.w, d.l) for d in circuit.devices}
+    sizes = {d.name: (d.model, d.w, d.l, d.ng) for d in circuit.devices}
     assert len(sizes) == 10
-    assert sizes["MPT"] == ("sg13_lv_pmos", 0.16, 0.255)
-    assert sizes["MNI"] == ("sg13_lv_nmos", 0.74, 0.13)
+    assert sizes["MPT"] == ("sg13_lv_pmos", 0.9, 0.135, 3)
+    assert sizes["MNI"] == ("sg13_lv_nmos", 0.74, 0.13, 1)
 
 
 def test_numbers_and_continuations(tmp_path):

@@ -28,28 +28,28 @@ library (obp_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : obp_slow_1p08V_125C;
-  lu_table_template (delay_4x5) {
+  lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+    index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
-  power_lut_template (power_4x5) {
+  power_lut_template (power_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+    index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
-  /* run: char obp_dly_1/slow_1p08V_125C netlist b009af9d96be ngspice-45 */
+  /* run: char obp_dly_1/slow_1p08V_125C netlist ba0fd80432be ngspice-45 */
   cell (obp_dly_1) {
-    area : 23.5872;
-    cell_leakage_power : 705.2644;
+    area : 36.288;
+    cell_leakage_power : 929.3016;
     leakage_power () {
-      value : 731.9017;
+      value : 946.6675;
       when : "!A";
     }
     leakage_power () {
-      value : 678.6271;
+      value : 911.9356;
       when : "A";
     }
     pin (X) {
@@ -61,67 +61,73 @@ library (obp_slow_1p08V_125C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.995739, 1.12867, 1.19729, 1.49523, 2.32292", \
-            "1.04723, 1.1801, 1.24872, 1.54669, 2.37436", \
-            "1.13224, 1.26512, 1.33374, 1.6317, 2.45936", \
-            "1.3101, 1.44306, 1.51167, 1.80961, 2.6373" \
+            "0.349872, 0.457956, 0.525711, 0.823612, 1.6517", \
+            "0.410983, 0.519034, 0.586799, 0.884704, 1.71279", \
+            "0.505711, 0.613864, 0.681605, 0.979508, 1.8076", \
+            "0.583982, 0.692064, 0.759821, 1.05773, 1.88583", \
+            "0.696066, 0.804214, 0.871963, 1.16988, 1.99798" \
           );
         }
-        rise_transition (delay_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.066816, 0.179778, 0.268581, 0.687988, 1.87239", \
-            "0.0667452, 0.17979, 0.268586, 0.688007, 1.87239", \
-            "0.066941, 0.179707, 0.268605, 0.688082, 1.87239", \
-            "0.0669576, 0.179808, 0.268611, 0.688, 1.87239" \
+            "0.0362255, 0.161604, 0.25662, 0.681953, 1.86781", \
+            "0.0362115, 0.161546, 0.256658, 0.681954, 1.86781", \
+            "0.0365213, 0.161642, 0.256671, 0.681968, 1.86782", \
+            "0.0362588, 0.161535, 0.256659, 0.681973, 1.86782", \
+            "0.0364207, 0.161604, 0.256654, 0.681953, 1.86781" \
           );
         }
-        cell_fall (delay_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "2.35851, 2.52017, 2.58659, 2.84507, 3.54854", \
-            "2.41569, 2.57711, 2.64359, 2.9021, 3.60556", \
-            "2.47984, 2.64103, 2.70749, 2.966, 3.66948", \
-            "2.57466, 2.73573, 2.80218, 3.06068, 3.76415" \
+            "1.04097, 1.15714, 1.21443, 1.46665, 2.16998", \
+            "1.09945, 1.21561, 1.27289, 1.52511, 2.22845", \
+            "1.17981, 1.29599, 1.35327, 1.60548, 2.30881", \
+            "1.23753, 1.35366, 1.41094, 1.66314, 2.36647", \
+            "1.30784, 1.42402, 1.4813, 1.73349, 2.43682" \
           );
         }
-        fall_transition (delay_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.119767, 0.195191, 0.254667, 0.566079, 1.50352", \
-            "0.119842, 0.195182, 0.254687, 0.566152, 1.50351", \
-            "0.119693, 0.1952, 0.254683, 0.566162, 1.50352", \
-            "0.119702, 0.195187, 0.254691, 0.566171, 1.50354" \
+            "0.0843317, 0.143494, 0.21212, 0.545759, 1.49031", \
+            "0.0843836, 0.143511, 0.212113, 0.545749, 1.49031", \
+            "0.0843177, 0.143486, 0.21212, 0.545835, 1.49031", \
+            "0.0844013, 0.143511, 0.21212, 0.545832, 1.49031", \
+            "0.0843869, 0.143443, 0.212114, 0.545766, 1.49031" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (power_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0077657, 0.0078281, 0.0078786, 0.0079841, 0.0080445", \
-            "0.0075679, 0.0076302, 0.0076807, 0.0077859, 0.0078464", \
-            "0.0080695, 0.0081317, 0.0081823, 0.0082877, 0.0083479", \
-            "0.0110823, 0.0111437, 0.0111941, 0.0112992, 0.0113597" \
+            "0.0107822, 0.0110237, 0.0110766, 0.0111358, 0.011151", \
+            "0.0105669, 0.0108085, 0.0108613, 0.0109205, 0.0109358", \
+            "0.0110271, 0.0112667, 0.0113193, 0.0113788, 0.0113945", \
+            "0.0119228, 0.0121621, 0.0122146, 0.0122744, 0.0122908", \
+            "0.0139602, 0.0141961, 0.0142482, 0.0143093, 0.0143272" \
           );
         }
-        fall_power (power_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0127326, 0.0121486, 0.0120778, 0.012029, 0.0120863", \
-            "0.0125784, 0.0119933, 0.0119224, 0.0118739, 0.0119309", \
-            "0.013011, 0.0124253, 0.0123543, 0.0123054, 0.0123612", \
-            "0.0158308, 0.0152445, 0.0151734, 0.0151236, 0.0151774" \
+            "0.0154755, 0.0152015, 0.0152057, 0.0152776, 0.0153479", \
+            "0.0153014, 0.0150274, 0.0150314, 0.0151032, 0.0151737", \
+            "0.0157445, 0.0154702, 0.0154741, 0.0155458, 0.0156158", \
+            "0.0166108, 0.0163363, 0.0163401, 0.0164112, 0.016481", \
+            "0.0186134, 0.0183377, 0.0183412, 0.0184111, 0.0184809" \
           );
         }
       }
@@ -129,9 +135,9 @@ library (obp_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00310372;
-      rise_capacitance : 0.00310376;
-      fall_capacitance : 0.00310368;
+      capacitance : 0.00310234;
+      rise_capacitance : 0.00310236;
+      fall_capacitance : 0.00310232;
     }
   }
 }

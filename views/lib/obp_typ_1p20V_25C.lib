@@ -28,28 +28,28 @@ library (obp_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : obp_typ_1p20V_25C;
-  lu_table_template (delay_4x5) {
+  lu_table_template (delay_6x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+    index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
-  power_lut_template (power_4x5) {
+  power_lut_template (power_6x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+    index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
-  /* run: char obp_dly_1/typ_1p20V_25C netlist b009af9d96be ngspice-45 */
+  /* run: char obp_dly_1/typ_1p20V_25C netlist ba0fd80432be ngspice-45 */
   cell (obp_dly_1) {
-    area : 23.5872;
-    cell_leakage_power : 186.7283;
+    area : 36.288;
+    cell_leakage_power : 173.7374;
     leakage_power () {
-      value : 235.5031;
+      value : 177.6947;
       when : "!A";
     }
     leakage_power () {
-      value : 137.9535;
+      value : 169.7801;
       when : "A";
     }
     pin (X) {
@@ -61,67 +61,79 @@ library (obp_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        cell_rise (delay_6x5) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.56892, 0.651348, 0.694939, 0.885051, 1.41336", \
-            "0.609768, 0.692128, 0.735705, 0.925847, 1.45412", \
-            "0.669047, 0.751406, 0.79498, 0.985121, 1.51339", \
-            "0.801604, 0.884176, 0.927757, 1.11786, 1.64616" \
+            "0.205243, 0.273825, 0.317042, 0.507135, 1.0356", \
+            "0.234389, 0.302973, 0.346177, 0.536286, 1.06475", \
+            "0.253263, 0.321764, 0.365002, 0.555093, 1.08355", \
+            "0.318113, 0.386774, 0.429967, 0.620075, 1.14854", \
+            "0.373414, 0.441904, 0.485154, 0.675258, 1.20373", \
+            "0.453217, 0.522011, 0.565199, 0.755352, 1.28381" \
           );
         }
-        rise_transition (delay_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        rise_transition (delay_6x5) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0403409, 0.113843, 0.171783, 0.4439, 1.21045", \
-            "0.0401354, 0.113824, 0.171798, 0.443933, 1.21045", \
-            "0.0400983, 0.113821, 0.171813, 0.444031, 1.21045", \
-            "0.0406485, 0.113871, 0.171892, 0.443921, 1.21045" \
+            "0.0235362, 0.103968, 0.165504, 0.440643, 1.20795", \
+            "0.0229564, 0.104, 0.165584, 0.440652, 1.20793", \
+            "0.02345, 0.103897, 0.165501, 0.440654, 1.20795", \
+            "0.0233739, 0.104, 0.165574, 0.440659, 1.20793", \
+            "0.0232968, 0.103979, 0.165572, 0.440662, 1.20795", \
+            "0.0235329, 0.104068, 0.165609, 0.440716, 1.20794" \
           );
         }
-        cell_fall (delay_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        cell_fall (delay_6x5) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "1.04102, 1.13348, 1.17314, 1.32823, 1.74916", \
-            "1.0805, 1.17288, 1.21255, 1.36767, 1.78862", \
-            "1.12138, 1.21374, 1.25341, 1.40852, 1.82945", \
-            "1.18366, 1.27596, 1.3156, 1.47069, 1.89162" \
+            "0.488383, 0.55572, 0.590288, 0.741529, 1.16211", \
+            "0.516132, 0.583333, 0.617926, 0.769137, 1.18973", \
+            "0.532695, 0.600034, 0.634654, 0.785859, 1.20643", \
+            "0.583591, 0.651021, 0.685606, 0.836806, 1.25738", \
+            "0.619606, 0.686989, 0.721555, 0.872757, 1.29334", \
+            "0.661146, 0.728605, 0.763176, 0.914365, 1.33494" \
           );
         }
-        fall_transition (delay_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        fall_transition (delay_6x5) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0626031, 0.113221, 0.15061, 0.340297, 0.905691", \
-            "0.062606, 0.11322, 0.150614, 0.340296, 0.90569", \
-            "0.06256, 0.113221, 0.150521, 0.340343, 0.905694", \
-            "0.0625803, 0.113121, 0.15066, 0.340306, 0.905688" \
+            "0.0422194, 0.085179, 0.127311, 0.328829, 0.898272", \
+            "0.0420948, 0.0851963, 0.127299, 0.328863, 0.898277", \
+            "0.0418416, 0.0852086, 0.127406, 0.328873, 0.898276", \
+            "0.0418434, 0.0851212, 0.127423, 0.328881, 0.898269", \
+            "0.04222, 0.0851975, 0.127336, 0.328832, 0.898276", \
+            "0.0421554, 0.0852056, 0.12742, 0.328855, 0.898262" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (power_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        rise_power (power_6x5) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0096128, 0.0096385, 0.009699, 0.0098298, 0.0099088", \
-            "0.0096075, 0.0096329, 0.0096933, 0.009824, 0.009903", \
-            "0.0111264, 0.0111512, 0.0112116, 0.0113428, 0.0114212", \
-            "0.0188882, 0.0189098, 0.0189694, 0.0190989, 0.0191788" \
+            "0.0131877, 0.0134829, 0.0135502, 0.013627, 0.0136511", \
+            "0.0130201, 0.0133166, 0.0133838, 0.0134605, 0.0134848", \
+            "0.0131342, 0.0134299, 0.0134971, 0.0135738, 0.0135981", \
+            "0.0145892, 0.0148828, 0.0149501, 0.0150272, 0.0150523", \
+            "0.0170077, 0.0172987, 0.0173654, 0.0174442, 0.0174708", \
+            "0.0222575, 0.0225376, 0.022604, 0.0226866, 0.0227166" \
           );
         }
-        fall_power (power_4x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+        fall_power (power_6x5) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0158145, 0.0151149, 0.0150505, 0.015051, 0.0151406", \
-            "0.0158659, 0.0151648, 0.0151014, 0.0151002, 0.015189", \
-            "0.0173338, 0.0166317, 0.0165679, 0.0165655, 0.0166528", \
-            "0.0249636, 0.0242599, 0.0241955, 0.0241905, 0.0242757" \
+            "0.0189765, 0.0187459, 0.0187801, 0.0188934, 0.0189693", \
+            "0.0188849, 0.0186532, 0.0186884, 0.0188003, 0.0188765", \
+            "0.0190241, 0.0187922, 0.0188273, 0.0189392, 0.0190154", \
+            "0.0205309, 0.0202978, 0.0203323, 0.0204433, 0.0205196", \
+            "0.0229779, 0.0227448, 0.022779, 0.022889, 0.0229658", \
+            "0.0282672, 0.0280314, 0.0280646, 0.0281731, 0.0282502" \
           );
         }
       }
@@ -129,9 +141,9 @@ library (obp_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00322162;
-      rise_capacitance : 0.00322147;
-      fall_capacitance : 0.00322176;
+      capacitance : 0.00322061;
+      rise_capacitance : 0.00322059;
+      fall_capacitance : 0.00322062;
     }
   }
 }

@@ -12,7 +12,7 @@ module obp_dly_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.651348, 1.13348);
+    (A => X) = (0.273825, 0.55572);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,26 @@
+* obp_ref_chain_d1500: study reference for obp_dly_1, the standard delay cell of Figure 9(a) of
+* "Break-before-Make CMOS Inverter for Power-Efficient Delay Implementation": two plain
+* inverters between unit inverters at input and output
+* sizes: from the sizing run in runs/sizing/obp_ref_chain_d1500.md (40 generations, 1968 evaluations, seed 1),
+* mean delay 1406.8 ps for a target of 1500 ps at typ_1p20V_25C, 48.29 fC per input pulse
+* refused by the sizing limits: m goes 0.213 V outside a rail (limit 0.1 V)
+* refused by the sizing limits: y is 13.8% of VDD from its rail at t_max (limit 5%)
+* refused by the sizing limits: delay 1406.8 ps is 6.2% from the target (limit 2%)
+
+.subckt obp_ref_chain_d1500 A X VDD VSS
+
+* input inverter
+XMPI ab A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XMNI ab A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+
+* middle inverters
+XMP1 m ab VDD VDD sg13_lv_pmos w=0.17u l=0.625u ng=1
+XMN1 m ab VSS VSS sg13_lv_nmos w=0.23u l=1.2u ng=1
+XMP2 y m VDD VDD sg13_lv_pmos w=0.365u l=2.13u ng=1
+XMN2 y m VSS VSS sg13_lv_nmos w=0.405u l=1.01u ng=1
+
+* output inverter
+XMPO X y VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XMNO X y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+
+.ends obp_ref_chain_d1500

@@ -8,9 +8,10 @@ Every cell is rebuilt from source on each run. A KLayout Ruby macro draws the la
 
 The machine must provide the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice, OpenROAD (read by the LEF tests), Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-    make          # builds every listed cell and its views, then runs signoff run signoff/obpulse.toml
+    make          # builds every listed cell and its views, then runs signoff run signoff/obpulse.toml,
+                  # and builds the study cells and runs signoff run signoff/study.toml
     make test     # runs the unit tests, then the same as make
-    make views    # copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones
+    make views    # copies the rebuilt LEF, Liberty, Verilog, datasheets and study over the committed ones
 
 The Python packages are pinned in `requirements.txt` and installed into `build/venv`. `.ci/run` installs the Debian packages and the virtual environment and then runs `make test`.
 
@@ -22,7 +23,7 @@ Extraction uses Magic through `signoff extract`, which writes the netlist that e
 
 | cell | function | state |
 |---|---|---|
-| obp_dly_1 | X follows A after the BBM delay (PtNf form, with unit inverters at input and output) | drawn and characterised; drc, abutment, lvs, pex, lef, original, liberty, logic, arcs and rebuilt pass |
+| obp_dly_1 | X follows A after the BBM delay (PtNf form, with unit inverters at input and output) | sized, drawn and characterised; drc, abutment, lvs, pex, lef, original, liberty, logic, arcs, spec and rebuilt pass |
 
 Each cell has a datasheet page in `doc/cells/`. The other cells of the plan, the routed block and the demonstrator are not built yet. Each is a row of `signoff/pending`, which CI prints.
 
@@ -55,22 +56,58 @@ A flop is named by an `ff` entry in `cells/cells.toml` (`clocked_on`, `next_stat
 
 `tests/results/` holds the checks of the characterised figures that `make` runs after characterisation. One delay and one slew of each edge must equal a deck written apart from the characteriser (`tests/cases/char/second_delay.sp`, ngspice measures) within 1 %, the pin capacitance must lie within 30 % of the gate area times the oxide capacitance of the kit's model cards plus the extracted wiring, and the energy of a rise and a fall must lie within 30 % of the CV2 of the switched nodes (gate, zero-bias junction and wiring capacitance of ab, po, no, y and X).
 
+## Sizing
+
+Device sizes of the BBM cells and of the study references come from `python -m obpulse.sizing CELL` (`make size-CELL`), a differential-evolution loop (scipy) over ngspice at the typical corner. `cells/CELL/sizing.toml` gives the target delay, the input slew and load, the sized devices with their W and L ranges, the widest finger, and the seed, population and number of generations. The loop searches the logarithm of each size and puts every candidate on the PCell grid before it is simulated (L on 5 nm, fingers on 5 nm, and on 10 nm below 0.3 um), splitting a device into the fewest fingers that fit the cell's device rows. It runs exactly its number of generations, with one run folder and one single-thread ngspice process for each worker.
+
+Each candidate is one transient run: a rising and a falling input edge (18.6 ps from 20 % to 80 %, 10 fF on the output), each followed, with the input held, by a 0.2 V step with 50 ps edges on the substrate and then on the NWell, which the bench drives as their own nodes.
+
+| limit | measure | bound |
+|---|---|---|
+| delay | mean of the 50 % delays of both input edges | the target within 2 % |
+| over- and undershoot | every inner net and the output, after each input edge | 0.10 V outside VSS and VDD |
+| steady state | every net against its rail (the output against the one it must reach) at t_max after each input edge | 5 % of VDD, with t_max 2 ns for delay cells and 1 ns for pulse generators |
+| bulk disturbance | every net against its level when the steps begin | 10 % of VDD, and no output crossing of VDD/2 |
+
+The objective is the charge drawn from VDD over both edges. A candidate whose run fails (an ngspice error, a missing or garbled raw file, a missing signal, an output that never switches) is counted by kind in the run's report and is never chosen.
+
+Candidates are simulated with the drain and source areas and perimeters that the PCell draws (`pcell_grid.diffusion`, compared with drawn PCells by `tests/test_sizing.py`) and with the wiring capacitors of the cell's last extraction. With that wiring the devices take the kit's post-layout option (`pre_layout=0`), as in an extracted netlist, because the kit's pre-layout option adds its own estimate of the same parasitics. On the bare schematic, the output of the unit input inverter (ab) overshoots by 0.13 V with the smallest loads, and a first run of the loop on it found no candidate within the 0.10 V limit in 32 generations. On the extracted netlist of the same cell, ab stays within 0.09 V. The sizes are then checked on the new extraction by the safeguard bench at both corners.
+
+New sizes change the layout, and a new finger count changes its wiring most. So obp_dly_1 was sized in passes, each with the wiring of the layout of the pass before: the first from the cell as drawn before sizing, two more with fingers chosen by the loop, and a last pass at the finger counts of the drawn cell (`cells/obp_dly_1/refine.toml`). On the extraction of the cell drawn from the last pass, the sizing bench gives a mean delay of 352.4 ps, 37.38 fC per input pulse, and keeps every limit. `runs/sizing/obp_dly_1.md` records the last pass. The BBM study variants had two or three passes with free finger counts and the chain cells one, and the extracted delays of obp_dly_d750 and obp_dly_d1500 still differ from their targets (`doc/study.md`).
+
+A run rewrites the sizes in `cells/CELL/CELL.spice`, notes the run there and writes `runs/sizing/CELL.md`. With `--target-ps` and `--name` it writes a study variant instead, a new schematic and a one-line macro that draws it with the cell's own layout code. `make size-study` sizes obp_dly_1 and obp_ref_chain for 200, 750 and 1500 ps. Sizing does not run in CI.
+
+## Comparison study
+
+The study follows the method of Table 1 of the paper: charge drawn from the cell's own VDD per input pulse, at equal delay. `python -m obpulse.study` (`make study`) runs every study cell on its extracted netlist at both corners, driven by the extracted sg13g2_inv_1 from an 18.6 ps ramp and loaded with 10 fF, and `make study-doc` writes `doc/study.md`, which names each run.
+
+| point | BBM cell | reference |
+|---|---|---|
+| 350 ps | obp_dly_1 | obp_ref_chain, and the kit's sg13g2_dlygate4sd3_1 as shipped |
+| 200, 750 and 1500 ps | obp_dly_d200, obp_dly_d750, obp_dly_d1500 | obp_ref_chain_d200, obp_ref_chain_d750, obp_ref_chain_d1500 |
+
+obp_ref_chain is the standard delay cell of Figure 9(a) of the paper, two plain inverters between the same unit inverters, sized by the same loop to the same delay. The reference cells and the study points are drawn by the same layout code and are not library cells. `signoff/study.toml` signs them off for drc, lvs, pex, lef and original as blocks, with a function bench in place of Liberty, and carries the comparisons as rows with `stretch = true`, which are printed and gate nothing.
+
+At the typical corner (`doc/study.md`, runs `study CELL/typ_1p20V_25C netlist SHA12 ngspice-45` of the committed netlists), obp_dly_1 has a mean delay of 382.9 ps and draws 38.85 fC per input pulse. obp_ref_chain has 344.8 ps and 31.64 fC, and sg13g2_dlygate4sd3_1 has 392.4 ps and 48.23 fC. So the BBM cell draws 19 % less charge than the kit's delay gate at about the same delay, and 23 % more than a chain of plain inverters sized by the same loop. At 750 ps the two draw the same charge, and at 1500 ps the chain draws 9 % more. The chain keeps the overshoot limit only at 200 and 350 ps. At 750 and 1500 ps its middle node overshoots by 0.14 and 0.21 V. obp_dly_d1500 overshoots by 0.14 V, and obp_dly_d200 reaches 304 ps at best, so those points are the least bad candidates of their runs. The paper's 0.18 um figures are context and not a pass mark, and they are not repeated here.
+
 ## Results
 
 | cell | size | area | wiring capacitance |
 |---|---|---|---|
-| obp_dly_1 | 6.24 by 3.78 um (13 sites) | 23.587 um2 | 4.817 fF |
+| obp_dly_1 | 9.60 by 3.78 um (20 sites) | 36.288 um2 | 7.717 fF |
 
-Figures are from `make signoff` (signoff 1.6c) on the commit that added obp_dly_1, read from `build/signoff/obpulse/report.json`.
+Figures are from `make signoff` (signoff 1.6c) on the commit that re-sized obp_dly_1, read from `build/signoff/obpulse/report.json`.
 
 | figure at 0.174 ns slew | obp_dly_1 typ | sg13g2_dlygate4sd3_1 typ | obp_dly_1 slow | sg13g2_dlygate4sd3_1 slow |
 |---|---|---|---|---|
-| rise delay at 10 fF | 642.9 ps | 447.0 ps | 1100.6 ps | 672.7 ps |
-| fall delay at 10 fF | 1117.6 ps | 469.6 ps | 2480.5 ps | 707.5 ps |
-| rise plus fall energy at 10 fF | 25.20 fJ | 41.22 fJ | 19.93 fJ | 32.19 fJ |
-| leakage, mean of states | 186.7 pW | 399.9 pW | 705.3 pW | 1811.3 pW |
+| rise delay at 10 fF | 280.8 ps | 447.0 ps | 454.4 ps | 672.7 ps |
+| fall delay at 10 fF | 559.8 ps | 469.6 ps | 1146.1 ps | 707.5 ps |
+| rise plus fall energy at 10 fF | 32.18 fJ | 41.22 fJ | 25.85 fJ | 32.19 fJ |
+| leakage, mean of states | 173.7 pW | 399.9 pW | 929.3 pW | 1811.3 pW |
 
-These figures are copied from `doc/cells/obp_dly_1.md`, which names the characterisation runs (`char obp_dly_1/CORNER netlist b009af9d96be ngspice-45`) and the kit Liberty files that they come from. obp_dly_1 is not yet sized by the sizing loop, and the two cells do not have the same delay, so the energy figures are no comparison at equal delay.
+These figures are copied from `doc/cells/obp_dly_1.md`, which names the characterisation runs (`char obp_dly_1/CORNER netlist ba0fd80432be ngspice-45`) and the kit Liberty files that they come from. The sizes are those of `runs/sizing/obp_dly_1.md`, sized for a mean delay of 350 ps at an 18.6 ps slew. At this slew and 10 fF the mean delay at the typical corner is 420.3 ps for obp_dly_1 and 458.3 ps for the kit cell.
+
+The safeguard bench of obp_dly_1 (`benches/obp_dly_1_safeguards.sp`) gives, on the extracted netlist, an over- or undershoot of 0.092 V (limit 0.10 V), every node at its rail 2 ns after each edge, and a move of 4.5 % of VDD under a 0.1 V rail bounce (limit 10 %), with no output toggle, at both corners.
 
 ## Repository
 
@@ -80,11 +117,13 @@ These figures are copied from `doc/cells/obp_dly_1.md`, which names the characte
 | `ruby/` | shared layout code for the macros |
 | `cells/NAME/` | schematic (`NAME.spice`) and layout macro (`NAME.rb`) of each cell |
 | `cells/cells.toml` | pin directions and function of each cell |
-| `obpulse/` | Python drivers: `build`, `lef`, `row` (the one reader of `tech/row.toml`), `schematic`, `pcell_grid`, `spice` (the one ngspice runner), `measure`, `characterise`, `sequential`, `liberty`, `verilog`, `datasheet` |
+| `cells/NAME/sizing.toml` | sizing setup of a sized cell |
+| `obpulse/` | Python drivers: `build`, `lef`, `row` (the one reader of `tech/row.toml`), `schematic`, `pcell_grid` and `pcell_probe`, `spice` (the one ngspice runner), `measure`, `safeguards`, `sizing`, `characterise`, `sequential`, `liberty`, `verilog`, `datasheet`, `bench` (figures of the safeguard bench), `study` |
+| `benches/` | ngspice decks of the sign-off benches |
 | `views/` | committed LEF, Liberty and Verilog, compared with the rebuilt ones by sign-off |
-| `signoff/` | `obpulse.toml`, the locked `obpulse.limits.toml`, and `pending` |
+| `signoff/` | `obpulse.toml`, the locked `obpulse.limits.toml`, `study.toml` for the study cells, and `pending` |
 | `tests/` | pytest files, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `results/` (checks of the characterised figures) |
-| `doc/` | `design_review.rst`, and `cells/`, one datasheet page a cell |
-| `runs/` | short reports of runs, CI stage times and `deck_times.py`, which times one run of each kind on one core |
+| `doc/` | `design_review.rst`, `study.md`, and `cells/`, one datasheet page a cell |
+| `runs/` | short reports of runs (`sizing/`, one a sizing run), CI stage times and `deck_times.py`, which times one run of each kind on one core |
 
 Build output (GDS, extraction, logs) stays in `build/` and is never committed.

@@ -10,7 +10,7 @@ obp_dly_1 is a non-inverting delay cell. A break-before-make (BBM) stage between
 | A | input |  | 3.22 rise, 3.22 fall | 3.10 rise, 3.10 fall |
 | X | output | A |  |  |
 
-Capacitances are from run `char obp_dly_1/typ_1p20V_25C netlist b009af9d96be ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist b009af9d96be ngspice-45` (slow_1p08V_125C).
+Capacitances are from run `char obp_dly_1/typ_1p20V_25C netlist ba0fd80432be ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ba0fd80432be ngspice-45` (slow_1p08V_125C).
 
 ## Timing, energy and area
 
@@ -20,31 +20,31 @@ A point that is not a grid point of a table is interpolated bilinearly between t
 
 | Figure | Load (fF) | obp_dly_1 typ_1p20V_25C | sg13g2_dlygate4sd3_1 typ_1p20V_25C | Ratio | obp_dly_1 slow_1p08V_125C | sg13g2_dlygate4sd3_1 slow_1p08V_125C | Ratio |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| Area (um2) |  | 23.59 | 16.33 | 1.44 | 23.59 | 16.33 | 1.44 |
-| Leakage (pW) |  | 186.7 | 399.9 | 0.47 | 705.3 | 1811.3 | 0.39 |
-| Rise delay (ps) | 1.00 | 609.8 | 415.7 | 1.47 | 1047.2 | 622.4 | 1.68 |
-| Rise delay (ps) | 10.00 | 642.9 | 447.0 | 1.44 | 1100.6 | 672.7 | 1.64 |
-| Rise delay (ps) | 39.00 | 735.7 | 538.5 | 1.37 | 1248.7 | 818.0 | 1.53 |
-| Fall delay (ps) | 1.00 | 1080.5 | 438.2 | 2.47 | 2415.7 | 657.3 | 3.68 |
-| Fall delay (ps) | 10.00 | 1117.6 | 469.6 | 2.38 | 2480.5 | 707.5 | 3.51 |
-| Fall delay (ps) | 39.00 | 1212.5 | 555.9 | 2.18 | 2643.6 | 846.4 | 3.12 |
-| Rise slew (ps) | 1.00 | 40.1 | 27.5 | 1.46 | 66.7 | 45.9 | 1.45 |
-| Rise slew (ps) | 10.00 | 69.7 | 61.7 | 1.13 | 112.2 | 98.9 | 1.13 |
-| Rise slew (ps) | 39.00 | 171.8 | 173.3 | 0.99 | 268.6 | 270.7 | 0.99 |
-| Fall slew (ps) | 1.00 | 62.6 | 31.3 | 2.00 | 119.8 | 50.1 | 2.39 |
-| Fall slew (ps) | 10.00 | 82.9 | 58.9 | 1.41 | 150.1 | 94.8 | 1.58 |
-| Fall slew (ps) | 39.00 | 150.6 | 144.1 | 1.05 | 254.7 | 234.0 | 1.09 |
-| Rise energy (fJ) | 1.00 | 9.61 | 20.65 | 0.47 | 7.57 | 16.13 | 0.47 |
-| Rise energy (fJ) | 10.00 | 9.62 | 20.78 | 0.46 | 7.59 | 16.21 | 0.47 |
-| Rise energy (fJ) | 39.00 | 9.69 | 21.14 | 0.46 | 7.68 | 16.40 | 0.47 |
-| Fall energy (fJ) | 1.00 | 15.87 | 20.28 | 0.78 | 12.58 | 15.86 | 0.79 |
-| Fall energy (fJ) | 10.00 | 15.58 | 20.44 | 0.76 | 12.34 | 15.98 | 0.77 |
-| Fall energy (fJ) | 39.00 | 15.10 | 20.81 | 0.73 | 11.92 | 16.20 | 0.74 |
+| Area (um2) |  | 36.29 | 16.33 | 2.22 | 36.29 | 16.33 | 2.22 |
+| Leakage (pW) |  | 173.7 | 399.9 | 0.43 | 929.3 | 1811.3 | 0.51 |
+| Rise delay (ps) | 1.00 | 253.3 | 415.7 | 0.61 | 411.0 | 622.4 | 0.66 |
+| Rise delay (ps) | 10.00 | 280.8 | 447.0 | 0.63 | 454.4 | 672.7 | 0.68 |
+| Rise delay (ps) | 39.00 | 365.0 | 538.5 | 0.68 | 586.8 | 818.0 | 0.72 |
+| Fall delay (ps) | 1.00 | 532.7 | 438.2 | 1.22 | 1099.4 | 657.3 | 1.67 |
+| Fall delay (ps) | 10.00 | 559.8 | 469.6 | 1.19 | 1146.1 | 707.5 | 1.62 |
+| Fall delay (ps) | 39.00 | 634.7 | 555.9 | 1.14 | 1272.9 | 846.4 | 1.50 |
+| Rise slew (ps) | 1.00 | 23.4 | 27.5 | 0.85 | 36.2 | 45.9 | 0.79 |
+| Rise slew (ps) | 10.00 | 55.8 | 61.7 | 0.90 | 86.6 | 98.9 | 0.88 |
+| Rise slew (ps) | 39.00 | 165.5 | 173.3 | 0.96 | 256.7 | 270.7 | 0.95 |
+| Fall slew (ps) | 1.00 | 41.8 | 31.3 | 1.34 | 84.4 | 50.1 | 1.68 |
+| Fall slew (ps) | 10.00 | 59.3 | 58.9 | 1.01 | 108.1 | 94.8 | 1.14 |
+| Fall slew (ps) | 39.00 | 127.4 | 144.1 | 0.88 | 212.1 | 234.0 | 0.91 |
+| Rise energy (fJ) | 1.00 | 13.13 | 20.65 | 0.64 | 10.57 | 16.13 | 0.66 |
+| Rise energy (fJ) | 10.00 | 13.25 | 20.78 | 0.64 | 10.66 | 16.21 | 0.66 |
+| Rise energy (fJ) | 39.00 | 13.50 | 21.14 | 0.64 | 10.86 | 16.40 | 0.66 |
+| Fall energy (fJ) | 1.00 | 19.02 | 20.28 | 0.94 | 15.30 | 15.86 | 0.96 |
+| Fall energy (fJ) | 10.00 | 18.93 | 20.44 | 0.93 | 15.19 | 15.98 | 0.95 |
+| Fall energy (fJ) | 39.00 | 18.83 | 20.81 | 0.90 | 15.03 | 16.20 | 0.93 |
 
-Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist b009af9d96be ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist b009af9d96be ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
+Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist ba0fd80432be ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ba0fd80432be ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
 
 ## Delay against load
 
 ![Delay of obp_dly_1 and sg13g2_dlygate4sd3_1 against load at an input slew of 174.0 ps](obp_dly_1_delay.svg)
 
-The curves join the load grid points of each table at an input slew of 174.0 ps. Solid lines are at the typical corner, dashed lines at the slow corner. Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist b009af9d96be ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist b009af9d96be ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
+The curves join the load grid points of each table at an input slew of 174.0 ps. Solid lines are at the typical corner, dashed lines at the slow corner. Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist ba0fd80432be ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ba0fd80432be ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.

@@ -1,0 +1,91 @@
+# Sizing run of obp_dly_1
+
+obp_dly_1 was sized by `python -m obpulse.sizing obp_dly_1 --target-ps 1500 --name obp_dly_d1500 --keep-refused --extracted build/sizing/wiring/obp_dly_d1500.spice --workers 4` for a mean delay of 1500 ps (the mean of the rising and falling input edges, within 2%) at typ_1p20V_25C, with an input slew of 18.6 ps and 10 fF on X. The objective is the charge drawn from VDD per input pulse. Each candidate was simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source areas and perimeters, and the bulks driven as their own nodes.
+
+| setting | value |
+|---|---|
+| seed | 1 |
+| population | 6 per variable (72 candidates) |
+| generations | 40 |
+| evaluations | 2952 (distinct decoded candidates) |
+| failed simulations | measure 751 |
+| refusals by limit | delay 2100, disturbance 340, overshoot 2180, settle 1379 |
+| t_max | 2 ns |
+| wiring | 22 capacitors of obp_dly_d1500.spice (SHA-256 d9a32961e12d), devices with the kit's post-layout option |
+| wall time | 12.2 min on 4 workers |
+| ngspice | ngspice-45 |
+
+## Bounds and result
+
+| device | W range (um) | L range (um) | W (um) | L (um) | fingers |
+|---|---|---|---|---|---|
+| MPI | fixed | fixed | 1.12 | 0.13 | 1 |
+| MNI | fixed | fixed | 0.74 | 0.13 | 1 |
+| MP1 | 0.15 to 1.2 | 0.13 to 6 | 0.21 | 0.445 | 1 |
+| MN1 | 0.15 to 1.2 | 0.13 to 1 | 0.22 | 0.145 | 1 |
+| MPT | 0.15 to 1.2 | 0.13 to 6 | 0.44 | 0.995 | 2 |
+| MNF | 0.15 to 1.2 | 0.13 to 6 | 0.46 | 0.235 | 2 |
+| MP2 | 0.15 to 1.2 | 0.13 to 1 | 0.78 | 0.355 | 3 |
+| MN2 | 0.15 to 1.2 | 0.13 to 1 | 0.2 | 0.165 | 1 |
+| MPO | fixed | fixed | 1.12 | 0.13 | 1 |
+| MNO | fixed | fixed | 0.74 | 0.13 | 1 |
+
+## Figures of the best candidate
+
+| figure | value | limit |
+|---|---|---|
+| delay, rising input | 971.4 ps | |
+| delay, falling input | 1870.1 ps | |
+| mean delay | 1420.7 ps | 1500 ps within 2% |
+| charge per input pulse | 46.22 fC | smallest |
+| over- or undershoot | 0.136 V (y) | 0.1 V |
+| distance from rail at t_max | 4.07% of VDD (y) | 5% |
+| move under a 0.2 V bulk step | 2.19% of VDD (po) | 10% |
+| output toggles under the bulk steps | 0 | 0 |
+
+It breaks these limits: y goes 0.136 V outside a rail (limit 0.1 V); delay 1420.7 ps is 5.3% from the target (limit 2%).
+
+## Best charge by generation
+
+| generation | evaluations | charge (fC) |
+|---|---|---|
+| 1 | 144 | no feasible candidate |
+| 2 | 216 | no feasible candidate |
+| 3 | 288 | no feasible candidate |
+| 4 | 360 | no feasible candidate |
+| 5 | 432 | no feasible candidate |
+| 6 | 504 | no feasible candidate |
+| 7 | 576 | no feasible candidate |
+| 8 | 648 | no feasible candidate |
+| 9 | 720 | no feasible candidate |
+| 10 | 792 | no feasible candidate |
+| 11 | 864 | no feasible candidate |
+| 12 | 936 | no feasible candidate |
+| 13 | 1008 | no feasible candidate |
+| 14 | 1080 | no feasible candidate |
+| 15 | 1152 | no feasible candidate |
+| 16 | 1224 | no feasible candidate |
+| 17 | 1296 | no feasible candidate |
+| 18 | 1368 | no feasible candidate |
+| 19 | 1440 | no feasible candidate |
+| 20 | 1512 | no feasible candidate |
+| 21 | 1584 | no feasible candidate |
+| 22 | 1656 | no feasible candidate |
+| 23 | 1728 | no feasible candidate |
+| 24 | 1800 | no feasible candidate |
+| 25 | 1872 | no feasible candidate |
+| 26 | 1944 | no feasible candidate |
+| 27 | 2016 | no feasible candidate |
+| 28 | 2088 | no feasible candidate |
+| 29 | 2160 | no feasible candidate |
+| 30 | 2232 | no feasible candidate |
+| 31 | 2304 | no feasible candidate |
+| 32 | 2376 | no feasible candidate |
+| 33 | 2448 | no feasible candidate |
+| 34 | 2520 | no feasible candidate |
+| 35 | 2592 | no feasible candidate |
+| 36 | 2664 | no feasible candidate |
+| 37 | 2736 | no feasible candidate |
+| 38 | 2808 | no feasible candidate |
+| 39 | 2880 | no feasible candidate |
+| 40 | 2952 | no feasible candidate |
