@@ -1,7 +1,6 @@
 import argparse
 import hashlib
 import math
-import os
 import queue
 import re
 import sys
@@ -34,7 +33,6 @@ BULK_GAP = 0.3
 
 FAILED = 1e6
 CONSTRAINTS = 6
-KINDS = ("ngspice", "measure")
 
 
 class SizingError(RuntimeError):
