@@ -1,26 +1,29 @@
 # CI stage times
 
-Times of `bash .ci/run` on a clean clone of main with an empty HOME, at the commit that added the flop characterisation (obp_dly_1 is the only library cell). The 2-core column was run under `taskset -c 0,1` on the same 8-core machine, so both columns come from measured runs.
+Times of `bash .ci/run` on a clean clone of main with an empty HOME, at the commit that re-sized obp_dly_1 and added the study cells (obp_dly_1 is the only library cell). The 2-core column was run under `taskset -c 0,1` on the same 8-core machine, so both columns come from measured runs.
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| install (apt-get, virtual environment) | 44 s | 47 s |
-| unit tests | 62 s | 112 s |
-| layout of obp_dly_1 | 4 s | 6 s |
-| extraction of obp_dly_1 (`signoff extract`) | 1 s | 2 s |
-| LEF | 1 s | 0 s |
-| characterisation of obp_dly_1, typical corner | 4 s | 14 s |
-| characterisation of obp_dly_1, slow corner | 4 s | 16 s |
-| Liberty, Verilog and datasheet | 5 s | 6 s |
-| checks of the characterised figures (`tests/results`) | 2 s | 3 s |
-| signoff run | 14 s | 39 s |
-| total | 141 s | 245 s |
+| install (apt-get, virtual environment) | 38 s | 34 s |
+| unit tests | 207 s | 277 s |
+| layout of obp_dly_1 | 5 s | 5 s |
+| extraction of obp_dly_1 (`signoff extract`) | 2 s | 2 s |
+| LEF | 0 s | 0 s |
+| characterisation of obp_dly_1, typical corner | 8 s | 20 s |
+| characterisation of obp_dly_1, slow corner | 7 s | 18 s |
+| Liberty, Verilog and datasheet | 4 s | 4 s |
+| checks of the characterised figures (`tests/results`) | 3 s | 3 s |
+| signoff run of the library | 14 s | 33 s |
+| layout and extraction of the seven study cells and two kit cells, study LEF | 49 s | 49 s |
+| study runs and `doc/study.md` | 5 s | 14 s |
+| signoff run of the study cells | 35 s | 68 s |
+| total | 377 s | 527 s |
 
-The install time depends mostly on the package mirrors. The unit tests draw and extract obp_dly_1 in a copy of the tree, extract two kit cells for the LEF writer's antenna tests, and characterise the kit's sg13g2_dfrbpq_1 at one point of each kind. The routed exerciser and the scan check do not exist yet, so they have no row.
+The install time depends mostly on the package mirrors. The unit tests draw obp_dly_1 and obp_ref_chain at many sizes in copies of the tree, extract obp_dly_1 and two kit cells, run the sizing loop on a one-inverter case, and characterise the kit's sg13g2_dfrbpq_1 at one point of each kind. They take 277 s on 2 cores against the plan's 2 minutes, so the stage is a row of `signoff/pending` (`ci:unit_test_budget`) until it is brought back. The routed exerciser and the scan check do not exist yet, so they have no row.
 
 ## Characterisation runs
 
-One run of each kind, timed by `runs/deck_times.py obp_dly_1` on one core (median of three):
+One run of each kind, timed by `runs/deck_times.py obp_dly_1` on one core (median of three), at the commit that added the flop characterisation, with the sizes of obp_dly_1 before the sizing loop:
 
 | run | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
