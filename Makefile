@@ -110,8 +110,10 @@ study-signoff: $(STUDY_GDS) build/lef/study.lef $(EXTRACTED) $(STUDY_KIT_EXTRACT
 	$(call stage,$(SIGNOFF) run signoff/study.toml,study signoff)
 
 # sizing runs write cells/CELL/CELL.spice and runs/sizing/CELL.md; they are not part of make all
+SETUP_obp_dly_1 := cells/obp_dly_1/refine.toml
+
 size-%: cells/%/sizing.toml build/extracted/%.spice | $(VENV)
-	$(PYTHON) -m obpulse.sizing $*
+	$(PYTHON) -m obpulse.sizing $* --setup $(or $(SETUP_$*),cells/$*/sizing.toml)
 
 SWEEP := 200 750 1500
 

@@ -425,3 +425,12 @@ def test_garbled_finger_count_fails(tmp_path, value):
     path.write_text(text)
     with pytest.raises(sizing.SizingError, match="ng must be a whole number"):
         sizing.load_setup(path, "obp_dly_1")
+
+
+@pytest.mark.parametrize("share, kept", [(0.0199, True), (0.0201, False), (-0.0199, True), (-0.0201, False)])
+def test_delay_just_inside_and_just_past_the_tolerance(delay_setup, share, kept):
+    figures = {"delay": delay_setup.target * (1 + share), "overshoot": 0.0, "overshoot_node": "po", "settle": 0.0,
+               "settle_node": "X", "disturbance": 0.0, "disturbance_node": "no", "toggles": 0}
+    candidate = sizing.judge(delay_setup, sizing.Candidate({}, figures))
+    assert (candidate.reasons == []) == kept
+    assert candidate.feasible(delay_setup) == kept

@@ -73,7 +73,7 @@ The objective is the charge drawn from VDD over both edges. A candidate whose ru
 
 Candidates are simulated with the drain and source areas and perimeters that the PCell draws (`pcell_grid.diffusion`, compared with drawn PCells by `tests/test_sizing.py`) and with the wiring capacitors of the cell's last extraction. With that wiring the devices take the kit's post-layout option (`pre_layout=0`), as in an extracted netlist, because the kit's pre-layout option adds its own estimate of the same parasitics. On the bare schematic, the output of the unit input inverter (ab) overshoots by 0.13 V with the smallest loads, and a first run of the loop on it found no candidate within the 0.10 V limit in 32 generations. On the extracted netlist of the same cell, ab stays within 0.09 V. The sizes are then checked on the new extraction by the safeguard bench at both corners.
 
-New sizes change the layout, and a new finger count changes its wiring most. So obp_dly_1 was sized in passes, each with the wiring of the layout of the pass before: the first from the cell as drawn before sizing, two more with fingers chosen by the loop, and a last pass at the finger counts of the drawn cell (`cells/obp_dly_1/refine.toml`). On the extraction of the cell drawn from the last pass, the sizing bench gives a mean delay of 352.4 ps, 37.38 fC per input pulse, and keeps every limit. `runs/sizing/obp_dly_1.md` records the last pass. The BBM study variants had two or three passes with free finger counts and the chain cells one, and the extracted delays of obp_dly_d750 and obp_dly_d1500 still differ from their targets (`doc/study.md`).
+New sizes change the layout, and a new finger count changes its wiring most. So obp_dly_1 was sized in passes, each with the wiring of the layout of the pass before: the first from the cell as drawn before sizing, two more with fingers chosen by the loop, and a last pass at the finger counts of the drawn cell (`cells/obp_dly_1/refine.toml`, which `make size-obp_dly_1` runs). On the extraction of the cell drawn from the last pass, the sizing bench gives a mean delay of 352.4 ps, 37.38 fC per input pulse, and keeps every limit. `runs/sizing/obp_dly_1.md` records the last pass. The BBM study variants had two or three passes with free finger counts and the chain cells one, and the extracted delays of obp_dly_d750 and obp_dly_d1500 still differ from their targets (`doc/study.md`).
 
 A run rewrites the sizes in `cells/CELL/CELL.spice`, notes the run there and writes `runs/sizing/CELL.md`. With `--target-ps` and `--name` it writes a study variant instead, a new schematic and a one-line macro that draws it with the cell's own layout code. `make size-study` sizes obp_dly_1 and obp_ref_chain for 200, 750 and 1500 ps. Sizing does not run in CI.
 
