@@ -28,6 +28,7 @@ class Subckt:
     name: str
     ports: tuple[str, ...]
     devices: tuple[Device, ...]
+    capacitors: tuple[tuple[str, str, str, float], ...] = ()
 
 
 def number(text):
@@ -55,7 +56,8 @@ def _lines(text):
 
 def read(path, cell=None, extracted=False):
     """Read one subcircuit of kit transistors. With extracted=True the netlist is one that
-    `signoff extract` wrote: wiring capacitors are skipped and every device must carry ad and as."""
+    `signoff extract` wrote: its wiring capacitors are kept as (name, net, net, farad) and every
+    device must carry ad and as."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -73,12 +75,12 @@ def read(path, cell=None, extracted=False):
                 raise SchematicError(f"{path}: nested .subckt {words[1]}")
             subckt = words[1]
             ports = tuple(words[2:])
-            devices = []
+            devices, capacitors = [], []
         elif head == ".ends":
             if subckt is None:
                 raise SchematicError(f"{path}: .ends without .subckt")
             if cell is None or subckt == cell:
-                found = Subckt(subckt, ports, tuple(devices))
+                found = Subckt(subckt, ports, tuple(devices), tuple(capacitors))
             subckt = None
         elif subckt is None:
             raise SchematicError(f"{path}: line outside a subcircuit: {line}")
@@ -87,7 +89,7 @@ def read(path, cell=None, extracted=False):
         elif extracted and head.startswith("c"):
             if len(words) != 4:
                 raise SchematicError(f"{path}: {words[0]} needs two nets and a value")
-            number(words[3])
+            capacitors.append((words[0], words[1], words[2], number(words[3])))
         else:
             raise SchematicError(f"{path}: {words[0]} is not a kit transistor instance")
     if subckt is not None:

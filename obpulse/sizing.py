@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import NonlinearConstraint, differential_evolution
 
-from obpulse import measure, pcell_grid, safeguards, schematic, spice
+from obpulse import characterise, measure, pcell_grid, safeguards, schematic, spice
 from obpulse.measure import MeasureError
 from obpulse.spice import SpiceError
 
@@ -23,7 +23,6 @@ CORNER = "typ_1p20V_25C"
 T_MAX = {"delay": 2.0, "pulse": 1.0}
 STEP = "5p"
 THRESHOLD = 0.5
-SLEW_SPAN = 0.6
 
 # bulk disturbance, in ns and V
 BULK_STEP = 0.2
@@ -136,42 +135,24 @@ def wiring(path, circuit):
     net, net, farad). The subcircuit of the cell's name is read, else the file's only one; each net
     must be one of the schematic's."""
     path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such file; extract the cell first")
+    names = re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.IGNORECASE | re.MULTILINE)
+    if circuit.name not in names and len(names) != 1:
+        raise SizingError(f"{path}: no subcircuit {circuit.name}, and {len(names)} others")
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"{path}: {error.strerror}; extract the cell first") from None
+        extracted = schematic.read(path, circuit.name if circuit.name in names else names[0], extracted=True)
+    except schematic.SchematicError as error:
+        raise SizingError(str(error)) from None
     nets = set(circuit.ports) | set(inner_nets(circuit))
-    found, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1]
-            found[current] = []
-        elif head == ".ends":
-            current = None
-        elif current and head.startswith("c"):
-            if len(words) != 4:
-                raise SizingError(f"{path}: unreadable capacitor line {line!r}")
-            unknown = [net for net in words[1:3] if net not in nets]
-            if unknown:
-                raise SizingError(f"{path}: {words[0]} is on {', '.join(unknown)}, which the schematic of "
-                                  f"{circuit.name} does not have")
-            try:
-                found[current].append((words[0], words[1], words[2], schematic.number(words[3])))
-            except schematic.SchematicError as error:
-                raise SizingError(f"{path}: {error}") from None
-    if circuit.name in found:
-        capacitors = found[circuit.name]
-    elif len(found) == 1:
-        capacitors = next(iter(found.values()))
-    else:
-        raise SizingError(f"{path}: no subcircuit {circuit.name}, and {len(found)} others")
-    if not capacitors:
+    for capacitor, *ends, _ in extracted.capacitors:
+        unknown = [net for net in ends if net not in nets]
+        if unknown:
+            raise SizingError(f"{path}: {capacitor} is on {', '.join(unknown)}, which the schematic of "
+                              f"{circuit.name} does not have")
+    if not extracted.capacitors:
         raise SizingError(f"{path}: no wiring capacitors of {circuit.name}")
-    return capacitors
+    return list(extracted.capacitors)
 
 
 def netlist(circuit, sizes, name, capacitors=()):
@@ -329,9 +310,6 @@ class Candidate:
     def objective(self):
         return np.inf if self.failure else self.figures["charge_fc"]
 
-    def feasible(self, setup):
-        return bool(np.all(self.constraints(setup) <= 0))
-
 
 def judge(setup, candidate):
     """Fill in (kind, reason) for each limit a measured candidate breaks."""
@@ -414,7 +392,7 @@ class Sizer:
         self.corner = spice.corners(REPO / spice.LIMITS)[CORNER]
         self.folder = Path(folder)
         self.workers = workers or spice.workers()
-        self.timeline = Timeline(T_MAX[setup.kind], setup.slew / SLEW_SPAN)
+        self.timeline = Timeline(T_MAX[setup.kind], characterise.ramp(setup.slew))
         names = {device.name for device in self.circuit.devices}
         unknown = sorted({v.device for v in setup.variables} - names)
         if unknown:

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from obpulse import measure, spice
+from obpulse import characterise, measure, spice
 from obpulse.measure import MeasureError
 from obpulse.spice import Corner, SpiceError
 
@@ -95,10 +95,6 @@ def digest(netlist):
         raise StudyError(f"netlist {netlist}: {error.strerror}") from None
 
 
-def ramp(slew):
-    return slew / 0.6
-
-
 def times():
     return START, START + WINDOW, START + 2 * WINDOW
 
@@ -106,7 +102,7 @@ def times():
 def study_deck(subject, corner, driver, header=None):
     """The driver inverter, fed by an ideal ramp, drives the cell's input up and then down."""
     first, second, stop = times()
-    edge = ramp(SLEW)
+    edge = characterise.ramp(SLEW)
     vdd = corner.vdd
     source = (f"PWL(0 {vdd:g} {first:g}n {vdd:g} {first + edge:.6g}n 0 {second:g}n 0 "
               f"{second + edge:.6g}n {vdd:g} {stop:g}n {vdd:g})")

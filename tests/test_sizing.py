@@ -323,7 +323,7 @@ def test_wiring_is_read_and_switches_the_devices_to_post_layout(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("Cw1 X VSS 3.4e-16", "Cw1 X Z 3.4e-16", "on Z"),
-    ("Cw1 X VSS 3.4e-16", "Cw1 X VSS", "unreadable capacitor"),
+    ("Cw1 X VSS 3.4e-16", "Cw1 X VSS", "needs two nets and a value"),
     ("Cw1 X VSS 3.4e-16", "Cw1 X VSS lots", "not a number"),
     ("Cw0 A VSS 1.2e-16\nCw1 X VSS 3.4e-16\n", "", "no wiring capacitors"),
 ])
@@ -433,4 +433,4 @@ def test_delay_just_inside_and_just_past_the_tolerance(delay_setup, share, kept)
                "settle_node": "X", "disturbance": 0.0, "disturbance_node": "no", "toggles": 0}
     candidate = sizing.judge(delay_setup, sizing.Candidate({}, figures))
     assert (candidate.reasons == []) == kept
-    assert candidate.feasible(delay_setup) == kept
+    assert bool(np.all(candidate.constraints(delay_setup) <= 0)) == kept

@@ -41,12 +41,8 @@ def oxide_capacitance(model):
 
 
 def wiring(node):
-    total = 0.0
-    for line in NETLIST.read_text().splitlines():
-        parts = line.split()
-        if parts and parts[0].lower().startswith("c") and node in parts[1:3]:
-            total += schematic.number(parts[3])
-    return total
+    capacitors = schematic.read(NETLIST, CELL, extracted=True).capacitors
+    return sum(value for _, first, second, value in capacitors if node in (first, second))
 
 
 def test_second_simulation_agrees_within_one_percent(typical, tmp_path):
