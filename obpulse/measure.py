@@ -59,6 +59,14 @@ def slew(time, value, vdd, edge, after=None, before=None, low=0.2, high=0.8):
     return second - first
 
 
+def pulse(time, value, vdd, after=None, before=None, threshold=0.5):
+    """Start and width, at threshold * vdd, of the first positive pulse that rises inside [after,
+    before]. Its fall may come later than `before` but must come within the run."""
+    start = crossing(time, value, threshold * vdd, "rise", after, before)
+    end = crossing(time, value, threshold * vdd, "fall", start)
+    return start, end - start
+
+
 def integral(time, value, start, end):
     """Trapezoidal integral of value over [start, end], with the ends interpolated."""
     time, value = _check(time, value)

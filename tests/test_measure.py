@@ -109,3 +109,25 @@ def test_slowest_in_both_orders():
         measure.slowest({})
     with pytest.raises(MeasureError):
         measure.slowest({"B=0": float("nan")})
+
+
+def test_pulse_width_and_start():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+    start, width = measure.pulse(time, value, 1.2, 0.5, 5.0)
+    assert start == pytest.approx(1.5)
+    assert width == pytest.approx(2.0)
+
+
+def test_pulse_under_the_threshold_is_refused():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.5, 0.5, 0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(time, value, 1.2)
+
+
+def test_pulse_that_never_falls_is_refused():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.2, 1.2, 1.2])
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(time, value, 1.2)
