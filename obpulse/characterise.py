@@ -26,6 +26,8 @@ UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "pW"}
 BEND_RELATIVE = 0.02
 BEND_ABSOLUTE = 0.001
 
+PULSE_TYPES = ("rise_triggered_high_pulse",)
+
 CAPACITANCE_SLEW = 0.0966
 SETTLED = 0.02
 SETTLE_CHECK = 0.2
@@ -47,6 +49,7 @@ class Cell:
     functions: dict
     max_capacitance: float = 0.3
     ff: dict | None = None
+    pulse: dict | None = None
 
     def state_names(self):
         return ("IQ", "IQN") if self.ff else ()
@@ -123,6 +126,8 @@ def load_cell(path, name):
     if name not in data:
         raise CharError(f"{path}: no entry for {name}")
     entry = data[name]
+    if "pulse" in entry:
+        return load_pulse_cell(path, name, entry)
     try:
         inputs, outputs = tuple(entry["inputs"]), tuple(entry["outputs"])
         functions = {}
@@ -144,6 +149,33 @@ def load_cell(path, name):
     for expression in functions.values():
         evaluate(expression, dict.fromkeys(inputs + cell.state_names(), 0))
     return cell
+
+
+def load_pulse_cell(path, name, entry):
+    """A pulse generator: its clock is its only input, and its one output has no function."""
+    where = f"{path}: [{name}]"
+    try:
+        inputs, outputs = tuple(entry["inputs"]), tuple(entry["outputs"])
+    except (KeyError, TypeError) as error:
+        raise CharError(f"{where} needs inputs and outputs ({error})") from None
+    for key in ("function", "ff"):
+        if key in entry:
+            raise CharError(f"{where} has pulse, which takes the place of {key}")
+    pulse = entry["pulse"]
+    if not isinstance(pulse, dict) or set(pulse) != {"clock", "type"}:
+        found = sorted(pulse) if isinstance(pulse, dict) else type(pulse).__name__
+        raise CharError(f"{where} pulse needs clock and type and nothing else, found {found}")
+    if pulse["type"] not in PULSE_TYPES:
+        raise CharError(f"{where} pulse type {pulse['type']!r} is not one of {', '.join(PULSE_TYPES)}")
+    if pulse["clock"] not in inputs:
+        raise CharError(f"{where} pulse clock {pulse['clock']!r} is not an input")
+    if len(inputs) != 1 or len(outputs) != 1:
+        raise CharError(f"{where} a pulse cell has its clock as its only input and one output")
+    try:
+        max_capacitance = float(entry.get("max_capacitance", 0.3))
+    except (TypeError, ValueError):
+        raise CharError(f"{where} max_capacitance {entry['max_capacitance']!r} is not a number") from None
+    return Cell(name, inputs, outputs, {}, max_capacitance, pulse=dict(pulse))
 
 
 def states(cell):
@@ -197,6 +229,15 @@ def subckt_ports(netlist, name):
     if not match:
         raise CharError(f"{netlist}: no .subckt {name}")
     return match.group(1).split()
+
+
+def connect(netlist, cell, nets):
+    """The nets of a bench in the port order of a subcircuit, matched by name without case."""
+    ports = subckt_ports(netlist, cell)
+    by_name = {name.upper(): net for name, net in nets.items()}
+    if sorted(port.upper() for port in ports) != sorted(by_name):
+        raise CharError(f"{netlist}: {cell} has ports {' '.join(ports)}, the bench needs {' '.join(nets)}")
+    return " ".join(by_name[port.upper()] for port in ports)
 
 
 def lef_area(path, name):
@@ -361,6 +402,8 @@ def between(values, position):
 
 
 class Characteriser:
+    table_names = TIMING_TABLES + POWER_TABLES
+
     def __init__(self, cell, corner, netlist, folder, workers=None):
         self.cell, self.corner, self.netlist = cell, corner, Path(netlist)
         self.folder, self.workers = Path(folder), workers
@@ -428,14 +471,18 @@ class Characteriser:
                                  for point in probes})
         return worst
 
-    def arc_tables(self, arc, leakage):
-        side = self.slowest_side(arc, leakage)
+    def load_grid(self):
+        """Base loads, and the other index points that are tried for bends."""
         loads = [load for load in LOADS if load <= self.cell.max_capacitance + 1e-12]
         base_loads = [load for load in BASE_LOADS if load in loads]
         if len(base_loads) < 2:
             raise CharError(f"{self.cell.name}: max_capacitance {self.cell.max_capacitance:g} pF leaves too few loads")
+        return base_loads, [load for load in loads if load not in base_loads]
+
+    def arc_tables(self, arc, leakage):
+        side = self.slowest_side(arc, leakage)
+        base_loads, extra_loads = self.load_grid()
         base_slews, extra_slews = self.slew_grid(arc)
-        extra_loads = [load for load in loads if load not in base_loads]
         first = [Point(arc, side, slew, load) for slew, load in itertools.product(base_slews, base_loads)]
         first += [Point(arc, side, slew, load) for slew, load in itertools.product(extra_slews, base_loads)]
         first += [Point(arc, side, slew, load) for slew, load in itertools.product(base_slews, extra_loads)]
@@ -463,7 +510,7 @@ class Characteriser:
         index_2 = sorted(base_loads + kept_loads)
         figures.update(self.points([Point(arc, side, slew, load) for slew, load in itertools.product(kept_slews, kept_loads)],
                                    leakage))
-        names = [name for name in TIMING_TABLES + POWER_TABLES if name in at(index_1[0], index_2[0])]
+        names = [name for name in self.table_names if name in at(index_1[0], index_2[0])]
         tables = {name: [[round(at(slew, load)[name], 7) for load in index_2] for slew in index_1] for name in names}
         return side, index_1, index_2, tables, record
 
@@ -503,6 +550,9 @@ def characterise(cell, corner, netlist, lef, folder, workers=None):
     if cell.ff:
         from obpulse.sequential import SequentialCharacteriser
         characteriser = SequentialCharacteriser(cell, corner, netlist, folder, workers)
+    elif cell.pulse:
+        from obpulse.pulse import PulseCharacteriser
+        characteriser = PulseCharacteriser(cell, corner, netlist, folder, workers)
     else:
         characteriser = Characteriser(cell, corner, netlist, folder, workers)
     leakage, capacitance, timing, power, bend_record = characteriser.run()
@@ -511,8 +561,11 @@ def characterise(cell, corner, netlist, lef, folder, workers=None):
         pins[pin] = {"direction": "input", **{key: round(value, 8) for key, value in capacitance[pin].items()},
                      "max_transition": characteriser.max_transition(pin)}
     for pin in cell.outputs:
-        pins[pin] = {"direction": "output", "function": cell.functions[pin],
-                     "min_capacitance": LOADS[0], "max_capacitance": cell.max_capacitance}
+        if cell.pulse:
+            pins[pin] = {"direction": "output", "pulse_clock": cell.pulse["type"]}
+        else:
+            pins[pin] = {"direction": "output", "function": cell.functions[pin]}
+        pins[pin].update(min_capacitance=LOADS[0], max_capacitance=cell.max_capacitance)
     return {
         "format": 1,
         "cell": cell.name,

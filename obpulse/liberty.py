@@ -19,7 +19,11 @@ DELAY_PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"
 POWER_TABLES = ("rise_power", "fall_power")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
-ARC_TYPES = {"combinational", "rising_edge", "falling_edge", "clear", "preset"}
+ARC_TYPES = {"combinational", "combinational_rise", "combinational_fall", "rising_edge", "falling_edge", "clear",
+             "preset"}
+PULSE_TYPES = {"rise_triggered_high_pulse"}
+PULSE_ARCS = {"combinational_rise": ("positive_unate", ("cell_rise", "rise_transition")),
+              "combinational_fall": ("negative_unate", ("cell_fall", "fall_transition"))}
 TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
 CONSTRAINT_TYPES = {f"{check}_{edge}" for check in ("setup", "hold", "recovery", "removal")
                     for edge in ("rising", "falling")}
@@ -28,6 +32,7 @@ DIRECTIONS = {"input", "output"}
 TEMPLATES = {
     "delay": ("lu_table_template", "input_net_transition", "total_output_net_capacitance"),
     "power": ("power_lut_template", "input_transition_time", "total_output_net_capacitance"),
+    "passive": ("power_lut_template", "input_transition_time", None),
     "constraint": ("lu_table_template", "constrained_pin_transition", "related_pin_transition"),
 }
 
@@ -137,6 +142,13 @@ def _tables(entry, names, where):
     return index_1, index_2, tables
 
 
+def _row(entry, key, index_1, where):
+    values = _field(entry, key, where, _list)
+    if len(values) != len(index_1):
+        raise LibertyError(f"{where}.{key}: {len(values)} values for {len(index_1)} index_1 values")
+    return [_real(value, f"{where}.{key}[{number}]") for number, value in enumerate(values)]
+
+
 def _pin_name(value, where, pins, direction=None):
     name = _text(value, where, NAME)
     if name not in pins:
@@ -166,9 +178,16 @@ def _check_pins(data, where):
             pins[name] = {
                 "direction": direction,
                 "function": _optional(pin.get("function"), f"{place}.function", EXPRESSION),
+                "pulse_clock": _optional(pin.get("pulse_clock"), f"{place}.pulse_clock", NAME),
                 "min_capacitance": _field(pin, "min_capacitance", place, _real),
                 "max_capacitance": _field(pin, "max_capacitance", place, _real),
             }
+            if pins[name]["pulse_clock"] is not None:
+                if pins[name]["pulse_clock"] not in PULSE_TYPES:
+                    raise LibertyError(f"{place}.pulse_clock: '{pins[name]['pulse_clock']}' is not one of "
+                                       f"{', '.join(sorted(PULSE_TYPES))}")
+                if pins[name]["function"] is not None:
+                    raise LibertyError(f"{place}: a pulse_clock pin has no function")
     if not pins:
         raise LibertyError(f"{where}.pins: no pins")
     return pins
@@ -211,9 +230,35 @@ def _check_arcs(data, where, pins):
                 raise LibertyError(f"{place}: {delay} and {slew} must be given together")
         if not arc["tables"]:
             raise LibertyError(f"{place}: no delay tables")
+        if arc["timing_type"] in PULSE_ARCS:
+            sense, names = PULSE_ARCS[arc["timing_type"]]
+            if arc["timing_sense"] != sense or set(arc["tables"]) != set(names):
+                raise LibertyError(f"{place}: {arc['timing_type']} must be {sense} with {' and '.join(names)} "
+                                   "and no other table")
         arcs.append(arc)
     _refuse_repeats(arcs, ("pin", "related_pin", "timing_type", "when"), f"{where}.arcs")
+    _check_pulse_arcs(arcs, where, pins)
     return arcs
+
+
+def _check_pulse_arcs(arcs, where, pins):
+    """A pulse_clock pin has exactly one combinational_rise and one combinational_fall arc, from one
+    input and without when, and only such a pin has them."""
+    for name, pin in pins.items():
+        if pin["direction"] != "output":
+            continue
+        own = [arc for arc in arcs if arc["pin"] == name]
+        pulsed = [arc for arc in own if arc["timing_type"] in PULSE_ARCS]
+        if pin["pulse_clock"] is None:
+            if pulsed:
+                raise LibertyError(f"{where}.arcs: {pulsed[0]['timing_type']} on pin {name}, "
+                                   "which has no pulse_clock")
+            continue
+        found = sorted((arc["timing_type"], arc["related_pin"], arc["when"] or "") for arc in own)
+        related = own[0]["related_pin"] if own else None
+        if found != [("combinational_fall", related, ""), ("combinational_rise", related, "")]:
+            raise LibertyError(f"{where}.arcs: pulse_clock pin {name} needs one combinational_rise and one "
+                               f"combinational_fall arc from one input, without when, found {found}")
 
 
 def _check_power(data, where, pins):
@@ -221,8 +266,12 @@ def _check_power(data, where, pins):
     for number, entry in enumerate(_field(data, "power", where, _list)):
         place = f"{where}.power[{number}]"
         entry = _object(entry, place)
+        pin = _pin_name(_key(entry, "pin", place), f"{place}.pin", pins)
+        if pins[pin]["direction"] == "input":
+            groups.append(_check_pin_power(entry, pin, place))
+            continue
         group = {
-            "pin": _pin_name(_key(entry, "pin", place), f"{place}.pin", pins, "output"),
+            "pin": pin,
             "related_pin": _pin_name(_key(entry, "related_pin", place), f"{place}.related_pin", pins,
                                      "input"),
             "when": _optional(_key(entry, "when", place), f"{place}.when", EXPRESSION),
@@ -233,6 +282,26 @@ def _check_power(data, where, pins):
         groups.append(group)
     _refuse_repeats(groups, ("pin", "related_pin", "when"), f"{where}.power")
     return groups
+
+
+def _check_pin_power(entry, pin, place):
+    """Energy of an input pin's own edges, a table over its slew only."""
+    if _key(entry, "related_pin", place) is not None:
+        raise LibertyError(f"{place}.related_pin: the power of an input pin relates to no other pin")
+    if entry.get("index_2") is not None:
+        raise LibertyError(f"{place}.index_2: the power of an input pin is a table over its slew only")
+    group = {
+        "pin": pin,
+        "related_pin": None,
+        "when": _optional(_key(entry, "when", place), f"{place}.when", EXPRESSION),
+        "index_1": _axis(entry, "index_1", place),
+        "index_2": None,
+    }
+    group["tables"] = {name: _row(entry, name, group["index_1"], place)
+                       for name in POWER_TABLES if entry.get(name) is not None}
+    if not group["tables"]:
+        raise LibertyError(f"{place}: no power tables")
+    return group
 
 
 def _check_constraints(data, where, pins):
@@ -438,7 +507,7 @@ class _Templates:
         self.used = {}
 
     def name(self, kind, index_1, index_2):
-        name = f"{kind}_{len(index_1)}x{len(index_2)}"
+        name = f"{kind}_{len(index_1)}" if index_2 is None else f"{kind}_{len(index_1)}x{len(index_2)}"
         self.used.setdefault(name, (kind, index_1, index_2))
         return name
 
@@ -447,21 +516,23 @@ class _Templates:
         for name in sorted(self.used):
             kind, index_1, index_2 = self.used[name]
             group_name, variable_1, variable_2 = TEMPLATES[kind]
-            groups.append(Group(group_name, [name], attributes=[
-                Attribute("variable_1", variable_1),
-                Attribute("variable_2", variable_2),
-                *_index_attributes(index_1, index_2),
-            ]))
+            variables = [Attribute("variable_1", variable_1)]
+            if variable_2 is not None:
+                variables.append(Attribute("variable_2", variable_2))
+            groups.append(Group(group_name, [name], attributes=[*variables, *_index_attributes(index_1, index_2)]))
         return groups
 
 
 def _index_attributes(index_1, index_2):
     # an index goes in as a plain string so that liberty-parser keeps it on one line, as the kit does
-    return [Attribute("index_1", [f'"{_figures(index_1)}"']),
-            Attribute("index_2", [f'"{_figures(index_2)}"'])]
+    attributes = [Attribute("index_1", [f'"{_figures(index_1)}"'])]
+    if index_2 is not None:
+        attributes.append(Attribute("index_2", [f'"{_figures(index_2)}"']))
+    return attributes
 
 
 def _table_group(name, template, index_1, index_2, rows):
+    rows = [rows] if index_2 is None else rows
     return Group(name, [template], attributes=[
         *_index_attributes(index_1, index_2),
         Attribute("values", [EscapedString(_figures(row)) for row in rows]),
@@ -508,10 +579,13 @@ def _pulse_width_group(width):
 
 
 def _power_group(power, templates):
-    attributes = [Attribute("related_pin", EscapedString(power["related_pin"]))]
+    attributes = []
+    if power["related_pin"] is not None:
+        attributes.append(Attribute("related_pin", EscapedString(power["related_pin"])))
     if power["when"] is not None:
         attributes.append(Attribute("when", EscapedString(power["when"])))
-    template = templates.name("power", power["index_1"], power["index_2"])
+    kind = "power" if power["index_2"] is not None else "passive"
+    template = templates.name(kind, power["index_1"], power["index_2"])
     tables = [_table_group(name, template, power["index_1"], power["index_2"], power["tables"][name])
               for name in POWER_TABLES if name in power["tables"]]
     return Group("internal_power", [], attributes=attributes, groups=tables)
@@ -541,6 +615,8 @@ def _pin_group(name, result, templates):
         attributes.append(Attribute("direction", EscapedString("output")))
         if pin["function"] is not None:
             attributes.append(Attribute("function", EscapedString(pin["function"])))
+        if pin["pulse_clock"] is not None:
+            attributes.append(Attribute("pulse_clock", pin["pulse_clock"]))
         attributes += [Attribute("min_capacitance", figure(pin["min_capacitance"])),
                        Attribute("max_capacitance", figure(pin["max_capacitance"]))]
 
@@ -623,6 +699,22 @@ def _header(name, first, max_transition):
     ]
 
 
+def _pulse_energy_note(result):
+    """A reader of the library cannot tell from the tables how a pulse generator's energy is split."""
+    notes = []
+    for name, pin in sorted(result.pins.items()):
+        if pin.get("pulse_clock") is None:
+            continue
+        clock = next(arc["related_pin"] for arc in result.arcs if arc["pin"] == name)
+        notes += [
+            f"  /* The rise_power of {name} from {clock} is the energy of the whole pulse, from the rising {clock}",
+            f"     edge until {name} has fallen and settled, less leakage over that time and the load's CV2. Its",
+            f"     fall_power is 0. The falling {clock} edge moves no output, and its energy is the fall_power of",
+            f"     pin {clock}. */",
+        ]
+    return notes
+
+
 def render_library(results, corner):
     """Liberty text of one corner; the header is plain text because liberty-parser writes
     every attribute ahead of the groups, and default_operating_conditions must follow
@@ -642,6 +734,7 @@ def render_library(results, corner):
         lines += _indented(template)
     for result, cell in zip(ordered, cells):
         lines.append(f"  /* run: {result.run} */")
+        lines += _pulse_energy_note(result)
         lines += _indented(cell)
     lines.append("}")
     return "\n".join(lines) + "\n"

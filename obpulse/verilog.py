@@ -30,6 +30,10 @@ RECOVERY_REMOVAL = {
     "recovery_falling": ("recovery", "negedge"), "removal_falling": ("removal", "negedge"),
 }
 DATA_EDGES = (("rise_constraint", "posedge"), ("fall_constraint", "negedge"))
+PULSE_TYPES = {"rise_triggered_high_pulse"}
+PULSE_ARCS = {"combinational_rise": ("positive_unate", "cell_rise"),
+              "combinational_fall": ("negative_unate", "cell_fall")}
+PULSE_NAMES = ("pulse", "clock", "rise_delay", "fall_delay")
 
 # level rows take precedence over edge rows, so clear and preset win over the
 # clock; an unknown clear or preset keeps only a state that it would not change
@@ -394,6 +398,14 @@ class Check:
 
 
 @dataclass
+class Pulse:
+    clock: str
+    pin: str
+    rise: Table
+    fall: Table
+
+
+@dataclass
 class Model:
     name: str
     inputs: list
@@ -403,6 +415,7 @@ class Model:
     arcs: list = field(default_factory=list)
     checks: list = field(default_factory=list)
     flop: bool = False
+    pulse: Pulse | None = None
 
 
 def _pins(cell, where):
@@ -501,6 +514,12 @@ def read_cell(library, cell, load_scale):
         if "three_state" in group:
             raise VerilogError(f"{pin_where}: three-state outputs are not modelled")
         function = _one(group, "function", pin_where)
+        pulse_clock = _one(group, "pulse_clock", pin_where)
+        if pulse_clock is not None:
+            if function is not None:
+                raise VerilogError(f"{pin_where}: a pulse_clock output has no function")
+            _pulse(library, model, group, pin, pulse_clock, input_names, pin_where, load_scale)
+            continue
         if function is None:
             raise VerilogError(f"{pin_where}: output has no function")
         tree = _expression(function, input_names | state_names, pin_where)
@@ -509,10 +528,48 @@ def read_cell(library, cell, load_scale):
             model.arcs.extend(
                 _arcs(library, timing, pin, input_names, next_state, pin_where, load_scale))
     _settle_defaults(model.arcs, where)
+    if model.pulse is not None:
+        clashes = set(PULSE_NAMES) & set(pins)
+        if clashes:
+            raise VerilogError(f"{where}: pin {sorted(clashes)[0]} has the name of an internal net")
 
     for pin in inputs:
         _checks(library, model, pins[pin], pin, f"{where} pin {pin}", load_scale)
     return model
+
+
+def _pulse(library, model, group, pin, kind, inputs, where, load_scale):
+    """A pulse output: its rising edge from the combinational_rise arc, its falling edge from the
+    combinational_fall arc, both from the rising edge of one clock input."""
+    if kind not in PULSE_TYPES:
+        raise VerilogError(f"{where}: pulse_clock {kind} is not modelled")
+    if model.pulse is not None:
+        raise VerilogError(f"{where}: a second pulse_clock output is not modelled")
+    tables, clocks = {}, set()
+    for timing in group.get_groups("timing"):
+        timing_type = _one(timing, "timing_type", where, "combinational")
+        if timing_type not in PULSE_ARCS:
+            raise VerilogError(f"{where}: a pulse_clock output takes combinational_rise and combinational_fall "
+                               f"arcs, not {timing_type}")
+        sense, table_name = PULSE_ARCS[timing_type]
+        if _one(timing, "timing_sense", where) != sense:
+            raise VerilogError(f"{where}: {timing_type} must be {sense}")
+        if _one(timing, "when", where) is not None:
+            raise VerilogError(f"{where}: {timing_type} with a when condition is not modelled")
+        related = _related(timing, inputs, where)
+        groups = timing.get_groups(table_name)
+        if len(groups) != 1:
+            raise VerilogError(f"{where}: {timing_type} needs one {table_name}")
+        if table_name in tables:
+            raise VerilogError(f"{where}: {timing_type} is given twice")
+        clocks.update(related)
+        tables[table_name] = read_table(library, groups[0], f"{where} from {related[0]} {timing_type} {table_name}",
+                                        load_scale)
+    if set(tables) != {"cell_rise", "cell_fall"}:
+        raise VerilogError(f"{where}: a pulse_clock output needs a combinational_rise and a combinational_fall arc")
+    if len(clocks) != 1:
+        raise VerilogError(f"{where}: both pulse arcs must come from one clock, not {', '.join(sorted(clocks))}")
+    model.pulse = Pulse(clocks.pop(), pin, tables["cell_rise"], tables["cell_fall"])
 
 
 def _related(timing, inputs, where):
@@ -664,6 +721,8 @@ def stated_slew(models):
     slews = []
     for model in models:
         tables = [table for arc in model.arcs for table in (arc.rise, arc.fall) if table]
+        if model.pulse is not None:
+            tables += [model.pulse.rise, model.pulse.fall]
         tables += [limit for check in model.checks for limit in check.limits
                    if isinstance(limit, Table)]
         slews += [value for table in tables for variable, index in table.axes
@@ -701,6 +760,9 @@ def _module(model, slew, loads):
         lines.extend(f"  {line}" for line in model.drivers)
 
     body = []
+    if model.pulse is not None:
+        lines += _pulse_body(model, slew, loads)
+        body.append(f"(posedge {model.pulse.clock} => ({model.pulse.pin} : 1'b1)) = (rise_delay, fall_delay);")
     for arc in model.arcs:
         delays = [_value(table, slew, loads, False) for table in (arc.rise, arc.fall) if table]
         delay = f"({delays[0]}, {delays[1]})" if len(delays) == 2 else delays[0]
@@ -714,6 +776,35 @@ def _module(model, slew, loads):
         lines += ["", "  specify"] + [f"    {line}" for line in body] + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
+
+
+def _pulse_body(model, slew, loads):
+    """One pulse on each clean rising clock edge, and an unknown one on an edge from or to an unknown
+    level. A zero-delay pulse would be swallowed by the path delay that must outlast it, so the body
+    waits the path delays itself, and the pulse has its width with specify on or off."""
+    pulse = model.pulse
+    rise, fall = (_value(table, slew, loads, False) for table in (pulse.rise, pulse.fall))
+    if float(fall) <= float(rise):
+        raise VerilogError(f"{pulse.fall.where}: the pulse would end at {fall} ns, before it starts at {rise} ns")
+    clock = pulse.clock
+    return [
+        f"  specparam rise_delay = {rise}, fall_delay = {fall};",
+        "  reg pulse, clock;",
+        "",
+        "  initial pulse = 1'b0;",
+        f"  buf ({pulse.pin}, pulse);",
+        "",
+        f"  always @({clock}) begin",
+        f"    if (clock === 1'b0 && {clock} === 1'b1) begin",
+        "      pulse <= #(rise_delay) 1'b1;",
+        "      pulse <= #(fall_delay) 1'b0;",
+        f"    end else if (clock === 1'b0 || {clock} === 1'b1) begin",
+        "      pulse <= #(rise_delay) 1'bx;",
+        "      pulse <= #(fall_delay) 1'b0;",
+        "    end",
+        f"    clock = {clock};",
+        "  end",
+    ]
 
 
 def _header(library_name, slew, loads, timed, checked):
@@ -754,7 +845,7 @@ def models_text(library, cells=None):
     slew = stated_slew(models)
     loads = set()
     modules = [_module(model, slew, loads) for model in models]
-    timed = any(model.arcs or model.checks for model in models)
+    timed = any(model.arcs or model.checks or model.pulse for model in models)
     checked = any(model.checks for model in models)
 
     text = _header(library_name, slew, loads, timed, checked)

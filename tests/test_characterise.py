@@ -59,6 +59,55 @@ def test_load_cell_reads_and_refuses(tmp_path):
         char.load_cell(tmp_path / "missing.toml", "c")
 
 
+PULSE_ENTRY = '[g]\ninputs = ["CLK"]\noutputs = ["P"]\nmax_capacitance = 0.039\n'
+
+
+@pytest.mark.parametrize("pulse,message", [
+    ('{ clock = "CLK", type = "rise_triggered_high_pulse" }', None),
+    ('{ type = "rise_triggered_high_pulse" }', "needs clock and type and nothing else"),
+    ('{ clock = "CLK", type = "fall_triggered_low_pulse" }', "type 'fall_triggered_low_pulse' is not one of"),
+    ('{ clock = "CLK", type = "rise_triggered_high_pulse", width = 0.2 }', "nothing else, found"),
+    ('{ clock = "D", type = "rise_triggered_high_pulse" }', "clock 'D' is not an input"),
+    ('"CLK"', "needs clock and type and nothing else, found str"),
+])
+def test_load_cell_reads_and_refuses_a_pulse_entry(tmp_path, pulse, message):
+    path = tmp_path / "cells.toml"
+    path.write_text(PULSE_ENTRY + f"pulse = {pulse}\n")
+    if message is None:
+        assert char.load_cell(path, "g") == Cell("g", ("CLK",), ("P",), {}, 0.039,
+                                                 pulse={"clock": "CLK", "type": "rise_triggered_high_pulse"})
+        return
+    with pytest.raises(CharError, match=message):
+        char.load_cell(path, "g")
+
+
+@pytest.mark.parametrize("extra,message", [
+    ('function = "P = CLK"\n', "takes the place of function"),
+    ('ff = { clocked_on = "CLK", next_state = "CLK" }\n', "takes the place of ff"),
+    ('max_capacitance = "big"\n', "is not a number"),
+])
+def test_load_cell_refuses_a_pulse_entry_with_more(tmp_path, extra, message):
+    path = tmp_path / "cells.toml"
+    text = PULSE_ENTRY.replace("max_capacitance = 0.039\n", "") if "max_capacitance" in extra else PULSE_ENTRY
+    path.write_text(text + extra + 'pulse = { clock = "CLK", type = "rise_triggered_high_pulse" }\n')
+    with pytest.raises(CharError, match=message):
+        char.load_cell(path, "g")
+
+
+def test_load_cell_refuses_a_pulse_cell_with_a_second_input(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[g]\ninputs = ["CLK", "EN"]\noutputs = ["P"]\n'
+                    'pulse = { clock = "CLK", type = "rise_triggered_high_pulse" }\n')
+    with pytest.raises(CharError, match="only input and one output"):
+        char.load_cell(path, "g")
+
+
+def test_the_library_cell_table_reads():
+    cell = char.load_cell("cells/cells.toml", "obp_pgen_1")
+    assert cell.pulse == {"clock": "CLK", "type": "rise_triggered_high_pulse"}
+    assert cell.max_capacitance >= 0.039 and cell.functions == {}
+
+
 def test_ramp_spans_the_slew_thresholds():
     source, times = char.pulse_source(0, 1.2, 0.0966, 4)
     assert times[2] - times[1] == pytest.approx(0.0966 / 0.6)
@@ -201,3 +250,12 @@ def test_a_cell_that_never_switches_fails_the_run(tmp_path, capsys):
 def test_unknown_corner_fails(tmp_path, capsys):
     assert char.main(["obp_dly_1", "--corner", "nokit_corner", "--out", str(tmp_path)]) == 1
     assert "no corner nokit_corner" in capsys.readouterr().err
+
+
+def test_connect_orders_nets_as_the_ports_without_case(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt kit_cell Q D GATE VDD VSS\n.ends\n")
+    nets = {"vss": "0", "gate": "p", "d": "d1", "q": "q1", "VDD": "vdd"}
+    assert char.connect(netlist, "kit_cell", nets) == "q1 d1 p vdd 0"
+    with pytest.raises(CharError, match="has ports Q D GATE VDD VSS"):
+        char.connect(netlist, "kit_cell", {**nets, "reset_b": "r"})

@@ -15,6 +15,8 @@ from obpulse import liberty
 CASES = Path(__file__).parent / "cases" / "char"
 CASE = CASES / "obp_case_typ.json"
 EXPECTED = CASES / "obp_case_typ.lib"
+PULSE_CASE = CASES / "obp_case_pulse_typ.json"
+PULSE_EXPECTED = CASES / "obp_case_pulse_typ.lib"
 CORNER = "typ_1p20V_25C"
 CELL = "obp_case_1"
 KIT_LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -29,6 +31,10 @@ FLOP_GRID = [0.0186, 0.6408, 2.5074]
 
 def load_case():
     return json.loads(CASE.read_text())
+
+
+def load_pulse_case():
+    return json.loads(PULSE_CASE.read_text())
 
 
 def grid_table(offset, per_constrained, per_related):
@@ -210,9 +216,9 @@ def run_tool(command):
     return subprocess.run(command, capture_output=True, text=True)
 
 
-@pytest.fixture(params=["combinational", "sequential"])
+@pytest.fixture(params=["combinational", "sequential", "pulse"])
 def written(request, tmp_path):
-    case = load_case() if request.param == "combinational" else flop_case()
+    case = {"combinational": load_case, "sequential": flop_case, "pulse": load_pulse_case}[request.param]()
     write(tmp_path, case)
     return tmp_path / "out.lib"
 
@@ -414,6 +420,85 @@ def test_command_refuses_without_writing(tmp_path, capsys):
     assert liberty.main(["--corner", CORNER, "--out", str(out), str(dump(tmp_path, case))]) == 1
     assert "liberty: error:" in capsys.readouterr().err
     assert not out.exists()
+
+
+# pulse generators
+
+def test_pulse_case_gives_expected_file(tmp_path):
+    out = tmp_path / "obp_typ.lib"
+    assert liberty.main(["--corner", CORNER, "--out", str(out), str(PULSE_CASE)]) == 0
+    assert out.read_bytes() == PULSE_EXPECTED.read_bytes()
+
+
+def test_pulse_pin_and_arcs():
+    library = liberty.read_library(PULSE_EXPECTED)
+    cell = "obp_case_pgen"
+    pin = pin_group(library, "P", cell)
+    assert pin["pulse_clock"] == "rise_triggered_high_pulse"
+    assert "function" not in pin
+    assert pin["max_capacitance"] == pytest.approx(0.039)
+    timings = [(plain(group["timing_type"]), plain(group["timing_sense"]), plain(group["related_pin"]),
+                [table.group_name for table in group.groups]) for group in pin.get_groups("timing")]
+    assert timings == [("combinational_rise", "positive_unate", "CLK", ["cell_rise", "rise_transition"]),
+                       ("combinational_fall", "negative_unate", "CLK", ["cell_fall", "fall_transition"])]
+
+    case = load_pulse_case()
+    index_1, index_2, values = liberty.table(library, cell, "P", "CLK", "cell_fall")
+    np.testing.assert_allclose(index_1, case["arcs"][1]["index_1"])
+    np.testing.assert_allclose(index_2, case["arcs"][1]["index_2"])
+    np.testing.assert_allclose(values, case["arcs"][1]["cell_fall"], rtol=1e-6)
+    np.testing.assert_allclose(liberty.table(library, cell, "P", "CLK", "fall_power")[2], 0)
+
+
+def test_pulse_energy_split():
+    library = liberty.read_library(PULSE_EXPECTED)
+    case = load_pulse_case()
+    rise = liberty.table(library, "obp_case_pgen", "P", "CLK", "rise_power")[2]
+    np.testing.assert_allclose(rise, case["power"][0]["rise_power"], rtol=1e-6)
+    index_1, index_2, fall = liberty.table(library, "obp_case_pgen", "CLK", None, "fall_power")
+    assert index_2.size == 0
+    np.testing.assert_allclose(fall, case["power"][1]["fall_power"], rtol=1e-6)
+    np.testing.assert_allclose(liberty.table(library, "obp_case_pgen", "CLK", None, "rise_power")[2], 0)
+    template = library.get_group("power_lut_template", "passive_4")
+    assert template["variable_1"] == "input_transition_time" and "variable_2" not in template
+    text = PULSE_EXPECTED.read_text()
+    note = " ".join(text[text.index("/* The rise_power of P"):text.index("cell (obp_case_pgen)")].split())
+    assert "whole pulse" in note and "fall_power of pin CLK" in note
+
+
+def test_pulse_cell_beside_a_combinational_cell(tmp_path):
+    text = write(tmp_path, load_case(), load_pulse_case())
+    library = read_text(tmp_path, text)
+    assert plain(pin_group(library, "X")["function"]) == "A"
+    assert "pulse_clock" not in pin_group(library, "X")
+    assert text.count("/* The rise_power") == 1
+
+
+def pop_arc(number):
+    return lambda case: case["arcs"].pop(number)
+
+
+@pytest.mark.parametrize("mutate,message", [
+    (set_to("fall_triggered_low_pulse", "pins", "P", "pulse_clock"), "pulse_clock: 'fall_triggered_low_pulse' is not"),
+    (set_to("CLK", "pins", "P", "function"), "a pulse_clock pin has no function"),
+    (set_to("negative_unate", "arcs", 0, "timing_sense"), "combinational_rise must be positive_unate"),
+    (lambda case: case["arcs"][0].update(cell_fall=case["arcs"][1]["cell_fall"],
+                                         fall_transition=case["arcs"][1]["fall_transition"]), "and no other table"),
+    (pop_arc(1), r"needs one combinational_rise and one combinational_fall arc from one input"),
+    (set_to("CLK", "arcs", 1, "when"), "without when"),
+    (set_to("combinational_rise", "arcs", 1, "timing_type"), "combinational_rise must be positive_unate"),
+    (lambda case: case["pins"]["P"].pop("pulse_clock"), "combinational_rise on pin P, which has no pulse_clock"),
+    (set_to("CLK", "power", 1, "related_pin"), "relates to no other pin"),
+    (set_to([0.001, 0.039], "power", 1, "index_2"), "a table over its slew only"),
+    (lambda case: case["power"][1]["fall_power"].pop(), r"power\[1\].fall_power: 3 values for 4 index_1 values"),
+    (lambda case: case["power"][1].update(rise_power=None, fall_power=None), r"power\[1\]: no power tables"),
+    (set_to("0.0084", "power", 1, "fall_power", 0), r"fall_power\[0\]: expected a number"),
+])
+def test_refused_pulse_case(tmp_path, mutate, message):
+    case = load_pulse_case()
+    mutate(case)
+    with pytest.raises(liberty.LibertyError, match=message):
+        write(tmp_path, case)
 
 
 # reading

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -11,6 +12,8 @@ from obpulse import verilog
 
 CASES = Path(__file__).parent / "cases" / "verilog"
 CASE_LIB = CASES / "obp_case.lib"
+PULSE_LIB = Path(__file__).parent / "cases" / "char" / "obp_case_pulse_typ.lib"
+PULSE_CASE = Path(__file__).parent / "cases" / "char" / "obp_case_pulse_typ.json"
 KIT_LIB = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
            / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
 KIT_CELLS = ["sg13g2_dlygate4sd3_1", "sg13g2_inv_1", "sg13g2_dfrbpq_1"]
@@ -209,6 +212,86 @@ def test_flop_captures_on_the_rising_clock_and_clears(case_file, tmp_path):
 def test_kit_flop_captures_and_clears(kit_file, tmp_path):
     events = simulate(tmp_path, [kit_file], CASES / "tb_flop.v", {"FLOP": "sg13g2_dfrbpq_1"})
     assert [value for signal, value, _ in events if signal == "Q"] == ["0", "1", "0", "1", "0"]
+
+
+# pulse generators
+
+@pytest.fixture(scope="module")
+def pulse_file(tmp_path_factory):
+    path = tmp_path_factory.mktemp("pulse") / "pulse.v"
+    verilog.write_verilog(PULSE_LIB, path)
+    return path
+
+
+def pulse_entries():
+    """cell_rise and cell_fall of the case at 18.6 ps and 23.4 fF, read from its result file."""
+    case = json.loads(PULSE_CASE.read_text())
+    rise, fall = case["arcs"]
+    slew, load = rise["index_1"].index(STATED_SLEW), rise["index_2"].index(STATED_LOAD)
+    return rise["cell_rise"][slew][load], fall["cell_fall"][slew][load]
+
+
+def test_pulse_model_states_the_liberty_entries(pulse_file):
+    rise, fall = pulse_entries()
+    text = module(pulse_file.read_text(), "obp_case_pgen")
+    assert "module obp_case_pgen (CLK, P);" in text
+    assert f"  specparam rise_delay = {rise!r}, fall_delay = {fall!r};" in text
+    assert specify(pulse_file.read_text(), "obp_case_pgen") == [
+        "(posedge CLK => (P : 1'b1)) = (rise_delay, fall_delay);"]
+    assert "(here 0.0234 pF)" in pulse_file.read_text()
+
+
+@pytest.mark.parametrize("flags", [["-g2012"], ["-g2012", "-gspecify"]], ids=["plain", "specify"])
+def test_pulse_model_gives_one_pulse_on_each_rising_clock(pulse_file, tmp_path, flags):
+    binary = tmp_path / "pulse.vvp"
+    compiled = subprocess.run(["iverilog", *flags, "-DPULSER=obp_case_pgen", "-o", str(binary), str(pulse_file),
+                               str(CASES / "tb_pulse.v")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    events = [(match.group(1), match.group(2), float(match.group(3)))
+              for match in re.finditer(r"^(CLK|P) ([01xz]) (\d+\.\d+)$", run.stdout, re.M)]
+    assert len(events) > 6, run.stdout
+
+    # CLK rises at 5 and 15 (high for 50 ps only), goes unknown at 20.05, and falls at 10, 15.05 and 25.05
+    rise, fall = pulse_entries()
+    wanted = [("1", 5 + rise), ("0", 5 + fall), ("1", 15 + rise), ("0", 15 + fall),
+              ("x", 20.05 + rise), ("0", 20.05 + fall)]
+    seen = [(value, time) for signal, value, time in events if signal == "P" and time > 1]
+    assert [value for value, _ in seen] == [value for value, _ in wanted]
+    for (_, time), (_, expected) in zip(seen, wanted):
+        assert time == pytest.approx(expected, abs=PICOSECOND)
+    assert seen[1][1] - seen[0][1] == pytest.approx(fall - rise, abs=PICOSECOND)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("pulse_clock : rise_triggered_high_pulse;", "pulse_clock : fall_triggered_low_pulse;",
+     "pulse_clock fall_triggered_low_pulse is not modelled"),
+    ("pulse_clock : rise_triggered_high_pulse;", 'pulse_clock : rise_triggered_high_pulse;\n      function : "CLK";',
+     "a pulse_clock output has no function"),
+    ("timing_sense : negative_unate;", "timing_sense : positive_unate;", "combinational_fall must be negative_unate"),
+    ("timing_type : combinational_fall;", "timing_type : combinational;",
+     "takes combinational_rise and combinational_fall arcs, not combinational"),
+    ("timing_type : combinational_fall;", "timing_type : combinational_rise;",
+     "combinational_rise must be positive_unate"),
+    ("cell_fall (delay_4x3)", "cell_rise (delay_4x3)", "combinational_fall needs one cell_fall"),
+    ('"0.209222, 0.303302, 0.368822"', '"0.209222, 0.0303302, 0.368822"', "the pulse would end at"),
+])
+def test_edited_pulse_case_fails(old, new, message, tmp_path):
+    text = PULSE_LIB.read_text()
+    assert old in text
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.write_verilog(path, tmp_path / "out.v")
+
+
+def test_pulse_model_refuses_a_pin_named_like_its_nets(tmp_path):
+    text = PULSE_LIB.read_text().replace("pin (CLK)", "pin (clock)").replace('related_pin : "CLK"', 'related_pin : "clock"')
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+    with pytest.raises(verilog.VerilogError, match="pin clock has the name of an internal net"):
+        verilog.write_verilog(path, tmp_path / "out.v")
 
 
 # load pick

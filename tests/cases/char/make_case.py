@@ -1,4 +1,5 @@
-"""Writes obp_case_typ.json, a characterisation result with made-up but plausible values.
+"""Writes obp_case_typ.json and obp_case_pulse_typ.json, characterisation results with made-up but
+plausible values, of a buffer and of a pulse generator.
 
 The tables follow simple formulas so that a reader can check any entry by hand:
 delay = d0 + k_slew * slew + r * load, slew_out = s0 + 2.2 * r * load, energy constant per edge.
@@ -8,10 +9,60 @@ from pathlib import Path
 
 SLEWS = [0.0186, 0.0966, 0.174, 0.6408, 2.5074]
 LOADS = [0.001, 0.039, 0.108, 0.3]
+CLOCK_SLEWS = [0.0186, 0.0966, 0.174, 0.3294]
+PULSE_LOADS = [0.001, 0.0234, 0.039]
 
 
-def table(offset, per_slew, per_load):
-    return [[round(offset + per_slew * s + per_load * c, 6) for c in LOADS] for s in SLEWS]
+def table(offset, per_slew, per_load, slews=SLEWS, loads=LOADS):
+    return [[round(offset + per_slew * s + per_load * c, 6) for c in loads] for s in slews]
+
+
+def pulse_table(offset, per_slew, per_load):
+    return table(offset, per_slew, per_load, CLOCK_SLEWS, PULSE_LOADS)
+
+
+def pulse_case():
+    """obp_case_pgen: a pulse of 0.14 ns at the least slew and load, wider with load."""
+    common = {"pin": "P", "related_pin": "CLK", "when": None, "index_1": CLOCK_SLEWS, "index_2": PULSE_LOADS}
+    return {
+        "comment": "written by tests/cases/char/make_case.py",
+        "format": 1,
+        "cell": "obp_case_pgen",
+        "corner": {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25},
+        "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "pW"},
+        "thresholds": {"delay": 0.5, "slew_low": 0.2, "slew_high": 0.8},
+        "run": "char obp_case_pgen/typ_1p20V_25C netlist 0123456789ab ngspice-45",
+        "source": {
+            "netlist": "build/extracted/obp_case_pgen.spice",
+            "netlist_sha256": "0123456789ab" + "0" * 52,
+            "ngspice": "ngspice-45",
+            "models": ["cornerMOSlv.lib mos_tt"],
+            "decks": {"delay": "* deck text\n.end\n", "capacitance": "* deck text\n.end\n",
+                      "leakage": "* deck text\n.end\n"},
+        },
+        "area": 10.5840,
+        "pins": {
+            "CLK": {"direction": "input", "rise_capacitance": 0.00468, "fall_capacitance": 0.00471,
+                    "max_transition": 0.3294},
+            "P": {"direction": "output", "pulse_clock": "rise_triggered_high_pulse", "min_capacitance": 0.001,
+                  "max_capacitance": 0.039},
+        },
+        "leakage": [{"when": "!CLK", "value": 253.25}, {"when": "CLK", "value": 402.0}],
+        "arcs": [
+            {**common, "timing_type": "combinational_rise", "timing_sense": "positive_unate",
+             "cell_rise": pulse_table(0.062, 0.31, 1.9), "rise_transition": pulse_table(0.02, 0.04, 1.8)},
+            {**common, "timing_type": "combinational_fall", "timing_sense": "negative_unate",
+             "cell_fall": pulse_table(0.2, 0.27, 4.2), "fall_transition": pulse_table(0.021, 0.004, 1.4)},
+        ],
+        "power": [
+            {**common, "rise_power": pulse_table(0.0212, -0.005, 0.0), "fall_power": pulse_table(0.0, 0.0, 0.0)},
+            {"pin": "CLK", "related_pin": None, "when": None, "index_1": CLOCK_SLEWS,
+             "rise_power": [0.0] * 4, "fall_power": [round(0.0084 + 0.0003 * s, 6) for s in CLOCK_SLEWS]},
+        ],
+        "constraints": [],
+        "min_pulse_width": [],
+        "sequential": None,
+    }
 
 
 def main():
@@ -58,6 +109,7 @@ def main():
         "sequential": None,
     }
     Path(__file__).with_name("obp_case_typ.json").write_text(json.dumps(case, indent=1) + "\n")
+    Path(__file__).with_name("obp_case_pulse_typ.json").write_text(json.dumps(pulse_case(), indent=1) + "\n")
 
 
 if __name__ == "__main__":
