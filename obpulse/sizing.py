@@ -20,8 +20,12 @@ from obpulse.spice import SpiceError
 
 REPO = Path(__file__).resolve().parent.parent
 CORNER = "typ_1p20V_25C"
+SLOW_CORNER = "slow_1p08V_125C"
 T_MAX = {"delay": 2.0, "pulse": 1.0}
 STEP = "5p"
+# the pulse bench carries sixteen receiving latches, and a pulse of 150 ps or more reads to well under
+# 1 ps from interpolated points 10 ps apart
+PULSE_STEP = "10p"
 THRESHOLD = 0.5
 
 # bulk disturbance, in ns and V
@@ -63,6 +67,7 @@ class Setup:
     variables: tuple
     finger: float | None = None
     fingers: dict = field(default_factory=dict)
+    pulse: "PulseLimits | None" = None
 
 
 def load_setup(path, cell):
@@ -84,14 +89,24 @@ def load_setup(path, cell):
                 fingers[device] = int(ranges["ng"])
                 if fingers[device] < 1 or fingers[device] != ranges["ng"]:
                     raise SizingError(f"{path}: {device} ng must be a whole number of at least 1")
-            for quantity in ("w", "l"):
+            quantities = [quantity for quantity in ("w", "l") if quantity in ranges]
+            if not quantities or set(ranges) - {"w", "l", "ng"}:
+                raise SizingError(f"{path}: {device} needs a w or l range, and nothing but w, l and ng")
+            for quantity in quantities:
                 low, high = (float(value) for value in ranges[quantity])
                 if not 0 < low < high:
                     raise SizingError(f"{path}: {device} {quantity} range {low} to {high} is not a rising pair")
                 variables.append(Variable(device, quantity, low, high))
-        setup = Setup(cell, kind, data["input"], data["output"], sense, float(data["target"]), float(data["slew"]),
-                      float(data["load"]), float(data["tolerance"]), int(data["seed"]), int(data["population"]),
-                      int(data["generations"]), tuple(variables), data.get("finger"), fingers)
+        if kind == "pulse":
+            pulse = pulse_limits(data, path)
+            setup = Setup(cell, kind, data["input"], data["output"], sense, 0.0, min(pulse.slews), 0.0, 0.0,
+                          int(data["seed"]), int(data["population"]), int(data["generations"]), tuple(variables),
+                          data.get("finger"), fingers, pulse)
+        else:
+            setup = Setup(cell, kind, data["input"], data["output"], sense, float(data["target"]),
+                          float(data["slew"]), float(data["load"]), float(data["tolerance"]), int(data["seed"]),
+                          int(data["population"]), int(data["generations"]), tuple(variables), data.get("finger"),
+                          fingers)
         if setup.finger is not None and not setup.finger * 1000 >= pcell_grid.MIN_FINGER:
             raise SizingError(f"{path}: finger {setup.finger} um is below the pcell's {pcell_grid.MIN_FINGER / 1000} um")
     except KeyError as error:
@@ -144,15 +159,18 @@ def wiring(path, circuit):
         extracted = schematic.read(path, circuit.name if circuit.name in names else names[0], extracted=True)
     except schematic.SchematicError as error:
         raise SizingError(str(error)) from None
-    nets = set(circuit.ports) | set(inner_nets(circuit))
-    for capacitor, *ends, _ in extracted.capacitors:
-        unknown = [net for net in ends if net not in nets]
+    # spice folds case, and the extraction may spell a net in lower case
+    nets = {net.lower(): net for net in (*circuit.ports, *inner_nets(circuit))}
+    capacitors = []
+    for capacitor, *ends, value in extracted.capacitors:
+        unknown = [net for net in ends if net.lower() not in nets]
         if unknown:
             raise SizingError(f"{path}: {capacitor} is on {', '.join(unknown)}, which the schematic of "
                               f"{circuit.name} does not have")
-    if not extracted.capacitors:
+        capacitors.append((capacitor, *(nets[net.lower()] for net in ends), value))
+    if not capacitors:
         raise SizingError(f"{path}: no wiring capacitors of {circuit.name}")
-    return list(extracted.capacitors)
+    return capacitors
 
 
 def netlist(circuit, sizes, name, capacitors=()):
@@ -292,6 +310,219 @@ def figures(setup, circuit, result, timeline, vdd):
     return found
 
 
+
+# pulse generators
+
+PULSE_CONSTRAINTS = 8
+
+# the node between the stacked nand2 devices floats toward VDD less a threshold while CLK is high,
+# so it has no rail to settle to; it is still judged for overshoot and under the bulk steps
+STACK_NODES = ("nx",)
+
+
+@dataclass(frozen=True)
+class PulseLimits:
+    slews: tuple
+    loads: tuple
+    window: Path
+    guard: float
+    peak: float
+    falling: float
+    slow: bool
+    latch: str | None = None
+    latch_netlist: Path | None = None
+    latches: int = 0
+    gate_budget: float = 0.0
+    settle_margin: float = 0.0
+
+    def capacitor(self, load):
+        """The part of a load that is a capacitor; the receiving latches take the rest."""
+        return load - self.latches * self.gate_budget if load > 0 else 0.0
+
+    def instances(self):
+        """(slew, load) of every instance of a candidate's bench, slews first."""
+        return [(slew, load) for slew in self.slews for load in self.loads]
+
+    def reference(self):
+        """Index of the instance whose charge is the objective: fastest slew, least load."""
+        return self.instances().index((min(self.slews), min(self.loads)))
+
+
+def pulse_limits(data, path):
+    try:
+        table = data["pulse"]
+        slews = tuple(float(value) for value in table["slews"])
+        loads = tuple(float(value) for value in table["loads"])
+        window = REPO / table["window"]
+        guard = float(table.get("guard", 0.0))
+        peak = float(table["peak"])
+        falling = float(table["falling"])
+        slow = bool(table.get("slow", True))
+        settle_margin = float(table.get("settle_margin", 0.0))
+        receiving = table.get("latch")
+        latch = latch_netlist = None
+        latches, gate_budget = 0, 0.0
+        if receiving is not None:
+            latch = str(receiving["cell"])
+            latch_netlist = REPO / receiving["netlist"]
+            latches = int(receiving["count"])
+            gate_budget = float(receiving["gate_pf"])
+    except KeyError as error:
+        raise SizingError(f"{path}: [pulse] has no {error}") from None
+    except (TypeError, ValueError) as error:
+        raise SizingError(f"{path}: [pulse]: {error}") from None
+    if not slews or any(not value > 0 for value in slews) or len(set(slews)) != len(slews):
+        raise SizingError(f"{path}: [pulse] slews must be distinct and above 0")
+    if not loads or any(value < 0 for value in loads) or len(set(loads)) != len(loads):
+        raise SizingError(f"{path}: [pulse] loads must be distinct and not below 0")
+    if not 0 <= guard < 0.25:
+        raise SizingError(f"{path}: [pulse] guard {guard} must lie from 0 to 0.25")
+    if not 0 < peak <= 1 or not 0 < falling < 1:
+        raise SizingError(f"{path}: [pulse] peak and falling are shares of VDD")
+    if not 0 <= settle_margin < T_MAX["pulse"] / 2:
+        raise SizingError(f"{path}: [pulse] settle_margin {settle_margin} ns must lie from 0 to {T_MAX['pulse'] / 2:g}")
+    limits = PulseLimits(slews, loads, window, guard, peak, falling, slow, latch, latch_netlist, latches, gate_budget,
+                         settle_margin)
+    if latch is not None:
+        if latches < 1 or not gate_budget > 0:
+            raise SizingError(f"{path}: [pulse.latch] needs a count of at least 1 and a gate_pf above 0")
+        if any(limits.capacitor(load) < 0 for load in loads):
+            raise SizingError(f"{path}: a load is smaller than {latches} {latch} GATE pins")
+    return limits
+
+
+def pulse_window(limits, corner):
+    """Window of the pulse width at a corner, in ns, narrowed by the guard at each end."""
+    from obpulse import window
+    try:
+        lower, upper = window.load(limits.window, corner)
+    except window.WindowError as error:
+        raise SizingError(str(error)) from None
+    return lower * 1e-3 * (1 + limits.guard), upper * 1e-3 * (1 - limits.guard)
+
+
+def instance_ports(circuit, setup, index):
+    names = {setup.input: f"{setup.input}{index}", setup.output: f"{setup.output}{index}",
+             "VDD": f"VDD{index}", "VSS": "VSS"}
+    unknown = [port for port in circuit.ports if port not in names]
+    if unknown:
+        raise SizingError(f"{circuit.name}: port {', '.join(unknown)} has no place in the pulse bench")
+    return [names[port] for port in circuit.ports]
+
+
+def pulse_bench(setup, circuit, corner, netlist_path, timeline):
+    name = f"{setup.cell}_sizing"
+    missing = [pin for pin in (setup.input, setup.output, "VDD", "VSS") if pin not in circuit.ports]
+    if missing:
+        raise SizingError(f"{circuit.name} has no port {', '.join(missing)}")
+    limits = setup.pulse
+    body = ["Vvss VSS 0 0", f"Vnw NW 0 {bulk_source(timeline, 'NW', corner.vdd)}",
+            f"Vsub SUB 0 {bulk_source(timeline, 'SUB', 0.0)}"]
+    if limits.latch:
+        if not limits.latch_netlist.is_file():
+            raise SizingError(f"{limits.latch_netlist}: no such file; run signoff extract signoff/obpulse.toml "
+                              f"{limits.latch} first")
+        # the latches hold D low on a supply of their own, so only their GATE pins load P
+        body += [f".include {limits.latch_netlist.resolve()}", f"Vlatch VLATCH 0 {corner.vdd:g}"]
+    probes = []
+    inner = [net for net in inner_nets(circuit) if net != setup.output]
+    for index, (slew, load) in enumerate(setup.pulse.instances()):
+        edge = characterise.ramp(slew)
+        source = pwl([(0, 0), (timeline.rise, 0), (timeline.rise + edge, corner.vdd),
+                      (timeline.fall, corner.vdd), (timeline.fall + edge, 0)])
+        body += [f"Xdut{index} {' '.join(instance_ports(circuit, setup, index))} NW SUB {name}",
+                 f"Vvdd{index} VDD{index} 0 {corner.vdd:g}",
+                 f"Vin{index} {setup.input}{index} 0 {source}"]
+        if load > 0 and limits.latch:
+            body += [f"Xlatch{index}_{latch} q{index}_{latch} VSS {setup.output}{index} VLATCH VLATCH VSS "
+                     f"{limits.latch}" for latch in range(limits.latches)]
+        if limits.capacitor(load) > 0:
+            body.append(f"Cload{index} {setup.output}{index} 0 {limits.capacitor(load):g}p")
+        probes += [f"v({setup.input}{index})", f"v({setup.output}{index})",
+                   *(f"v(xdut{index}.{net})" for net in inner), f"i(vvdd{index})"]
+    return spice.deck(f"{setup.cell} pulse sizing candidate at {corner.name}", corner, netlist_path, body,
+                      f"tran {PULSE_STEP} {timeline.stop:.6g}n", probes)
+
+
+def pulse_figures(setup, circuit, result, timeline, vdd, window):
+    """Pulse widths, peaks and safeguards of every instance of one run, in ns, V and fC."""
+    limits = setup.pulse
+    t = result["time"] * 1e9
+    edges, holds = timeline.edges(), timeline.disturbances()
+    (rise, rise_end), (fall, fall_end) = edges
+    inner = [net for net in inner_nets(circuit) if net != setup.output]
+    widths, peaks, falling = {}, {}, {}
+    shoots, settles, moves = [], [], []
+    toggles = 0
+    for index, (slew, load) in enumerate(limits.instances()):
+        label = f"{slew * 1e3:g} ps, {load * 1e3:g} fF"
+        out = result[f"v({setup.output}{index})"]
+        nodes = {f"{net} ({label})": result[f"v(xdut{index}.{net})"] for net in inner}
+        output = f"{setup.output} ({label})"
+        nodes[output] = out
+        try:
+            widths[label] = measure.pulse(t, out, vdd, rise, rise_end)[1]
+        except MeasureError:
+            widths[label] = 0.0
+        peaks[label] = measure.peak(t, out, rise, rise_end)[1]
+        falling[label] = measure.peak(t, out, fall, fall_end)[1]
+        settling = {name: value for name, value in nodes.items() if name.split(" ")[0] not in STACK_NODES}
+        clock = result[f"v({setup.input}{index})"]
+        for (start, end), direction in zip(edges, ("rise", "fall")):
+            # t_max counts from the input's own 50 % crossing, as in the sign-off bench, so a slow
+            # input ramp does not eat into it
+            crossing = measure.crossing(t, clock, vdd / 2, direction, start, end)
+            shoots.append(safeguards.overshoot(t, nodes, 0.0, vdd, start, end))
+            settles.append(safeguards.settling(t, settling, vdd, crossing, timeline.t_max - limits.settle_margin,
+                                               end, expected={output: False}))
+        moves += [safeguards.disturbance(t, nodes, vdd, start, end) for start, end in holds]
+        toggles += sum(safeguards.toggles(t, out, vdd, start, end) for start, end in holds)
+
+    reference = limits.reference()
+    supply = -result[f"i(vvdd{reference})"]
+    loaded = [f"{slew * 1e3:g} ps, {load * 1e3:g} fF" for slew, load in limits.instances() if load == max(limits.loads)]
+    lower, upper = window
+    found = {"widths": widths, "peaks": peaks, "falling_peaks": falling, "window": window,
+             "width_least": min(widths.values()), "width_greatest": max(widths.values()),
+             "peak_loaded": min(peaks[label] for label in loaded) / vdd,
+             "falling_peak": max(falling.values()) / vdd,
+             "charge_fc": sum(measure.integral(t, supply, start, end) for start, end in edges) * 1e-9 * 1e15}
+    found["width_low"] = found["width_least"] / lower
+    found["width_high"] = found["width_greatest"] / upper
+    for key, pairs in (("overshoot", shoots), ("settle", settles), ("disturbance", moves)):
+        node, value = max(pairs, key=lambda pair: pair[1])
+        found[key], found[f"{key}_node"] = value, node
+    found["toggles"] = toggles
+    return found
+
+
+def pulse_constraints(setup, figures):
+    limits = setup.pulse
+    return np.array([1 - figures["width_low"], figures["width_high"] - 1, limits.peak - figures["peak_loaded"],
+                     figures["falling_peak"] - limits.falling, figures["overshoot"] - safeguards.OVERSHOOT,
+                     figures["settle"] - safeguards.SETTLE, figures["disturbance"] - safeguards.DISTURBANCE,
+                     float(figures["toggles"])])
+
+
+def pulse_reasons(setup, figures, corner):
+    limits = setup.pulse
+    lower, upper = figures["window"]
+    reasons = [(kind, f"{reason} at {corner}") for kind, reason in safeguards.judge(figures)]
+    if figures["width_low"] < 1:
+        reasons.append(("width", f"the narrowest pulse is {figures['width_least'] * 1e3:.1f} ps, under "
+                                 f"{lower * 1e3:.1f} ps at {corner}"))
+    if figures["width_high"] > 1:
+        reasons.append(("width", f"the widest pulse is {figures['width_greatest'] * 1e3:.1f} ps, over "
+                                 f"{upper * 1e3:.1f} ps at {corner}"))
+    if figures["peak_loaded"] < limits.peak:
+        reasons.append(("peak", f"P peaks at {figures['peak_loaded']:.1%} of VDD at the largest load at {corner} "
+                                f"(limit {limits.peak:.0%})"))
+    if figures["falling_peak"] > limits.falling:
+        reasons.append(("falling", f"P rises to {figures['falling_peak']:.1%} of VDD after a falling edge at "
+                                   f"{corner} (limit {limits.falling:.0%})"))
+    return reasons
+
+
 @dataclass
 class Candidate:
     sizes: dict
@@ -300,6 +531,13 @@ class Candidate:
     reasons: list = field(default_factory=list)
 
     def constraints(self, setup):
+        if setup.kind == "pulse":
+            if self.failure:
+                return np.full(PULSE_CONSTRAINTS, FAILED)
+            values = pulse_constraints(setup, self.figures)
+            if "slow" in self.figures:
+                values = np.maximum(values, pulse_constraints(setup, self.figures["slow"]))
+            return values
         if self.failure:
             return np.full(CONSTRAINTS, FAILED)
         f = self.figures
@@ -314,6 +552,11 @@ class Candidate:
 def judge(setup, candidate):
     """Fill in (kind, reason) for each limit a measured candidate breaks."""
     f = candidate.figures
+    if setup.kind == "pulse":
+        candidate.reasons = pulse_reasons(setup, f, CORNER)
+        if "slow" in f:
+            candidate.reasons += pulse_reasons(setup, f["slow"], SLOW_CORNER)
+        return candidate
     candidate.reasons = safeguards.judge(f)
     miss = abs(f["delay"] / setup.target - 1)
     if miss > setup.tolerance:
@@ -329,8 +572,9 @@ class Loop:
     evaluated, and a decoded candidate is evaluated once."""
 
     def __init__(self, bounds, decode, evaluate, constraints, objective, seed, population, generations, width,
-                 log=None):
+                 log=None, start=None):
         self.bounds = list(bounds)
+        self.start = start
         self.width = width
         self.log = log
         self.decode, self.evaluate = decode, evaluate
@@ -378,7 +622,7 @@ class Loop:
         result = differential_evolution(
             self.objective, self.bounds, constraints=(NonlinearConstraint(self.constraint, -np.inf, np.zeros(self.width)),),
             rng=self.seed, popsize=self.population, maxiter=self.generations, tol=0, atol=0, polish=False,
-            init="latinhypercube", updating="deferred", vectorized=True, callback=progress)
+            init="latinhypercube", updating="deferred", vectorized=True, callback=progress, x0=self.start)
         best = self.batch(result.x[None, :])[0]
         return result, best
 
@@ -389,7 +633,12 @@ class Sizer:
         self.circuit = schematic.read(schematic_path, setup.cell)
         self.extracted = Path(extracted) if extracted else None
         self.capacitors = wiring(self.extracted, self.circuit) if self.extracted else []
-        self.corner = spice.corners(REPO / spice.LIMITS)[CORNER]
+        known = spice.corners(REPO / spice.LIMITS)
+        self.corner = known[CORNER]
+        self.slow_corner = known[SLOW_CORNER]
+        self.windows = {}
+        if setup.kind == "pulse":
+            self.windows = {name: pulse_window(setup.pulse, name) for name in (CORNER, SLOW_CORNER)}
         self.folder = Path(folder)
         self.workers = workers or spice.workers()
         self.timeline = Timeline(T_MAX[setup.kind], characterise.ramp(setup.slew))
@@ -413,17 +662,24 @@ class Sizer:
         return (f"{len(self.capacitors)} capacitors of {self.extracted.name} (SHA-256 {digest}), "
                 "devices with the kit's post-layout option")
 
-    def simulate(self, sizes):
+    def simulate(self, sizes, corner=None):
+        corner = corner or self.corner
         slot = self.slots.get()
         try:
             slot.parent.mkdir(parents=True, exist_ok=True)
             path = slot.with_suffix(".spice")
             path.write_text(netlist(self.circuit, sizes, f"{self.setup.cell}_sizing", self.capacitors))
-            text = bench(self.setup, self.circuit, self.corner, path, self.timeline)
+            pulse = self.setup.kind == "pulse"
+            make = pulse_bench if pulse else bench
+            text = make(self.setup, self.circuit, corner, path, self.timeline)
             candidate = Candidate(sizes)
             try:
                 result = spice.run(text, slot)
-                candidate.figures = figures(self.setup, self.circuit, result, self.timeline, self.corner.vdd)
+                if pulse:
+                    candidate.figures = pulse_figures(self.setup, self.circuit, result, self.timeline, corner.vdd,
+                                                      self.windows[corner.name])
+                else:
+                    candidate.figures = figures(self.setup, self.circuit, result, self.timeline, corner.vdd)
             except SpiceError as error:
                 candidate.failure = ("ngspice", str(error))
             except MeasureError as error:
@@ -436,6 +692,8 @@ class Sizer:
         sizes = [dict(key) for key in keys]
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             candidates = list(pool.map(self.simulate, sizes))
+        if self.setup.kind == "pulse" and self.setup.pulse.slow:
+            self.slow_runs(candidates)
         for candidate in candidates:
             if candidate.failure:
                 self.failures[candidate.failure[0]] += 1
@@ -444,14 +702,37 @@ class Sizer:
                 self.refusals.update(kind for kind, _ in candidate.reasons)
         return candidates
 
-    def loop(self):
+    def slow_runs(self, candidates):
+        """Run the candidates that meet every limit at the typical corner again at the slow corner."""
+        chosen = [candidate for candidate in candidates
+                  if not candidate.failure and np.all(pulse_constraints(self.setup, candidate.figures) <= 0)]
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            slow = list(pool.map(lambda candidate: self.simulate(candidate.sizes, self.slow_corner), chosen))
+        for candidate, again in zip(chosen, slow):
+            if again.failure:
+                candidate.failure = (f"{again.failure[0]} at {SLOW_CORNER}", again.failure[1])
+            else:
+                candidate.figures["slow"] = again.figures
+
+    def start(self):
+        """The schematic's own sizes as a point of the search, each inside its bounds."""
+        sizes = {device.name: device for device in self.circuit.devices}
+        point = []
+        for variable, (low, high) in zip(self.setup.variables, bounds(self.setup)):
+            value = getattr(sizes[variable.device], variable.quantity)
+            point.append(min(max(np.log(value), low), high))
+        return np.array(point)
+
+    def loop(self, seeded=False):
+        width = PULSE_CONSTRAINTS if self.setup.kind == "pulse" else CONSTRAINTS
         return Loop(bounds(self.setup), self.decode, self.evaluate, lambda c: c.constraints(self.setup), Candidate.objective,
-                    self.setup.seed, self.setup.population, self.setup.generations, CONSTRAINTS,
+                    self.setup.seed, self.setup.population, self.setup.generations, width, start=self.start() if seeded else None,
                     log=lambda line: print(f"sizing {self.setup.cell}: {line}", file=sys.stderr, flush=True))
 
-    def run(self):
+    def run(self, seeded=False):
         started = time.monotonic()
-        loop = self.loop()
+        self.seeded = seeded
+        loop = self.loop(seeded)
         result, best = loop.run()
         return Run(self, loop, result, best, time.monotonic() - started)
 
@@ -477,19 +758,36 @@ class Run:
                               + "; ".join(reason for _, reason in self.best.reasons))
         return self.best
 
+    def aim(self, command):
+        setup, corner = self.sizer.setup, self.sizer.corner.name
+        common = (f"The objective is the charge drawn from VDD per input pulse. Each candidate was simulated on the "
+                  f"schematic, with its sizes put on the pcell grid, the pcell's drain and source areas and perimeters, "
+                  f"and the bulks driven as their own nodes.")
+        if setup.kind == "pulse":
+            limits = setup.pulse
+            slews = " and ".join(f"{slew * 1e3:g} ps" for slew in limits.slews)
+            loads = " and ".join(f"{load * 1e3:g} fF" for load in limits.loads)
+            return (f"{setup.cell} was sized by `{command}` for the least charge per input pulse with the width of "
+                    f"{setup.output} at 50 % inside its window (from {limits.window.relative_to(REPO)}, narrowed by "
+                    f"{limits.guard:.0%} at each end), at input slews of {slews} and loads of {loads} on "
+                    f"{setup.output}, a peak of {setup.output} of at least {limits.peak:.0%} of VDD at the largest load, "
+                    f"and at most {limits.falling:.0%} of VDD on {setup.output} after a falling input edge. Candidates "
+                    f"that meet every limit at {corner} are run again at {SLOW_CORNER}, against its own window. "
+                    f"The charge is that of the instance at {min(limits.slews) * 1e3:g} ps and "
+                    f"{min(limits.loads) * 1e3:g} fF. {common}")
+        return (f"{setup.cell} was sized by `{command}` for a mean delay of {setup.target * 1e3:g} ps "
+                f"(the mean of the rising and falling input edges, within {setup.tolerance:.0%}) at "
+                f"{corner}, with an input slew of {setup.slew * 1e3:g} ps and {setup.load * 1e3:g} fF on "
+                f"{setup.output}. {common}")
+
     def report(self, command):
         setup, best, f = self.sizer.setup, self.best, self.best.figures
-        lines = [f"# Sizing run of {setup.cell}", "",
-                 f"{setup.cell} was sized by `{command}` for a mean delay of {setup.target * 1e3:g} ps "
-                 f"(the mean of the rising and falling input edges, within {setup.tolerance:.0%}) at "
-                 f"{self.sizer.corner.name}, with an input slew of {setup.slew * 1e3:g} ps and {setup.load * 1e3:g} fF on "
-                 f"{setup.output}. The objective is the charge drawn from VDD per input pulse. Each candidate was "
-                 f"simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source "
-                 f"areas and perimeters, and the bulks driven as their own nodes.", "",
+        lines = [f"# Sizing run of {setup.cell}", "", self.aim(command), "",
                  "| setting | value |", "|---|---|",
                  f"| seed | {setup.seed} |",
                  f"| population | {setup.population} per variable ({setup.population * len(setup.variables)} candidates) |",
                  f"| generations | {setup.generations} |",
+                 f"| first generation | {'latin hypercube, with the schematic sizes before the run as one member' if getattr(self.sizer, 'seeded', False) else 'latin hypercube'} |",
                  f"| evaluations | {self.evaluations} (distinct decoded candidates) |",
                  f"| failed simulations | {_counts(self.sizer.failures)} |",
                  f"| refusals by limit | {_counts(self.sizer.refusals)} |",
@@ -509,6 +807,13 @@ class Run:
         lines += ["", "## Figures of the best candidate", ""]
         if best.failure:
             lines += [f"The best candidate failed ({best.failure[0]}): {best.failure[1]}", ""]
+        elif setup.kind == "pulse":
+            lines += _pulse_table(setup, f, self.sizer.corner.name)
+            if "slow" in f:
+                lines += _pulse_table(setup, f["slow"], SLOW_CORNER)
+            else:
+                lines += [f"The best candidate was not run at {SLOW_CORNER}, because it misses a limit at "
+                          f"{self.sizer.corner.name}.", ""]
         else:
             lines += _figure_table(setup, f)
         if best.reasons:
@@ -526,12 +831,31 @@ def _figure_table(setup, f):
             f"| delay, rising input | {f['delay_rise_input'] * 1e3:.1f} ps | |",
             f"| delay, falling input | {f['delay_fall_input'] * 1e3:.1f} ps | |",
             f"| mean delay | {f['delay'] * 1e3:.1f} ps | {setup.target * 1e3:g} ps within {setup.tolerance:.0%} |",
-            f"| charge per input pulse | {f['charge_fc']:.2f} fC | smallest |",
+            *_safeguard_rows(f)]
+
+
+def _safeguard_rows(f):
+    return [f"| charge per input pulse | {f['charge_fc']:.2f} fC | smallest |",
             f"| over- or undershoot | {f['overshoot']:.3f} V ({f['overshoot_node']}) | {safeguards.OVERSHOOT} V |",
             f"| distance from rail at t_max | {f['settle']:.2%} of VDD ({f['settle_node']}) | {safeguards.SETTLE:.0%} |",
             f"| move under a 0.2 V bulk step | {f['disturbance']:.2%} of VDD ({f['disturbance_node']}) | "
             f"{safeguards.DISTURBANCE:.0%} |",
             f"| output toggles under the bulk steps | {f['toggles']} | 0 |", ""]
+
+
+def _pulse_table(setup, f, corner):
+    lower, upper = f["window"]
+    lines = [f"At {corner}, with the window {lower * 1e3:.1f} to {upper * 1e3:.1f} ps after the guard:", "",
+             "| input slew and load | width of P | peak of P | peak after the falling edge |", "|---|---|---|---|"]
+    for label, width in f["widths"].items():
+        lines.append(f"| {label} | {width * 1e3:.1f} ps | {f['peaks'][label]:.3f} V | {f['falling_peaks'][label]:.3f} V |")
+    lines += ["", "| figure | value | limit |", "|---|---|---|",
+              f"| narrowest pulse over the lower end | {f['width_low']:.3f} | at least 1 |",
+              f"| widest pulse over the upper end | {f['width_high']:.3f} | at most 1 |",
+              f"| peak at the largest load | {f['peak_loaded']:.1%} of VDD | at least {setup.pulse.peak:.0%} |",
+              f"| peak after a falling edge | {f['falling_peak']:.1%} of VDD | at most {setup.pulse.falling:.0%} |",
+              *_safeguard_rows(f)]
+    return lines
 
 
 def _counts(counter):
@@ -601,9 +925,13 @@ def write_result(run, command, name=None, root=REPO, keep_refused=False):
         best = run.check()
     source = Path(root) / "cells" / setup.cell / f"{setup.cell}.spice"
     note = [f"from the sizing run in runs/sizing/{name}.md ({run.result.nit} generations, "
-            f"{run.evaluations} evaluations, seed {setup.seed}),",
-            f"mean delay {best.figures['delay'] * 1e3:.1f} ps for a target of {setup.target * 1e3:g} ps at "
-            f"{run.sizer.corner.name}, {best.figures['charge_fc']:.2f} fC per input pulse"]
+            f"{run.evaluations} evaluations, seed {setup.seed}),"]
+    if setup.kind == "pulse":
+        note.append(f"pulse width {best.figures['width_least'] * 1e3:.1f} to {best.figures['width_greatest'] * 1e3:.1f} ps "
+                    f"at {run.sizer.corner.name}, {best.figures['charge_fc']:.2f} fC per input pulse")
+    else:
+        note.append(f"mean delay {best.figures['delay'] * 1e3:.1f} ps for a target of {setup.target * 1e3:g} ps at "
+                    f"{run.sizer.corner.name}, {best.figures['charge_fc']:.2f} fC per input pulse")
     note += [f"{REFUSED} {reason}" for _, reason in best.reasons]
     sized = {v.device for v in setup.variables}
     text = rewrite(source.read_text(), setup.cell, {k: v for k, v in best.sizes.items() if k in sized}, note, name)
@@ -628,6 +956,8 @@ def main(argv=None):
     parser.add_argument("--keep-refused", action="store_true",
                         help="write a study variant even when its best candidate breaks a limit")
     parser.add_argument("--workers", type=int)
+    parser.add_argument("--seeded", action="store_true",
+                        help="make the schematic's present sizes one member of the first generation")
     args = parser.parse_args(argv)
     try:
         setup = load_setup(args.setup or REPO / "cells" / args.cell / "sizing.toml", args.cell)
@@ -637,7 +967,7 @@ def main(argv=None):
         sizer = Sizer(setup, REPO / "cells" / args.cell / f"{args.cell}.spice",
                       REPO / "build" / "sizing" / name, args.workers,
                       extracted=args.extracted or REPO / "build" / "extracted" / f"{args.cell}.spice")
-        run = sizer.run()
+        run = sizer.run(args.seeded)
         command = "python -m obpulse.sizing " + " ".join(argv if argv is not None else sys.argv[1:])
         schematic_path, report = write_result(run, command, name, keep_refused=args.keep_refused)
     except (SizingError, SpiceError, schematic.SchematicError, pcell_grid.GridError) as error:

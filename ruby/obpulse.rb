@@ -156,14 +156,15 @@ module Obp
       measure(name, kind, pcell, RBA::Trans.new(-activ_box.left, -activ_box.bottom))
     end
 
-    # place a pcell transistor with its lower-left activ corner at (x, y) and flatten it
-    def device(name, x, y)
+    # place a pcell transistor with its lower-left activ corner at (x, y) and flatten it; without wiring only
+    # its activ and gate poly are kept, and the caller draws the contacts
+    def device(name, x, y, wiring: true)
       raise "device #{name} drawn twice" if @devices[name]
       kind, pcell = pcell_for(name)
       activ_box = pcell.bbox_per_layer(activ)
       shift = RBA::Trans.new(Obp.dbu(x) - activ_box.left, Obp.dbu(y) - activ_box.bottom)
 
-      PCELL_LAYERS_KEPT.each do |pair|
+      (wiring ? PCELL_LAYERS_KEPT : PCELL_LAYERS_KEPT.first(2)).each do |pair|
         source = @layout.layer(pair[0], pair[1])
         @top.shapes(source).insert(RBA::Region.new(pcell.begin_shapes_rec(source)).transformed(shift))
       end
@@ -369,6 +370,37 @@ module Obp
       columns = pads.map { |pad| column(pad) }
       columns.each { |x| metal_box(x, [span[0], y].min, x + 0.16, [span[1], y].max) }
       metal_box(columns.min, span[0], columns.max + 0.16, span[1])
+    end
+  end
+end
+
+module Obp
+  class Builder
+    CONTACT_PITCH = 0.41
+
+    # contacts down the column of a pad from the top contact's top edge at y_high to no lower than y_low,
+    # with a metal strip over them; returns the strip as [bottom, top]
+    def pad_contacts(pad, y_low, y_high)
+      contacts_at(column(pad), y_low, y_high)
+    end
+
+    # the same at the column x
+    def contacts_at(x, y_low, y_high)
+      raise "no room for a contact between #{y_low.round(3)} and #{y_high.round(3)} um" if y_high - y_low < 0.16 - 1e-6
+      top = Obp.snap(y_high)
+      while top - 0.16 >= y_low - 1e-6
+        box(cont, x, top - 0.16, x + 0.16, top)
+        bottom = top - 0.16
+        top = Obp.snap(top - CONTACT_PITCH)
+      end
+      strip = [Obp.snap(bottom - 0.05), Obp.snap(y_high + 0.05)]
+      metal_box(x, strip[0], x + 0.16, strip[1])
+      strip
+    end
+
+    # gate poly of a one-finger device carried from y1 to y2 over its own width
+    def gate_poly(device, y1, y2)
+      poly_box(device.gate[0], y1, device.gate[1], y2)
     end
   end
 end

@@ -434,3 +434,143 @@ def test_delay_just_inside_and_just_past_the_tolerance(delay_setup, share, kept)
     candidate = sizing.judge(delay_setup, sizing.Candidate({}, figures))
     assert (candidate.reasons == []) == kept
     assert bool(np.all(candidate.constraints(delay_setup) <= 0)) == kept
+
+
+# pulse generators
+
+PULSE_CELL = REPO / "cells" / "obp_pgen_1"
+
+
+@pytest.fixture
+def pulse_setup():
+    return sizing.load_setup(PULSE_CELL / "sizing.toml", "obp_pgen_1")
+
+
+def pulse_figures(**change):
+    figures = {"window": (0.15, 0.30), "width_least": 0.2, "width_greatest": 0.25, "width_low": 0.2 / 0.15,
+               "width_high": 0.25 / 0.30, "peak_loaded": 0.97, "falling_peak": 0.01, "overshoot": 0.05,
+               "overshoot_node": "pint", "settle": 0.01, "settle_node": "P", "disturbance": 0.02,
+               "disturbance_node": "n", "toggles": 0}
+    figures.update(change)
+    return figures
+
+
+def test_pulse_setup_reads_its_limits(pulse_setup):
+    limits = pulse_setup.pulse
+    assert limits.slews == (0.0186, 0.3294)
+    assert limits.loads == (0.0, 0.039)
+    assert limits.instances()[limits.reference()] == (0.0186, 0.0)
+    assert {v.device for v in pulse_setup.variables} >= {"MFB", "MPO", "MNO"}
+    assert {(v.device, v.quantity) for v in pulse_setup.variables if v.device == "MK"} == {("MK", "l")}
+    assert limits.latch == "sg13g2_dlhrq_1" and limits.latches == 8
+    assert limits.capacitor(0.039) == pytest.approx(0.039 - 8 * 0.00281)
+    assert limits.capacitor(0.0) == 0.0
+
+
+@pytest.mark.parametrize("change, message", [
+    (("[pulse]\n", "[other]\n"), "has no 'slews'"),
+    (("guard = 0.05", "guard = 0.3"), "guard"),
+    (("peak = 0.93", "peak = 1.2"), "shares of VDD"),
+    (("settle_margin = 0.1", "settle_margin = 0.6"), "settle_margin"),
+    (("count = 8", "count = 0"), "count of at least 1"),
+    (("gate_pf = 0.00281", "gate_pf = 0.01"), "smaller than 8"),
+    (("slews = [0.0186, 0.3294]", "slews = [0.0186, 0.0186]"), "distinct"),
+    (("loads = [0.0, 0.039]", "loads = [-0.001, 0.039]"), "not below 0"),
+    (("falling = 0.1", "falling = low"), "sizing.toml"),
+])
+def test_garbled_pulse_setup_fails(tmp_path, change, message):
+    text = (PULSE_CELL / "sizing.toml").read_text()
+    assert change[0] in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(*change))
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.load_setup(path, "obp_pgen_1")
+
+
+@pytest.mark.parametrize("change, kind", [
+    ({"width_low": 0.999}, "width"), ({"width_high": 1.001}, "width"), ({"peak_loaded": 0.929}, "peak"),
+    ({"falling_peak": 0.101}, "falling"), ({"overshoot": 0.101}, "overshoot"), ({"settle": 0.051}, "settle"),
+    ({"disturbance": 0.101}, "disturbance"), ({"toggles": 1}, "toggles"),
+])
+def test_pulse_limits_just_past(pulse_setup, change, kind):
+    candidate = sizing.judge(pulse_setup, sizing.Candidate({}, pulse_figures(**change)))
+    assert [found for found, _ in candidate.reasons] == [kind]
+    assert np.max(candidate.constraints(pulse_setup)) > 0
+
+
+@pytest.mark.parametrize("change", [
+    {"width_low": 1.001}, {"width_high": 0.999}, {"peak_loaded": 0.931}, {"falling_peak": 0.099},
+    {"overshoot": 0.099}, {"settle": 0.049}, {"disturbance": 0.099},
+])
+def test_pulse_limits_just_inside(pulse_setup, change):
+    candidate = sizing.judge(pulse_setup, sizing.Candidate({}, pulse_figures(**change)))
+    assert candidate.reasons == []
+    assert np.all(candidate.constraints(pulse_setup) <= 0)
+
+
+@pytest.mark.parametrize("typical, slow", [(0.999, 1.05), (1.05, 0.999)])
+def test_pulse_constraints_take_the_worse_corner(pulse_setup, typical, slow):
+    figures = pulse_figures(width_low=typical)
+    figures["slow"] = pulse_figures(width_low=slow)
+    candidate = sizing.judge(pulse_setup, sizing.Candidate({}, figures))
+    assert candidate.constraints(pulse_setup)[0] == pytest.approx(0.001)
+    corner = sizing.CORNER if typical < 1 else sizing.SLOW_CORNER
+    assert [reason for _, reason in candidate.reasons][0].endswith(corner)
+
+
+def test_failed_pulse_candidate_breaks_every_constraint(pulse_setup):
+    candidate = sizing.Candidate({}, failure=("ngspice", "x"))
+    assert list(candidate.constraints(pulse_setup)) == [sizing.FAILED] * sizing.PULSE_CONSTRAINTS
+
+
+def test_pulse_window_narrows_both_ends(pulse_setup, monkeypatch):
+    from obpulse import window
+    monkeypatch.setattr(window, "load", lambda path, corner: (140.0, 350.0))
+    lower, upper = sizing.pulse_window(pulse_setup.pulse, sizing.CORNER)
+    assert lower == pytest.approx(0.140 * 1.05)
+    assert upper == pytest.approx(0.350 * 0.95)
+
+
+def test_missing_window_fails(pulse_setup, tmp_path):
+    limits = sizing.PulseLimits(**{**pulse_setup.pulse.__dict__, "window": tmp_path / "none.json"})
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.pulse_window(limits, sizing.CORNER)
+
+
+def test_wiring_folds_case_to_the_schematic_nets(tmp_path):
+    circuit = schematic.read(PULSE_CELL / "obp_pgen_1.spice", "obp_pgen_1")
+    extracted = tmp_path / "obp_pgen_1.spice"
+    extracted.write_text(".subckt obp_pgen_1 CLK P VDD VSS\n"
+                         "X0 pb CLK nx VSS sg13_lv_nmos ad=0.25p as=0.14p w=0.74u l=0.13u\n"
+                         "Cw0 pb VSS 1.2e-15\nCw1 PINT n 2e-16\n.ends\n")
+    assert sizing.wiring(extracted, circuit) == [("Cw0", "PB", "VSS", 1.2e-15), ("Cw1", "pint", "n", 2e-16)]
+    extracted.write_text(extracted.read_text().replace("Cw1 PINT n", "Cw1 q n"))
+    with pytest.raises(sizing.SizingError, match="on q"):
+        sizing.wiring(extracted, circuit)
+
+
+def test_pulse_candidate_of_the_schematic_sizes(pulse_setup, tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "pulse_window", lambda limits, corner: (0.10, 0.40))
+    pulse_setup.pulse = sizing.PulseLimits(**{**pulse_setup.pulse.__dict__, "slews": (0.0186,), "slow": False})
+    sizer = sizing.Sizer(pulse_setup, PULSE_CELL / "obp_pgen_1.spice", tmp_path / "runs", workers=1)
+    sizes = {d.name: (d.w, d.l, d.ng) for d in sizer.circuit.devices}
+    candidate = sizer.simulate(sizes)
+    assert candidate.failure is None
+    f = candidate.figures
+    assert set(f["widths"]) == {"18.6 ps, 0 fF", "18.6 ps, 39 fF"}
+    # the loaded pulse is wider, because MFB waits for the loaded P
+    assert f["widths"]["18.6 ps, 39 fF"] > f["widths"]["18.6 ps, 0 fF"] > 0.05
+    assert f["width_low"] == pytest.approx(f["width_least"] / 0.10)
+    assert 0.8 < f["peak_loaded"] <= 1.05
+    assert f["charge_fc"] > 0
+
+
+def test_seeded_loop_starts_from_the_schematic_sizes(pulse_setup, tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "pulse_window", lambda limits, corner: (0.10, 0.40))
+    sizer = sizing.Sizer(pulse_setup, PULSE_CELL / "obp_pgen_1.spice", tmp_path / "runs", workers=1)
+    start = sizer.start()
+    decoded = sizer.decode(start)
+    for device in sizer.circuit.devices:
+        assert decoded[device.name] == (device.w, device.l, device.ng)
+    assert sizer.loop(seeded=True).start is not None
+    assert sizer.loop().start is None
