@@ -1,9 +1,12 @@
 import argparse
+import csv
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from obpulse import measure, safeguards, spice
+from obpulse import measure, safeguards, spice, window
 from obpulse.measure import MeasureError
 from obpulse.spice import SpiceError
 
@@ -93,6 +96,369 @@ def report_safeguards(options):
     print(f"bounce_toggles = {figures['toggles']}")
 
 
+# pulse generator bench
+
+PGEN_DECK = Path("benches/pgen.sp")
+PGEN_RUNS = ("fast", "slow", "idle")
+PGEN_SLEWS = {"fast": 18.6, "slow": 329.4}
+PGEN_INSTANCES = ("bare", "load")
+PGEN_INNER = ("pint", "n", "PB", "nx")
+PGEN_POINTS = ("pint", "n", "PB", "P")
+# nx, between the two stacked devices of the NAND2, floats at about VDD less a threshold while CLK is
+# high, so it holds no level and has no rail to settle to; its bounce is printed on its own
+STACK = ("nx",)
+LATCH_OUTPUTS = tuple(f"q{index}" for index in range(1, 9))
+PGEN_T_MAX = 1.0 * NS
+WRITTEN = 0.10
+
+# schedule of benches/pgen.sp in ns: CLK ramps start at RISES and FALLS, each held window
+# holds one VDD and one VSS step, and each write is (rising edge, value, D set back)
+RISES = (5.0, 32.0)
+FALLS = (19.0, 47.0)
+HELD = (9.5, 22.5, 37.5, 50.5)
+WRITES = ((5.0, 1, 8.0), (32.0, 0, 35.0))
+IDLE_RISE = 5.0
+IDLE_FALL = 100_005.0
+IDLE_SPAN = 10_000.0
+
+
+def _signals(signals):
+    time = signal(signals, "time")
+    for name, value in signals.items():
+        try:
+            measure._check(time, value)
+        except MeasureError as error:
+            raise BenchError(f"{name}: {error}") from None
+    return time
+
+
+def _instance(signals, instance):
+    """Rails of one pulse generator, and its nodes that hold a level: the inner ones and P."""
+    low, high = signal(signals, f"v(vss_{instance})"), signal(signals, f"v(vdd_{instance})")
+    nodes = {name: signal(signals, f"v(x{instance}.{name})".lower()) for name in PGEN_INNER}
+    nodes["P"] = signal(signals, f"v(p_{instance})")
+    return low, high, nodes
+
+
+def _supply(signals):
+    vdd = float(signal(signals, "v(vdd_latch)")[0])
+    if not vdd > 0:
+        raise BenchError(f"the latch supply is {vdd:g} V")
+    return vdd
+
+
+def pulse_width(time, value, vdd, start, end):
+    """Width at half vdd of the first pulse that rises in [start, end]: 0 when none rises, and up to
+    the end of the run when it never falls."""
+    try:
+        return measure.pulse(time, value, vdd, start, end)[1]
+    except MeasureError:
+        pass
+    try:
+        rise = measure.crossing(time, value, vdd / 2, "rise", start, end)
+    except MeasureError:
+        return 0.0
+    return float(time[-1]) - rise
+
+
+def edge_run(signals, label):
+    """Figures of one run of rising and falling CLK edges with rail bounce, each by where it was
+    found. Counts of toggles and Q changes are summed."""
+    time = _signals(signals)
+    vdd = _supply(signals)
+    clk, data = signal(signals, "v(clk)"), signal(signals, "v(d)")
+    outputs = {name: signal(signals, f"v({name})") for name in LATCH_OUTPUTS}
+    instances = {name: _instance(signals, name) for name in PGEN_INSTANCES}
+    current = -signal(signals, "i(vvdd_bare)")
+    found = {key: {} for key in ("width", "load_peak", "fall_peak", "overshoot", "settle", "bounce", "bounce_stack",
+                                 "restore", "charge")}
+    found.update(fall_changes=0, bounce_toggles=0, unwritten=[])
+
+    for kind, start, end in windows([moment * NS for moment in RISES + FALLS], [moment * NS for moment in HELD],
+                                    float(time[-1])):
+        if kind == "held":
+            if safeguards.toggles(time, clk, vdd, start, end):
+                raise BenchError(f"CLK is not held from {start / NS:g} to {end / NS:g} ns ({label})")
+            for instance, (low, high, nodes) in instances.items():
+                held = {name: value for name, value in nodes.items() if name not in STACK}
+                node, figure = safeguards.disturbance(time, held, vdd, start, end, low, high)
+                found["bounce"][f"{node} of x{instance} in the bounce from {start / NS:g} ns ({label})"] = figure
+                stack = {name: value for name, value in nodes.items() if name in STACK}
+                node, figure = safeguards.disturbance(time, stack, vdd, start, end, low, high)
+                found["bounce_stack"][f"{node} of x{instance} in the bounce from {start / NS:g} ns ({label})"] = figure
+                found["bounce_toggles"] += safeguards.toggles(time, nodes["P"] - low, vdd, start, end)
+            found["bounce_toggles"] += sum(safeguards.toggles(time, q, vdd, start, end) for q in outputs.values())
+            continue
+
+        rising = round(start / NS, 6) in RISES
+        direction = "rise" if rising else "fall"
+        edge = measure.crossing(time, clk, vdd / 2, direction, start, end)
+        where = f"the CLK {direction} at {start / NS:g} ns ({label})"
+        found["charge"][round(start / NS, 6)] = measure.integral(time, current, start, end)
+        for instance, (low, high, nodes) in instances.items():
+            output = nodes["P"] - low
+            node, figure = safeguards.overshoot(time, nodes, low, high, start, end)
+            found["overshoot"][f"{node} of x{instance} after {where}"] = figure
+            driven = {name: value for name, value in nodes.items() if name not in STACK}
+            node, figure = safeguards.settling(time, driven, vdd, edge, PGEN_T_MAX, end, low, high,
+                                               expected={"P": False})
+            found["settle"][f"{node} of x{instance} after {where}"] = figure
+            peak = measure.peak(time, output, start, end)[1] / vdd
+            if rising:
+                found["width"][f"x{instance} after {where}"] = pulse_width(time, output, vdd, start, end)
+                if instance == "load":
+                    found["load_peak"][f"x{instance} after {where}"] = peak
+                distance = abs(float(np.interp(start, time, high - nodes["n"]))) / vdd
+                found["restore"][f"n of x{instance} before {where}"] = distance
+            else:
+                found["fall_peak"][f"x{instance} after {where}"] = peak
+        if not rising:
+            found["fall_changes"] += sum(safeguards.toggles(time, q, vdd, start, end) for q in outputs.values())
+
+    for edge, value, back in WRITES:
+        if not measure.settled(time, data, value * vdd, WRITTEN * vdd, (edge - 1) * NS, edge * NS):
+            raise BenchError(f"D is not at {value} from 1 ns before the CLK rise at {edge:g} ns ({label})")
+        measure.crossing(time, data, vdd / 2, "fall" if value else "rise", back * NS, (back + 1) * NS)
+        until = min(moment for moment in FALLS if moment > edge) * NS
+        for name, q in outputs.items():
+            if not measure.settled(time, q, value * vdd, WRITTEN * vdd, back * NS, until):
+                found["unwritten"].append(f"{name} after the CLK rise at {edge:g} ns ({label})")
+    return found
+
+
+def idle_run(signals):
+    """Figures of the run with CLK held high for 100 us after one rising edge."""
+    time = _signals(signals)
+    vdd = _supply(signals)
+    clk, data = signal(signals, "v(clk)"), signal(signals, "v(d)")
+    outputs = {name: signal(signals, f"v({name})") for name in LATCH_OUTPUTS}
+    instances = {name: _instance(signals, name) for name in PGEN_INSTANCES}
+    end = float(time[-1])
+
+    edge = measure.crossing(time, clk, vdd / 2, "rise", IDLE_RISE * NS, (IDLE_RISE + 1) * NS)
+    begin, fall = edge + PGEN_T_MAX, IDLE_FALL * NS
+    measure._window(time, begin, fall)
+    if safeguards.toggles(time, clk, vdd, begin, fall):
+        raise BenchError(f"CLK is not held high from {begin / NS:g} to {fall / NS:g} ns")
+    if safeguards.toggles(time, data, vdd, begin, fall) < 2:
+        raise BenchError("D is not toggled while CLK is held high")
+    low_start = end - IDLE_SPAN * NS
+    if not fall + PGEN_T_MAX < low_start:
+        raise BenchError(f"the run ends at {end / NS:g} ns, too soon after CLK falls to read the current with CLK low")
+    measure.crossing(time, clk, vdd / 2, "fall", fall, fall + NS)
+    if safeguards.toggles(time, clk, vdd, fall + NS, end):
+        raise BenchError("CLK is not held low after its fall")
+
+    found = {"peak": {}, "current": {}}
+    for instance, (low, high, nodes) in instances.items():
+        found["peak"][f"x{instance}"] = measure.peak(time, nodes["P"] - low, begin, fall)[1] / vdd
+        supply = -signal(signals, f"i(vvdd_{instance})")
+        held = measure.integral(time, supply, fall - IDLE_SPAN * NS, fall) / (IDLE_SPAN * NS)
+        leakage = measure.integral(time, supply, low_start, end) / (IDLE_SPAN * NS)
+        if not leakage > 0:
+            raise BenchError(f"x{instance} draws {leakage:g} A with CLK low, which is no leakage current")
+        found["current"][f"x{instance}, {held:.4g} A high against {leakage:.4g} A low"] = held / leakage
+    found["changes"] = sum(safeguards.toggles(time, q, vdd, begin, fall) for q in outputs.values())
+    return found
+
+
+def _merge(runs, key):
+    merged = {}
+    for found in runs:
+        merged.update(found[key])
+    return merged
+
+
+def _least(figures):
+    where = measure.slowest({key: -value for key, value in figures.items()})
+    return where, figures[where]
+
+
+def _greatest(figures):
+    where = measure.slowest(figures)
+    return where, figures[where]
+
+
+def pgen_figures(runs, lower_ps, upper_ps):
+    """Every figure of the pulse generator bench from the signals of its three runs, with the
+    window's ends in ps. Values are (figure, where) pairs."""
+    if "idle" not in runs:
+        raise BenchError("no idle run")
+    figures = edge_figures(runs, lower_ps, upper_ps)
+    idle = idle_run(runs["idle"])
+    where, value = _greatest(idle["peak"])
+    figures["idle_peak"] = (value, where)
+    figures["idle_changes"] = (idle["changes"], "Q while CLK is held high")
+    where, value = _greatest(idle["current"])
+    figures["idle_current"] = (value, where)
+    return {name: figures[name] for name in FORMATS}
+
+
+def edge_figures(runs, lower_ps, upper_ps):
+    """The figures of the two runs of CLK edges, one at each CLK slew limit."""
+    for name in PGEN_SLEWS:
+        if name not in runs:
+            raise BenchError(f"no {name} run")
+    if not 0 < lower_ps < upper_ps:
+        raise BenchError(f"the window {lower_ps:g} to {upper_ps:g} ps is no window")
+    edges = [edge_run(runs[name], f"CLK slew {slew:g} ps") for name, slew in PGEN_SLEWS.items()]
+
+    widths = _merge(edges, "width")
+    least, greatest = _least(widths), _greatest(widths)
+    figures = {
+        "width_lower": (least[1] * 1e12 / lower_ps, f"{least[1] * 1e12:.2f} ps, {least[0]}"),
+        "width_upper": (greatest[1] * 1e12 / upper_ps, f"{greatest[1] * 1e12:.2f} ps, {greatest[0]}"),
+        "width_min_ps": (least[1] * 1e12, least[0]),
+        "width_max_ps": (greatest[1] * 1e12, greatest[0]),
+    }
+    where, value = _least(_merge(edges, "load_peak"))
+    figures["load_peak"] = (value, where)
+    unwritten = [entry for found in edges for entry in found["unwritten"]]
+    listed = "; ".join(unwritten[:4]) + (f"; and {len(unwritten) - 4} more" if len(unwritten) > 4 else "")
+    figures["written"] = (0 if unwritten else 1, f"not written: {listed}" if unwritten else "every latch at both slews")
+    where, value = _greatest(_merge(edges, "fall_peak"))
+    figures["fall_peak"] = (value, where)
+    figures["fall_changes"] = (sum(found["fall_changes"] for found in edges), "Q across the falling CLK edges")
+    where, value = _greatest(_merge(edges, "restore"))
+    figures["restore_share"] = (value, where)
+    where, value = _greatest(_merge(edges, "bounce"))
+    figures["bounce_share"] = (value, where)
+    where, value = _greatest(_merge(edges, "bounce_stack"))
+    figures["bounce_stack_share"] = (value, where)
+    figures["bounce_toggles"] = (sum(found["bounce_toggles"] for found in edges), "P crossings and Q changes")
+    charges = edges[0]["charge"]
+    cycles = [charges[rise] + charges[fall] for rise, fall in zip(RISES, FALLS)]
+    figures["charge_fc"] = (float(np.mean(cycles)) * 1e15, f"xbare, mean of {len(cycles)} CLK cycles at "
+                                                          f"{PGEN_SLEWS['fast']:g} ps")
+    where, value = _greatest(_merge(edges, "overshoot"))
+    figures["overshoot_v"] = (value, where)
+    where, value = _greatest(_merge(edges, "settle"))
+    figures["settle_share"] = (value, where)
+    return figures
+
+
+FORMATS = {"width_lower": ".4f", "width_upper": ".4f", "width_min_ps": ".2f", "width_max_ps": ".2f",
+           "load_peak": ".4f", "written": "d", "fall_peak": ".4f", "fall_changes": "d", "idle_peak": ".4f",
+           "idle_changes": "d", "idle_current": ".3f", "restore_share": ".4f", "bounce_share": ".4f", "bounce_stack_share": ".4f",
+           "bounce_toggles": "d", "charge_fc": ".2f", "overshoot_v": ".4f", "settle_share": ".4f"}
+EDGE_FIGURES = tuple(name for name in FORMATS if not name.startswith("idle_"))
+# a peak or overshoot that stays inside the rails is printed as 0, since a negative figure would
+# pass a lone max for the wrong reason
+CLAMPED = ("fall_peak", "idle_peak", "overshoot_v")
+
+
+def printed(figures):
+    lines = []
+    for name, (_, where) in figures.items():
+        lines.append(f"# {name}: {where}")
+    for name, (value, _) in figures.items():
+        if name in CLAMPED:
+            value = max(0.0, value)
+        lines.append(f"{name} = {value:{FORMATS[name]}}")
+    return lines
+
+
+def read_pgen_runs(folder):
+    runs = {}
+    for name in PGEN_RUNS:
+        path = Path(folder) / f"pgen_{name}.raw"
+        try:
+            runs[name] = spice.read_raw(path)[1]
+        except OSError as error:
+            raise BenchError(f"{path}: {error.strerror}") from None
+    return runs
+
+
+def load_window(path, corner):
+    try:
+        return window.load(path, corner)
+    except window.WindowError as error:
+        raise BenchError(str(error)) from None
+
+
+def points(signals, before=0.1, after=1.0):
+    """Waveform points of CLK and of pint, n, PB and P of both instances around the first rising
+    CLK edge, time in ps from the start of its ramp, as columns."""
+    time = _signals(signals)
+    start, slack = RISES[0] * NS, 1e-6 * NS
+    keep = (time >= start - before * NS - slack) & (time <= start + after * NS + slack)
+    if np.count_nonzero(keep) < 2:
+        raise BenchError(f"no points around the CLK rise at {RISES[0]:g} ns")
+    columns = {"time_ps": (time[keep] - start) * 1e12, "CLK": signal(signals, "v(clk)")[keep]}
+    for instance in PGEN_INSTANCES:
+        _, _, nodes = _instance(signals, instance)
+        for name in PGEN_POINTS:
+            columns[f"{name}_{instance}"] = nodes[name][keep]
+    return columns
+
+
+def write_points(path, columns):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(columns)
+        for row in zip(*columns.values()):
+            writer.writerow(f"{value:.6g}" for value in row)
+    return path
+
+
+def pgen_deck(corner, netlist, latch, deck=PGEN_DECK, last=PGEN_RUNS[-1]):
+    """The bench deck for obpulse.spice: the corner's models, both netlists and the deck's own lines,
+    its control block cut after the write of run `last`."""
+    lines = Path(deck).read_text().splitlines()[1:]
+    try:
+        opening = next(index for index, line in enumerate(lines) if line.strip().lower() == ".control")
+        closing = next(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
+    except StopIteration:
+        raise BenchError(f"{deck}: no .control block") from None
+    control = lines[opening + 1:closing]
+    marker = f"write pgen_{last}.raw"
+    try:
+        cut = next(index for index, line in enumerate(control) if line.strip().startswith(marker))
+    except StopIteration:
+        raise BenchError(f"{deck}: no '{marker}' line") from None
+    cut += 1
+    while cut < len(control) and control[cut].lstrip().startswith("+"):
+        cut += 1
+    body = [f".include {Path(latch).resolve()}", f".param vdd={corner.vdd:g}", *lines[:opening]]
+    return spice.deck(f"pgen bench of obp_pgen_1 at {corner.name}", corner, netlist, body,
+                      "\n".join(control[:cut]), ["v(clk)"])
+
+
+def run_pgen(corner, netlist, latch, folder, deck=PGEN_DECK, last=PGEN_RUNS[-1]):
+    """Run the bench deck through obpulse.spice and read the raw files of its runs up to `last`."""
+    spice.run(pgen_deck(corner, netlist, latch, deck, last), folder)
+    names = PGEN_RUNS[:PGEN_RUNS.index(last) + 1]
+    runs = {}
+    for name in names:
+        try:
+            runs[name] = spice.read_raw(Path(folder) / f"pgen_{name}.raw")[1]
+        except OSError as error:
+            raise BenchError(f"{folder}: pgen_{name}.raw: {error.strerror}") from None
+    return runs
+
+
+def simulate_pgen(corner, netlist, latch, window_path, folder, deck=PGEN_DECK):
+    """The bench's figures at a corner, on the given netlists of obp_pgen_1 and sg13g2_dlhrq_1, and
+    the waveform points of the first rising edge at the 18.6 ps slew, for the datasheet."""
+    lower, upper = load_window(window_path, corner.name)
+    runs = run_pgen(corner, netlist, latch, folder, deck)
+    return pgen_figures(runs, lower, upper), points(runs["fast"])
+
+
+def report_pgen(options):
+    if not options.corner:
+        raise BenchError("no corner: SIGNOFF_CORNER is not set and --corner is not given")
+    lower, upper = load_window(options.window, options.corner)
+    runs = read_pgen_runs(options.folder)
+    figures = pgen_figures(runs, lower, upper)
+    if options.points:
+        write_points(options.points, points(runs["fast"]))
+    print(f"# window at {options.corner}: {lower:g} to {upper:g} ps")
+    print("\n".join(printed(figures)))
+
+
 def times(text):
     try:
         return [float(part) * NS for part in text.split(",")]
@@ -108,9 +474,17 @@ def main(argv=None):
     judge.add_argument("--edges", type=times, required=True, help="starts of the input edges, ns, comma separated")
     judge.add_argument("--held", type=times, required=True, help="starts of the held-input rail bounce, ns")
     judge.add_argument("--t-max", type=float, default=2.0, help="settling time after an edge, ns")
+    pgen = commands.add_parser("pgen", help="figures of the obp_pgen_1 bench from its run folder")
+    pgen.add_argument("folder")
+    pgen.add_argument("--window", required=True, help="window file of obp_pgen_1")
+    pgen.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default: $SIGNOFF_CORNER")
+    pgen.add_argument("--points", help="CSV of the first rising edge at 18.6 ps, for the datasheet")
     options = parser.parse_args(argv)
     try:
-        report_safeguards(options)
+        if options.command == "pgen":
+            report_pgen(options)
+        else:
+            report_safeguards(options)
     except (BenchError, SpiceError, MeasureError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
