@@ -1,5 +1,6 @@
 import argparse
 import bisect
+import json
 import math
 import os
 import re
@@ -11,7 +12,7 @@ from xml.sax.saxutils import escape
 
 from liberty.parser import parse_liberty
 
-from obpulse import liberty
+from obpulse import clock_energy, liberty, pulse_points, row, window
 
 REPO = Path(__file__).resolve().parent.parent
 CELLS_PATH = REPO / "cells" / "cells.toml"
@@ -148,8 +149,8 @@ def _one(entries, pin, related_pin, what, where):
     return found[0]
 
 
-def read_run(path, cell, corner):
-    """Our cell's figures at one corner, from a result file as obpulse.liberty reads it."""
+def _result(path, cell, corner):
+    """A result file as obpulse.liberty reads it, refused unless it is of this cell and corner."""
     path = Path(path)
     if not path.exists():
         raise DatasheetError(f"{path}: no characterisation result for {cell} at {corner}")
@@ -164,6 +165,12 @@ def read_run(path, cell, corner):
         raise DatasheetError(f"{where}: holds corner {result.corner['name']}, not {corner}")
     if "`" in result.run:
         raise DatasheetError(f"{where}: run {result.run!r} must be one line without backquotes")
+    return result, where
+
+
+def read_run(path, cell, corner):
+    """Our cell's figures at one corner, from a result file as obpulse.liberty reads it."""
+    result, where = _result(path, cell, corner)
 
     pins = tuple(Pin(name, pin["direction"], pin.get("function"), pin.get("rise_capacitance"),
                      pin.get("fall_capacitance")) for name, pin in result.pins.items())
@@ -358,7 +365,7 @@ def check_alike(ours, kit):
 
 # cell list
 
-def read_description(path, cell):
+def _cell_entry(path, cell):
     path = Path(path)
     try:
         with path.open("rb") as handle:
@@ -369,10 +376,18 @@ def read_description(path, cell):
         raise DatasheetError(f"{path}: not valid TOML: {error}") from None
     if not isinstance(cells.get(cell), dict):
         raise DatasheetError(f"{path}: has no table [{cell}]")
-    description = cells[cell].get("description")
+    return cells[cell]
+
+
+def read_description(path, cell):
+    description = _cell_entry(path, cell).get("description")
     if description is not None and (not isinstance(description, str) or not description.strip()):
-        raise DatasheetError(f"{path}: [{cell}] description must be a non-empty string")
+        raise DatasheetError(f"{Path(path)}: [{cell}] description must be a non-empty string")
     return description
+
+
+def is_pulse(path, cell):
+    return "pulse" in _cell_entry(path, cell)
 
 
 # page
@@ -559,6 +574,436 @@ def render_svg(cell, pairs):
     return "\n".join(out) + "\n"
 
 
+# pulse page
+
+PULSE_SLEWS = (0.0186, 0.3294)
+PULSE_TYPE = "rise_triggered_high_pulse"
+# table rows: label, table or the pulse width, decimals
+PULSE_ROWS = (("Rise delay (ps)", "cell_rise", 1), ("Fall delay (ps)", "cell_fall", 1),
+              ("Pulse width (ps)", "width", 1), ("Rise slew (ps)", "rise_transition", 1),
+              ("Fall slew (ps)", "fall_transition", 1), ("Pulse energy (fJ)", "rise_power", 2))
+PULSE_CURVES = (("CLK", "#777777"), ("pint", "#2e8b57"), ("n", "#f08a4b"), ("P", "#1f5fa8"))
+PULSE_PANELS = (("bare", "P unloaded"), ("load", "P at max_capacitance"))
+# tags of the netlist digests in run strings, and the cells they name
+NETLIST_TAGS = {"netlist": "obp_pgen_1", "dlhrq": "sg13g2_dlhrq_1", "dfrbpq": "sg13g2_dfrbpq_1",
+                "inv4": "sg13g2_inv_4"}
+
+
+@dataclass(frozen=True)
+class PulseSide:
+    corner: str
+    run: str
+    area: float
+    leakage: float
+    vdd: float
+    clock: Pin
+    output: str
+    max_capacitance: float
+    tables: dict
+    clock_fall: tuple
+
+
+def read_pulse_run(path, cell, corner):
+    """Our pulse cell's figures at one corner: the two arcs from the clock to the pulse output, the
+    pulse energy and the energy of the falling clock edge."""
+    result, where = _result(path, cell, corner)
+    inputs = [name for name, pin in result.pins.items() if pin["direction"] == "input"]
+    outputs = [name for name, pin in result.pins.items() if pin["direction"] == "output"]
+    if len(inputs) != 1 or len(outputs) != 1 or result.pins[outputs[0]]["pulse_clock"] != PULSE_TYPE:
+        raise DatasheetError(f"{where}: a pulse page needs one input and one output with pulse_clock {PULSE_TYPE},"
+                             f" found inputs {inputs} and outputs {outputs}")
+    clock, output = inputs[0], outputs[0]
+
+    tables = {}
+    for timing_type, names in (("combinational_rise", ("cell_rise", "rise_transition")),
+                               ("combinational_fall", ("cell_fall", "fall_transition"))):
+        arc = _one([arc for arc in result.arcs if arc["timing_type"] == timing_type], output, clock, timing_type,
+                   where)
+        for name in names:
+            tables[name] = Table(tuple(arc["index_1"]), tuple(arc["index_2"]),
+                                 tuple(tuple(row) for row in arc["tables"][name]))
+    power = _one(result.power, output, clock, "power", where)
+    if "rise_power" not in power["tables"]:
+        raise DatasheetError(f"{where}: power {clock} to {output} has no rise_power")
+    tables["rise_power"] = Table(tuple(power["index_1"]), tuple(power["index_2"]),
+                                 tuple(tuple(row) for row in power["tables"]["rise_power"]))
+    own = [entry for entry in result.power if entry["pin"] == clock and entry["related_pin"] is None
+           and entry["when"] is None and "fall_power" in entry["tables"]]
+    if len(own) != 1:
+        raise DatasheetError(f"{where}: needs one fall_power of pin {clock} itself, found {len(own)}")
+    clock_fall = (tuple(own[0]["index_1"]), tuple(own[0]["tables"]["fall_power"]))
+
+    leakage = [state["value"] for state in result.leakage]
+    pin = result.pins[clock]
+    return PulseSide(corner=corner, run=result.run, area=result.area, leakage=sum(leakage) / len(leakage),
+                     vdd=result.corner["vdd"],
+                     clock=Pin(clock, "input", None, pin["rise_capacitance"], pin["fall_capacitance"]),
+                     output=output, max_capacitance=result.pins[output]["max_capacitance"], tables=tables,
+                     clock_fall=clock_fall)
+
+
+def sites(area, row_path=None):
+    """Width and site count of a cell of the row height, from its area."""
+    try:
+        template = row.load(row_path) if row_path else row.load()
+    except row.TemplateError as error:
+        raise DatasheetError(str(error)) from None
+    height, site = template["row"]["height"], template["row"]["site_width"]
+    width = area / height
+    count = width / site
+    if abs(count - round(count)) > 1e-6:
+        raise DatasheetError(f"area {area:g} um2 is not a whole number of {site:g} um sites of {height:g} um rows")
+    return width, height, round(count)
+
+
+def digests(run, tags):
+    """The run and the netlist digests it names by the tags given, each of which it must name once."""
+    found = {}
+    for tag in tags:
+        values = re.findall(rf"\b{tag} ([0-9a-f]{{12}})\b", run)
+        if len(values) != 1:
+            raise DatasheetError(f"run `{run}` should name one {tag} digest, found {len(values)}")
+        found[tag] = values[0]
+    return run, found
+
+
+def check_netlists(named, extracted=None):
+    """Every run must name the same netlist of each cell, and that of the extracted folder when given.
+    named holds (run, {tag: digest}) pairs."""
+    seen = {}
+    for run, found in named:
+        for tag, value in found.items():
+            seen.setdefault(tag, {}).setdefault(value, []).append(run)
+    for tag, values in seen.items():
+        if len(values) > 1:
+            listed = "; ".join(f"{value} in {_join([f'`{run}`' for run in runs])}" for value, runs in values.items())
+            raise DatasheetError(f"the runs name different netlists of {NETLIST_TAGS[tag]}: {listed}")
+    if extracted is None:
+        return
+    for tag, values in seen.items():
+        path = Path(extracted) / f"{NETLIST_TAGS[tag]}.spice"
+        try:
+            digest = clock_energy.digest(path)
+        except OSError as error:
+            raise DatasheetError(f"{path}: cannot read: {error.strerror}") from None
+        value = next(iter(values))
+        if digest != value:
+            raise DatasheetError(f"the runs name netlist {value} of {NETLIST_TAGS[tag]}, but {path} is {digest}:"
+                                 " rerun them on it")
+
+
+def read_window(path, corner):
+    """The window of a corner and the setup it was found with, from a window file."""
+    try:
+        lower, upper = window.load(path, corner)
+    except window.WindowError as error:
+        raise DatasheetError(str(error)) from None
+    data = json_file(path)
+    run = data.get("run")
+    if not isinstance(run, str) or not run.startswith("window ") or "`" in run or "\n" in run:
+        raise DatasheetError(f"{path}: run {run!r} is not one line naming a window run")
+    entry = data["corners"][corner]
+    return {"run": run, "write": entry["write_ps"], "lower": lower, "upper": upper, "latch": data["latch"],
+            "driver": data["driver"], "load": data["load_pf"], "latches": data["latches"],
+            "lower_ratio": data["lower_ratio"], "upper_ratio": data["upper_ratio"]}
+
+
+def json_file(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def render_pulse_page(cell, description, sides, windows, energy, points_runs, svg_name, geometry):
+    first = sides[0]
+    clock, output = first.clock.name, first.output
+    lines = [f"<!-- generated by {GENERATOR} from the characterisation results, the pulse width window,"
+             " the bench and the clock energy runs, do not edit -->", f"# {cell}", ""]
+    if description:
+        lines += [description.strip(), ""]
+    lines += [f"While {clock} is low, the inner nodes pint and n are high and {output} is low. When {clock} rises,"
+              f" n falls and {output} rises through the AND gate. {output} then turns on the feedback NMOS, which"
+              f" discharges pint into n, and {output} falls again. The falling {clock} edge restores pint and n and"
+              " moves no output.", ""]
+
+    lines += ["## Pins", "",
+              "| Pin | Direction | Function | " + " | ".join(f"Capacitance at {side.corner} (fF)" for side in sides)
+              + " |",
+              "|---|---|---|" + "---:|" * len(sides),
+              f"| {clock} | input |  | " + " | ".join(_capacitance(side.clock) for side in sides) + " |",
+              f"| {output} | output | pulse_clock {PULSE_TYPE} | " + " | ".join("" for _ in sides) + " |",
+              "", f"Capacitances are from {_join([f'run `{side.run}` ({side.corner})' for side in sides])}.", ""]
+
+    width, height, count = geometry
+    lines += ["## Timing, energy and area", "",
+              f"The cell is {_number(width, 2)} by {_number(height, 2)} um, or {count} sites of the row."
+              f" Delays run from {clock} at 50 % of the supply swing to {output} at 50 %, the rise delay to the"
+              " start of the pulse and the fall delay to its end, and the pulse width is their difference."
+              " Slews are measured between 20 % and 80 %. The pulse energy is the internal energy of one pulse,"
+              f" from the rising {clock} edge until {output} has settled low, less leakage and the load's CV2."
+              f" The falling {clock} edge moves no output, and its energy is given at the least load."
+              f" Leakage is the mean over both {clock} states. The loads are 1 fF and the max_capacitance of"
+              f" {output}.", ""]
+    loads = sorted({LOADS[0], *(side.max_capacitance for side in sides)})
+    if len(loads) != 2:
+        raise DatasheetError(f"max_capacitance of {output} differs between the corners:"
+                             f" {_join([_number(side.max_capacitance * 1000, 2) + ' fF' for side in sides])}")
+    interpolated = []
+    for side in sides:
+        if not all(table.on_grid(slew, load) for table in side.tables.values() for slew in PULSE_SLEWS
+                   for load in loads):
+            interpolated.append(side.corner)
+        if not all(_grid_index(side.clock_fall[0], slew) is not None for slew in PULSE_SLEWS):
+            interpolated.append(f"the {clock} fall energy at {side.corner}")
+    if interpolated:
+        lines += ["A point that is not a grid point of a table is interpolated between the grid points around it."
+                  f" This applies to {_join(interpolated)}.", ""]
+    else:
+        lines += ["Every figure is a grid point of its table.", ""]
+
+    lines += ["| Figure | " + f"{clock} slew (ps) | Load (fF) | " + " | ".join(side.corner for side in sides) + " |",
+              "|---|---:|---:|" + "---:|" * len(sides)]
+
+    def row(label, slew, load, pick, decimals):
+        cells = [label, "" if slew is None else _number(slew * 1000, 1),
+                 "" if load is None else _number(load * 1000, 2)]
+        cells += [_number(pick(side), decimals) for side in sides]
+        lines.append("| " + " | ".join(cells) + " |")
+
+    row("Area (um2)", None, None, lambda side: side.area, 2)
+    row("Leakage (pW)", None, None, lambda side: side.leakage, 1)
+    for label, name, decimals in PULSE_ROWS:
+        for slew in PULSE_SLEWS:
+            for load in loads:
+                row(label, slew, load, lambda side: _pulse_figure(side, name, slew, load) * 1000, decimals)
+    for slew in PULSE_SLEWS:
+        row(f"{clock} fall energy (fJ)", slew, None, lambda side: _row_at(side.clock_fall, slew) * 1000, 2)
+    lines += ["", f"Figures are from {_join([f'run `{side.run}` ({side.corner})' for side in sides])}.", ""]
+    widths = {side.corner: [_pulse_figure(side, "width", slew, load) * 1000 for slew in PULSE_SLEWS for load in loads]
+              for side in sides}
+
+    first_window = windows[0]
+    lines += ["## Pulse width window", "",
+              f"{output} clocks {first_window['latch']} latches. The lower end of the window is"
+              f" {_number(first_window['lower_ratio'], 1)} times the shortest pulse on GATE that writes"
+              f" {first_window['latch']} so that it holds, with GATE driven by {first_window['driver']} and loaded"
+              f" with {_number(first_window['load'], 3)} pF, and the upper end is"
+              f" {_number(first_window['upper_ratio'], 1)} times the lower end.", "",
+              "| Corner | Shortest writing pulse (ps) | Lower end (ps) | Upper end (ps)"
+              " | Widths in the timing table (ps) |", "|---|---:|---:|---:|---:|"]
+    for side, entry in zip(sides, windows):
+        found = widths[side.corner]
+        lines.append(f"| {side.corner} | {_number(entry['write'], 2)} | {_number(entry['lower'], 2)}"
+                     f" | {_number(entry['upper'], 2)} | {_number(min(found), 1)} to {_number(max(found), 1)} |")
+    outside = [side.corner for side, entry in zip(sides, windows)
+               if min(widths[side.corner]) < entry["lower"] or max(widths[side.corner]) > entry["upper"]]
+    verdict = ("lie inside the window at both corners" if not outside
+               else f"do not all lie inside the window at {_join(outside)}")
+    runs = sorted({entry["run"] for entry in windows})
+    lines += ["", f"The pulse widths at the four points of the timing table {verdict}."
+              f" The window is from run {_join([f'`{run}`' for run in runs])}.", ""]
+
+    lines += ["## Waveforms", "",
+              f"![{clock}, pint, n and {output} of {cell} on a rising {clock} edge]({svg_name})", "",
+              f"The plot shows the first rising {clock} edge of the bench's first run, at a {clock} slew of"
+              f" {_number(PULSE_SLEWS[0] * 1000, 1)} ps, with {output} unloaded and with {output} at its"
+              f" max_capacitance, {first_window['latches']} {first_window['latch']} GATE pins and wiring."
+              f" Time runs from the start of the {clock} ramp. The run is stopped at"
+              f" {_number(pulse_points.CUT, 1)} ns, once the pulse of this edge has settled. Solid lines are at the typical corner, dashed lines at the slow corner."
+              f" The waveforms are from {_join([f'run `{run}` ({corner})' for corner, run in points_runs])}.", ""]
+
+    lines += energy_section(cell, sides, energy, first_window["latch"])
+    return "\n".join(lines)
+
+
+def _pulse_figure(side, name, slew, load):
+    if name == "width":
+        return side.tables["cell_fall"].at(slew, load) - side.tables["cell_rise"].at(slew, load)
+    return side.tables[name].at(slew, load)
+
+
+def _row_at(row, slew):
+    index, values = row
+    low, high, weight = _bracket(index, slew, f"input slew of the {PULSE_SLEWS} row", "ns")
+    return _mix(values[low], values[high], weight)
+
+
+def energy_section(cell, sides, energy, latch):
+    flop = clock_energy.FLOP
+    bits = clock_energy.BITS
+    lines = ["## Clock energy per bit", "",
+             f"One {cell} clocks {bits} {latch} latches, and that group is set against {bits} {flop} flops, one"
+             f" per bit. Both groups run from one ideal CLK source with a {_number(clock_energy.PERIOD, 0)} ns"
+             f" period and {_number(clock_energy.SLEW * 1000, 1)} ps slews, each on its own supply, with D held,"
+             f" RESET_B high, {_number(clock_energy.Q_LOAD * 1000, 0)} fF on each Q and"
+             f" {_number(clock_energy.WIRE * 1000, 0)} fF of wiring on P. The energy of a cycle is that drawn from"
+             " the group's supply plus VDD times the charge into its CLK pins on the rising edge, which a CMOS clock"
+             " driver would draw, and the CLK capacitance is that charge over VDD. Figures are per bit, the group's"
+             f" divided by {bits}, and are the mean of the"
+             f" {clock_energy.CYCLES - clock_energy.SETTLING_CYCLES} cycles that follow a settling cycle.", ""]
+    header = ["Figure"]
+    for side in sides:
+        header += [f"{cell} and {latch} {side.corner}", f"{flop} {side.corner}", "Ratio"]
+    lines += ["| " + " | ".join(header) + " |", "|---|" + "---:|" * (len(header) - 1)]
+    rows = []
+    for level in (0, 1):
+        rows += [(f"Energy, D held at {level} (fJ)", level, "total_fj"),
+                 (f"At the CLK pin, D held at {level} (fJ)", level, "clock_fj")]
+    rows += [(f"CLK capacitance, D held at {level} (fF)", level, "clock_ff") for level in (0, 1)]
+    for label, level, key in rows:
+        cells = [label]
+        for side in sides:
+            groups = energy[side.corner]["figures"][level]
+            ours, theirs = groups["pulser"][key], groups["flop"][key]
+            cells += [_number(ours, 2), _number(theirs, 2), _ratio(ours, theirs)]
+        lines.append("| " + " | ".join(cells) + " |")
+    runs = [f"run `{energy[side.corner]['run']}` ({side.corner})" for side in sides]
+    typical = energy[sides[0].corner]["figures"]
+    energy_ratio = [typical[level]["pulser"]["total_fj"] / typical[level]["flop"]["total_fj"] for level in (0, 1)]
+    capacitance_ratio = typical[0]["pulser"]["clock_ff"] / typical[0]["flop"]["clock_ff"]
+    spread = sorted({round(ratio, 2) for ratio in energy_ratio})
+    lines += ["", f"So at {sides[0].corner} each bit behind a pulser shared among {bits} latches draws"
+              f" {' to '.join(_number(ratio, 2) for ratio in spread)} times the energy per cycle of one {flop}"
+              f" per bit, and loads the clock tree with {_number(capacitance_ratio, 2)} times the CLK capacitance."
+              f" Figures are from {_join(runs)}.", ""]
+    return lines
+
+
+# pulse plot
+
+def _ticks(low, high, ticks=8):
+    step = axis_step(high - low, ticks)
+    decimals = max(0, -math.floor(math.log10(step)))
+    first = math.ceil(low / step - 1e-6)
+    last = math.floor(high / step + 1e-6)
+    return [(index * step, _number(index * step, decimals)) for index in range(first, last + 1)]
+
+
+def render_pulse_svg(cell, curves_by_corner, sources):
+    """Two panels, P unloaded and P at max_capacitance, of CLK, pint, n and P against time; curves_by_corner
+    holds each corner's columns."""
+    corners = list(curves_by_corner)
+    times = [value for columns in curves_by_corner.values() for value in columns["time_ps"]]
+    levels = [value for columns in curves_by_corner.values() for instance, _ in PULSE_PANELS
+              for name, _ in PULSE_CURVES for value in columns[_column(name, instance)]]
+    low_time, high_time = min(times), max(times)
+    low_level = min(0.0, min(levels))
+    step = axis_step(max(levels) - low_level)
+    high_level = math.ceil(max(levels) / step - 1e-6) * step
+    x_ticks = _ticks(low_time, high_time)
+    y_ticks = _ticks(low_level, high_level)
+    top, width, height = 60.0, 380.0, 300.0
+    lefts = (70.0, 540.0)
+
+    def y(level):
+        return top + height - height * (level - low_level) / (high_level - low_level)
+
+    title = f"{cell}: {', '.join(name for name, _ in PULSE_CURVES)} on a rising CLK edge at" \
+            f" {_number(PULSE_SLEWS[0] * 1000, 1)} ps slew"
+    out = [f"<!-- generated by {GENERATOR}, do not edit -->",
+           '<svg xmlns="http://www.w3.org/2000/svg" width="960" height="520" viewBox="0 0 960 520"'
+           ' font-family="sans-serif" font-size="12">',
+           '<rect x="0" y="0" width="960" height="520" fill="white"/>',
+           f'<text x="{lefts[0]:.2f}" y="28.00" font-size="14">{escape(title)}</text>']
+
+    for left, (instance, label) in zip(lefts, PULSE_PANELS):
+        def x(moment, left=left):
+            return left + width * (moment - low_time) / (high_time - low_time)
+
+        out.append(f'<text x="{left:.2f}" y="{top - 10:.2f}">{escape(label)}</text>')
+
+        # grid and ticks
+        for value, text in x_ticks:
+            out.append(f'<line x1="{x(value):.2f}" y1="{top:.2f}" x2="{x(value):.2f}" y2="{top + height:.2f}"'
+                       ' stroke="#dddddd"/>')
+            out.append(f'<text x="{x(value):.2f}" y="{top + height + 18:.2f}" text-anchor="middle">{text}</text>')
+        for value, text in y_ticks:
+            out.append(f'<line x1="{left:.2f}" y1="{y(value):.2f}" x2="{left + width:.2f}" y2="{y(value):.2f}"'
+                       ' stroke="#dddddd"/>')
+            out.append(f'<text x="{left - 8:.2f}" y="{y(value) + 4:.2f}" text-anchor="end">{text}</text>')
+        out.append(f'<rect x="{left:.2f}" y="{top:.2f}" width="{width:.2f}" height="{height:.2f}" fill="none"'
+                   ' stroke="black"/>')
+        out.append(f'<text x="{left + width / 2:.2f}" y="{top + height + 40:.2f}" text-anchor="middle">'
+                   'time from the start of the CLK ramp (ps)</text>')
+        out.append(f'<text x="{left - 45:.2f}" y="{top + height / 2:.2f}" text-anchor="middle"'
+                   f' transform="rotate(-90 {left - 45:.2f} {top + height / 2:.2f})">voltage (V)</text>')
+
+        # curves
+        for corner in corners:
+            columns = curves_by_corner[corner]
+            dash = DASHES.get(corner)
+            style = f' stroke-dasharray="{dash}"' if dash else ""
+            for name, colour in PULSE_CURVES:
+                coordinates = " ".join(f"{x(moment):.2f},{y(level):.2f}" for moment, level
+                                       in zip(columns["time_ps"], columns[_column(name, instance)]))
+                out.append(f'<polyline points="{coordinates}" fill="none" stroke="{colour}" stroke-width="1.5"'
+                           f'{style}><title>{escape(f"{name} {label} {corner}")}</title></polyline>')
+
+    # legend
+    legend_y = top + height + 62
+    entries = [(name, colour, None) for name, colour in PULSE_CURVES]
+    entries += [(corner, "black", DASHES.get(corner)) for corner in corners]
+    for number, (label, colour, dash) in enumerate(entries):
+        left = lefts[0] + 140 * (number % 4)
+        row_y = legend_y + 20 * (number // 4)
+        style = f' stroke-dasharray="{dash}"' if dash else ""
+        out.append(f'<line x1="{left:.2f}" y1="{row_y:.2f}" x2="{left + 30:.2f}" y2="{row_y:.2f}"'
+                   f' stroke="{colour}" stroke-width="1.5"{style}/>')
+        out.append(f'<text x="{left + 38:.2f}" y="{row_y + 4:.2f}">{escape(label)}</text>')
+
+    # sources
+    for number, (corner, run) in enumerate(sources):
+        out.append(f'<text x="{lefts[0]:.2f}" y="{legend_y + 52 + 14 * number:.2f}" font-size="10">'
+                   f'{escape(f"{corner} from run {run}")}</text>')
+    out.append("</svg>")
+    return "\n".join(out) + "\n"
+
+
+def _column(name, instance):
+    return name if name == "CLK" else f"{name}_{instance}"
+
+
+def write_pulse_datasheet(cell, char_dir, cells_path, out_dir, window_path, energy_path, points_path,
+                          extracted=None, row_path=None):
+    description = read_description(cells_path, cell)
+    if cell != clock_energy.CELL:
+        raise DatasheetError(f"the pulse page is written for {clock_energy.CELL}, whose bench and energy runs"
+                             f" it reads, not for {cell}")
+    sides, windows, energy, points, named = [], [], {}, {}, []
+    for corner in CORNERS:
+        side = read_pulse_run(Path(char_dir) / cell / f"{corner}.json", cell, corner)
+        entry = read_window(window_path, corner)
+        try:
+            run, vdd, figures = clock_energy.load(energy_path, corner)
+            points_run, points_vdd, columns = pulse_points.load(points_path, corner)
+        except (clock_energy.EnergyError, pulse_points.PointsError) as error:
+            raise DatasheetError(str(error)) from None
+        for what, value in (("energy run", vdd), ("points run", points_vdd)):
+            if not math.isclose(value, side.vdd, abs_tol=1e-9):
+                raise DatasheetError(f"the {what} of {corner} is at {value:g} V, run {side.run} at {side.vdd:g} V")
+        sides.append(side)
+        windows.append(entry)
+        energy[corner] = {"run": run, "figures": figures}
+        points[corner] = (points_run, columns)
+        named += [digests(side.run, ("netlist",)), digests(entry["run"], ("dlhrq", "inv4")),
+                  digests(run, ("netlist", "dlhrq", "dfrbpq")), digests(points_run, ("netlist", "dlhrq"))]
+    check_netlists(named, extracted)
+
+    out_dir = Path(out_dir)
+    svg_name = f"{cell}_pulse.svg"
+    sources = [(corner, points[corner][0]) for corner in CORNERS]
+    page = render_pulse_page(cell, description, sides, windows, energy, sources, svg_name,
+                             sites(sides[0].area, row_path))
+    svg = render_pulse_svg(cell, {corner: points[corner][1] for corner in CORNERS}, sources)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    page_path = out_dir / f"{cell}.md"
+    svg_path = out_dir / svg_name
+    page_path.write_text(page)
+    svg_path.write_text(svg)
+    return page_path, svg_path
+
+
 # command
 
 def write_datasheet(cell, char_dir, compare, cells_path, out_dir, liberty_dir=KIT_LIBERTY):
@@ -585,18 +1030,37 @@ def write_datasheet(cell, char_dir, compare, cells_path, out_dir, liberty_dir=KI
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m obpulse.datasheet",
-        description="Write the datasheet page and delay plot of a cell from its characterisation"
-                    f" at {' and '.join(CORNERS)}, side by side with a kit cell.")
+        description="Write the datasheet page and plot of a cell from its characterisation"
+                    f" at {' and '.join(CORNERS)}: a one-arc cell side by side with a kit cell, and a pulse"
+                    " generator with its pulse width window, bench waveforms and clock energy.")
     parser.add_argument("cell", help="cell name")
     parser.add_argument("--out", type=Path, default=REPO / "doc" / "cells", help="folder of CELL.md and the plot")
     parser.add_argument("--char", type=Path, default=REPO / "build" / "char", help="folder of CELL/CORNER.json")
-    parser.add_argument("--compare", required=True, help="kit cell to set beside it")
+    parser.add_argument("--compare", help="kit cell to set beside a one-arc cell")
     parser.add_argument("--cells", type=Path, default=CELLS_PATH, help="cell list with optional descriptions")
     parser.add_argument("--liberty", type=Path, default=KIT_LIBERTY,
                         help="folder of the kit Liberty files sg13g2_stdcell_CORNER.lib")
+    build = REPO / "build"
+    parser.add_argument("--window", type=Path, default=build / "window" / f"{clock_energy.CELL}.json",
+                        help="window file of a pulse generator")
+    parser.add_argument("--energy", type=Path, default=build / "energy" / f"{clock_energy.CELL}.json",
+                        help="clock energy file of a pulse generator")
+    parser.add_argument("--points", type=Path, default=build / "points" / f"{clock_energy.CELL}.json",
+                        help="waveform points of a pulse generator's bench")
+    parser.add_argument("--extracted", type=Path, default=build / "extracted",
+                        help="folder of the netlists that the runs of a pulse page must name")
     args = parser.parse_args(argv)
     try:
-        paths = write_datasheet(args.cell, args.char, args.compare, args.cells, args.out, args.liberty)
+        if is_pulse(args.cells, args.cell):
+            if args.compare is not None:
+                raise DatasheetError(f"{args.cell} is a pulse cell, whose page sets the kit flop of its clock energy"
+                                     f" bench beside it and no --compare cell")
+            paths = write_pulse_datasheet(args.cell, args.char, args.cells, args.out, args.window, args.energy,
+                                          args.points, args.extracted)
+        elif args.compare is None:
+            raise DatasheetError(f"{args.cell} is not a pulse cell, so --compare must name a kit cell")
+        else:
+            paths = write_datasheet(args.cell, args.char, args.compare, args.cells, args.out, args.liberty)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -28,11 +28,27 @@ library (obp_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : obp_slow_1p08V_125C;
+  lu_table_template (delay_4x4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+    index_2 ("0.001, 0.0234, 0.039, 0.048");
+  }
   lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
+  }
+  power_lut_template (passive_4) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+  }
+  power_lut_template (power_4x4) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+    index_2 ("0.001, 0.0234, 0.039, 0.048");
   }
   power_lut_template (power_5x5) {
     variable_1 : input_transition_time;
@@ -138,6 +154,123 @@ library (obp_slow_1p08V_125C) {
       capacitance : 0.00310234;
       rise_capacitance : 0.00310236;
       fall_capacitance : 0.00310232;
+    }
+  }
+  /* run: char obp_pgen_1/slow_1p08V_125C netlist 3d36234cee3b ngspice-45 */
+  /* The rise_power of P from CLK is the energy of the whole pulse, from the rising CLK
+     edge until P has fallen and settled, less leakage over that time and the load's CV2. Its
+     fall_power is 0. The falling CLK edge moves no output, and its energy is the fall_power of
+     pin CLK. */
+  cell (obp_pgen_1) {
+    area : 30.8448;
+    cell_leakage_power : 1401.9772;
+    leakage_power () {
+      value : 1325.3686;
+      when : "!CLK";
+    }
+    leakage_power () {
+      value : 1478.5857;
+      when : "CLK";
+    }
+    pin (P) {
+      direction : "output";
+      pulse_clock : rise_triggered_high_pulse;
+      min_capacitance : 0.001;
+      max_capacitance : 0.048;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0.135887, 0.199829, 0.231757, 0.248909", \
+            "0.169452, 0.233784, 0.265905, 0.283153", \
+            "0.201472, 0.265749, 0.297946, 0.315232", \
+            "0.258327, 0.324619, 0.357051, 0.374408" \
+          );
+        }
+        rise_transition (delay_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0.0471888, 0.099043, 0.13399, 0.154325", \
+            "0.0476244, 0.0999122, 0.134818, 0.15511", \
+            "0.0480475, 0.100498, 0.13515, 0.155475", \
+            "0.0538689, 0.103121, 0.136878, 0.156862" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational_fall;
+        cell_fall (delay_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0.402502, 0.574091, 0.65567, 0.697447", \
+            "0.434356, 0.606635, 0.688319, 0.730076", \
+            "0.46578, 0.638144, 0.719874, 0.761636", \
+            "0.522482, 0.696777, 0.778708, 0.820512" \
+          );
+        }
+        fall_transition (delay_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0.0553749, 0.112986, 0.152786, 0.17652", \
+            "0.0554793, 0.113091, 0.15285, 0.176682", \
+            "0.0555026, 0.113045, 0.152964, 0.176707", \
+            "0.0555242, 0.113037, 0.152996, 0.176722" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0.0193052, 0.0209687, 0.0205417, 0.0197219", \
+            "0.0190877, 0.0206999, 0.0202511, 0.0194121", \
+            "0.0190024, 0.0205301, 0.0200691, 0.0192248", \
+            "0.0188857, 0.0203759, 0.0199017, 0.0190526" \
+          );
+        }
+        fall_power (power_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0, 0, 0, 0", \
+            "0, 0, 0, 0", \
+            "0, 0, 0, 0", \
+            "0, 0, 0, 0" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      max_transition : 0.3294;
+      capacitance : 0.00295763;
+      rise_capacitance : 0.00295737;
+      fall_capacitance : 0.00295789;
+      internal_power () {
+        rise_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          values ( \
+            "0, 0, 0, 0" \
+          );
+        }
+        fall_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          values ( \
+            "0.0062877, 0.0062262, 0.0062051, 0.0061899" \
+          );
+        }
+      }
     }
   }
 }

@@ -28,11 +28,27 @@ library (obp_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : obp_typ_1p20V_25C;
+  lu_table_template (delay_4x4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+    index_2 ("0.001, 0.0234, 0.039, 0.048");
+  }
   lu_table_template (delay_6x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
+  }
+  power_lut_template (passive_4) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+  }
+  power_lut_template (power_4x4) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+    index_2 ("0.001, 0.0234, 0.039, 0.048");
   }
   power_lut_template (power_6x5) {
     variable_1 : input_transition_time;
@@ -144,6 +160,123 @@ library (obp_typ_1p20V_25C) {
       capacitance : 0.00322061;
       rise_capacitance : 0.00322059;
       fall_capacitance : 0.00322062;
+    }
+  }
+  /* run: char obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b ngspice-45 */
+  /* The rise_power of P from CLK is the energy of the whole pulse, from the rising CLK
+     edge until P has fallen and settled, less leakage over that time and the load's CV2. Its
+     fall_power is 0. The falling CLK edge moves no output, and its energy is the fall_power of
+     pin CLK. */
+  cell (obp_pgen_1) {
+    area : 30.8448;
+    cell_leakage_power : 323.529;
+    leakage_power () {
+      value : 229.4767;
+      when : "!CLK";
+    }
+    leakage_power () {
+      value : 417.5813;
+      when : "CLK";
+    }
+    pin (P) {
+      direction : "output";
+      pulse_clock : rise_triggered_high_pulse;
+      min_capacitance : 0.001;
+      max_capacitance : 0.048;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0.083354, 0.123578, 0.143812, 0.154702", \
+            "0.115524, 0.155782, 0.17613, 0.187086", \
+            "0.143489, 0.184566, 0.205043, 0.216027", \
+            "0.182916, 0.228224, 0.249534, 0.26081" \
+          );
+        }
+        rise_transition (delay_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0.0296841, 0.0629365, 0.0851793, 0.0983355", \
+            "0.0301764, 0.0633693, 0.0857436, 0.0989532", \
+            "0.0326057, 0.0646092, 0.0865458, 0.0993935", \
+            "0.0406042, 0.0710756, 0.0918049, 0.104056" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational_fall;
+        cell_fall (delay_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0.242344, 0.349266, 0.398645, 0.423568", \
+            "0.273285, 0.38047, 0.429901, 0.454793", \
+            "0.301009, 0.408974, 0.458501, 0.48342", \
+            "0.343888, 0.453352, 0.503538, 0.528687" \
+          );
+        }
+        fall_transition (delay_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0.0350962, 0.0699471, 0.0937035, 0.10783", \
+            "0.0352598, 0.0697519, 0.0937328, 0.108091", \
+            "0.0351818, 0.0700114, 0.093811, 0.107943", \
+            "0.0357087, 0.0699946, 0.0938334, 0.108193" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0.0241891, 0.026152, 0.0253315, 0.0240314", \
+            "0.023901, 0.0256919, 0.0248251, 0.0234952", \
+            "0.0238129, 0.0255115, 0.0246211, 0.0232812", \
+            "0.0234429, 0.0253002, 0.0244729, 0.0231601" \
+          );
+        }
+        fall_power (power_4x4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          values ( \
+            "0, 0, 0, 0", \
+            "0, 0, 0, 0", \
+            "0, 0, 0, 0", \
+            "0, 0, 0, 0" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      max_transition : 0.3294;
+      capacitance : 0.0030244;
+      rise_capacitance : 0.00302423;
+      fall_capacitance : 0.00302457;
+      internal_power () {
+        rise_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          values ( \
+            "0, 0, 0, 0" \
+          );
+        }
+        fall_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          values ( \
+            "0.0077944, 0.0077146, 0.0077043, 0.0077377" \
+          );
+        }
+      }
     }
   }
 }

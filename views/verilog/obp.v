@@ -16,3 +16,30 @@ module obp_dly_1 (A, X);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module obp_pgen_1 (CLK, P);
+  input CLK;
+  output P;
+  specparam rise_delay = 0.123578, fall_delay = 0.349266;
+  reg pulse, clock;
+
+  initial pulse = 1'b0;
+  buf (P, pulse);
+
+  always @(CLK) begin
+    if (clock === 1'b0 && CLK === 1'b1) begin
+      pulse <= #(rise_delay) 1'b1;
+      pulse <= #(fall_delay) 1'b0;
+    end else if (clock === 1'b0 || CLK === 1'b1) begin
+      pulse <= #(rise_delay) 1'bx;
+      pulse <= #(fall_delay) 1'b0;
+    end
+    clock = CLK;
+  end
+
+  specify
+    (posedge CLK => (P : 1'b1)) = (rise_delay, fall_delay);
+  endspecify
+endmodule
+`endcelldefine
