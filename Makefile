@@ -1,4 +1,4 @@
-CELLS := obp_dly_1
+CELLS := obp_dly_1 obp_pgen_1
 STUDY_CELLS := obp_ref_chain obp_ref_chain_d200 obp_ref_chain_d750 obp_ref_chain_d1500 obp_dly_d200 obp_dly_d750 obp_dly_d1500
 PYTHON ?= build/venv/bin/python
 SIGNOFF ?= signoff
@@ -21,7 +21,7 @@ STUDY_RESULTS := $(CORNERS:%=build/study/%.json)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds lef extract char lib verilog datasheet check-char signoff pending unit test views clean
+.PHONY: all gds lef extract window char lib verilog datasheet check-char signoff pending unit test views clean
 .PHONY: study-gds study-lef study-extract study-signoff study study-doc size-study
 
 all: signoff study-signoff
@@ -50,10 +50,22 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	$(call stage,$(SIGNOFF) extract signoff/obpulse.toml $* --out build/signoff/extract-$*,extraction $*)
 
+# kit cells: the receiving latch and the driver of the pulse width window, and the flop of the energy comparison
+KIT_NETLISTS := build/extracted/sg13g2_dlhrq_1.spice build/extracted/sg13g2_inv_4.spice build/extracted/sg13g2_dfrbpq_1.spice
+WINDOW_NETLISTS := build/extracted/sg13g2_dlhrq_1.spice build/extracted/sg13g2_inv_4.spice
+
+$(KIT_NETLISTS) &:
+	$(call stage,$(SIGNOFF) extract signoff/obpulse.toml sg13g2_dlhrq_1 sg13g2_inv_4 sg13g2_dfrbpq_1 --out build/signoff/extract-kit,extraction kit cells)
+
+window: build/window/obp_pgen_1.json
+
+build/window/obp_pgen_1.json: $(WINDOW_NETLISTS) cells/cells.toml obpulse/window.py obpulse/characterise.py obpulse/spice.py obpulse/measure.py | $(VENV)
+	$(call stage,$(PYTHON) -m obpulse.window,window obp_pgen_1)
+
 char: $(CHAR)
 
 # each characterisation runs its own pool of single-thread ngspice processes over every core
-build/char/%.json: build/extracted/$$(firstword $$(subst /, ,$$*)).spice build/lef/obp.lef cells/cells.toml obpulse/characterise.py obpulse/spice.py obpulse/measure.py | $(VENV)
+build/char/%.json: build/extracted/$$(firstword $$(subst /, ,$$*)).spice build/lef/obp.lef cells/cells.toml obpulse/characterise.py obpulse/pulse.py obpulse/sequential.py obpulse/spice.py obpulse/measure.py | $(VENV)
 	$(call stage,$(PYTHON) -m obpulse.characterise $(firstword $(subst /, ,$*)) --corner $(notdir $*),characterisation $*)
 
 check-char: $(CHAR) | $(VENV)
@@ -76,7 +88,17 @@ datasheet: $(DATASHEETS)
 build/doc/cells/%.md: $$(foreach corner,$$(CORNERS),build/char/$$*/$$(corner).json) cells/cells.toml obpulse/datasheet.py | $(VENV)
 	$(call stage,$(PYTHON) -m obpulse.datasheet --out build/doc/cells $* --char build/char --compare $(COMPARE_$*) --cells cells/cells.toml,datasheet $*)
 
-signoff: $(GDS) build/lef/obp.lef $(LIBS) build/verilog/obp.v $(DATASHEETS) check-char
+# the pulse generator page adds its window, the bench's waveforms and the clock energy against the kit flop
+build/energy/obp_pgen_1.json: build/extracted/obp_pgen_1.spice $(KIT_NETLISTS) obpulse/clock_energy.py obpulse/characterise.py obpulse/spice.py obpulse/measure.py | $(VENV)
+	$(call stage,$(PYTHON) -m obpulse.clock_energy,clock energy obp_pgen_1)
+
+build/points/obp_pgen_1.json: build/extracted/obp_pgen_1.spice $(KIT_NETLISTS) benches/pgen.sp obpulse/pulse_points.py obpulse/bench.py obpulse/spice.py | $(VENV)
+	$(call stage,$(PYTHON) -m obpulse.pulse_points,bench points obp_pgen_1)
+
+build/doc/cells/obp_pgen_1.md: $(CORNERS:%=build/char/obp_pgen_1/%.json) build/window/obp_pgen_1.json build/energy/obp_pgen_1.json build/points/obp_pgen_1.json build/extracted/obp_pgen_1.spice $(KIT_NETLISTS) cells/cells.toml tech/row.toml obpulse/datasheet.py obpulse/clock_energy.py obpulse/pulse_points.py obpulse/window.py | $(VENV)
+	$(call stage,$(PYTHON) -m obpulse.datasheet --out build/doc/cells obp_pgen_1 --char build/char --cells cells/cells.toml --window build/window/obp_pgen_1.json --energy build/energy/obp_pgen_1.json --points build/points/obp_pgen_1.json --extracted build/extracted,datasheet obp_pgen_1)
+
+signoff: $(GDS) build/lef/obp.lef $(LIBS) build/verilog/obp.v $(DATASHEETS) build/window/obp_pgen_1.json $(KIT_NETLISTS) check-char
 	$(call stage,$(SIGNOFF) run signoff/obpulse.toml,signoff)
 	@$(MAKE) --no-print-directory pending
 
@@ -142,4 +164,4 @@ views: build/lef/obp.lef $(LIBS) build/verilog/obp.v $(DATASHEETS) build/doc/stu
 	cp build/doc/study.md doc/study.md
 
 clean:
-	rm -rf build/gds build/lef build/params build/signoff build/extracted build/char build/lib build/verilog build/doc build/study build/sizing
+	rm -rf build/gds build/lef build/params build/signoff build/extracted build/char build/lib build/verilog build/doc build/study build/sizing build/window build/energy build/points

@@ -3,7 +3,7 @@ Design review
 
 The obpulse architecture, the plan for this library, went through three reviews. The first was made from the requirements and the plan alone, by reviews that had no part in the plan, each hunting one kind of failure across the whole design (ordinary operation, limits and errors, budgets). Every finding was checked against the plan and the kit's files, as set out in "Design review of the plan". The second review found two more cases by reading the plan and the specification, and each was checked with a schematic sketch in ngspice. The third review covered the changes made after the first landing (rows T1 to T5). It ran OpenSTA 3.1.0 on Liberty variants of a pulse generator clocking two sg13g2_dlhrq_1, and ngspice sketches at both corners.
 
-The plan was changed for every finding. The fixes for S1, S2 and T1 to T4 are open items, and T5 is covered by the LEF writer's tests. The delay cell obp_dly_1 is the only library cell built so far. It is drawn, characterised and sized by the sizing loop with its safeguards, so R7 and R11 are covered now, and almost every other row below is covered by a later step of the plan. Steps are numbered as in the obpulse architecture, section "Order of work", and the open items are listed in signoff/pending.
+The plan was changed for every finding. The delay cell obp_dly_1 and the pulse generator obp_pgen_1 are built. obp_dly_1 is drawn, characterised and sized by the sizing loop with its safeguards, which covers R7 and R11. obp_pgen_1 is sized by the same loop, drawn, characterised and judged by its own bench at both corners, which covers the pulse generator's part of R2 to R5, R12, S1, T1, T2 and T4. T5 is covered by the LEF writer's tests. The flops' part of these rows, and S2, T3 and the rest, are covered by later steps of the plan. Steps are numbered as in the obpulse architecture, section "Order of work", and the open items are listed in signoff/pending.
 
 Findings
 --------
@@ -25,23 +25,23 @@ Findings
    * - R2
      - On a slow falling CLK edge, MP1 starts to recharge p while the NAND2 still reads CLK as high, so P fires and the flop takes D on the falling edge.
      - high
-     - CLK max_transition stays at 0.3294 ns. MP1 is driven late enough that p cannot reach the NAND2 threshold before the NAND2 reads CLK low.
-     - The falling-edge row (P under 10 % of VDD at 329.4 ps slew, Q unchanged) of every pulser bench, added with obp_pgen_1 (step 4) and with each flop.
+     - CLK max_transition stays at 0.3294 ns, and the falling-edge row binds at that slew. In obp_pgen_1 as sized, MP1 and MPC are driven by CLK itself: the keeper holds pint to n, which MN1 holds low until CLK is under the NMOS threshold, and the NAND2 reads CLK low before MP1 can lift pint past its threshold. In runs/review/pgen_falling.sp no second pulse appeared on the schematic for falling edges of up to 6 ns at either corner, so no delayed copy of CLK was added, which would switch its own capacitance on every cycle.
+     - The rows pgen_falling_edge and pgen_falling_edge_q of the obp_pgen_1 bench (P after a falling CLK edge at 18.6 and 329.4 ps slew, latch outputs unchanged), at both corners on the extracted netlist, and runs/review/pgen_falling.sp. Each flop's bench repeats the row (step 6).
    * - R3
      - After the pulse, p floats while CLK is held high. At the slow corner, leakage lifts it to the NAND2 threshold, so a stopped clock fires a pulse without an edge.
      - high
-     - A weak long-channel keeper from p to n, gated by PB, holds p low for the rest of the high phase.
-     - The idle-high row (CLK high for 100 us at both corners) of every pulser bench, added with obp_pgen_1 (step 4).
+     - A weak long-channel keeper (MK, 0.15 by 1 um) from pint to n, gated by PB, holds pint low for the rest of the high phase.
+     - The rows pgen_idle_high, pgen_idle_high_q and pgen_idle_high_current of the obp_pgen_1 bench (CLK high for 100 us with D toggled: peak of P, latch outputs, and supply current against the leakage with CLK low) at both corners. Each flop's bench repeats them (step 6).
    * - R4
      - A lengthened MFB widens the pulse of obp_pgen_1, but the width was only printed and the cell has no hold arc, so the fault could never be caught.
      - high
      - Every pulser has a pulse-width window whose two ends bind at both corners. A second fault strengthens MFB in obp_pfrq_1 until its pulse no longer writes.
-     - The lengthened-MFB fault against the upper end of the obp_pgen_1 pulse-width row (step 4), and the strengthened-MFB fault against the written and write margin rows of obp_pfrq_1 (step 6).
+     - The rows pgen_width_lower and pgen_width_upper of the obp_pgen_1 bench, and the fault pgen_feedback_lengthened (L of MFB raised to 1 um), which signoff's faults check runs against pgen_width_upper. The strengthened-MFB fault of obp_pfrq_1 against its written and write margin rows follows in step 6.
    * - R5
      - A pulse too short to write left t_write without a crossing, so ngspice voided the run instead of failing it. After a layout fault, probes of unlabelled inner nets did not resolve.
      - high
-     - The write bench prints ``written`` (0 or 1) and a margin of 0 when m never crosses. Every probed inner node carries a text label in the top cell, outside the pin shapes.
-     - The precharge fault (step 4) and the write-limit fault (step 6), each run by ``signoff run``.
+     - The write bench prints ``written`` (0 or 1) and a margin of 0 when m never crosses. Every probed inner node carries a text label in the top cell, outside the pin shapes, and the pgen bench post script prints a number for every row in every outcome.
+     - The labels pint, n, PB and nx of obp_pgen_1 (tests/test_pgen_sizes.py checks that each lies on its own Metal1 outside the pins, also with MPC removed), and the fault pgen_precharge_removed against the row pgen_restore, run by signoff's faults check. The write-limit fault of obp_pfrq_1 follows in step 6.
    * - R6
      - The write margin was taken on s alone and at the widest pulse, so it accepted pulses that the latch loop cannot hold.
      - high
@@ -75,13 +75,13 @@ Findings
    * - R12
      - MPC and MN1 conduct together on every rising CLK edge, because CLK passes both thresholds.
      - low
-     - None in the topology, because the overlap is inherent to a precharge device on CLK. MPC is made weak and its charge is counted in the sizing objective.
-     - The charge figures of the obp_pgen_1 sizing run (step 4) and of the pulse generator study (step 5).
+     - None in the topology, because the overlap is inherent to a precharge device on CLK. The sizing loop counts its charge in the objective, the charge per input pulse.
+     - The charge per input pulse in runs/sizing/obp_pgen_1.md and the stretch row pgen_charge of the obp_pgen_1 bench. The pulse generator study follows in step 5.
    * - S1
      - P is both the output pin and the gate of MFB, so a load on P slows the feedback and the NAND2 ends the pulse before P reaches VDD. In runs/review/pgen_load.sp, P peaked at 0.86 V (72 % of VDD) with 100 fF and its width grew from 151 to 346 ps, while a width row at no stated load passes.
      - high
-     - The pulse width and full-swing rows of every pulser are taken at zero load and at the Liberty max_capacitance of P, at both CLK slew limits, for a named receiving latch, and max_capacitance is set so that both pass. Moving MFB onto an internal node does not help alone. In a copy of the same deck a separate sg13g2_inv_4 reached only 0.64 V at 50 fF.
-     - runs/review/pgen_load.sp (schematic, typical corner), and the load rows of the obp_pgen_1 bench (bench:pulse_width_load), added with obp_pgen_1 (step 4).
+     - The pulse width and full-swing rows of every pulser are taken at zero load and at the Liberty max_capacitance of P, at both CLK slew limits, with eight sg13g2_dlhrq_1 and the rest of the load as a capacitor. The output stage is sized by the loop with the same latches on P, and MFB stays on P. Moving MFB onto an internal node does not help alone. In a copy of the same deck a separate sg13g2_inv_4 reached only 0.64 V at 50 fF.
+     - runs/review/pgen_load.sp (schematic, typical corner), and the rows pgen_width_lower, pgen_width_upper and pgen_load_peak of the obp_pgen_1 bench at both corners.
    * - S2
      - With the pulse at the least that the write margin allows (1.5 t_write), the hold time of obp_pfrq_1 exceeds its shortest clock-to-Q less 30 ps, so a direct shift link can race. In runs/review/pfrq_hold.sp the hold was 160 ps against a bound of 145 ps, and 25 ps over the bound with a symmetric transmission gate and the pulse set again to 1.5 t_write.
      - high
@@ -90,13 +90,13 @@ Findings
    * - T1
      - The max_capacitance target of the pulse generator counted the average GATE capacitance of sg13g2_dlhrq_1 (2.19 fF). OpenSTA counts the top of its rise_capacitance_range (2.81 fF), so eight latches with 16 fF of wiring came to 38.5 fF and OpenSTA reported a max_capacitance violation of 4.5 fF.
      - medium
-     - Each GATE pin is budgeted at 2.81 fF, so the target load is 39 fF for obp_pgen_1 and 78 fF for obp_pgen_2. P nets are marked dont_touch in every flow.
-     - The load rows of the obp_pgen_1 bench at the max_capacitance written to Liberty (bench:pulse_width_load, step 4).
+     - Each GATE pin is budgeted at 2.81 fF, so the target load is 39 fF for obp_pgen_1 and 78 fF for obp_pgen_2. The largest load at which the load rows pass is searched by obpulse/pulse_load.py and written to Liberty as max_capacitance. P nets are marked dont_touch in every flow.
+     - The row pgen_load_peak of the obp_pgen_1 bench at the max_capacitance of cells/cells.toml, and runs/pgen_load.md.
    * - T2
      - OpenSTA timed a latch clocked by P as open from P rising to P falling only with pulse_clock, a positive_unate combinational_rise arc, a negative_unate combinational_fall arc and a propagated clock. Any other form dropped the setup check, took a zero-width pulse or opened the latch for half the period. With a 30 ps pulse it made no minimum pulse width check, where sg13g2_dlhrq_1 needs 79.8 ps.
      - medium
      - Liberty of every pulse generator uses that arc form, and blocks time P as a propagated clock. Every block that uses obp_pgen_1 gets its own check of the P fall less P rise arrival at each GATE pin against the lower end of the pulse width window.
-     - The OpenSTA report of step 4, and the pulse width check of the routed exerciser (step 9).
+     - runs/pgen_sta.md (OpenSTA 3.1.0 on obp_pgen_1 clocking two sg13g2_dlhrq_1, with tests/test_pulse_timing.py and tests/results/test_obp_pgen_1.py), and the pulse width check of the routed exerciser (step 9).
    * - T3
      - With t_write taken as the bench defines it (D at the Liberty setup time), hold met its bound by 14 ps at one CLK slew. At 329.4 ps CLK slew the pulser delay grows by about 89 ps at the typical corner (112 ps at the slow corner), so hold at that slew against clock-to-Q at 18.6 ps was about 68 ps over.
      - high
@@ -106,7 +106,7 @@ Findings
      - A deck with a 1 V source on P and 1 kOhm from each of P and p to ground read v(p) = 1.000 V and drew 2.0 mA, so ngspice treats the two names as one node and a probe of p silently reads P.
      - medium
      - The inner node is named pint in every netlist, label and bench of a pulser.
-     - A test that refuses two probe names that differ only in case, and the bench rows that probe the inner node, both added with obp_pgen_1 (step 4).
+     - tests/test_probe_names.py, which refuses two node or probe names that differ only in case in any netlist under cells/ or deck under benches/, and the rows of the obp_pgen_1 bench that probe pint.
    * - T5
      - signoff runs no antenna rules and its lef check covers size, site, rails, pins and obstructions only, so antenna figures off by a factor of 2 would pass every run.
      - low

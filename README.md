@@ -6,7 +6,7 @@ Every cell is rebuilt from source on each run. A KLayout Ruby macro draws the la
 
 ## Set-up
 
-The machine must provide the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice, OpenROAD (read by the LEF tests), Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The machine must provide the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice, OpenROAD (read by the LEF tests), OpenSTA (`sta`), Yosys and Icarus Verilog (read by the Liberty and Verilog tests), Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
     make          # builds every listed cell and its views, then runs signoff run signoff/obpulse.toml,
                   # and builds the study cells and runs signoff run signoff/study.toml
@@ -24,8 +24,45 @@ Extraction uses Magic through `signoff extract`, which writes the netlist that e
 | cell | function | state |
 |---|---|---|
 | obp_dly_1 | X follows A after the BBM delay (PtNf form, with unit inverters at input and output) | sized, drawn and characterised; drc, abutment, lvs, pex, lef, original, liberty, logic, arcs, spec and rebuilt pass |
+| obp_pgen_1 | one positive pulse on P for each rising edge of CLK, for clocking the kit's latches | sized, drawn and characterised; drc, abutment, lvs, pex, lef, original, liberty, spec (its bench in place of logic and arcs), faults and rebuilt pass |
 
 Each cell has a datasheet page in `doc/cells/`. The other cells of the plan, the routed block and the demonstrator are not built yet. Each is a row of `signoff/pending`, which CI prints.
+
+## Pulse generator
+
+obp_pgen_1 is the leading-edge pulse generator of section 9 of the paper. A BBM stage splits the inverted clock into two nodes. MP1 pulls pint high and MN1 pulls n low, both gated by CLK, and the feedback NMOS MFB, gated by P, joins pint to n. The precharge PMOS MPC restores n while CLK is low. A NAND2 of CLK and pint drives PB, and an inverter of four fingers drives P. When CLK rises, n falls while pint is still high, so P rises. P turns MFB on, pint discharges into n, and P falls again. The inner node p of the paper is named pint in every netlist, label and bench, because SPICE folds case and would merge it with the pin P.
+
+A weak keeper MK (0.15 by 1 um), gated by PB, holds pint to n for the rest of the high phase, so a clock stopped high does not let leakage lift pint to the NAND2 threshold. MP1 and MPC are driven by CLK itself. On a falling CLK edge the keeper holds pint to n while MN1 holds n low, and the NAND2 reads CLK low before MP1 can lift pint past its threshold, so no delayed copy of CLK is needed (`runs/review/pgen_falling.sp`).
+
+P clocks kit latches, and sg13g2_dlhrq_1 is the named receiving latch. Its GATE pin is budgeted at 2.81 fF, the top of its rise_capacitance_range in the kit's typical Liberty, so eight latches and 16 fF of wiring make the 39 fF target load. The pulse width must lie inside a window of each corner. `python -m obpulse.window` (`make window`) finds the shortest pulse on GATE that writes sg13g2_dlhrq_1 and holds, with GATE driven by the kit's sg13g2_inv_4 and loaded with the max_capacitance of P. The lower end of the window is 1.5 times that pulse and the upper end 2.5 times the lower end. The driver takes an 18.6 ps input edge, because P gets its edges from the output stage whatever the CLK slew.
+
+| corner | shortest writing pulse | lower end | upper end |
+|---|---|---|---|
+| typ_1p20V_25C | 96.67 ps | 145.01 ps | 362.51 ps |
+| slow_1p08V_125C | 156.45 ps | 234.68 ps | 586.69 ps |
+
+These figures are from run `window obp_pgen_1 dlhrq fa87af2ad2f9 inv4 f03a1798a7fa ngspice-45` (`build/window/obp_pgen_1.json`).
+
+The cell has no static logic, so signoff judges it by the bench `benches/pgen.sp` in place of its logic and arcs checks. The deck runs an unloaded obp_pgen_1 and one loaded with eight sg13g2_dlhrq_1 and the rest of max_capacitance as a capacitor, each on its own supply, through two runs of CLK edges (at 18.6 and 329.4 ps CLK slew, the CLK max_transition of the specification) and a run with CLK held high for 100 us. `python -m obpulse.bench pgen` reads the raw files and prints the figures of these rows, each binding at both corners on the extracted netlist.
+
+| row | figure | limit |
+|---|---|---|
+| pgen_width_lower, pgen_width_upper | narrowest and widest pulse of P at 50 %, at no load and at max_capacitance, both CLK slews, over the window's ends | at least 1, at most 1 |
+| pgen_load_peak | least peak of P at max_capacitance | at least 0.9 of VDD |
+| pgen_written | the latches take a new D on each pulse and keep it after D returns | 1 |
+| pgen_falling_edge, pgen_falling_edge_q | peak of P after a falling CLK edge, and latch outputs that move | at most 0.1 of VDD, 0 |
+| pgen_idle_high, pgen_idle_high_q, pgen_idle_high_current | peak of P and latch outputs while CLK is high for 100 us with D toggled, and the supply current then over that with CLK low | at most 0.1 of VDD, 0, at most 10 |
+| pgen_restore | distance of n from VDD just before each rising CLK edge | at most 0.05 of VDD |
+| pgen_rail_bounce, pgen_rail_bounce_toggles | move of pint, n, PB and P against their own rails when VDD or VSS steps by 0.1 V, and crossings of P and latch outputs | at most 0.1 of VDD, 0 |
+| pgen_overshoot, pgen_settling | excursion outside the rails after a CLK edge, and distance from the rail 1 ns after it | at most 0.10 V, at most 0.05 of VDD |
+
+nx, the node between the stacked devices of the NAND2, floats at about VDD less a threshold while CLK is high. It holds no level and has no rail to settle to, so it is left out of the settling and rail bounce rows and its move under the rail bounce is printed as a stretch row. The charge per CLK cycle and the narrowest and widest pulse are printed as stretch rows too.
+
+`python -m obpulse.pulse_load` searches the largest load on P, in whole fF from the 39 fF target, at which every binding row of the runs of CLK edges still holds at both corners, and writes `runs/pgen_load.md`. That load is the max_capacitance of P in `cells/cells.toml` and in Liberty. It does not run in CI.
+
+In Liberty, P carries `pulse_clock : rise_triggered_high_pulse`, with a `combinational_rise` positive_unate arc from CLK to the start of the pulse and a `combinational_fall` negative_unate arc to its end. OpenSTA 3.1.0 times a latch clocked by P as open from P rising to P falling only in this form and with a propagated clock (`runs/pgen_sta.md`). It makes no minimum pulse width check at a latch clocked by P, so a block that uses obp_pgen_1 needs its own check of the P fall less P rise arrival at each GATE pin against the lower end of the window.
+
+The datasheet page `doc/cells/obp_pgen_1.md` adds the window, a plot of CLK, pint, n and P from the bench's first run, and the clock energy per bit of obp_pgen_1 with eight sg13g2_dlhrq_1 against eight sg13g2_dfrbpq_1 in one bench (`python -m obpulse.clock_energy`, 4 ns period, D held). At the typical corner each bit behind the shared pulser draws 1.15 times the energy per cycle of one sg13g2_dfrbpq_1 (run `energy obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b dlhrq fa87af2ad2f9 dfrbpq d26c0f2fafab ngspice-45`), and loads the clock tree with 0.11 times its CLK capacitance. A one-bit pulser clocking kit latches is a working pulsed-latch scheme but not an energy saving, as the plan expected.
 
 ## Characterisation
 
@@ -54,6 +91,8 @@ Each run is a single-thread ngspice process in its own folder under `build/char/
 
 A flop is named by an `ff` entry in `cells/cells.toml` (`clocked_on`, `next_state`, and `clear` or `preset` as one pin, inverted or not), and its outputs follow IQ or IQN. Its CLK pin takes slews up to 0.3294 ns and its data, clear and preset pins up to 0.6408 ns, which Liberty states as max_transition. Internal power of flops is not characterised yet. `runs/kit_flop.md` compares the characteriser with the kit's Liberty on sg13g2_dfrbpq_1.
 
+A pulse generator is named by a `pulse` entry (`clock`, and `type`, which is `rise_triggered_high_pulse`) in place of `function`, and its clock is its only input. Its runs take CLK slews up to 0.3294 ns, the CLK max_transition, and loads from 1 fF to the cell's max_capacitance, with the kit's load points between them kept by the bend rule. The rising CLK edge of each run gives both arcs to P, `combinational_rise` (positive_unate, cell_rise and rise_transition) to the start of the pulse and `combinational_fall` (negative_unate, cell_fall and fall_transition) to its end, and Liberty gives P `pulse_clock : rise_triggered_high_pulse` in place of a function. The rise_power of P is the energy of the whole pulse, from the rising CLK edge until P has fallen and settled, less leakage and the load's CV2, and its fall_power is 0. The falling CLK edge moves no output, and its energy at 1 fF is the fall_power of the CLK pin's own internal_power. A run stops if P never crosses 50 %, peaks below 80 %, pulses twice, crosses 50 % on the falling CLK edge or has not returned within 2 % of VSS before the next edge. `runs/pgen_sta.md` records how OpenSTA times two kit latches clocked by P.
+
 `tests/results/` holds the checks of the characterised figures that `make` runs after characterisation. One delay and one slew of each edge must equal a deck written apart from the characteriser (`tests/cases/char/second_delay.sp`, ngspice measures) within 1 %, the pin capacitance must lie within 30 % of the gate area times the oxide capacitance of the kit's model cards plus the extracted wiring, and the energy of a rise and a fall must lie within 30 % of the CV2 of the switched nodes (gate, zero-bias junction and wiring capacitance of ab, po, no, y and X).
 
 ## Sizing
@@ -75,6 +114,10 @@ Candidates are simulated with the drain and source areas and perimeters that the
 
 New sizes change the layout, and a new finger count changes its wiring most. So obp_dly_1 was sized in passes, each with the wiring of the layout of the pass before: the first from the cell as drawn before sizing, two more with fingers chosen by the loop, and a last pass at the finger counts of the drawn cell (`cells/obp_dly_1/refine.toml`, which `make size-obp_dly_1` runs). On the extraction of the cell drawn from the last pass, the sizing bench gives a mean delay of 352.4 ps, 37.38 fC per input pulse, and keeps every limit. `runs/sizing/obp_dly_1.md` records the last pass. The BBM study variants had two or three passes with free finger counts and the chain cells one, and the extracted delays of obp_dly_d750 and obp_dly_d1500 still differ from their targets (`doc/study.md`).
 
+A pulse generator (`kind = "pulse"`, with a `[pulse]` table) is sized for the least charge per input pulse with its pulse inside the window of `build/window/obp_pgen_1.json`, narrowed by a guard of 5 % at each end. Each candidate is one transient of four instances, at 18.6 and 329.4 ps input slew, each with no load and with the 39 fF target load (eight sg13g2_dlhrq_1 from `build/extracted/sg13g2_dlhrq_1.spice` and a capacitor of the rest), through a rising and a falling edge and the same bulk steps. The limits are the width window, a peak of P at the largest load, P after the falling edge, and the three safeguards, with t_max counted from the input's own 50 % crossing as in the sign-off bench. The peak (0.93 of VDD against the bench's 0.9) and the settling time (0.9 ns against 1 ns) carry a margin, because the sign-off bench, with its latches writing, read P 2.6 % lower and later than the sizing bench at the same sizes. Candidates that meet every limit at the typical corner are run again at the slow corner against its own window. The objective is the charge of the unloaded instance at 18.6 ps. With `--seeded`, the schematic's sizes before the run are one member of the first generation.
+
+obp_pgen_1 was sized in passes on the wiring of its last extraction. The first pass, on the schematic with the kit's pre-layout option, found no candidate within the overshoot limit in 40 generations. The second, on the wiring of the cell as first drawn and with a 39 fF capacitor for the load, gave 24.77 fC per input pulse, but with eight latches writing on P the sign-off bench then read a peak of 0.857 of VDD and a slow-corner settling of 0.11 of VDD, so the load of the loop became the latches and a capacitor, with the margins above. A third pass at those limits found no candidate within the overshoot limit in 24 generations, because MP1 had to hold pint against the keeper on a slow CLK edge and injected its channel charge into pint. With the length of MK sized too, the last pass (`--seeded`, 30 generations, `runs/sizing/obp_pgen_1.md`) gave 24.81 fC and kept every limit at both corners, and on the extraction of the cell drawn from it the sizing bench still keeps every limit. The reports of the earlier passes are not kept.
+
 A run rewrites the sizes in `cells/CELL/CELL.spice`, notes the run there and writes `runs/sizing/CELL.md`. With `--target-ps` and `--name` it writes a study variant instead, a new schematic and a one-line macro that draws it with the cell's own layout code. `make size-study` sizes obp_dly_1 and obp_ref_chain for 200, 750 and 1500 ps. Sizing does not run in CI.
 
 ## Comparison study
@@ -95,8 +138,9 @@ At the typical corner (`doc/study.md`, runs `study CELL/typ_1p20V_25C netlist SH
 | cell | size | area | wiring capacitance |
 |---|---|---|---|
 | obp_dly_1 | 9.60 by 3.78 um (20 sites) | 36.288 um2 | 7.717 fF |
+| obp_pgen_1 | 8.16 by 3.78 um (17 sites) | 30.845 um2 | 6.717 fF |
 
-Figures are from `make signoff` (signoff 1.6c) on the commit that re-sized obp_dly_1, read from `build/signoff/obpulse/report.json`.
+Figures are from `make signoff` (signoff 1.6c) on the commit that added obp_pgen_1, read from `build/signoff/obpulse/report.json`.
 
 | figure at 0.174 ns slew | obp_dly_1 typ | sg13g2_dlygate4sd3_1 typ | obp_dly_1 slow | sg13g2_dlygate4sd3_1 slow |
 |---|---|---|---|---|
@@ -109,6 +153,26 @@ These figures are copied from `doc/cells/obp_dly_1.md`, which names the characte
 
 The safeguard bench of obp_dly_1 (`benches/obp_dly_1_safeguards.sp`) gives, on the extracted netlist, an over- or undershoot of 0.092 V (limit 0.10 V), every node at its rail 2 ns after each edge, and a move of 4.5 % of VDD under a 0.1 V rail bounce (limit 10 %), with no output toggle, at both corners.
 
+The bench of obp_pgen_1 gives these figures on its extracted netlist, from the same signoff run (`build/signoff/obpulse/spec/pgen/CORNER/post.log`), with P loaded to its max_capacitance of 48 fF.
+
+| row | limit | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| narrowest pulse over the lower end | at least 1 | 1.059 (153.6 ps) | 1.090 (255.8 ps) |
+| widest pulse over the upper end | at most 1 | 0.725 (263.0 ps) | 0.746 (437.7 ps) |
+| peak of P at max_capacitance | at least 0.9 of VDD | 0.931 | 0.951 |
+| latches written | 1 | 1 | 1 |
+| peak of P after a falling CLK edge | at most 0.1 of VDD | 0.009 | 0.010 |
+| peak of P while CLK is held high | at most 0.1 of VDD | 0.007 | 0.008 |
+| supply current held high over CLK low | at most 10 | 1.80 | 1.12 |
+| n before each rising edge | at most 0.05 of VDD | 0 | 0 |
+| rail bounce of pint, n, PB and P | at most 0.1 of VDD | 0.041 | 0.054 |
+| overshoot | at most 0.10 V | 0.096 V | 0.083 V |
+| settling 1 ns after an edge | at most 0.05 of VDD | 0.001 | 0.044 |
+| charge per CLK cycle, unloaded (stretch) | | 26.50 fC | 23.56 fC |
+| rail bounce of nx (stretch) | | 0.092 | 0.106 |
+
+The fault that removes MPC is caught by the restore row (n 0.235 of VDD from VDD at the slow corner), and the fault that lengthens MFB to 1 um by the upper end of the width row (1.104 of the upper end at the slow corner), both in the same run.
+
 ## Repository
 
 | path | contents |
@@ -118,12 +182,12 @@ The safeguard bench of obp_dly_1 (`benches/obp_dly_1_safeguards.sp`) gives, on t
 | `cells/NAME/` | schematic (`NAME.spice`) and layout macro (`NAME.rb`) of each cell |
 | `cells/cells.toml` | pin directions and function of each cell |
 | `cells/NAME/sizing.toml` | sizing setup of a sized cell |
-| `obpulse/` | Python drivers: `build`, `lef`, `row` (the one reader of `tech/row.toml`), `schematic`, `pcell_grid` and `pcell_probe`, `spice` (the one ngspice runner), `measure`, `safeguards`, `sizing`, `characterise`, `sequential`, `liberty`, `verilog`, `datasheet`, `bench` (figures of the safeguard bench), `study` |
+| `obpulse/` | Python drivers: `build`, `lef`, `row` (the one reader of `tech/row.toml`), `schematic`, `pcell_grid` and `pcell_probe`, `spice` (the one ngspice runner), `measure`, `safeguards`, `sizing`, `characterise`, `sequential`, `pulse` (characteriser of pulse generators), `liberty`, `verilog`, `datasheet`, `bench` (figures of the safeguard and pulse generator benches), `window` (the pulse width window from the receiving latch), `pulse_load` (the largest load on P), `pulse_timing` (the OpenSTA check of latches clocked by P), `clock_energy` and `pulse_points` (the clock energy and waveforms of the pulse generator's datasheet page), `study` |
 | `benches/` | ngspice decks of the sign-off benches |
 | `views/` | committed LEF, Liberty and Verilog, compared with the rebuilt ones by sign-off |
 | `signoff/` | `obpulse.toml`, the locked `obpulse.limits.toml`, `study.toml` for the study cells, and `pending` |
-| `tests/` | pytest files, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `results/` (checks of the characterised figures) |
+| `tests/` | pytest files, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `results/` (checks of the characterised figures), `faults/` (the patches of the planted faults) |
 | `doc/` | `design_review.rst`, `study.md`, and `cells/`, one datasheet page a cell |
-| `runs/` | short reports of runs (`sizing/`, one a sizing run), CI stage times and `deck_times.py`, which times one run of each kind on one core |
+| `runs/` | short reports of runs (`sizing/`, one a sizing run; `pgen_sta.md`, `pgen_load.md`; `review/`, the review sketches), CI stage times and `deck_times.py`, which times one run of each kind on one core |
 
 Build output (GDS, extraction, logs) stays in `build/` and is never committed.

@@ -1,11 +1,11 @@
 # Review sketches
 
-These two decks check the cases S1 and S2 of the second review of the obpulse architecture. Both are schematic sketches at the typical corner (mos_tt, 1.2 V, 25 C) with near-minimum devices, the kit's sg13g2_nand2_1, sg13g2_inv_1 and sg13g2_nor2_1 for the gates, and no wiring. Devices written out in the decks carry drain and source areas for a 0.34 um diffusion, as in the kit's cell netlists. CLK and D are linear ramps of 18.6 ps from 20 % to 80 % unless a table gives another CLK slew. Every time is taken at 50 % of VDD and interpolated by ngspice's `meas`, and neither deck writes waveforms.
+The first two decks check the cases S1 and S2 of the second review of the obpulse architecture. Both are schematic sketches at the typical corner (mos_tt, 1.2 V, 25 C) with near-minimum devices, the kit's sg13g2_nand2_1, sg13g2_inv_1 and sg13g2_nor2_1 for the gates, and no wiring. Devices written out in the decks carry drain and source areas for a 0.34 um diffusion, as in the kit's cell netlists. CLK and D are linear ramps of 18.6 ps from 20 % to 80 % unless a table gives another CLK slew. Every time is taken at 50 % of VDD and interpolated by ngspice's `meas`, and neither deck writes waveforms.
 
 Each deck runs as one single-thread ngspice process in a scratch folder that holds the kit's `.spiceinit`:
 
     export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
-    deck=$PWD/runs/review/pgen_load.sp      # or pfrq_hold.sp
+    deck=$PWD/runs/review/pgen_load.sp      # or pfrq_hold.sp, pgen_falling.sp
     run=$(mktemp -d)
     cp $PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit $run/
     (cd $run && ngspice -b $deck)
@@ -50,3 +50,16 @@ pfrq_hold.sp contains the pulsed latch with reset: the pulse generator, sg13g2_i
 The case held. With the smallest pulse that the write margin allows, the hold time exceeded the bound by 15 ps, and by 25 ps when the transmission gate was made symmetric. The estimate of the case (0.5 t_write + 30 ps, less about 20 ps for the D inverter) gives about 58 ps at this t_write. The sketch gave less because hold came out 53 ps below d + W, while clock-to-Q was about 10 ps above d + t_write. The worst of the four cases is a latch that held 1 and took 0 with D rising late. The slower write is s rising, through a PMOS that PB turns off before P falls and an NMOS that passes a weak 1, and the late value pulls s down through the NMOS, the last device to turn off. The slow edge thus sets W, and the fast edge sets both the hold and the shortest clock-to-Q (Q rising), much as the case says. At 150 and 155 ps Q fell on time and then returned to 1, so a shift link would see a glitch rather than a late edge.
 
 The deck carries a second copy of the latch with sg13g2_buf_1 (about 50 ps in the kit's typical Liberty) between the D pin and the D inverter. Its hold fell to 105 ps. That delay also adds to setup, cell area (7.26 um2 for the kit's cell) and energy. The variant column was run from a copy of the deck with the two sizes changed and the sweep taken from 100 to 230 ps. The slow corner was not run for either case.
+
+## R2, falling CLK edge
+
+pgen_falling.sp includes the schematic of obp_pgen_1 as sized (`cells/obp_pgen_1/obp_pgen_1.spice`, sizing run of `runs/sizing/obp_pgen_1.md`), in which MP1 and MPC are driven by CLK itself, with 39 fF on P and no wiring. CLK rises in 31 ps and falls with a 20 % to 80 % time swept from 329.4 ps to 6 ns. The slow corner was run from a copy of the deck with mos_ss, 1.08 V and 125 C.
+
+| CLK fall slew | peak of P after the fall, typ_1p20V_25C | peak of P after the fall, slow_1p08V_125C |
+|---|---|---|
+| 329.4 ps | 1.9 mV | 2.2 mV |
+| 1 ns | 0.9 mV | 1.1 mV |
+| 2.5 ns | 0.4 mV | 0.5 mV |
+| 6 ns | 0.2 mV | 0.3 mV |
+
+The case of the review did not occur with this sizing. While CLK falls, the keeper holds pint to n and MN1 holds n low until CLK is under the NMOS threshold, so pint cannot reach the NAND2 threshold while the NAND2 still reads CLK high, and no delayed drive of MP1 was added. The pulse on the rising edge peaked at 1.180 V (typical) and 1.070 V (slow). The falling-edge rows of the sign-off bench judge the extracted cell at 18.6 and 329.4 ps.
