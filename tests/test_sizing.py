@@ -549,9 +549,28 @@ def test_wiring_folds_case_to_the_schematic_nets(tmp_path):
         sizing.wiring(extracted, circuit)
 
 
-def test_pulse_candidate_of_the_schematic_sizes(pulse_setup, tmp_path, monkeypatch):
+@pytest.fixture(scope="module")
+def receiving_latch(tmp_path_factory):
+    """sg13g2_dlhrq_1 as signoff extracts it, written apart from build/."""
+    folder = tmp_path_factory.mktemp("latch")
+    run = subprocess.run(["signoff", "extract", "signoff/obpulse.toml", "sg13g2_dlhrq_1", "--to", str(folder),
+                          "--out", str(folder / "log")], cwd=REPO, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return folder / "sg13g2_dlhrq_1.spice"
+
+
+def test_pulse_bench_without_the_latch_netlist_fails(pulse_setup, tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "pulse_window", lambda limits, corner: (0.10, 0.40))
-    pulse_setup.pulse = sizing.PulseLimits(**{**pulse_setup.pulse.__dict__, "slews": (0.0186,), "slow": False})
+    pulse_setup.pulse = sizing.PulseLimits(**{**pulse_setup.pulse.__dict__, "latch_netlist": tmp_path / "none.spice"})
+    sizer = sizing.Sizer(pulse_setup, PULSE_CELL / "obp_pgen_1.spice", tmp_path / "runs", workers=1)
+    with pytest.raises(sizing.SizingError, match="none.spice: no such file; run signoff extract"):
+        sizer.simulate({d.name: (d.w, d.l, d.ng) for d in sizer.circuit.devices})
+
+
+def test_pulse_candidate_of_the_schematic_sizes(pulse_setup, receiving_latch, tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "pulse_window", lambda limits, corner: (0.10, 0.40))
+    pulse_setup.pulse = sizing.PulseLimits(**{**pulse_setup.pulse.__dict__, "slews": (0.0186,), "slow": False,
+                                              "latch_netlist": receiving_latch})
     sizer = sizing.Sizer(pulse_setup, PULSE_CELL / "obp_pgen_1.spice", tmp_path / "runs", workers=1)
     sizes = {d.name: (d.w, d.l, d.ng) for d in sizer.circuit.devices}
     candidate = sizer.simulate(sizes)
