@@ -767,11 +767,16 @@ class Run:
             limits = setup.pulse
             slews = " and ".join(f"{slew * 1e3:g} ps" for slew in limits.slews)
             loads = " and ".join(f"{load * 1e3:g} fF" for load in limits.loads)
+            receiving = (f" Each load above 0 is {limits.latches} {limits.latch} at {limits.gate_budget * 1e3:g} fF "
+                         f"of GATE and a capacitor of the rest." if limits.latch else "")
+            margin = (f" Settling is judged {limits.settle_margin * 1e3:g} ps before t_max." if limits.settle_margin
+                      else "")
             return (f"{setup.cell} was sized by `{command}` for the least charge per input pulse with the width of "
                     f"{setup.output} at 50 % inside its window (from {limits.window.relative_to(REPO)}, narrowed by "
                     f"{limits.guard:.0%} at each end), at input slews of {slews} and loads of {loads} on "
                     f"{setup.output}, a peak of {setup.output} of at least {limits.peak:.0%} of VDD at the largest load, "
-                    f"and at most {limits.falling:.0%} of VDD on {setup.output} after a falling input edge. Candidates "
+                    f"and at most {limits.falling:.0%} of VDD on {setup.output} after a falling input edge.{receiving}"
+                    f"{margin} Candidates "
                     f"that meet every limit at {corner} are run again at {SLOW_CORNER}, against its own window. "
                     f"The charge is that of the instance at {min(limits.slews) * 1e3:g} ps and "
                     f"{min(limits.loads) * 1e3:g} fF. {common}")

@@ -60,7 +60,7 @@ nx, the node between the stacked devices of the NAND2, floats at about VDD less 
 
 `python -m obpulse.pulse_load` searches the largest load on P, in whole fF from the 39 fF target, at which every binding row of the runs of CLK edges still holds at both corners, and writes `runs/pgen_load.md`. That load is the max_capacitance of P in `cells/cells.toml` and in Liberty. It does not run in CI.
 
-In Liberty, P carries `pulse_clock : rise_triggered_high_pulse`, with a `combinational_rise` positive_unate arc from CLK to the start of the pulse and a `combinational_fall` negative_unate arc to its end. OpenSTA 3.1.0 times a latch clocked by P as open from P rising to P falling only in this form and with a propagated clock (`runs/pgen_sta.md`). It makes no minimum pulse width check at a latch clocked by P, so a block that uses obp_pgen_1 needs its own check of the P fall less P rise arrival at each GATE pin against the lower end of the window.
+In Liberty, P carries `pulse_clock : rise_triggered_high_pulse`, with a `combinational_rise` positive_unate arc from CLK to the start of the pulse and a `combinational_fall` negative_unate arc to its end. OpenSTA 3.1.0 times a latch clocked by P as open from P rising to P falling only in this form and with a propagated clock (`runs/pgen_sta.md`). It makes no minimum pulse width check at a latch clocked by P, so a block that uses obp_pgen_1 needs its own check of the P fall less P rise arrival at each GATE pin against the lower end of the window. signoff's liberty check reads this Liberty but notes that it does not check the senses and arcs of obp_pgen_1, because no state follows from a pulse output. The arc form is checked instead by `tests/results/test_obp_pgen_1.py`, which runs the OpenSTA chain of `runs/pgen_sta.md` on the built typical Liberty and refuses a latch check that is not timed against the P edges of its tables.
 
 The datasheet page `doc/cells/obp_pgen_1.md` adds the window, a plot of CLK, pint, n and P from the bench's first run, and the clock energy per bit of obp_pgen_1 with eight sg13g2_dlhrq_1 against eight sg13g2_dfrbpq_1 in one bench (`python -m obpulse.clock_energy`, 4 ns period, D held). At the typical corner each bit behind the shared pulser draws 1.15 times the energy per cycle of one sg13g2_dfrbpq_1 (run `energy obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b dlhrq fa87af2ad2f9 dfrbpq d26c0f2fafab ngspice-45`), and loads the clock tree with 0.11 times its CLK capacitance. A one-bit pulser clocking kit latches is a working pulsed-latch scheme but not an energy saving, as the plan expected.
 

@@ -1,25 +1,27 @@
 # CI stage times
 
-Times of `bash .ci/run` on a clean clone of main with an empty HOME, at the commit that re-sized obp_dly_1 and added the study cells (obp_dly_1 is the only library cell). The 2-core column was run under `taskset -c 0,1` on the same 8-core machine, so both columns come from measured runs.
+Times of `bash .ci/run` on a clean clone of main with an empty HOME, at the commit that added obp_pgen_1 (obp_dly_1 and obp_pgen_1 are the library cells). The 2-core column was run under `taskset -c 0,1` on the same 8-core machine, so both columns come from measured runs.
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| install (apt-get, virtual environment) | 38 s | 34 s |
-| unit tests | 207 s | 277 s |
-| layout of obp_dly_1 | 5 s | 5 s |
-| extraction of obp_dly_1 (`signoff extract`) | 2 s | 2 s |
-| LEF | 0 s | 0 s |
-| characterisation of obp_dly_1, typical corner | 8 s | 20 s |
-| characterisation of obp_dly_1, slow corner | 7 s | 18 s |
-| Liberty, Verilog and datasheet | 4 s | 4 s |
-| checks of the characterised figures (`tests/results`) | 3 s | 3 s |
-| signoff run of the library | 14 s | 33 s |
-| layout and extraction of the seven study cells and two kit cells, study LEF | 49 s | 49 s |
-| study runs and `doc/study.md` | 5 s | 14 s |
-| signoff run of the study cells | 35 s | 68 s |
-| total | 377 s | 527 s |
+| install (apt-get, virtual environment) | 36 s | 28 s |
+| unit tests | 245 s | 299 s |
+| layout of obp_dly_1 and obp_pgen_1 | 7 s | 7 s |
+| extraction of both cells and of the kit cells sg13g2_dlhrq_1, sg13g2_inv_4 and sg13g2_dfrbpq_1 | 3 s | 3 s |
+| LEF | 0 s | 1 s |
+| characterisation of obp_dly_1, both corners | 10 s | 25 s |
+| characterisation of obp_pgen_1, both corners | 4 s | 9 s |
+| Liberty, Verilog and both datasheets | 4 s | 5 s |
+| pulse width window of obp_pgen_1 | 17 s | 45 s |
+| clock energy and bench waveforms of the obp_pgen_1 datasheet | 20 s | 20 s |
+| checks of the characterised figures (`tests/results`) | 4 s | 4 s |
+| signoff run of the library, with its two faults | 112 s | 178 s |
+| layout and extraction of the seven study cells and two kit cells, study LEF | 34 s | 29 s |
+| study runs and `doc/study.md` | 3 s | 7 s |
+| signoff run of the study cells | 23 s | 31 s |
+| total | 522 s | 691 s |
 
-The install time depends mostly on the package mirrors. The unit tests draw obp_dly_1 and obp_ref_chain at many sizes in copies of the tree, extract obp_dly_1 and two kit cells, run the sizing loop on a one-inverter case, and characterise the kit's sg13g2_dfrbpq_1 at one point of each kind. They take 277 s on 2 cores against the plan's 2 minutes, so the stage is a row of `signoff/pending` (`ci:unit_test_budget`) until it is brought back. The routed exerciser and the scan check do not exist yet, so they have no row.
+The install time depends mostly on the package mirrors. The unit tests draw obp_dly_1, obp_ref_chain and obp_pgen_1 at many sizes in copies of the tree, extract obp_dly_1 and four kit cells, run the sizing loop on a one-inverter case and one pulse generator candidate, run cut-down benches of obp_pgen_1 and one window search, and characterise the kit's sg13g2_dfrbpq_1 at one point of each kind. They take 299 s on 2 cores against the plan's 2 minutes, so the stage is a row of `signoff/pending` (`ci:unit_test_budget`) until it is brought back. The sizing run of obp_pgen_1 (46 minutes on 8 workers for 30 generations, with sixteen receiving latches in each candidate's bench) and its largest-load search (6 minutes) do not run in CI. The routed exerciser and the scan check do not exist yet, so they have no row.
 
 ## Characterisation runs
 
