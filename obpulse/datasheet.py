@@ -509,6 +509,24 @@ def _axis(top):
     return [(index * step, _number(index * step, decimals)) for index in range(count + 1)]
 
 
+def _grid(x, y, x_ticks, y_ticks, frame, x_label):
+    """SVG lines of a plot's grid, ticks, frame and x label."""
+    left, top, width, height = frame
+    out = []
+    for value, text in x_ticks:
+        out.append(f'<line x1="{x(value):.2f}" y1="{top:.2f}" x2="{x(value):.2f}" y2="{top + height:.2f}"'
+                   ' stroke="#dddddd"/>')
+        out.append(f'<text x="{x(value):.2f}" y="{top + height + 18:.2f}" text-anchor="middle">{text}</text>')
+    for value, text in y_ticks:
+        out.append(f'<line x1="{left:.2f}" y1="{y(value):.2f}" x2="{left + width:.2f}" y2="{y(value):.2f}"'
+                   ' stroke="#dddddd"/>')
+        out.append(f'<text x="{left - 8:.2f}" y="{y(value) + 4:.2f}" text-anchor="end">{text}</text>')
+    out.append(f'<rect x="{left:.2f}" y="{top:.2f}" width="{width:.2f}" height="{height:.2f}" fill="none"'
+               ' stroke="black"/>')
+    out.append(f'<text x="{left + width / 2:.2f}" y="{top + height + 40:.2f}" text-anchor="middle">{x_label}</text>')
+    return out
+
+
 def render_svg(cell, pairs):
     kit_cell = pairs[0][1].cell
     curves = []
@@ -540,18 +558,7 @@ def render_svg(cell, pairs):
            f'<text x="{left:.2f}" y="28.00" font-size="14">{escape(title)}</text>']
 
     # grid and ticks
-    for value, text in x_ticks:
-        out.append(f'<line x1="{x(value):.2f}" y1="{top:.2f}" x2="{x(value):.2f}" y2="{top + height:.2f}"'
-                   ' stroke="#dddddd"/>')
-        out.append(f'<text x="{x(value):.2f}" y="{top + height + 18:.2f}" text-anchor="middle">{text}</text>')
-    for value, text in y_ticks:
-        out.append(f'<line x1="{left:.2f}" y1="{y(value):.2f}" x2="{left + width:.2f}" y2="{y(value):.2f}"'
-                   ' stroke="#dddddd"/>')
-        out.append(f'<text x="{left - 8:.2f}" y="{y(value) + 4:.2f}" text-anchor="end">{text}</text>')
-    out.append(f'<rect x="{left:.2f}" y="{top:.2f}" width="{width:.2f}" height="{height:.2f}" fill="none"'
-               ' stroke="black"/>')
-    out.append(f'<text x="{left + width / 2:.2f}" y="{top + height + 40:.2f}" text-anchor="middle">'
-               'load (fF)</text>')
+    out += _grid(x, y, x_ticks, y_ticks, (left, top, width, height), "load (fF)")
     out.append(f'<text x="20.00" y="{top + height / 2:.2f}" text-anchor="middle"'
                f' transform="rotate(-90 20.00 {top + height / 2:.2f})">delay (ps)</text>')
 
@@ -914,18 +921,7 @@ def render_pulse_svg(cell, curves_by_corner, sources):
         out.append(f'<text x="{left:.2f}" y="{top - 10:.2f}">{escape(label)}</text>')
 
         # grid and ticks
-        for value, text in x_ticks:
-            out.append(f'<line x1="{x(value):.2f}" y1="{top:.2f}" x2="{x(value):.2f}" y2="{top + height:.2f}"'
-                       ' stroke="#dddddd"/>')
-            out.append(f'<text x="{x(value):.2f}" y="{top + height + 18:.2f}" text-anchor="middle">{text}</text>')
-        for value, text in y_ticks:
-            out.append(f'<line x1="{left:.2f}" y1="{y(value):.2f}" x2="{left + width:.2f}" y2="{y(value):.2f}"'
-                       ' stroke="#dddddd"/>')
-            out.append(f'<text x="{left - 8:.2f}" y="{y(value) + 4:.2f}" text-anchor="end">{text}</text>')
-        out.append(f'<rect x="{left:.2f}" y="{top:.2f}" width="{width:.2f}" height="{height:.2f}" fill="none"'
-                   ' stroke="black"/>')
-        out.append(f'<text x="{left + width / 2:.2f}" y="{top + height + 40:.2f}" text-anchor="middle">'
-                   'time from the start of the CLK ramp (ps)</text>')
+        out += _grid(x, y, x_ticks, y_ticks, (left, top, width, height), "time from the start of the CLK ramp (ps)")
         out.append(f'<text x="{left - 45:.2f}" y="{top + height / 2:.2f}" text-anchor="middle"'
                    f' transform="rotate(-90 {left - 45:.2f} {top + height / 2:.2f})">voltage (V)</text>')
 
