@@ -1,5 +1,4 @@
 import argparse
-import csv
 import os
 import sys
 from pathlib import Path
@@ -104,9 +103,6 @@ PGEN_SLEWS = {"fast": 18.6, "slow": 329.4}
 PGEN_INSTANCES = ("bare", "load")
 PGEN_INNER = ("pint", "n", "PB", "nx")
 PGEN_POINTS = ("pint", "n", "PB", "P")
-# nx, between the two stacked devices of the NAND2, floats at about VDD less a threshold while CLK is
-# high, so it holds no level and has no rail to settle to; its bounce is printed on its own
-STACK = ("nx",)
 LATCH_OUTPUTS = tuple(f"q{index}" for index in range(1, 9))
 PGEN_T_MAX = 1.0 * NS
 WRITTEN = 0.10
@@ -180,10 +176,10 @@ def edge_run(signals, label):
             if safeguards.toggles(time, clk, vdd, start, end):
                 raise BenchError(f"CLK is not held from {start / NS:g} to {end / NS:g} ns ({label})")
             for instance, (low, high, nodes) in instances.items():
-                held = {name: value for name, value in nodes.items() if name not in STACK}
+                held = {name: value for name, value in nodes.items() if name not in safeguards.STACK_NODES}
                 node, figure = safeguards.disturbance(time, held, vdd, start, end, low, high)
                 found["bounce"][f"{node} of x{instance} in the bounce from {start / NS:g} ns ({label})"] = figure
-                stack = {name: value for name, value in nodes.items() if name in STACK}
+                stack = {name: value for name, value in nodes.items() if name in safeguards.STACK_NODES}
                 node, figure = safeguards.disturbance(time, stack, vdd, start, end, low, high)
                 found["bounce_stack"][f"{node} of x{instance} in the bounce from {start / NS:g} ns ({label})"] = figure
                 found["bounce_toggles"] += safeguards.toggles(time, nodes["P"] - low, vdd, start, end)
@@ -199,7 +195,7 @@ def edge_run(signals, label):
             output = nodes["P"] - low
             node, figure = safeguards.overshoot(time, nodes, low, high, start, end)
             found["overshoot"][f"{node} of x{instance} after {where}"] = figure
-            driven = {name: value for name, value in nodes.items() if name not in STACK}
+            driven = {name: value for name, value in nodes.items() if name not in safeguards.STACK_NODES}
             node, figure = safeguards.settling(time, driven, vdd, edge, PGEN_T_MAX, end, low, high,
                                                expected={"P": False})
             found["settle"][f"{node} of x{instance} after {where}"] = figure
@@ -358,9 +354,10 @@ def printed(figures):
     return lines
 
 
-def read_pgen_runs(folder):
+def read_pgen_runs(folder, names=PGEN_RUNS):
+    """The signals of the bench's runs, by name, from the raw files in its run folder."""
     runs = {}
-    for name in PGEN_RUNS:
+    for name in names:
         path = Path(folder) / f"pgen_{name}.raw"
         try:
             runs[name] = spice.read_raw(path)[1]
@@ -392,17 +389,6 @@ def points(signals, before=0.1, after=1.0):
     return columns
 
 
-def write_points(path, columns):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(columns)
-        for row in zip(*columns.values()):
-            writer.writerow(f"{value:.6g}" for value in row)
-    return path
-
-
 def pgen_deck(corner, netlist, latch, deck=PGEN_DECK, last=PGEN_RUNS[-1]):
     """The bench deck for obpulse.spice: the corner's models, both netlists and the deck's own lines,
     its control block cut after the write of run `last`."""
@@ -429,22 +415,7 @@ def pgen_deck(corner, netlist, latch, deck=PGEN_DECK, last=PGEN_RUNS[-1]):
 def run_pgen(corner, netlist, latch, folder, deck=PGEN_DECK, last=PGEN_RUNS[-1]):
     """Run the bench deck through obpulse.spice and read the raw files of its runs up to `last`."""
     spice.run(pgen_deck(corner, netlist, latch, deck, last), folder)
-    names = PGEN_RUNS[:PGEN_RUNS.index(last) + 1]
-    runs = {}
-    for name in names:
-        try:
-            runs[name] = spice.read_raw(Path(folder) / f"pgen_{name}.raw")[1]
-        except OSError as error:
-            raise BenchError(f"{folder}: pgen_{name}.raw: {error.strerror}") from None
-    return runs
-
-
-def simulate_pgen(corner, netlist, latch, window_path, folder, deck=PGEN_DECK):
-    """The bench's figures at a corner, on the given netlists of obp_pgen_1 and sg13g2_dlhrq_1, and
-    the waveform points of the first rising edge at the 18.6 ps slew, for the datasheet."""
-    lower, upper = load_window(window_path, corner.name)
-    runs = run_pgen(corner, netlist, latch, folder, deck)
-    return pgen_figures(runs, lower, upper), points(runs["fast"])
+    return read_pgen_runs(folder, PGEN_RUNS[:PGEN_RUNS.index(last) + 1])
 
 
 def report_pgen(options):
@@ -453,8 +424,6 @@ def report_pgen(options):
     lower, upper = load_window(options.window, options.corner)
     runs = read_pgen_runs(options.folder)
     figures = pgen_figures(runs, lower, upper)
-    if options.points:
-        write_points(options.points, points(runs["fast"]))
     print(f"# window at {options.corner}: {lower:g} to {upper:g} ps")
     print("\n".join(printed(figures)))
 
@@ -478,7 +447,6 @@ def main(argv=None):
     pgen.add_argument("folder")
     pgen.add_argument("--window", required=True, help="window file of obp_pgen_1")
     pgen.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default: $SIGNOFF_CORNER")
-    pgen.add_argument("--points", help="CSV of the first rising edge at 18.6 ps, for the datasheet")
     options = parser.parse_args(argv)
     try:
         if options.command == "pgen":

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from obpulse import measure, spice
+from obpulse.liberty import PULSE_TYPES
 from obpulse.measure import MeasureError
 from obpulse.spice import SpiceError
 
@@ -25,8 +26,6 @@ UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "pW"}
 # a point is kept where linear interpolation between its neighbours misses by more than both
 BEND_RELATIVE = 0.02
 BEND_ABSOLUTE = 0.001
-
-PULSE_TYPES = ("rise_triggered_high_pulse",)
 
 CAPACITANCE_SLEW = 0.0966
 SETTLED = 0.02
@@ -166,7 +165,7 @@ def load_pulse_cell(path, name, entry):
         found = sorted(pulse) if isinstance(pulse, dict) else type(pulse).__name__
         raise CharError(f"{where} pulse needs clock and type and nothing else, found {found}")
     if pulse["type"] not in PULSE_TYPES:
-        raise CharError(f"{where} pulse type {pulse['type']!r} is not one of {', '.join(PULSE_TYPES)}")
+        raise CharError(f"{where} pulse type {pulse['type']!r} is not one of {', '.join(sorted(PULSE_TYPES))}")
     if pulse["clock"] not in inputs:
         raise CharError(f"{where} pulse clock {pulse['clock']!r} is not an input")
     if len(inputs) != 1 or len(outputs) != 1:

@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import json
 import math
 import sys
@@ -49,10 +48,6 @@ NS = 1e-9
 
 class EnergyError(RuntimeError):
     pass
-
-
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
 
 
 def netlists(extracted=EXTRACTED):
@@ -242,9 +237,9 @@ def run(corners, extracted=EXTRACTED, folder=OUT / "runs", workers=None):
             jobs.append((energy_deck(corner, found, data), Path(folder) / corner.name / f"d{data}"))
             keys.append((corner, data))
     # a netlist rewritten while the runs read it would leave them named after the wrong one
-    hashes = {name: digest(path) for name, path in found.items()}
+    hashes = {name: spice.digest(path) for name, path in found.items()}
     results = spice.run_all(jobs, workers)
-    changed = [name for name, path in found.items() if digest(path) != hashes[name]]
+    changed = [name for name, path in found.items() if spice.digest(path) != hashes[name]]
     if changed:
         raise EnergyError(f"the netlists of {', '.join(changed)} changed during the runs")
     report = {"format": FORMAT, "cell": CELL, "latch": LATCH, "flop": FLOP, "bits": BITS, "period_ns": PERIOD,

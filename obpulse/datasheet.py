@@ -12,7 +12,7 @@ from xml.sax.saxutils import escape
 
 from liberty.parser import parse_liberty
 
-from obpulse import clock_energy, liberty, pulse_points, row, window
+from obpulse import clock_energy, liberty, pulse_points, row, spice, window
 
 REPO = Path(__file__).resolve().parent.parent
 CELLS_PATH = REPO / "cells" / "cells.toml"
@@ -690,7 +690,7 @@ def check_netlists(named, extracted=None):
     for tag, values in seen.items():
         path = Path(extracted) / f"{NETLIST_TAGS[tag]}.spice"
         try:
-            digest = clock_energy.digest(path)
+            digest = spice.digest(path)
         except OSError as error:
             raise DatasheetError(f"{path}: cannot read: {error.strerror}") from None
         value = next(iter(values))

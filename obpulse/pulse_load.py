@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import json
 import math
 import re
@@ -168,8 +167,7 @@ def main(argv=None):
         for path in (options.netlist, options.latch):
             if not Path(path).is_file():
                 raise LoadError(f"{path} is missing: run make first")
-        digests = " ".join(hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
-                           for path in (options.netlist, options.latch))
+        digests = " ".join(spice.digest(path) for path in (options.netlist, options.latch))
         results = {}
 
         def passes(load):

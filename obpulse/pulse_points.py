@@ -1,12 +1,10 @@
 import argparse
-import hashlib
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
-from obpulse import bench, spice
+from obpulse import bench, schematic, spice
 from obpulse.bench import BenchError
 from obpulse.measure import MeasureError
 from obpulse.spice import SpiceError
@@ -27,10 +25,6 @@ class PointsError(RuntimeError):
     pass
 
 
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
-
-
 def cut_deck(corner, netlist, latch, deck=bench.PGEN_DECK):
     """The bench deck cut after its first run, with that run stopped at CUT ns."""
     text = bench.pgen_deck(corner, netlist, latch, deck, last="fast")
@@ -41,20 +35,15 @@ def cut_deck(corner, netlist, latch, deck=bench.PGEN_DECK):
     words = lines[runs[0]].split()
     if len(words) != 5:
         raise PointsError(f"{deck}: '{lines[runs[0]]}' is not tran STEP STOP START MAX")
-    stop = spice_time(words[2])
+    try:
+        stop = schematic.number(words[2]) * 1e9
+    except schematic.SchematicError:
+        stop = None
     if stop is None or not stop > CUT:
         raise PointsError(f"{deck}: the first run stops at {words[2]}, not after {CUT:g} ns")
     words[2] = f"{CUT:g}n"
     lines[runs[0]] = " ".join(words)
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
-
-
-def spice_time(text):
-    """A time in ns from a SPICE number with an n, p or u suffix or none (seconds)."""
-    match = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)([npu]?)", text.lower())
-    if not match:
-        return None
-    return float(match.group(1)) * {"n": 1.0, "p": 1e-3, "u": 1e3, "": 1e9}[match.group(2)]
 
 
 def run(corners, extracted=EXTRACTED, folder=OUT / "runs", workers=None, deck=bench.PGEN_DECK):
@@ -65,19 +54,14 @@ def run(corners, extracted=EXTRACTED, folder=OUT / "runs", workers=None, deck=be
     ngspice = spice.version()
     jobs = [(cut_deck(corner, netlist, latch, deck), Path(folder) / corner.name) for corner in corners.values()]
     # a netlist rewritten while the runs read it would leave them named after the wrong one
-    hashes = {CELL: digest(netlist), LATCH: digest(latch)}
+    hashes = {CELL: spice.digest(netlist), LATCH: spice.digest(latch)}
     spice.run_all(jobs, workers)
-    if {CELL: digest(netlist), LATCH: digest(latch)} != hashes:
+    if {CELL: spice.digest(netlist), LATCH: spice.digest(latch)} != hashes:
         raise PointsError("the netlists changed during the runs")
     report = {"format": FORMAT, "cell": CELL, "latch": LATCH, "cut_ns": CUT, "slew_ps": bench.PGEN_SLEWS["fast"],
               "netlists": hashes, "corners": {}}
     for corner in corners.values():
-        raw = Path(folder) / corner.name / "pgen_fast.raw"
-        try:
-            signals = spice.read_raw(raw)[1]
-        except OSError as error:
-            raise PointsError(f"{raw}: {error.strerror}") from None
-        columns = bench.points(signals)
+        columns = bench.points(bench.read_pgen_runs(Path(folder) / corner.name, ("fast",))["fast"])
         report["corners"][corner.name] = {
             "run": f"pgen first run to {CUT:g} ns {CELL}/{corner.name} netlist {hashes[CELL]} "
                    f"dlhrq {hashes[LATCH]} {ngspice}",

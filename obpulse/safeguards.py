@@ -7,6 +7,10 @@ OVERSHOOT = 0.10
 SETTLE = 0.05
 DISTURBANCE = 0.10
 
+# nx, between the two stacked devices of a pulse generator's NAND2, floats at about VDD less a
+# threshold while CLK is high, so it holds no level and has no rail to settle to
+STACK_NODES = ("nx",)
+
 
 def _rail(value, time):
     """A rail as an array over the run, from a number or a waveform."""

@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import math
 import queue
 import re
@@ -14,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import NonlinearConstraint, differential_evolution
 
-from obpulse import characterise, measure, pcell_grid, safeguards, schematic, spice
+from obpulse import characterise, measure, pcell_grid, safeguards, schematic, spice, window
 from obpulse.measure import MeasureError
 from obpulse.spice import SpiceError
 
@@ -315,9 +314,6 @@ def figures(setup, circuit, result, timeline, vdd):
 
 PULSE_CONSTRAINTS = 8
 
-# the node between the stacked nand2 devices floats toward VDD less a threshold while CLK is high,
-# so it has no rail to settle to; it is still judged for overshoot and under the bulk steps
-STACK_NODES = ("nx",)
 
 
 @dataclass(frozen=True)
@@ -393,7 +389,6 @@ def pulse_limits(data, path):
 
 def pulse_window(limits, corner):
     """Window of the pulse width at a corner, in ns, narrowed by the guard at each end."""
-    from obpulse import window
     try:
         lower, upper = window.load(limits.window, corner)
     except window.WindowError as error:
@@ -434,8 +429,14 @@ def pulse_bench(setup, circuit, corner, netlist_path, timeline):
                  f"Vvdd{index} VDD{index} 0 {corner.vdd:g}",
                  f"Vin{index} {setup.input}{index} 0 {source}"]
         if load > 0 and limits.latch:
-            body += [f"Xlatch{index}_{latch} q{index}_{latch} VSS {setup.output}{index} VLATCH VLATCH VSS "
-                     f"{limits.latch}" for latch in range(limits.latches)]
+            for latch in range(limits.latches):
+                nets = {"Q": f"q{index}_{latch}", "D": "VSS", "GATE": f"{setup.output}{index}", "RESET_B": "VLATCH",
+                        "VDD": "VLATCH", "VSS": "VSS"}
+                try:
+                    pins = characterise.connect(limits.latch_netlist, limits.latch, nets)
+                except characterise.CharError as error:
+                    raise SizingError(str(error)) from None
+                body.append(f"Xlatch{index}_{latch} {pins} {limits.latch}")
         if limits.capacitor(load) > 0:
             body.append(f"Cload{index} {setup.output}{index} 0 {limits.capacitor(load):g}p")
         probes += [f"v({setup.input}{index})", f"v({setup.output}{index})",
@@ -466,7 +467,8 @@ def pulse_figures(setup, circuit, result, timeline, vdd, window):
             widths[label] = 0.0
         peaks[label] = measure.peak(t, out, rise, rise_end)[1]
         falling[label] = measure.peak(t, out, fall, fall_end)[1]
-        settling = {name: value for name, value in nodes.items() if name.split(" ")[0] not in STACK_NODES}
+        settling = {name: value for name, value in nodes.items()
+                    if name.split(" ")[0] not in safeguards.STACK_NODES}
         clock = result[f"v({setup.input}{index})"]
         for (start, end), direction in zip(edges, ("rise", "fall")):
             # t_max counts from the input's own 50 % crossing, as in the sign-off bench, so a slow
@@ -658,7 +660,7 @@ class Sizer:
     def wiring_note(self):
         if not self.extracted:
             return "none (schematic devices with the kit's pre-layout option)"
-        digest = hashlib.sha256(self.extracted.read_bytes()).hexdigest()[:12]
+        digest = spice.digest(self.extracted)
         return (f"{len(self.capacitors)} capacitors of {self.extracted.name} (SHA-256 {digest}), "
                 "devices with the kit's post-layout option")
 

@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import shutil
@@ -61,6 +62,11 @@ def corners(path=LIMITS):
     if not found:
         raise SpiceError(f"{path}: no [[corner]] entries")
     return found
+
+
+def digest(path):
+    """The first 12 hex digits of a file's SHA-256, as run strings name netlists."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
 
 
 def version():

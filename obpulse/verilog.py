@@ -30,7 +30,6 @@ RECOVERY_REMOVAL = {
     "recovery_falling": ("recovery", "negedge"), "removal_falling": ("removal", "negedge"),
 }
 DATA_EDGES = (("rise_constraint", "posedge"), ("fall_constraint", "negedge"))
-PULSE_TYPES = {"rise_triggered_high_pulse"}
 PULSE_ARCS = {"combinational_rise": ("positive_unate", "cell_rise"),
               "combinational_fall": ("negative_unate", "cell_fall")}
 PULSE_NAMES = ("pulse", "clock", "rise_delay", "fall_delay")
@@ -541,7 +540,7 @@ def read_cell(library, cell, load_scale):
 def _pulse(library, model, group, pin, kind, inputs, where, load_scale):
     """A pulse output: its rising edge from the combinational_rise arc, its falling edge from the
     combinational_fall arc, both from the rising edge of one clock input."""
-    if kind not in PULSE_TYPES:
+    if kind not in liberty.PULSE_TYPES:
         raise VerilogError(f"{where}: pulse_clock {kind} is not modelled")
     if model.pulse is not None:
         raise VerilogError(f"{where}: a second pulse_clock output is not modelled")

@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import json
 import math
 import sys
@@ -324,10 +323,6 @@ def new_search(case, step=COARSE_STEP, trials=TRIALS, chunk=CHUNK):
 
 # window file
 
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
-
-
 def report(corner_names, searches, load_pf, run):
     """The window file from closed searches, a corner's limit the greatest over its cases."""
     result = {"format": FORMAT, "latch": LATCH, "driver": DRIVER, "load_pf": load_pf, "latches": LATCHES,
@@ -355,7 +350,7 @@ def run_window(corners, extracted=EXTRACTED, cells=CELLS, folder=OUT / "runs", w
     searches = [new_search(case, step) for case in cases]
     counter = Counter()
     close(searches, simulator(found[LATCH], found[DRIVER], load_pf, folder, workers, counter))
-    run = f"window {CELL} dlhrq {digest(found[LATCH])} inv4 {digest(found[DRIVER])} {ngspice}"
+    run = f"window {CELL} dlhrq {spice.digest(found[LATCH])} inv4 {spice.digest(found[DRIVER])} {ngspice}"
     return report(list(corners), searches, load_pf, run), counter
 
 

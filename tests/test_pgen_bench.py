@@ -1,4 +1,3 @@
-import csv
 import os
 import re
 import shutil
@@ -740,14 +739,11 @@ def test_module_exits_non_zero(tmp_path):
 
 # waveform points for the datasheet
 
-def test_points_of_the_first_rising_edge(tmp_path, capsys):
-    status, out = post(write_runs(tmp_path, Bench()), capsys, "--points", str(tmp_path / "points.csv"))
-    assert status == 0, out.err
-    with (tmp_path / "points.csv").open() as stream:
-        rows = list(csv.reader(stream))
-    assert rows[0] == ["time_ps", "CLK", "pint_bare", "n_bare", "PB_bare", "P_bare",
-                       "pint_load", "n_load", "PB_load", "P_load"]
-    table = np.array(rows[1:], float)
+def test_points_of_the_first_rising_edge(tmp_path):
+    columns = bench.points(bench.read_pgen_runs(write_runs(tmp_path, Bench()), ("fast",))["fast"])
+    assert list(columns) == ["time_ps", "CLK", "pint_bare", "n_bare", "PB_bare", "P_bare",
+                             "pint_load", "n_load", "PB_load", "P_load"]
+    table = np.column_stack(list(columns.values()))
     assert table[0, 0] == pytest.approx(-100.0) and table[-1, 0] == pytest.approx(1000.0)
     peak = table[np.argmax(table[:, 5])]
     assert peak[5] == pytest.approx(VDD) and DELAY * 1e3 < peak[0] < (DELAY + WIDTH) * 1e3

@@ -300,6 +300,7 @@ def test_cut_deck_differs_from_the_first_run_only_in_its_stop(typical, tmp_path)
 
 @pytest.mark.parametrize("old, new, message", [
     ("tran 2p 60n 0 10p\nwrite pgen_fast", "tran 2p 6.4n 0 10p\nwrite pgen_fast", "stops at 6.4n, not after 6.5 ns"),
+    ("tran 2p 60n 0 10p\nwrite pgen_fast", "tran 2p 60ns 0 10p\nwrite pgen_fast", "stops at 60ns, not after 6.5 ns"),
     ("tran 2p 60n 0 10p\nwrite pgen_fast", "tran 2p 60n\nwrite pgen_fast", "is not tran STEP STOP START MAX"),
     ("tran 2p 60n 0 10p\nwrite pgen_fast", "tran 2p 1n 0 10p\ntran 2p 60n 0 10p\nwrite pgen_fast",
      "should hold one tran line, found 2"),
@@ -311,12 +312,6 @@ def test_cut_deck_refuses_a_first_run_it_cannot_cut(typical, tmp_path, old, new,
     deck.write_text(text.replace(old, new))
     with pytest.raises(pulse_points.PointsError, match=message):
         pulse_points.cut_deck(typical, tmp_path / "pgen.spice", tmp_path / "latch.spice", deck)
-
-
-@pytest.mark.parametrize("text, ns", [("60n", 60.0), ("6.5n", 6.5), ("100p", 0.1), ("125u", 125000.0),
-                                      ("6e-9", 6.0), ("60ns", None), ("n", None)])
-def test_spice_time(text, ns):
-    assert pulse_points.spice_time(text) == (None if ns is None else pytest.approx(ns))
 
 
 def test_missing_netlist_fails_the_points_command(tmp_path, capsys):
