@@ -78,12 +78,42 @@ def safeguard_figures(signals, edges, held, t_max, instance="xdut", pin_in="a", 
     return worst
 
 
+def edge_delays(signals, edges, held, pin_in="a", pin_out="x"):
+    """Delay from the input to the output at half the supply, after the first rising and the first
+    falling input edge of the schedule. The output follows the input."""
+    time = signal(signals, "time")
+    vin, vout = signal(signals, f"v({pin_in})"), signal(signals, f"v({pin_out})")
+    vdd = float(signal(signals, "v(vdd)")[0] - signal(signals, "v(vss)")[0])
+    if not vdd > 0:
+        raise BenchError(f"the supply at the start of the run is {vdd:g} V")
+
+    delays = {}
+    for kind, start, end in windows(edges, held, float(time[-1])):
+        if kind != "edge":
+            continue
+        direction = "rise" if np.interp(start, time, vin) < vdd / 2 else "fall"
+        if direction in delays:
+            continue
+        # a missing input edge is an error of its own, not a missing output edge
+        measure.crossing(time, vin, vdd / 2, direction, start, end)
+        try:
+            delays[direction] = measure.delay(time, vin, vout, vdd, direction, direction, start, end)
+        except MeasureError as error:
+            name = "rising" if direction == "rise" else "falling"
+            raise BenchError(f"{pin_out.upper()} does not {direction} after the {name} {pin_in.upper()} edge "
+                             f"at {start / NS:g} ns ({error})") from None
+    return delays
+
+
 def report_safeguards(options):
     try:
         _, signals = spice.read_raw(options.raw)
     except OSError as error:
         raise BenchError(f"{options.raw}: {error.strerror}") from None
     figures = safeguard_figures(signals, options.edges, options.held, options.t_max * NS)
+    delays = edge_delays(signals, options.edges, options.held)
+    rise, fall = delays.get("rise"), delays.get("fall")
+    symmetry = measure.symmetry(rise, fall)
     print(f"# worst overshoot: {figures['overshoot_where']}")
     print(f"# worst settling: {figures['settle_where']}")
     print(f"# worst bounce: {figures['bounce_where']}")
@@ -93,6 +123,9 @@ def report_safeguards(options):
     print(f"settle_share = {figures['settle']:.4f}")
     print(f"bounce_share = {figures['bounce']:.4f}")
     print(f"bounce_toggles = {figures['toggles']}")
+    print(f"delay_rise_ps = {rise * 1e12:.2f}")
+    print(f"delay_fall_ps = {fall * 1e12:.2f}")
+    print(f"symmetry = {symmetry:.4f}")
 
 
 # pulse generator bench

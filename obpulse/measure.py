@@ -144,3 +144,12 @@ def slowest(candidates):
         if best is None or value > candidates[best]:
             best = key
     return best
+
+
+def symmetry(rise, fall):
+    """The slower of two edge delays over the faster."""
+    delays = {"rising": rise, "falling": fall}
+    for edge, value in delays.items():
+        if value is None or not np.isfinite(value) or not value > 0:
+            raise MeasureError(f"no {edge} delay to compare (got {value!r})")
+    return max(rise, fall) / min(rise, fall)

@@ -33,9 +33,10 @@ def write_raw(path, signals):
 
 class Bench:
     """Ideal waveforms of the safeguard bench: A rises at 1 ns and falls at 14.5 ns, and every node
-    sits on its own rail, following A (po, no, X) or its inverse (ab, y)."""
+    sits on its own rail, following A (po, no, X) or its inverse (ab, y). The nodes switch in 50 ps
+    ramps that start at `rising` and `falling` ns."""
 
-    def __init__(self, bounce=True):
+    def __init__(self, bounce=True, rising=1.3, falling=14.8):
         self.low = np.zeros_like(TIME)
         self.high = np.full_like(TIME, VDD)
         if bounce:
@@ -44,7 +45,7 @@ class Bench:
             for rise, fall in ((10.5, 12.5), (24.0, 26.0)):
                 self.low += 0.1 * (ramp(rise) - ramp(fall))
         self.a = VDD * (ramp(1.0, 0.031) - ramp(14.5, 0.031))
-        follows = ramp(1.3) - ramp(14.8)
+        follows = ramp(rising) - ramp(falling)
         self.levels = {"ab": 1 - follows, "po": follows, "no": follows, "y": 1 - follows, "x": follows}
         self.extra = {name: np.zeros_like(TIME) for name in self.levels}
 
@@ -91,7 +92,8 @@ def failure(tmp_path, waveforms, capsys, leave_out=(), edges=EDGES, held=HELD):
 
 def test_clean_cell(tmp_path, capsys):
     printed, _ = figures(tmp_path, Bench(), capsys)
-    assert printed == {"overshoot_v": 0.0, "settle_share": 0.0, "bounce_share": 0.0, "bounce_toggles": 0}
+    assert printed == {"overshoot_v": 0.0, "settle_share": 0.0, "bounce_share": 0.0, "bounce_toggles": 0,
+                       "delay_rise_ps": 309.5, "delay_fall_ps": 309.5, "symmetry": 1.0}
 
 
 def test_overshoot_inside_the_rails_prints_zero_not_a_negative_figure(tmp_path, capsys):
@@ -136,8 +138,9 @@ def test_settling_limit(tmp_path, capsys, depth, inside):
 def test_output_that_never_switches_is_not_settled(tmp_path, capsys):
     waveforms = Bench()
     waveforms.levels["x"] = np.zeros_like(TIME)
-    printed, _ = figures(tmp_path, waveforms, capsys)
-    assert printed["settle_share"] > safeguards.SETTLE
+    worst = bench.safeguard_figures(waveforms.signals(), [1 * NS, 14.5 * NS], [6 * NS, 19.5 * NS], 2 * NS)
+    assert worst["settle"] > safeguards.SETTLE
+    assert "X does not rise after the rising A edge at 1 ns" in failure(tmp_path, waveforms, capsys)
 
 
 @pytest.mark.parametrize("share, inside", [(0.099, True), (0.101, False)])
@@ -195,6 +198,25 @@ def test_bounce_takes_the_worse_window(tmp_path, capsys, first, second, where):
     printed, text = figures(tmp_path, waveforms, capsys)
     assert printed["bounce_share"] == pytest.approx(0.06, abs=1e-4)
     assert f"worst bounce: no in the bounce from {where} ns" in text
+
+
+# edge delays and symmetry
+
+# A crosses half VDD 15.5 ps into its ramp and X 25 ps into its own
+@pytest.mark.parametrize("rise, fall, rise_ps, fall_ps", [(1.2, 14.9, 209.5, 409.5), (1.4, 14.7, 409.5, 209.5)])
+def test_symmetry_is_the_slower_edge_over_the_faster(tmp_path, capsys, rise, fall, rise_ps, fall_ps):
+    printed, _ = figures(tmp_path, Bench(rising=rise, falling=fall), capsys)
+    assert printed["delay_rise_ps"] == pytest.approx(rise_ps, abs=0.01)
+    assert printed["delay_fall_ps"] == pytest.approx(fall_ps, abs=0.01)
+    assert printed["symmetry"] == pytest.approx(409.5 / 209.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("level, message", [(lambda: np.zeros_like(TIME), "X does not rise after the rising A edge"),
+                                            (lambda: ramp(1.3), "X does not fall after the falling A edge")])
+def test_missing_output_edge_fails(tmp_path, capsys, level, message):
+    waveforms = Bench()
+    waveforms.levels["x"] = level()
+    assert message in failure(tmp_path, waveforms, capsys)
 
 
 # missing or garbled input

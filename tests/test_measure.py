@@ -49,6 +49,19 @@ def test_delay_with_swapped_edge_fails():
         measure.delay(TIME, ramp(1, 1), ramp(1.7, 2), 1.2, "rise", "fall")
 
 
+@pytest.mark.parametrize("rise, fall", [(240e-12, 528e-12), (528e-12, 240e-12)])
+def test_symmetry_in_both_orders(rise, fall):
+    assert measure.symmetry(rise, fall) == pytest.approx(2.2)
+
+
+@pytest.mark.parametrize("rise, fall, edge", [(None, 1e-10, "rising"), (1e-10, None, "falling"),
+                                              (np.nan, 1e-10, "rising"), (1e-10, np.inf, "falling"),
+                                              (0.0, 1e-10, "rising"), (1e-10, -1e-10, "falling")])
+def test_symmetry_without_an_edge_fails(rise, fall, edge):
+    with pytest.raises(MeasureError, match=f"no {edge} delay"):
+        measure.symmetry(rise, fall)
+
+
 def test_integral_of_known_current():
     current = 1e-3 * TIME
     assert measure.integral(TIME, current, 0, 10) == pytest.approx(50e-3, rel=1e-12)
