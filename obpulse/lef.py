@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -56,6 +57,27 @@ class Macro:
     pins: tuple[Pin, ...]
     obstructions: tuple[tuple[Decimal, Decimal, Decimal, Decimal], ...]
     block: bool = False
+
+
+def macro_size(path, name):
+    """SIZE of one MACRO of a LEF file, as (width, height) in um."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LefError(f"{path}: {error.strerror}") from None
+    found = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}$", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise LefError(f"{path}: no MACRO {name}")
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1), re.MULTILINE)
+    if len(sizes) != 1:
+        raise LefError(f"{path}: MACRO {name} has {len(sizes)} SIZE statements")
+    try:
+        width, height = (float(value) for value in sizes[0])
+    except ValueError:
+        raise LefError(f"{path}: MACRO {name} has an unreadable SIZE {' BY '.join(sizes[0])}") from None
+    if not (width > 0 and height > 0):
+        raise LefError(f"{path}: MACRO {name} has SIZE {width:g} BY {height:g}")
+    return width, height
 
 
 def _read_toml(path):
@@ -185,12 +207,8 @@ def _open_layout(path):
     return layout, tops[0]
 
 
-def read_macro(path, name, template, cells, netlist, block=False):
-    layout, top = _open_layout(path)
-    if top.name != name:
-        raise LefError(f"{path}: top cell is {top.name}, not {name}")
-    if not block and name not in cells:
-        raise LefError(f"{path}: cell {name} has no entry in the cell pin table")
+def _boundary(path, layout, top, template):
+    """The cell's boundary box in database units, at the origin, one row high and whole sites wide."""
     dbu = Decimal(f"{layout.dbu:.12g}")
 
     def micron(value):
@@ -202,7 +220,6 @@ def read_macro(path, name, template, cells, netlist, block=False):
             raise LefError(f"{path}: {what} {_number(value)} is off the {_number(dbu)} um grid")
         return int(steps)
 
-    # boundary
     layer, datatype = template.boundary_layer
     boundary = _region(layout, top, template.boundary_layer)
     if boundary.count() != 1:
@@ -226,6 +243,33 @@ def read_macro(path, name, template, cells, netlist, block=False):
         raise LefError(
             f"{path}: boundary width {_number(micron(box.width()))} is not a multiple of "
             f"site width {_number(template.site_width)}")
+    return box
+
+
+def drawn_size(path, name, template=None):
+    """Width and height in um and the site count of a drawn cell, from its boundary."""
+    template = template or load_template()
+    layout, top = _open_layout(path)
+    if top.name != name:
+        raise LefError(f"{path}: top cell is {top.name}, not {name}")
+    box = _boundary(path, layout, top, template)
+    dbu = Decimal(f"{layout.dbu:.12g}")
+    width, height = Decimal(box.width()) * dbu, Decimal(box.height()) * dbu
+    return float(width), float(height), int(width / template.site_width)
+
+
+def read_macro(path, name, template, cells, netlist, block=False):
+    layout, top = _open_layout(path)
+    if top.name != name:
+        raise LefError(f"{path}: top cell is {top.name}, not {name}")
+    if not block and name not in cells:
+        raise LefError(f"{path}: cell {name} has no entry in the cell pin table")
+    dbu = Decimal(f"{layout.dbu:.12g}")
+
+    def micron(value):
+        return Decimal(value) * dbu
+
+    box = _boundary(path, layout, top, template)
 
     # pin shapes and labels
     metal = _region(layout, top, template.metal_layer).merged()

@@ -324,3 +324,39 @@ def test_block_cli_and_openroad(tmp_path):
     assert lef.main(["--block", "--out", str(out), "--gds", str(folder), "--extracted", str(folder), NAME]) == 0
     assert "CLASS BLOCK ;" in out.read_text()
     assert openroad_warnings(out, tmp_path) == []
+
+
+# sizes of drawn and kit cells
+
+def test_drawn_size_is_read_from_the_boundary(tmp_path):
+    folder = case(tmp_path)
+    assert lef.drawn_size(folder / f"{NAME}.gds", NAME) == (1.44, 3.78, 3)
+
+
+def test_drawn_size_of_another_top_cell_fails(tmp_path):
+    folder = case(tmp_path)
+    with pytest.raises(lef.LefError, match="not obp_other"):
+        lef.drawn_size(folder / f"{NAME}.gds", "obp_other")
+
+
+def test_kit_macro_size():
+    assert lef.macro_size(KIT / "lef" / "sg13g2_stdcell.lef", "sg13g2_dlygate4sd3_1") == (4.32, 3.78)
+    assert lef.macro_size(KIT / "lef" / "sg13g2_stdcell.lef", "sg13g2_inv_1") == (1.44, 3.78)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MACRO obp_x\n  CLASS CORE ;\nEND obp_x\n", "0 SIZE statements"),
+    ("MACRO obp_x\n  SIZE 1.44 BY wide ;\nEND obp_x\n", "unreadable SIZE"),
+    ("MACRO obp_x\n  SIZE 0 BY 3.78 ;\nEND obp_x\n", "SIZE 0 BY 3.78"),
+    ("MACRO obp_y\n  SIZE 1.44 BY 3.78 ;\nEND obp_y\n", "no MACRO obp_x"),
+])
+def test_garbled_macro_size_fails(tmp_path, text, message):
+    path = tmp_path / "cells.lef"
+    path.write_text(text)
+    with pytest.raises(lef.LefError, match=message):
+        lef.macro_size(path, "obp_x")
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(lef.LefError, match="No such file"):
+        lef.macro_size(tmp_path / "none.lef", "obp_x")
