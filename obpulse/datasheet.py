@@ -472,6 +472,7 @@ def render_page(cell, description, pairs, svg_name):
         lines.append("| " + " | ".join(cells) + " |")
 
     row("Area (um2)", None, lambda side: side.area, 2)
+    row("Sites", None, lambda side: sites(side.area)[2], 0)
     row("Leakage (pW)", None, lambda side: side.leakage, 1)
     for label, name, factor, decimals in ROWS:
         for load in LOADS:

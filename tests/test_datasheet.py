@@ -268,6 +268,9 @@ def test_page_figures_by_hand(page_files):
     assert rise[2] == f"{773.68 / 538.49:.2f}"
     assert table_row(page, "Leakage (pW)", "")[:2] == ["199.9", "399.9"]
 
+    # 23.5872 um2 over the 3.78 um row is 6.24 um, 13 sites of 0.48 um; the kit's 16.3296 um2 is 9
+    assert table_row(page, "Sites", "")[:3] == ["13", "9", "1.44"]
+
 
 def test_page_names_generator_and_every_run(page_files):
     page = page_files[0].read_text()

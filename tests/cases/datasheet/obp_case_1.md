@@ -21,6 +21,7 @@ A point that is not a grid point of a table is interpolated bilinearly between t
 | Figure | Load (fF) | obp_case_1 typ_1p20V_25C | sg13g2_dlygate4sd3_1 typ_1p20V_25C | Ratio | obp_case_1 slow_1p08V_125C | sg13g2_dlygate4sd3_1 slow_1p08V_125C | Ratio |
 |---|---:|---:|---:|---:|---:|---:|---:|
 | Area (um2) |  | 23.59 | 16.33 | 1.44 | 23.59 | 16.33 | 1.44 |
+| Sites |  | 13 | 9 | 1.44 | 13 | 9 | 1.44 |
 | Leakage (pW) |  | 199.9 | 399.9 | 0.50 | 1798.9 | 1811.3 | 0.99 |
 | Rise delay (ps) | 1.00 | 576.1 | 415.7 | 1.39 | 921.7 | 622.4 | 1.48 |
 | Rise delay (ps) | 10.00 | 622.9 | 447.0 | 1.39 | 996.6 | 672.7 | 1.48 |
