@@ -120,7 +120,7 @@ $(STUDY_KIT_EXTRACTED): build/extracted/%.spice:
 study: $(STUDY_RESULTS)
 
 # one run writes every corner
-$(STUDY_RESULTS) &: $(EXTRACTED) $(STUDY_EXTRACTED) $(STUDY_KIT_EXTRACTED) obpulse/study.py obpulse/spice.py obpulse/measure.py | $(VENV)
+$(STUDY_RESULTS) &: $(EXTRACTED) $(STUDY_EXTRACTED) $(STUDY_KIT_EXTRACTED) $(GDS) $(STUDY_GDS) obpulse/study.py obpulse/spice.py obpulse/measure.py obpulse/lef.py tech/row.toml | $(VENV)
 	$(call stage,$(PYTHON) -m obpulse.study,study)
 
 study-doc: build/doc/study.md

@@ -5,15 +5,18 @@ import os
 import re
 import sys
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
-from obpulse import characterise, measure, spice
+from obpulse import characterise, lef, measure, spice
 from obpulse.measure import MeasureError
 from obpulse.spice import Corner, SpiceError
 
 DRIVER = "sg13g2_inv_1"
 KIT_CELL = "sg13g2_dlygate4sd3_1"
 EXTRACTED = Path("build/extracted")
+GDS = Path("build/gds")
+KIT_LEF = Path(spice.KIT) / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 OUT = Path("build/study")
 CELLS = Path("cells")
 DOC = Path("build/doc/study.md")
@@ -191,13 +194,39 @@ def refusals(cell, cells=CELLS):
     return [line[len(REFUSED):].strip() for line in path.read_text().splitlines() if line.startswith(REFUSED)]
 
 
-def run_study(corners, extracted=EXTRACTED, out=OUT, workers=None, cells_dir=None):
+def footprint(cell, gds=GDS):
+    """Width and height in um, sites and area in um2: the kit cell's from the kit's LEF, every other
+    cell's from the boundary of its drawn layout."""
+    try:
+        template = lef.load_template()
+        if cell == KIT_CELL:
+            width, height = lef.macro_size(spice.pdk_root() / KIT_LEF, cell)
+            sites = Decimal(repr(width)) / template.site_width
+            if sites != sites.to_integral_value():
+                raise StudyError(f"{cell}: width {width:g} um is not a whole number of "
+                                 f"{template.site_width} um sites")
+            sites = int(sites)
+        else:
+            path = Path(gds) / f"{cell}.gds"
+            if not path.is_file():
+                raise StudyError(f"layout {path} is missing, so the area of {cell} is unknown: draw it first")
+            width, height, sites = lef.drawn_size(path, cell, template)
+    except lef.LefError as error:
+        raise StudyError(f"area of {cell}: {error}") from None
+    return {"width_um": width, "height_um": height, "sites": sites, "area_um2": round(width * height, 4)}
+
+
+def run_study(corners, extracted=EXTRACTED, gds=GDS, out=OUT, workers=None, cells_dir=None):
     ngspice = spice.version()
     driver = Path(extracted) / f"{DRIVER}.spice"
     netlists = {entry["cell"]: Path(extracted) / f"{entry['cell']}.spice" for entry in roster()}
     digests = {cell: digest(path) for cell, path in netlists.items() if path.is_file()}
     if not digests:
         raise StudyError(f"no study cell has a netlist in {extracted}: run signoff extract first")
+
+    # areas before any simulation, so a missing layout stops the study early
+    sizes = {cell: footprint(cell, gds) for cell in digests}
+
     driver_digest = digest(driver) if driver.is_file() else None
     jobs = [(Subject(cell, netlists[cell]), corner) for corner in corners for cell in digests]
     figures = iter(measure_subjects(jobs, driver, Path(out) / "runs", workers=workers))
@@ -211,6 +240,7 @@ def run_study(corners, extracted=EXTRACTED, out=OUT, workers=None, cells_dir=Non
                 continue
             cells.append({**entry, "run": f"study {cell}/{corner.name} netlist {digests[cell][:12]} {ngspice}",
                           "netlist_sha256": digests[cell], "refused": refusals(cell, cells_dir or CELLS),
+                          **sizes[cell],
                           **{name: round(value, 6) for name, value in next(figures).items()}})
         result = {
             "format": 1,
@@ -277,32 +307,43 @@ def write_doc(results):
         "",
         "Each charge ratio is the charge of the cell over that of the BBM cell of the same target delay. It "
         "compares the two at equal delay only as far as their mean delays agree.",
+        "",
+        "The area is that of the cell boundary in the drawn layout (build/gds), and the sites are counted along "
+        f"the row. For {KIT_CELL} both come from the SIZE of its macro in the kit's LEF.",
     ]
     missing = {}
     for result in results:
         ratio = {(entry["reference"], entry["target_ps"]): entry["charge_ratio"] for entry in result.get("ratios", [])}
         lines += ["", f"### {result['corner']['name']}", "",
-                  "| target delay | cell | rise (ps) | fall (ps) | mean (ps) | charge (fC) | charge ratio |",
-                  "|---|---|---:|---:|---:|---:|---:|"]
+                  "| target delay | cell | rise (ps) | fall (ps) | mean (ps) | charge (fC) | charge ratio "
+                  "| area (um2) | sites |",
+                  "|---|---|---:|---:|---:|---:|---:|---:|---:|"]
         for entry in roster():
             measured = _cell(result, entry["cell"])
             row = f"| {entry['target_ps']} ps | {entry['cell']} |"
             if "missing" in measured:
                 missing[entry["cell"]] = measured["missing"]
-                lines.append(row + " missing | missing | missing | missing | |")
+                lines.append(row + " missing | missing | missing | missing | | missing | missing |")
                 continue
+            if "area_um2" not in measured or "sites" not in measured:
+                raise StudyError(f"results of {result['corner']['name']} have no area for {entry['cell']}: "
+                                 "run python -m obpulse.study again")
             share = ratio.get((entry["cell"], entry["target_ps"]))
             lines.append(row + f" {measured['rise_ns'] * 1000:.1f} | {measured['fall_ns'] * 1000:.1f} |"
                          f" {measured['delay_ns'] * 1000:.1f} | {measured['charge_fc']:.2f} |"
-                         + (" |" if share is None else f" {share:.3f} |"))
+                         + (" |" if share is None else f" {share:.3f} |")
+                         + f" {measured['area_um2']:.2f} | {measured['sites']} |")
     if missing:
         lines += ["", "A cell is missing where no extracted netlist was found: "
                   + ", ".join(f"{cell} ({reason})" for cell, reason in missing.items()) + "."]
 
     lines += ["", "## Sizing", "",
-              "Every cell but the kit's was sized by obpulse/sizing.py for its target delay, with the safeguards "
-              "of over- and undershoot, steady state and substrate disturbance. Where the loop found no candidate "
-              "within every limit, the study point keeps the least bad one, and the limits it breaks are listed.",
+              "Every cell but the kit's was sized by obpulse/sizing.py for its target delay on both edges, the "
+              "delay after a rising and after a falling input edge each within 2 % of the target on the sizing "
+              "bench, with at most 1.30 between the edges at the slow corner and the safeguards of over- and "
+              "undershoot, steady state and substrate disturbance. Where the loop found no candidate within every "
+              "limit, the study point keeps the least bad one, and the limits it breaks are listed, with the edge "
+              "that misses the target and by how much.",
               "", "| cell | sizing |", "|---|---|"]
     first = results[0]
     for entry in roster():
