@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import NonlinearConstraint, differential_evolution
 
-from obpulse import characterise, measure, pcell_grid, safeguards, schematic, spice, window
+from obpulse import build, characterise, lef, measure, pcell_grid, safeguards, schematic, spice, window
 from obpulse.measure import MeasureError
 from obpulse.spice import SpiceError
 
@@ -35,6 +35,9 @@ BULK_GAP = 0.3
 
 FAILED = 1e6
 CONSTRAINTS = 6
+EDGE = 1e-12
+# slower edge over faster at the slow corner, for candidates inside the typical band
+SLOW_SYMMETRY = 1.30
 
 
 class SizingError(RuntimeError):
@@ -67,6 +70,8 @@ class Setup:
     finger: float | None = None
     fingers: dict = field(default_factory=dict)
     pulse: "PulseLimits | None" = None
+    slow_symmetry: float = SLOW_SYMMETRY
+    compare: str | None = None
 
 
 def load_setup(path, cell):
@@ -105,7 +110,10 @@ def load_setup(path, cell):
             setup = Setup(cell, kind, data["input"], data["output"], sense, float(data["target"]),
                           float(data["slew"]), float(data["load"]), float(data["tolerance"]), int(data["seed"]),
                           int(data["population"]), int(data["generations"]), tuple(variables), data.get("finger"),
-                          fingers)
+                          fingers, slow_symmetry=float(data.get("slow_symmetry", SLOW_SYMMETRY)))
+            if not setup.slow_symmetry >= 1:
+                raise SizingError(f"{path}: slow_symmetry {setup.slow_symmetry} is a ratio of at least 1")
+        setup.compare = data.get("compare")
         if setup.finger is not None and not setup.finger * 1000 >= pcell_grid.MIN_FINGER:
             raise SizingError(f"{path}: finger {setup.finger} um is below the pcell's {pcell_grid.MIN_FINGER / 1000} um")
     except KeyError as error:
@@ -295,6 +303,7 @@ def figures(setup, circuit, result, timeline, vdd):
         "delay_fall_input": measure.delay(t, vin, vout, vdd, "fall", second, fall, fall_end, THRESHOLD),
     }
     found["delay"] = (found["delay_rise_input"] + found["delay_fall_input"]) / 2
+    found["symmetry"] = measure.symmetry(found["delay_rise_input"], found["delay_fall_input"])
     found["charge_fc"] = sum(measure.integral(t, supply, start, end) for start, end in timeline.edges()) * 1e-9 * 1e15
 
     shoots = [safeguards.overshoot(t, nodes, 0.0, vdd, start, end) for start, end in timeline.edges()]
@@ -543,9 +552,13 @@ class Candidate:
         if self.failure:
             return np.full(CONSTRAINTS, FAILED)
         f = self.figures
-        return np.array([abs(f["delay"] / setup.target - 1) - setup.tolerance,
-                         f["overshoot"] - safeguards.OVERSHOOT, f["settle"] - safeguards.SETTLE,
-                         f["disturbance"] - safeguards.DISTURBANCE, float(f["toggles"]), 0.0])
+        # scipy keeps an infeasible trial only when it is no worse on every constraint, so both edges
+        # share one entry, the edge further from the target
+        band = max(edge_misses(setup, f)) - setup.tolerance
+        # a candidate outside the typical band is not run at the slow corner, and its band entry refuses it
+        slow = f["slow"]["symmetry"] - setup.slow_symmetry if "slow" in f else 0.0
+        return np.array([band, f["overshoot"] - safeguards.OVERSHOOT, f["settle"] - safeguards.SETTLE,
+                         f["disturbance"] - safeguards.DISTURBANCE, float(f["toggles"]), slow])
 
     def objective(self):
         return np.inf if self.failure else self.figures["charge_fc"]
@@ -560,11 +573,27 @@ def judge(setup, candidate):
             candidate.reasons += pulse_reasons(setup, f["slow"], SLOW_CORNER)
         return candidate
     candidate.reasons = safeguards.judge(f)
-    miss = abs(f["delay"] / setup.target - 1)
-    if miss > setup.tolerance:
-        candidate.reasons.append(("delay", f"delay {f['delay'] * 1e3:.1f} ps is {miss:.1%} from the target "
-                                           f"(limit {setup.tolerance:.0%})"))
+    for edge, key in (("rising", "delay_rise_input"), ("falling", "delay_fall_input")):
+        miss = f[key] / setup.target - 1
+        if abs(miss) > setup.tolerance:
+            side = "over" if miss > 0 else "under"
+            candidate.reasons.append((f"{edge} edge", f"the {edge} input edge's delay {f[key] * 1e3:.1f} ps is "
+                                                     f"{abs(miss):.2%} {side} the target of {setup.target * 1e3:g} ps "
+                                                     f"(limit {setup.tolerance:.0%})"))
+    slow = f.get("slow")
+    if slow and slow["symmetry"] > setup.slow_symmetry:
+        candidate.reasons.append(("slow symmetry", f"the slower edge is {slow['symmetry']:.3f} times the faster at "
+                                                   f"{SLOW_CORNER} (limit {setup.slow_symmetry:.2f})"))
     return candidate
+
+
+def edge_misses(setup, figures):
+    """Distance of the rising and the falling input edge's delay from the target, as shares of it."""
+    return (abs(figures["delay_rise_input"] / setup.target - 1), abs(figures["delay_fall_input"] / setup.target - 1))
+
+
+def in_band(setup, candidate):
+    return not candidate.failure and max(edge_misses(setup, candidate.figures)) <= setup.tolerance
 
 
 # loop
@@ -630,9 +659,10 @@ class Loop:
 
 
 class Sizer:
-    def __init__(self, setup, schematic_path, folder, workers=None, extracted=None):
+    def __init__(self, setup, schematic_path, folder, workers=None, extracted=None, start_from=None):
         self.setup = setup
         self.circuit = schematic.read(schematic_path, setup.cell)
+        self.start_from = Path(start_from) if start_from else None
         self.extracted = Path(extracted) if extracted else None
         self.capacitors = wiring(self.extracted, self.circuit) if self.extracted else []
         known = spice.corners(REPO / spice.LIMITS)
@@ -696,6 +726,8 @@ class Sizer:
             candidates = list(pool.map(self.simulate, sizes))
         if self.setup.kind == "pulse" and self.setup.pulse.slow:
             self.slow_runs(candidates)
+        elif self.setup.kind == "delay":
+            self.slow_delays(candidates)
         for candidate in candidates:
             if candidate.failure:
                 self.failures[candidate.failure[0]] += 1
@@ -716,13 +748,32 @@ class Sizer:
             else:
                 candidate.figures["slow"] = again.figures
 
+    def slow_delays(self, candidates):
+        """Run the candidates inside the typical band on both edges again at the slow corner, where the
+        edge that passes a low through the triode PMOS slows the most."""
+        chosen = [candidate for candidate in candidates if in_band(self.setup, candidate)]
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            slow = list(pool.map(lambda candidate: self.simulate(candidate.sizes, self.slow_corner), chosen))
+        for candidate, again in zip(chosen, slow):
+            if again.failure:
+                candidate.failure = (f"{again.failure[0]} at {SLOW_CORNER}", again.failure[1])
+            else:
+                candidate.figures["slow"] = {key: again.figures[key]
+                                             for key in ("delay_rise_input", "delay_fall_input", "symmetry")}
+
     def start(self):
-        """The schematic's own sizes as a point of the search, each inside its bounds."""
-        sizes = {device.name: device for device in self.circuit.devices}
+        """The sizes of the seed schematic as a point of the search, each inside its bounds: the cell's
+        own, or a study variant's where it has been sized before."""
+        circuit = self.circuit
+        if self.start_from:
+            circuit = schematic.read(self.start_from, self.start_from.stem)
+        sizes = {device.name: device for device in circuit.devices}
         point = []
         for variable, (low, high) in zip(self.setup.variables, bounds(self.setup)):
             value = getattr(sizes[variable.device], variable.quantity)
-            point.append(min(max(np.log(value), low), high))
+            # scipy refuses a start that its own rescaling puts a rounding error outside the bounds,
+            # so a size on a bound is moved inside by far less than the pcell grid
+            point.append(min(max(np.log(value), low + EDGE), high - EDGE))
         return np.array(point)
 
     def loop(self, seeded=False):
@@ -782,10 +833,21 @@ class Run:
                     f"that meet every limit at {corner} are run again at {SLOW_CORNER}, against its own window. "
                     f"The charge is that of the instance at {min(limits.slews) * 1e3:g} ps and "
                     f"{min(limits.loads) * 1e3:g} fF. {common}")
-        return (f"{setup.cell} was sized by `{command}` for a mean delay of {setup.target * 1e3:g} ps "
-                f"(the mean of the rising and falling input edges, within {setup.tolerance:.0%}) at "
+        return (f"{setup.cell} was sized by `{command}` for a delay of {setup.target * 1e3:g} ps on both edges "
+                f"(the delay after a rising and after a falling input edge, each within {setup.tolerance:.0%}) at "
                 f"{corner}, with an input slew of {setup.slew * 1e3:g} ps and {setup.load * 1e3:g} fF on "
-                f"{setup.output}. {common}")
+                f"{setup.output}. Candidates inside that band are run again at {SLOW_CORNER}, where the slower "
+                f"edge may be at most {setup.slow_symmetry:.2f} times the faster. {common}")
+
+    def first_generation(self):
+        if not getattr(self.sizer, "seeded", False):
+            return "latin hypercube"
+        seed = self.sizer.start_from or REPO / "cells" / self.sizer.setup.cell / f"{self.sizer.setup.cell}.spice"
+        try:
+            seed = seed.relative_to(REPO)
+        except ValueError:
+            pass
+        return f"latin hypercube, with the sizes of {seed} before the run as one member"
 
     def report(self, command):
         setup, best, f = self.sizer.setup, self.best, self.best.figures
@@ -794,7 +856,7 @@ class Run:
                  f"| seed | {setup.seed} |",
                  f"| population | {setup.population} per variable ({setup.population * len(setup.variables)} candidates) |",
                  f"| generations | {setup.generations} |",
-                 f"| first generation | {'latin hypercube, with the schematic sizes before the run as one member' if getattr(self.sizer, 'seeded', False) else 'latin hypercube'} |",
+                 f"| first generation | {self.first_generation()} |",
                  f"| evaluations | {self.evaluations} (distinct decoded candidates) |",
                  f"| failed simulations | {_counts(self.sizer.failures)} |",
                  f"| refusals by limit | {_counts(self.sizer.refusals)} |",
@@ -822,7 +884,7 @@ class Run:
                 lines += [f"The best candidate was not run at {SLOW_CORNER}, because it misses a limit at "
                           f"{self.sizer.corner.name}.", ""]
         else:
-            lines += _figure_table(setup, f)
+            lines += _figure_table(setup, f, self.sizer.corner.name)
         if best.reasons:
             lines += ["It breaks these limits: " + "; ".join(reason for _, reason in best.reasons) + ".", ""]
         lines += ["## Best charge by generation", "",
@@ -833,12 +895,23 @@ class Run:
         return "\n".join(lines) + "\n"
 
 
-def _figure_table(setup, f):
-    return ["| figure | value | limit |", "|---|---|---|",
-            f"| delay, rising input | {f['delay_rise_input'] * 1e3:.1f} ps | |",
-            f"| delay, falling input | {f['delay_fall_input'] * 1e3:.1f} ps | |",
-            f"| mean delay | {f['delay'] * 1e3:.1f} ps | {setup.target * 1e3:g} ps within {setup.tolerance:.0%} |",
-            *_safeguard_rows(f)]
+def _figure_table(setup, f, corner):
+    band = f"{setup.target * 1e3:g} ps within {setup.tolerance:.0%}"
+    lines = ["| figure | value | limit |", "|---|---|---|",
+             f"| delay, rising input, {corner} | {f['delay_rise_input'] * 1e3:.1f} ps | {band} |",
+             f"| delay, falling input, {corner} | {f['delay_fall_input'] * 1e3:.1f} ps | {band} |",
+             f"| mean delay, {corner} | {f['delay'] * 1e3:.1f} ps | |",
+             f"| slower edge over faster, {corner} | {f['symmetry']:.3f} | |"]
+    slow = f.get("slow")
+    if slow:
+        lines += [f"| delay, rising input, {SLOW_CORNER} | {slow['delay_rise_input'] * 1e3:.1f} ps | |",
+                  f"| delay, falling input, {SLOW_CORNER} | {slow['delay_fall_input'] * 1e3:.1f} ps | |",
+                  f"| slower edge over faster, {SLOW_CORNER} | {slow['symmetry']:.3f} | at most "
+                  f"{setup.slow_symmetry:.2f} |"]
+    else:
+        lines.append(f"| slower edge over faster, {SLOW_CORNER} | not run, outside the typical band | at most "
+                     f"{setup.slow_symmetry:.2f} |")
+    return lines + _safeguard_rows(f)
 
 
 def _safeguard_rows(f):
@@ -915,7 +988,7 @@ VARIANT_MACRO = 'load File.expand_path("../{base}/{base}.rb", __dir__)\n'
 REFUSED = "refused by the sizing limits:"
 
 
-def write_result(run, command, name=None, root=REPO, keep_refused=False):
+def write_result(run, command, name=None, root=REPO, keep_refused=False, area=True):
     """Write the run's report, then, when its best candidate keeps every limit, the sized schematic
     (the cell's own, or a study variant under a new name with a macro that draws it like the cell).
     With keep_refused, a study variant whose best candidate breaks a limit is written too, and its
@@ -937,8 +1010,9 @@ def write_result(run, command, name=None, root=REPO, keep_refused=False):
         note.append(f"pulse width {best.figures['width_least'] * 1e3:.1f} to {best.figures['width_greatest'] * 1e3:.1f} ps "
                     f"at {run.sizer.corner.name}, {best.figures['charge_fc']:.2f} fC per input pulse")
     else:
-        note.append(f"mean delay {best.figures['delay'] * 1e3:.1f} ps for a target of {setup.target * 1e3:g} ps at "
-                    f"{run.sizer.corner.name}, {best.figures['charge_fc']:.2f} fC per input pulse")
+        note.append(f"delay {best.figures['delay_rise_input'] * 1e3:.1f} ps rising and "
+                    f"{best.figures['delay_fall_input'] * 1e3:.1f} ps falling for a target of {setup.target * 1e3:g} ps "
+                    f"at {run.sizer.corner.name}, {best.figures['charge_fc']:.2f} fC per input pulse")
     note += [f"{REFUSED} {reason}" for _, reason in best.reasons]
     sized = {v.device for v in setup.variables}
     text = rewrite(source.read_text(), setup.cell, {k: v for k, v in best.sizes.items() if k in sized}, note, name)
@@ -949,7 +1023,36 @@ def write_result(run, command, name=None, root=REPO, keep_refused=False):
         macro = target.with_suffix(".rb")
         if not macro.exists():
             macro.write_text(VARIANT_MACRO.format(base=setup.cell))
+    if area:
+        with report.open("a") as handle:
+            handle.write(area_section(name, setup, root))
     return target, report
+
+
+KIT_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+
+
+def area_section(name, setup, root=REPO):
+    """The area of the cell drawn from the new schematic by its own macro, beside the kit cell of the
+    setup's compare key."""
+    folder = Path(root) / "build" / "sizing" / name / "drawn"
+    try:
+        gds = build.build(name, root, folder)
+        width, height, sites = lef.drawn_size(gds, name)
+    except (build.BuildError, lef.LefError) as error:
+        raise SizingError(f"{name}: the sized cell could not be drawn: {error}") from None
+    lines = ["", "## Area", "", "| cell | width (um) | height (um) | sites | area (um2) |", "|---|---|---|---|---|",
+             f"| {name} | {width:.2f} | {height:.2f} | {sites} | {width * height:.2f} |"]
+    if setup.compare:
+        try:
+            kit_width, kit_height = lef.macro_size(spice.pdk_root() / KIT_LEF, setup.compare)
+        except lef.LefError as error:
+            raise SizingError(str(error)) from None
+        kit_sites = round(kit_width / float(lef.load_template().site_width))
+        lines.append(f"| {setup.compare} | {kit_width:.2f} | {kit_height:.2f} | {kit_sites} | "
+                     f"{kit_width * kit_height:.2f} |")
+    lines += ["", f"The first row is the cell as its macro draws these sizes, in build/sizing/{name}/drawn."]
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
@@ -971,9 +1074,11 @@ def main(argv=None):
         if args.target_ps:
             setup.target = args.target_ps / 1000
         name = args.name or args.cell
+        variant = REPO / "cells" / name / f"{name}.spice"
         sizer = Sizer(setup, REPO / "cells" / args.cell / f"{args.cell}.spice",
                       REPO / "build" / "sizing" / name, args.workers,
-                      extracted=args.extracted or REPO / "build" / "extracted" / f"{args.cell}.spice")
+                      extracted=args.extracted or REPO / "build" / "extracted" / f"{args.cell}.spice",
+                      start_from=variant if name != args.cell and variant.is_file() else None)
         run = sizer.run(args.seeded)
         command = "python -m obpulse.sizing " + " ".join(argv if argv is not None else sys.argv[1:])
         schematic_path, report = write_result(run, command, name, keep_refused=args.keep_refused)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from obpulse import build, pcell_grid, schematic, sizing, spice
+from obpulse import build, lef, measure, pcell_grid, schematic, sizing, spice
 from obpulse.spice import SpiceError
 
 REPO = Path(__file__).resolve().parent.parent
@@ -69,11 +69,26 @@ def test_decoded_sizes_read_back_from_the_pcell(delay_setup, delay_circuit, tmp_
             assert length == pytest.approx(request["l"], abs=1e-6)
             assert width == pytest.approx(request["w"] / request["ng"], abs=1e-6)
         pads = found["pads"]
-        source = [sum(p[k] for p in pads[0::2]) for k in (0, 1)]
-        drain = [sum(p[k] for p in pads[1::2]) for k in (0, 1)]
+        drain = [sum(p[k] for p in pads[0::2]) for k in (0, 1)]
+        source = [sum(p[k] for p in pads[1::2]) for k in (0, 1)]
         ad, as_, pd, ps = pcell_grid.diffusion(request["w"], request["ng"])
         assert (ad, pd) == pytest.approx(tuple(drain), abs=1e-6)
         assert (as_, ps) == pytest.approx(tuple(source), abs=1e-6)
+
+
+EVEN_FINGERS = [("nmos", 0.36, 2), ("pmos", 0.76, 4), ("pmos", 2.8, 4), ("nmos", 1.4, 4), ("nmos", 0.8, 2)]
+
+
+def test_even_finger_counts_put_the_drain_on_both_end_pads(tmp_path):
+    requests = [{"kind": kind, "w": w, "l": 0.13, "ng": ng} for kind, w, ng in EVEN_FINGERS]
+    for request, found in zip(requests, build.draw_devices(requests, tmp_path)):
+        pads = found["pads"]
+        ends = [pads[0][k] + pads[-1][k] + sum(p[k] for p in pads[2:-1:2]) for k in (0, 1)]
+        inner = [sum(p[k] for p in pads[1::2]) for k in (0, 1)]
+        ad, as_, pd, ps = pcell_grid.diffusion(request["w"], request["ng"])
+        assert (ad, pd) == pytest.approx(tuple(ends), rel=0.01)
+        assert (as_, ps) == pytest.approx(tuple(inner), rel=0.01)
+        assert ad > as_ and pd > ps
 
 
 # candidate netlist
@@ -290,7 +305,7 @@ def test_the_inverter_case_sizes_end_to_end(inverter_sizer, tmp_path):
     root = tmp_path / "root"
     (root / "cells" / "obp_case_inv").mkdir(parents=True)
     shutil.copy(CASES / "obp_case_inv.spice", root / "cells" / "obp_case_inv")
-    schematic_path, report = sizing.write_result(run, "python -m obpulse.sizing obp_case_inv", root=root)
+    schematic_path, report = sizing.write_result(run, "python -m obpulse.sizing obp_case_inv", root=root, area=False)
     circuit = schematic.read(schematic_path, "obp_case_inv")
     assert {d.name: (d.w, d.l, d.ng) for d in circuit.devices}["MN"] == best.sizes["MN"]
     assert "## Figures of the best candidate" in report.read_text()
@@ -356,10 +371,10 @@ def test_a_refused_study_variant_is_written_with_its_reasons(inverter_sizer, tmp
     (root / "cells" / "obp_case_inv").mkdir(parents=True)
     shutil.copy(CASES / "obp_case_inv.spice", root / "cells" / "obp_case_inv")
     with pytest.raises(sizing.SizingError, match="no candidate kept every limit"):
-        sizing.write_result(run, "x", name="obp_case_inv_d1", root=root)
+        sizing.write_result(run, "x", name="obp_case_inv_d1", root=root, area=False)
     assert (root / "runs" / "sizing" / "obp_case_inv_d1.md").is_file()
     assert not (root / "cells" / "obp_case_inv_d1").exists()
-    path, _ = sizing.write_result(run, "x", name="obp_case_inv_d1", root=root, keep_refused=True)
+    path, _ = sizing.write_result(run, "x", name="obp_case_inv_d1", root=root, keep_refused=True, area=False)
     text = path.read_text()
     assert f"* {sizing.REFUSED} X goes 0.120 V outside a rail (limit 0.1 V)" in text
     assert (root / "cells" / "obp_case_inv_d1" / "obp_case_inv_d1.rb").read_text().startswith("load ")
@@ -371,7 +386,7 @@ def test_a_refused_candidate_never_resizes_the_cell_itself(inverter_sizer, tmp_p
     (root / "cells" / "obp_case_inv").mkdir(parents=True)
     shutil.copy(CASES / "obp_case_inv.spice", root / "cells" / "obp_case_inv")
     with pytest.raises(sizing.SizingError, match="only a study variant"):
-        sizing.write_result(run, "x", root=root, keep_refused=True)
+        sizing.write_result(run, "x", root=root, keep_refused=True, area=False)
     assert (root / "cells" / "obp_case_inv" / "obp_case_inv.spice").read_text() == (CASES / "obp_case_inv.spice").read_text()
 
 
@@ -408,7 +423,7 @@ def test_wiring_of_a_study_variant_is_read_from_its_only_subcircuit(tmp_path):
 
 
 def test_a_fixed_finger_count_is_kept(delay_circuit, tmp_path):
-    text = (DELAY_CELL / "sizing.toml").read_text().replace("MP2 = { w = [0.15, 1.2]", "MP2 = { ng = 4, w = [0.60, 1.2]")
+    text = (DELAY_CELL / "sizing.toml").read_text().replace("MP2 = { w = [0.15, 1.8]", "MP2 = { ng = 4, w = [0.60, 1.2]")
     path = tmp_path / "sizing.toml"
     path.write_text(text)
     setup = sizing.load_setup(path, "obp_dly_1")
@@ -427,13 +442,109 @@ def test_garbled_finger_count_fails(tmp_path, value):
         sizing.load_setup(path, "obp_dly_1")
 
 
-@pytest.mark.parametrize("share, kept", [(0.0199, True), (0.0201, False), (-0.0199, True), (-0.0201, False)])
-def test_delay_just_inside_and_just_past_the_tolerance(delay_setup, share, kept):
-    figures = {"delay": delay_setup.target * (1 + share), "overshoot": 0.0, "overshoot_node": "po", "settle": 0.0,
-               "settle_node": "X", "disturbance": 0.0, "disturbance_node": "no", "toggles": 0}
-    candidate = sizing.judge(delay_setup, sizing.Candidate({}, figures))
-    assert (candidate.reasons == []) == kept
-    assert bool(np.all(candidate.constraints(delay_setup) <= 0)) == kept
+def delay_figures(setup, rise=0.0, fall=0.0, slow=None):
+    figures = {"delay_rise_input": setup.target * (1 + rise), "delay_fall_input": setup.target * (1 + fall),
+               "overshoot": 0.0, "overshoot_node": "po", "settle": 0.0, "settle_node": "X", "disturbance": 0.0,
+               "disturbance_node": "no", "toggles": 0, "charge_fc": 37.5}
+    figures["delay"] = (figures["delay_rise_input"] + figures["delay_fall_input"]) / 2
+    figures["symmetry"] = max(1 + rise, 1 + fall) / min(1 + rise, 1 + fall)
+    if slow is not None:
+        figures["slow"] = {"delay_rise_input": 0.5, "delay_fall_input": 0.5 * slow, "symmetry": slow}
+    return figures
+
+
+def judged(setup, figures):
+    candidate = sizing.judge(setup, sizing.Candidate({}, figures))
+    return candidate, bool(np.all(candidate.constraints(setup) <= 0))
+
+
+@pytest.mark.parametrize("rise, fall, refused", [
+    (0.021, 0.0, "rising edge"), (-0.021, 0.0, "rising edge"),
+    (0.0, 0.021, "falling edge"), (0.0, -0.021, "falling edge"),
+    (0.019, -0.019, None), (-0.019, 0.019, None), (0.019, 0.019, None)])
+def test_each_edge_binds_the_target(delay_setup, rise, fall, refused):
+    candidate, feasible = judged(delay_setup, delay_figures(delay_setup, rise, fall, slow=1.0))
+    assert [kind for kind, _ in candidate.reasons] == ([refused] if refused else [])
+    assert feasible == (refused is None)
+
+
+def test_an_edge_off_target_is_refused_though_the_mean_is_on_it(delay_setup):
+    candidate, feasible = judged(delay_setup, delay_figures(delay_setup, 0.3, -0.3, slow=1.0))
+    assert not feasible
+    assert {kind for kind, _ in candidate.reasons} == {"rising edge", "falling edge"}
+    assert "30.00% over" in candidate.reasons[0][1] and "30.00% under" in candidate.reasons[1][1]
+
+
+@pytest.mark.parametrize("ratio, kept", [(1.299, True), (1.301, False)])
+def test_slow_symmetry_just_inside_and_just_past(delay_setup, ratio, kept):
+    candidate, feasible = judged(delay_setup, delay_figures(delay_setup, slow=ratio))
+    assert (candidate.reasons == []) == kept == feasible
+    if not kept:
+        assert candidate.reasons[0][0] == "slow symmetry"
+
+
+def test_slow_symmetry_is_the_same_whichever_edge_is_slower(delay_setup):
+    slow = {}
+    for rise, fall in ((0.40, 0.56), (0.56, 0.40)):
+        figures = delay_figures(delay_setup)
+        figures["slow"] = {"delay_rise_input": rise, "delay_fall_input": fall,
+                           "symmetry": measure.symmetry(rise, fall)}
+        candidate, feasible = judged(delay_setup, figures)
+        assert not feasible and candidate.reasons[0][0] == "slow symmetry"
+        slow[rise < fall] = candidate.constraints(delay_setup)[-1]
+    assert slow[True] == pytest.approx(slow[False]) == pytest.approx(1.4 - 1.3)
+
+
+def test_only_candidates_inside_the_band_run_at_the_slow_corner(delay_setup, delay_circuit, tmp_path, monkeypatch):
+    sizer = sizing.Sizer(delay_setup, DELAY_CELL / "obp_dly_1.spice", tmp_path, workers=1)
+    shares = {0.1: (0.0, 0.0), 0.2: (0.021, 0.0), 0.3: (0.0, -0.021), 0.4: (0.019, -0.019)}
+    corners = []
+
+    def simulate(sizes, corner=None):
+        corners.append((sizes["key"], (corner or sizer.corner).name))
+        if corner is None:
+            return sizing.Candidate(sizes, delay_figures(delay_setup, *shares[sizes["key"]]))
+        return sizing.Candidate(sizes, delay_figures(delay_setup, 0.5, 0.9))
+
+    monkeypatch.setattr(sizer, "simulate", simulate)
+    candidates = sizer.evaluate([(("key", key),) for key in shares])
+    slow = [key for key, corner in corners if corner == sizing.SLOW_CORNER]
+    assert slow == [0.1, 0.4]
+    assert candidates[0].figures["slow"]["symmetry"] == pytest.approx(1.9 / 1.5)
+    assert "slow" not in candidates[1].figures
+    assert sizer.refusals == {"rising edge": 1, "falling edge": 1}
+
+
+def test_a_slow_run_that_fails_fails_the_candidate(delay_setup, tmp_path, monkeypatch):
+    sizer = sizing.Sizer(delay_setup, DELAY_CELL / "obp_dly_1.spice", tmp_path, workers=1)
+
+    def simulate(sizes, corner=None):
+        if corner is None:
+            return sizing.Candidate(sizes, delay_figures(delay_setup))
+        return sizing.Candidate(sizes, failure=("measure", "no rise crossing of 0.54"))
+
+    monkeypatch.setattr(sizer, "simulate", simulate)
+    candidate = sizer.evaluate([(("key", 1),)])[0]
+    assert candidate.failure == (f"measure at {sizing.SLOW_CORNER}", "no rise crossing of 0.54")
+    assert np.all(candidate.constraints(delay_setup) >= sizing.FAILED)
+
+
+def test_report_gives_both_edges_at_both_corners(delay_setup):
+    lines = sizing._figure_table(delay_setup, delay_figures(delay_setup, 0.01, -0.01, slow=1.2), sizing.CORNER)
+    text = "\n".join(lines)
+    assert f"| delay, rising input, {sizing.CORNER} | 353.5 ps | 350 ps within 2% |" in text
+    assert f"| delay, falling input, {sizing.CORNER} | 346.5 ps | 350 ps within 2% |" in text
+    assert f"| delay, falling input, {sizing.SLOW_CORNER} | 600.0 ps | |" in text
+    assert f"| slower edge over faster, {sizing.SLOW_CORNER} | 1.200 | at most 1.30 |" in text
+    unrun = "\n".join(sizing._figure_table(delay_setup, delay_figures(delay_setup, 0.05), sizing.CORNER))
+    assert "not run, outside the typical band" in unrun
+
+
+def test_garbled_slow_symmetry_fails(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text((DELAY_CELL / "sizing.toml").read_text().replace("slow_symmetry = 1.30", "slow_symmetry = 0.9"))
+    with pytest.raises(sizing.SizingError, match="slow_symmetry 0.9"):
+        sizing.load_setup(path, "obp_dly_1")
 
 
 # pulse generators
@@ -593,3 +704,44 @@ def test_seeded_loop_starts_from_the_schematic_sizes(pulse_setup, tmp_path, monk
         assert decoded[device.name] == (device.w, device.l, device.ng)
     assert sizer.loop(seeded=True).start is not None
     assert sizer.loop().start is None
+
+
+# area of the sized cell
+
+def test_area_section_draws_the_cell_beside_the_kit_cell(delay_setup):
+    delay_setup.compare = "sg13g2_dlygate4sd3_1"
+    text = sizing.area_section("obp_dly_1", delay_setup)
+    drawn = lef.drawn_size(REPO / "build" / "sizing" / "obp_dly_1" / "drawn" / "gds" / "obp_dly_1.gds", "obp_dly_1")
+    width, height, sites = drawn
+    assert sites == round(width / 0.48) and height == pytest.approx(3.78)
+    assert f"| obp_dly_1 | {width:.2f} | 3.78 | {sites} | {width * height:.2f} |" in text
+    assert "| sg13g2_dlygate4sd3_1 | 4.32 | 3.78 | 9 | 16.33 |" in text
+
+
+def test_area_section_of_an_unknown_kit_cell_fails(delay_setup):
+    delay_setup.compare = "nokit_dly_1"
+    with pytest.raises(sizing.SizingError, match="no MACRO nokit_dly_1"):
+        sizing.area_section("obp_dly_1", delay_setup)
+
+
+def test_a_start_on_a_bound_lies_inside_it_and_decodes_to_the_schematic(delay_setup, tmp_path):
+    sizer = sizing.Sizer(delay_setup, DELAY_CELL / "obp_dly_1.spice", tmp_path, workers=1)
+    variable = delay_setup.variables[0]
+    size = {d.name: d for d in sizer.circuit.devices}[variable.device]
+    delay_setup.variables = (sizing.Variable(variable.device, variable.quantity, getattr(size, variable.quantity),
+                                             10.0), *delay_setup.variables[1:])
+    start = sizer.start()
+    low, high = sizing.bounds(delay_setup)[0]
+    scaled = (start[0] - 0.5 * (low + high)) / (high - low) + 0.5
+    assert 0 < scaled < 1
+    assert sizer.decode(start)[variable.device] == (size.w, size.l, size.ng)
+
+
+def test_a_variant_is_seeded_from_its_own_schematic(delay_setup, tmp_path):
+    variant = tmp_path / "obp_dly_d750.spice"
+    text = (DELAY_CELL / "obp_dly_1.spice").read_text().replace("obp_dly_1", "obp_dly_d750")
+    variant.write_text(re.sub(r"XMP1 (.*) w=\S+ l=\S+ ng=\S+", r"XMP1 \1 w=0.5u l=0.4u ng=2", text))
+    sizer = sizing.Sizer(delay_setup, DELAY_CELL / "obp_dly_1.spice", tmp_path, workers=1, start_from=variant)
+    assert sizer.decode(sizer.start())["MP1"] == (0.5, 0.4, 2)
+    own = sizing.Sizer(delay_setup, DELAY_CELL / "obp_dly_1.spice", tmp_path, workers=1)
+    assert own.decode(own.start())["MP1"] == {d.name: (d.w, d.l, d.ng) for d in own.circuit.devices}["MP1"]
