@@ -83,3 +83,22 @@ def diffusion(w, ng=1):
         side[0] += area
         side[1] += perimeter
     return (round(totals["d"][0], 6), round(totals["s"][0], 6), round(totals["d"][1], 6), round(totals["s"][1], 6))
+
+
+def finger_diffusion(w, ng=1):
+    """(ad, as, pd, ps) of each finger of a device drawn as diffusion() counts it, with a pad between
+    two fingers shared half and half, as the extraction splits it."""
+    if problems(w, 0.13, ng):
+        raise GridError(f"w={w} ng={ng}: " + "; ".join(problems(w, 0.13, ng)))
+    finger = w / ng
+    pads = [_pad(finger, 0 < index < ng) for index in range(ng + 1)]
+    fingers = []
+    for index in range(ng):
+        sides = {"d": [0.0, 0.0], "s": [0.0, 0.0]}
+        for pad in (index, index + 1):
+            share = 1.0 if pad in (0, ng) else 0.5
+            side = sides["d" if pad % 2 == 0 else "s"]
+            side[0] += share * pads[pad][0]
+            side[1] += share * pads[pad][1]
+        fingers.append(tuple(round(value, 6) for value in (sides["d"][0], sides["s"][0], sides["d"][1], sides["s"][1])))
+    return fingers

@@ -193,10 +193,14 @@ def netlist(circuit, sizes, name, capacitors=()):
         if bulk != expected:
             raise SizingError(f"{circuit.name}/{device.name}: bulk on {bulk}, where the sizing bench expects {expected}")
         w, l, ng = sizes[device.name]
-        ad, as_, pd, ps = pcell_grid.diffusion(w, ng)
         well = "NW" if expected == "VDD" else "SUB"
-        lines.append(f"X{device.name} {drain} {gate} {source} {well} {device.model} w={w:g}u l={l:g}u ng={ng} "
-                     f"ad={ad:g}p as={as_:g}p pd={pd:g}u ps={ps:g}u{layout}")
+        # one device for each finger, as the extraction writes them, because the kit's model ran
+        # obp_dly_1 5 % faster with ng fingers in one device than with the same fingers one by one
+        fingers = pcell_grid.finger_diffusion(w, ng)
+        for index, (ad, as_, pd, ps) in enumerate(fingers):
+            name = f"X{device.name}" if ng == 1 else f"X{device.name}_{index}"
+            lines.append(f"{name} {drain} {gate} {source} {well} {device.model} w={w / ng:g}u l={l:g}u ng=1 "
+                         f"ad={ad:g}p as={as_:g}p pd={pd:g}u ps={ps:g}u{layout}")
     for capacitor, first, second, value in capacitors:
         lines.append(f"{capacitor} {first} {second} {value:g}")
     lines.append(f".ends {name}")
@@ -740,26 +744,23 @@ class Sizer:
         """Run the candidates that meet every limit at the typical corner again at the slow corner."""
         chosen = [candidate for candidate in candidates
                   if not candidate.failure and np.all(pulse_constraints(self.setup, candidate.figures) <= 0)]
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            slow = list(pool.map(lambda candidate: self.simulate(candidate.sizes, self.slow_corner), chosen))
-        for candidate, again in zip(chosen, slow):
-            if again.failure:
-                candidate.failure = (f"{again.failure[0]} at {SLOW_CORNER}", again.failure[1])
-            else:
-                candidate.figures["slow"] = again.figures
+        self.rerun(chosen, lambda figures: figures)
 
     def slow_delays(self, candidates):
         """Run the candidates inside the typical band on both edges again at the slow corner, where the
         edge that passes a low through the triode PMOS slows the most."""
         chosen = [candidate for candidate in candidates if in_band(self.setup, candidate)]
+        self.rerun(chosen, lambda figures: {key: figures[key]
+                                            for key in ("delay_rise_input", "delay_fall_input", "symmetry")})
+
+    def rerun(self, chosen, keep):
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             slow = list(pool.map(lambda candidate: self.simulate(candidate.sizes, self.slow_corner), chosen))
         for candidate, again in zip(chosen, slow):
             if again.failure:
                 candidate.failure = (f"{again.failure[0]} at {SLOW_CORNER}", again.failure[1])
             else:
-                candidate.figures["slow"] = {key: again.figures[key]
-                                             for key in ("delay_rise_input", "delay_fall_input", "symmetry")}
+                candidate.figures["slow"] = keep(again.figures)
 
     def start(self):
         """The sizes of the seed schematic as a point of the search, each inside its bounds: the cell's

@@ -98,7 +98,7 @@ def test_netlist_puts_bulks_on_their_own_ports(delay_setup, delay_circuit):
     text = sizing.netlist(delay_circuit, sizes, "obp_dly_1_sizing")
     assert text.startswith(".subckt obp_dly_1_sizing A X VDD VSS NW SUB")
     lines = [line.split() for line in text.splitlines() if line.startswith("X")]
-    assert len(lines) == len(delay_circuit.devices)
+    assert len(lines) == sum(ng for _, _, ng in sizes.values())
     for words in lines:
         assert words[4] == ("NW" if words[5].endswith("pmos") else "SUB")
         assert any(word.startswith("ad=") for word in words) and any(word.startswith("ps=") for word in words)
@@ -745,3 +745,31 @@ def test_a_variant_is_seeded_from_its_own_schematic(delay_setup, tmp_path):
     assert sizer.decode(sizer.start())["MP1"] == (0.5, 0.4, 2)
     own = sizing.Sizer(delay_setup, DELAY_CELL / "obp_dly_1.spice", tmp_path, workers=1)
     assert own.decode(own.start())["MP1"] == {d.name: (d.w, d.l, d.ng) for d in own.circuit.devices}["MP1"]
+
+
+# one device a finger
+
+@pytest.mark.parametrize("w, ng", [(0.74, 1), (0.36, 2), (0.9, 3), (1.2, 4), (2.1, 7), (1.8, 6), (4.0, 8)])
+def test_fingers_add_up_to_the_device(w, ng):
+    fingers = pcell_grid.finger_diffusion(w, ng)
+    assert len(fingers) == ng
+    totals = tuple(sum(finger[k] for finger in fingers) for k in range(4))
+    assert totals == pytest.approx(pcell_grid.diffusion(w, ng), abs=1e-6)
+
+
+def test_an_inner_pad_is_shared_half_and_half():
+    # 0.3 um fingers: end pads 0.34 by 0.3 um, inner pads 0.38 by 0.3 um
+    first, middle, last = pcell_grid.finger_diffusion(0.9, 3)
+    assert first[:2] == pytest.approx((0.102, 0.057))
+    assert middle[:2] == pytest.approx((0.057, 0.057))
+    assert last[:2] == pytest.approx((0.057, 0.102))
+
+
+def test_a_multi_finger_device_is_written_finger_by_finger(delay_setup, delay_circuit):
+    sizes = {d.name: (d.w, d.l, d.ng) for d in delay_circuit.devices}
+    sizes["MPT"] = (2.1, 0.13, 7)
+    text = sizing.netlist(delay_circuit, sizes, "obp_dly_1_sizing")
+    fingers = [line.split() for line in text.splitlines() if line.startswith("XMPT")]
+    assert [words[0] for words in fingers] == [f"XMPT_{index}" for index in range(7)]
+    assert all(words[1:5] == ["po", "VSS", "no", "NW"] and "w=0.3u" in words and "ng=1" in words for words in fingers)
+    assert len([line for line in text.splitlines() if line.startswith("XMPI ")]) == 1
