@@ -18,7 +18,7 @@ def test_delay_cell_schematic():
     assert circuit.ports == ("A", "X", "VDD", "VSS")
     sizes = {d.name: (d.model, d.w, d.l, d.ng) for d in circuit.devices}
     assert len(sizes) == 10
-    assert sizes["MPT"] == ("sg13_lv_pmos", 0.9, 0.135, 3)
+    assert sizes["MPT"] == ("sg13_lv_pmos", 2.1, 0.13, 7)
     assert sizes["MNI"] == ("sg13_lv_nmos", 0.74, 0.13, 1)
 
 

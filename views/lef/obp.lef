@@ -12,7 +12,7 @@ MACRO obp_dly_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN obp_dly_1 0 0 ;
-  SIZE 9.6 BY 3.78 ;
+  SIZE 12.48 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -31,7 +31,7 @@ MACRO obp_dly_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.04 0.56 9.2 3.26 ;
+        RECT 11.92 0.56 12.08 3.26 ;
     END
   END X
   PIN VDD
@@ -40,7 +40,7 @@ MACRO obp_dly_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 9.6 4 ;
+        RECT 0 3.56 12.48 4 ;
     END
   END VDD
   PIN VSS
@@ -49,7 +49,7 @@ MACRO obp_dly_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 9.6 0.22 ;
+        RECT 0 -0.22 12.48 0.22 ;
     END
   END VSS
   OBS
@@ -57,49 +57,54 @@ MACRO obp_dly_1
       RECT 0.19 0.22 0.35 1.3 ;
       RECT 0.19 2.14 0.35 3.56 ;
       RECT 0.7 0.56 0.86 1.5 ;
-      RECT 0.7 1.5 1.59 1.66 ;
+      RECT 0.7 1.5 1.63 1.66 ;
       RECT 0.7 1.66 0.86 3.26 ;
-      RECT 1.21 2.22 2.55 2.38 ;
+      RECT 1.21 2.22 2.63 2.38 ;
       RECT 1.21 2.38 1.37 2.84 ;
-      RECT 1.43 1.45 1.59 1.5 ;
-      RECT 1.43 1.66 1.59 1.71 ;
-      RECT 1.8 2.58 1.96 3.56 ;
-      RECT 2.39 2.38 2.55 2.56 ;
-      RECT 2.39 2.56 3.27 2.86 ;
-      RECT 2.39 2.86 2.89 3.04 ;
-      RECT 2.39 3.04 4.3 3.2 ;
-      RECT 2.39 3.2 2.94 3.3 ;
-      RECT 2.68 3.3 2.94 3.38 ;
-      RECT 2.73 0.22 2.89 2.11 ;
-      RECT 3.11 0.44 4.53 0.6 ;
-      RECT 3.11 0.6 3.27 2.56 ;
-      RECT 3.11 2.86 3.27 3.04 ;
-      RECT 3.625 2.18 5.04 2.34 ;
-      RECT 3.625 2.34 3.785 2.86 ;
-      RECT 3.74 0.8 3.9 1.26 ;
-      RECT 3.74 1.26 6.19 1.42 ;
-      RECT 4.14 2.56 4.3 3.04 ;
-      RECT 4.37 0.6 4.53 1.06 ;
-      RECT 4.655 2.34 4.815 2.86 ;
-      RECT 4.88 0.74 5.04 1.26 ;
-      RECT 4.88 1.42 5.04 2.18 ;
-      RECT 5.22 2.22 7.68 2.38 ;
-      RECT 5.22 2.38 5.38 2.84 ;
-      RECT 5.52 0.22 5.68 1 ;
-      RECT 5.795 2.58 5.955 3.56 ;
-      RECT 6.03 1.21 6.19 1.26 ;
-      RECT 6.03 1.42 6.19 1.47 ;
-      RECT 6.37 0.74 6.53 1.5 ;
-      RECT 6.37 1.5 8.83 1.66 ;
-      RECT 6.37 2.38 6.53 2.84 ;
-      RECT 6.945 0.22 7.105 1 ;
-      RECT 6.945 2.58 7.105 3.56 ;
-      RECT 7.52 0.4 8.1 0.56 ;
-      RECT 7.52 0.56 7.68 1.5 ;
-      RECT 7.52 1.66 7.68 2.22 ;
-      RECT 7.52 2.38 7.68 2.84 ;
-      RECT 8.53 0.22 8.69 1.3 ;
-      RECT 8.53 2.14 8.69 3.56 ;
+      RECT 1.47 1.45 1.63 1.5 ;
+      RECT 1.47 1.66 1.63 1.71 ;
+      RECT 1.84 2.58 2 3.56 ;
+      RECT 2.47 2.38 2.63 2.56 ;
+      RECT 2.47 2.56 3.35 2.86 ;
+      RECT 2.47 2.86 2.97 3.04 ;
+      RECT 2.47 3.04 6.41 3.2 ;
+      RECT 2.47 3.2 3.02 3.3 ;
+      RECT 2.76 3.3 3.02 3.38 ;
+      RECT 2.81 0.22 2.97 2.11 ;
+      RECT 3.19 0.44 4.49 0.6 ;
+      RECT 3.19 0.6 3.35 2.56 ;
+      RECT 3.19 2.86 3.35 3.04 ;
+      RECT 3.7 2.18 6.92 2.34 ;
+      RECT 3.7 2.34 3.86 2.86 ;
+      RECT 3.76 0.8 3.92 1.26 ;
+      RECT 3.76 1.26 10.15 1.42 ;
+      RECT 4.21 2.56 4.37 3.04 ;
+      RECT 4.33 0.6 4.49 1.06 ;
+      RECT 4.72 2.34 4.88 2.86 ;
+      RECT 4.84 0.72 5 1.26 ;
+      RECT 4.84 1.42 5 2.18 ;
+      RECT 5.23 2.56 5.39 3.04 ;
+      RECT 5.37 0.22 5.53 1.02 ;
+      RECT 5.74 2.34 5.9 2.86 ;
+      RECT 6.25 2.56 6.41 3.04 ;
+      RECT 6.76 2.34 6.92 2.86 ;
+      RECT 7.27 2.22 10.49 2.38 ;
+      RECT 7.27 2.38 7.43 2.86 ;
+      RECT 7.78 2.56 7.94 3.56 ;
+      RECT 8.29 2.38 8.45 2.86 ;
+      RECT 8.8 2.56 8.96 3.56 ;
+      RECT 9.31 2.38 9.47 2.86 ;
+      RECT 9.72 0.22 9.88 1.005 ;
+      RECT 9.82 2.56 9.98 3.56 ;
+      RECT 9.99 1.21 10.15 1.26 ;
+      RECT 9.99 1.42 10.15 1.47 ;
+      RECT 10.33 0.4 10.91 0.56 ;
+      RECT 10.33 0.56 10.49 1.5 ;
+      RECT 10.33 1.5 11.71 1.66 ;
+      RECT 10.33 1.66 10.49 2.22 ;
+      RECT 10.33 2.38 10.49 2.86 ;
+      RECT 11.41 0.22 11.57 1.3 ;
+      RECT 11.41 2.14 11.57 3.56 ;
   END
 END obp_dly_1
 

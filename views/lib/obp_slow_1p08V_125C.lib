@@ -34,10 +34,10 @@ library (obp_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
     index_2 ("0.001, 0.0234, 0.039, 0.048");
   }
-  lu_table_template (delay_5x5) {
+  lu_table_template (delay_4x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.174, 0.6408, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
   power_lut_template (passive_4) {
@@ -50,22 +50,22 @@ library (obp_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
     index_2 ("0.001, 0.0234, 0.039, 0.048");
   }
-  power_lut_template (power_5x5) {
+  power_lut_template (power_4x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.174, 0.6408, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
-  /* run: char obp_dly_1/slow_1p08V_125C netlist ba0fd80432be ngspice-45 */
+  /* run: char obp_dly_1/slow_1p08V_125C netlist ed6c192983d8 ngspice-45 */
   cell (obp_dly_1) {
-    area : 36.288;
-    cell_leakage_power : 929.3016;
+    area : 47.1744;
+    cell_leakage_power : 1274.7196;
     leakage_power () {
-      value : 946.6675;
+      value : 1228.3953;
       when : "!A";
     }
     leakage_power () {
-      value : 911.9356;
+      value : 1321.0439;
       when : "A";
     }
     pin (X) {
@@ -77,73 +77,67 @@ library (obp_slow_1p08V_125C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+        cell_rise (delay_4x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.349872, 0.457956, 0.525711, 0.823612, 1.6517", \
-            "0.410983, 0.519034, 0.586799, 0.884704, 1.71279", \
-            "0.505711, 0.613864, 0.681605, 0.979508, 1.8076", \
-            "0.583982, 0.692064, 0.759821, 1.05773, 1.88583", \
-            "0.696066, 0.804214, 0.871963, 1.16988, 1.99798" \
+            "0.535979, 0.661636, 0.730662, 1.02952, 1.8578", \
+            "0.597003, 0.722659, 0.791691, 1.09053, 1.91881", \
+            "0.692779, 0.818432, 0.887477, 1.18633, 2.01461", \
+            "0.885686, 1.0114, 1.08043, 1.37928, 2.20756" \
           );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+        rise_transition (delay_4x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0362255, 0.161604, 0.25662, 0.681953, 1.86781", \
-            "0.0362115, 0.161546, 0.256658, 0.681954, 1.86781", \
-            "0.0365213, 0.161642, 0.256671, 0.681968, 1.86782", \
-            "0.0362588, 0.161535, 0.256659, 0.681973, 1.86782", \
-            "0.0364207, 0.161604, 0.256654, 0.681953, 1.86781" \
+            "0.0512642, 0.172311, 0.263865, 0.68552, 1.87063", \
+            "0.0511375, 0.172326, 0.263874, 0.685512, 1.87063", \
+            "0.05149, 0.172267, 0.263907, 0.685523, 1.87063", \
+            "0.0516795, 0.172333, 0.26389, 0.685516, 1.87063" \
           );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+        cell_fall (delay_4x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "1.04097, 1.15714, 1.21443, 1.46665, 2.16998", \
-            "1.09945, 1.21561, 1.27289, 1.52511, 2.22845", \
-            "1.17981, 1.29599, 1.35327, 1.60548, 2.30881", \
-            "1.23753, 1.35366, 1.41094, 1.66314, 2.36647", \
-            "1.30784, 1.42402, 1.4813, 1.73349, 2.43682" \
+            "0.635877, 0.747915, 0.804815, 1.05709, 1.76038", \
+            "0.697055, 0.809065, 0.865971, 1.11825, 1.82154", \
+            "0.784079, 0.896115, 0.95301, 1.20529, 1.90858", \
+            "0.928287, 1.04032, 1.09719, 1.34946, 2.05276" \
           );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+        fall_transition (delay_4x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0843317, 0.143494, 0.21212, 0.545759, 1.49031", \
-            "0.0843836, 0.143511, 0.212113, 0.545749, 1.49031", \
-            "0.0843177, 0.143486, 0.21212, 0.545835, 1.49031", \
-            "0.0844013, 0.143511, 0.21212, 0.545832, 1.49031", \
-            "0.0843869, 0.143443, 0.212114, 0.545766, 1.49031" \
+            "0.0737621, 0.135548, 0.206577, 0.543112, 1.488", \
+            "0.0737869, 0.135564, 0.206533, 0.543124, 1.488", \
+            "0.073765, 0.135542, 0.206582, 0.543108, 1.488", \
+            "0.073784, 0.135575, 0.206586, 0.543115, 1.488" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (power_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+        rise_power (power_4x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0107822, 0.0110237, 0.0110766, 0.0111358, 0.011151", \
-            "0.0105669, 0.0108085, 0.0108613, 0.0109205, 0.0109358", \
-            "0.0110271, 0.0112667, 0.0113193, 0.0113788, 0.0113945", \
-            "0.0119228, 0.0121621, 0.0122146, 0.0122744, 0.0122908", \
-            "0.0139602, 0.0141961, 0.0142482, 0.0143093, 0.0143272" \
+            "0.0131957, 0.0133396, 0.0133939, 0.0134804, 0.0135212", \
+            "0.0129782, 0.0131221, 0.0131765, 0.0132629, 0.0133037", \
+            "0.0134431, 0.0135866, 0.013641, 0.0137274, 0.0137684", \
+            "0.0164095, 0.0165515, 0.0166056, 0.0166923, 0.0167338" \
           );
         }
-        fall_power (power_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+        fall_power (power_4x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0154755, 0.0152015, 0.0152057, 0.0152776, 0.0153479", \
-            "0.0153014, 0.0150274, 0.0150314, 0.0151032, 0.0151737", \
-            "0.0157445, 0.0154702, 0.0154741, 0.0155458, 0.0156158", \
-            "0.0166108, 0.0163363, 0.0163401, 0.0164112, 0.016481", \
-            "0.0186134, 0.0183377, 0.0183412, 0.0184111, 0.0184809" \
+            "0.0179902, 0.0179251, 0.0179702, 0.0180609, 0.018109", \
+            "0.0178166, 0.0177517, 0.0177966, 0.0178873, 0.0179356", \
+            "0.0182389, 0.0181736, 0.0182182, 0.0183085, 0.018357", \
+            "0.0210418, 0.0209756, 0.0210194, 0.0211091, 0.021158" \
           );
         }
       }
@@ -151,9 +145,9 @@ library (obp_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00310234;
-      rise_capacitance : 0.00310236;
-      fall_capacitance : 0.00310232;
+      capacitance : 0.00310225;
+      rise_capacitance : 0.00310228;
+      fall_capacitance : 0.00310223;
     }
   }
   /* run: char obp_pgen_1/slow_1p08V_125C netlist 3d36234cee3b ngspice-45 */

@@ -34,10 +34,10 @@ library (obp_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
     index_2 ("0.001, 0.0234, 0.039, 0.048");
   }
-  lu_table_template (delay_6x5) {
+  lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
   power_lut_template (passive_4) {
@@ -50,22 +50,22 @@ library (obp_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
     index_2 ("0.001, 0.0234, 0.039, 0.048");
   }
-  power_lut_template (power_6x5) {
+  power_lut_template (power_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
-  /* run: char obp_dly_1/typ_1p20V_25C netlist ba0fd80432be ngspice-45 */
+  /* run: char obp_dly_1/typ_1p20V_25C netlist ed6c192983d8 ngspice-45 */
   cell (obp_dly_1) {
-    area : 36.288;
-    cell_leakage_power : 173.7374;
+    area : 47.1744;
+    cell_leakage_power : 216.1227;
     leakage_power () {
-      value : 177.6947;
+      value : 168.4263;
       when : "!A";
     }
     leakage_power () {
-      value : 169.7801;
+      value : 263.8191;
       when : "A";
     }
     pin (X) {
@@ -77,79 +77,73 @@ library (obp_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_6x5) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.205243, 0.273825, 0.317042, 0.507135, 1.0356", \
-            "0.234389, 0.302973, 0.346177, 0.536286, 1.06475", \
-            "0.253263, 0.321764, 0.365002, 0.555093, 1.08355", \
-            "0.318113, 0.386774, 0.429967, 0.620075, 1.14854", \
-            "0.373414, 0.441904, 0.485154, 0.675258, 1.20373", \
-            "0.453217, 0.522011, 0.565199, 0.755352, 1.28381" \
+            "0.316565, 0.395406, 0.439302, 0.629951, 1.15854", \
+            "0.364714, 0.443539, 0.487449, 0.678091, 1.20668", \
+            "0.430789, 0.509507, 0.553442, 0.744086, 1.27267", \
+            "0.487008, 0.565882, 0.609796, 0.800438, 1.32902", \
+            "0.570335, 0.649375, 0.693292, 0.883968, 1.41253" \
           );
         }
-        rise_transition (delay_6x5) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0235362, 0.103968, 0.165504, 0.440643, 1.20795", \
-            "0.0229564, 0.104, 0.165584, 0.440652, 1.20793", \
-            "0.02345, 0.103897, 0.165501, 0.440654, 1.20795", \
-            "0.0233739, 0.104, 0.165574, 0.440659, 1.20793", \
-            "0.0232968, 0.103979, 0.165572, 0.440662, 1.20795", \
-            "0.0235329, 0.104068, 0.165609, 0.440716, 1.20794" \
+            "0.0314756, 0.110108, 0.169581, 0.442608, 1.20948", \
+            "0.0315658, 0.110091, 0.169558, 0.442589, 1.20947", \
+            "0.0321186, 0.109938, 0.169478, 0.442612, 1.20948", \
+            "0.0316858, 0.110118, 0.169572, 0.442585, 1.20947", \
+            "0.031794, 0.110222, 0.169638, 0.442636, 1.20947" \
           );
         }
-        cell_fall (delay_6x5) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.488383, 0.55572, 0.590288, 0.741529, 1.16211", \
-            "0.516132, 0.583333, 0.617926, 0.769137, 1.18973", \
-            "0.532695, 0.600034, 0.634654, 0.785859, 1.20643", \
-            "0.583591, 0.651021, 0.685606, 0.836806, 1.25738", \
-            "0.619606, 0.686989, 0.721555, 0.872757, 1.29334", \
-            "0.661146, 0.728605, 0.763176, 0.914365, 1.33494" \
+            "0.318985, 0.382696, 0.417003, 0.568106, 0.988625", \
+            "0.366324, 0.430115, 0.464448, 0.615551, 1.03607", \
+            "0.422691, 0.486417, 0.520693, 0.671817, 1.09233", \
+            "0.463906, 0.527605, 0.56188, 0.712992, 1.13352", \
+            "0.513271, 0.577085, 0.611391, 0.762484, 1.18301" \
           );
         }
-        fall_transition (delay_6x5) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0422194, 0.085179, 0.127311, 0.328829, 0.898272", \
-            "0.0420948, 0.0851963, 0.127299, 0.328863, 0.898277", \
-            "0.0418416, 0.0852086, 0.127406, 0.328873, 0.898276", \
-            "0.0418434, 0.0851212, 0.127423, 0.328881, 0.898269", \
-            "0.04222, 0.0851975, 0.127336, 0.328832, 0.898276", \
-            "0.0421554, 0.0852056, 0.12742, 0.328855, 0.898262" \
+            "0.0362286, 0.0808056, 0.124292, 0.32737, 0.896958", \
+            "0.0361682, 0.0806665, 0.124281, 0.327368, 0.89696", \
+            "0.0358681, 0.0807443, 0.124241, 0.327344, 0.896957", \
+            "0.0358678, 0.0807684, 0.124308, 0.327337, 0.896959", \
+            "0.0363517, 0.0808174, 0.12432, 0.327363, 0.896958" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (power_6x5) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0131877, 0.0134829, 0.0135502, 0.013627, 0.0136511", \
-            "0.0130201, 0.0133166, 0.0133838, 0.0134605, 0.0134848", \
-            "0.0131342, 0.0134299, 0.0134971, 0.0135738, 0.0135981", \
-            "0.0145892, 0.0148828, 0.0149501, 0.0150272, 0.0150523", \
-            "0.0170077, 0.0172987, 0.0173654, 0.0174442, 0.0174708", \
-            "0.0222575, 0.0225376, 0.022604, 0.0226866, 0.0227166" \
+            "0.0162807, 0.0164342, 0.0165029, 0.0166137, 0.0166689", \
+            "0.0162267, 0.0163799, 0.0164487, 0.0165594, 0.0166146", \
+            "0.0176907, 0.0178436, 0.0179118, 0.0180224, 0.0180778", \
+            "0.0201268, 0.0202781, 0.0203466, 0.0204577, 0.0205133", \
+            "0.025403, 0.0255493, 0.0256172, 0.0257284, 0.0257856" \
           );
         }
-        fall_power (power_6x5) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.6408, 1.263, 2.5074");
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0189765, 0.0187459, 0.0187801, 0.0188934, 0.0189693", \
-            "0.0188849, 0.0186532, 0.0186884, 0.0188003, 0.0188765", \
-            "0.0190241, 0.0187922, 0.0188273, 0.0189392, 0.0190154", \
-            "0.0205309, 0.0202978, 0.0203323, 0.0204433, 0.0205196", \
-            "0.0229779, 0.0227448, 0.022779, 0.022889, 0.0229658", \
-            "0.0282672, 0.0280314, 0.0280646, 0.0281731, 0.0282502" \
+            "0.0221144, 0.022136, 0.0222023, 0.0223103, 0.0223604", \
+            "0.0221507, 0.0221712, 0.0222381, 0.0223451, 0.0223955", \
+            "0.0236105, 0.0236303, 0.0236967, 0.0238035, 0.0238543", \
+            "0.026013, 0.0260319, 0.0260978, 0.0262045, 0.0262557", \
+            "0.0312313, 0.0312484, 0.0313132, 0.0314198, 0.0314717" \
           );
         }
       }
@@ -157,9 +151,9 @@ library (obp_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00322061;
-      rise_capacitance : 0.00322059;
-      fall_capacitance : 0.00322062;
+      capacitance : 0.00322047;
+      rise_capacitance : 0.00322024;
+      fall_capacitance : 0.0032207;
     }
   }
   /* run: char obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b ngspice-45 */

@@ -12,7 +12,7 @@ module obp_dly_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.273825, 0.55572);
+    (A => X) = (0.395406, 0.382696);
   endspecify
 endmodule
 `endcelldefine

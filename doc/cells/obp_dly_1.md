@@ -10,7 +10,7 @@ obp_dly_1 is a non-inverting delay cell. A break-before-make (BBM) stage between
 | A | input |  | 3.22 rise, 3.22 fall | 3.10 rise, 3.10 fall |
 | X | output | A |  |  |
 
-Capacitances are from run `char obp_dly_1/typ_1p20V_25C netlist ba0fd80432be ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ba0fd80432be ngspice-45` (slow_1p08V_125C).
+Capacitances are from run `char obp_dly_1/typ_1p20V_25C netlist ed6c192983d8 ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ed6c192983d8 ngspice-45` (slow_1p08V_125C).
 
 ## Timing, energy and area
 
@@ -20,31 +20,32 @@ A point that is not a grid point of a table is interpolated bilinearly between t
 
 | Figure | Load (fF) | obp_dly_1 typ_1p20V_25C | sg13g2_dlygate4sd3_1 typ_1p20V_25C | Ratio | obp_dly_1 slow_1p08V_125C | sg13g2_dlygate4sd3_1 slow_1p08V_125C | Ratio |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| Area (um2) |  | 36.29 | 16.33 | 2.22 | 36.29 | 16.33 | 2.22 |
-| Leakage (pW) |  | 173.7 | 399.9 | 0.43 | 929.3 | 1811.3 | 0.51 |
-| Rise delay (ps) | 1.00 | 253.3 | 415.7 | 0.61 | 411.0 | 622.4 | 0.66 |
-| Rise delay (ps) | 10.00 | 280.8 | 447.0 | 0.63 | 454.4 | 672.7 | 0.68 |
-| Rise delay (ps) | 39.00 | 365.0 | 538.5 | 0.68 | 586.8 | 818.0 | 0.72 |
-| Fall delay (ps) | 1.00 | 532.7 | 438.2 | 1.22 | 1099.4 | 657.3 | 1.67 |
-| Fall delay (ps) | 10.00 | 559.8 | 469.6 | 1.19 | 1146.1 | 707.5 | 1.62 |
-| Fall delay (ps) | 39.00 | 634.7 | 555.9 | 1.14 | 1272.9 | 846.4 | 1.50 |
-| Rise slew (ps) | 1.00 | 23.4 | 27.5 | 0.85 | 36.2 | 45.9 | 0.79 |
-| Rise slew (ps) | 10.00 | 55.8 | 61.7 | 0.90 | 86.6 | 98.9 | 0.88 |
-| Rise slew (ps) | 39.00 | 165.5 | 173.3 | 0.96 | 256.7 | 270.7 | 0.95 |
-| Fall slew (ps) | 1.00 | 41.8 | 31.3 | 1.34 | 84.4 | 50.1 | 1.68 |
-| Fall slew (ps) | 10.00 | 59.3 | 58.9 | 1.01 | 108.1 | 94.8 | 1.14 |
-| Fall slew (ps) | 39.00 | 127.4 | 144.1 | 0.88 | 212.1 | 234.0 | 0.91 |
-| Rise energy (fJ) | 1.00 | 13.13 | 20.65 | 0.64 | 10.57 | 16.13 | 0.66 |
-| Rise energy (fJ) | 10.00 | 13.25 | 20.78 | 0.64 | 10.66 | 16.21 | 0.66 |
-| Rise energy (fJ) | 39.00 | 13.50 | 21.14 | 0.64 | 10.86 | 16.40 | 0.66 |
-| Fall energy (fJ) | 1.00 | 19.02 | 20.28 | 0.94 | 15.30 | 15.86 | 0.96 |
-| Fall energy (fJ) | 10.00 | 18.93 | 20.44 | 0.93 | 15.19 | 15.98 | 0.95 |
-| Fall energy (fJ) | 39.00 | 18.83 | 20.81 | 0.90 | 15.03 | 16.20 | 0.93 |
+| Area (um2) |  | 47.17 | 16.33 | 2.89 | 47.17 | 16.33 | 2.89 |
+| Sites |  | 26 | 9 | 2.89 | 26 | 9 | 2.89 |
+| Leakage (pW) |  | 216.1 | 399.9 | 0.54 | 1274.7 | 1811.3 | 0.70 |
+| Rise delay (ps) | 1.00 | 364.7 | 415.7 | 0.88 | 597.0 | 622.4 | 0.96 |
+| Rise delay (ps) | 10.00 | 396.4 | 447.0 | 0.89 | 647.5 | 672.7 | 0.96 |
+| Rise delay (ps) | 39.00 | 487.4 | 538.5 | 0.91 | 791.7 | 818.0 | 0.97 |
+| Fall delay (ps) | 1.00 | 366.3 | 438.2 | 0.84 | 697.1 | 657.3 | 1.06 |
+| Fall delay (ps) | 10.00 | 392.0 | 469.6 | 0.83 | 742.1 | 707.5 | 1.05 |
+| Fall delay (ps) | 39.00 | 464.4 | 555.9 | 0.84 | 866.0 | 846.4 | 1.02 |
+| Rise slew (ps) | 1.00 | 31.6 | 27.5 | 1.15 | 51.1 | 45.9 | 1.11 |
+| Rise slew (ps) | 10.00 | 63.1 | 61.7 | 1.02 | 99.8 | 98.9 | 1.01 |
+| Rise slew (ps) | 39.00 | 169.6 | 173.3 | 0.98 | 263.9 | 270.7 | 0.97 |
+| Fall slew (ps) | 1.00 | 36.2 | 31.3 | 1.16 | 73.8 | 50.1 | 1.47 |
+| Fall slew (ps) | 10.00 | 54.0 | 58.9 | 0.92 | 98.6 | 94.8 | 1.04 |
+| Fall slew (ps) | 39.00 | 124.3 | 144.1 | 0.86 | 206.5 | 234.0 | 0.88 |
+| Rise energy (fJ) | 1.00 | 16.23 | 20.65 | 0.79 | 12.98 | 16.13 | 0.80 |
+| Rise energy (fJ) | 10.00 | 16.29 | 20.78 | 0.78 | 13.04 | 16.21 | 0.80 |
+| Rise energy (fJ) | 39.00 | 16.45 | 21.14 | 0.78 | 13.18 | 16.40 | 0.80 |
+| Fall energy (fJ) | 1.00 | 22.15 | 20.28 | 1.09 | 17.82 | 15.86 | 1.12 |
+| Fall energy (fJ) | 10.00 | 22.16 | 20.44 | 1.08 | 17.79 | 15.98 | 1.11 |
+| Fall energy (fJ) | 39.00 | 22.24 | 20.81 | 1.07 | 17.80 | 16.20 | 1.10 |
 
-Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist ba0fd80432be ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ba0fd80432be ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
+Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist ed6c192983d8 ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ed6c192983d8 ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
 
 ## Delay against load
 
 ![Delay of obp_dly_1 and sg13g2_dlygate4sd3_1 against load at an input slew of 174.0 ps](obp_dly_1_delay.svg)
 
-The curves join the load grid points of each table at an input slew of 174.0 ps. Solid lines are at the typical corner, dashed lines at the slow corner. Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist ba0fd80432be ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ba0fd80432be ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
+The curves join the load grid points of each table at an input slew of 174.0 ps. Solid lines are at the typical corner, dashed lines at the slow corner. Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist ed6c192983d8 ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ed6c192983d8 ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
