@@ -134,15 +134,18 @@ study-signoff: $(STUDY_GDS) build/lef/study.lef $(EXTRACTED) $(STUDY_KIT_EXTRACT
 # sizing runs write cells/CELL/CELL.spice and runs/sizing/CELL.md; they are not part of make all
 SETUP_obp_dly_1 := cells/obp_dly_1/refine.toml
 
+# each pass starts from the sizes of the pass before and takes the wiring of the layout drawn from them
 size-%: cells/%/sizing.toml build/extracted/%.spice | $(VENV)
-	$(PYTHON) -m obpulse.sizing $* --setup $(or $(SETUP_$*),cells/$*/sizing.toml)
+	$(PYTHON) -m obpulse.sizing $* --setup $(or $(SETUP_$*),cells/$*/sizing.toml) --seeded
 
 SWEEP := 200 750 1500
 
 size-study: $(EXTRACTED) $(STUDY_EXTRACTED) | $(VENV)
 	for delay in $(SWEEP); do \
-	  $(PYTHON) -m obpulse.sizing obp_dly_1 --target-ps $$delay --name obp_dly_d$$delay --keep-refused || exit 1; \
-	  $(PYTHON) -m obpulse.sizing obp_ref_chain --target-ps $$delay --name obp_ref_chain_d$$delay --keep-refused || exit 1; \
+	  $(PYTHON) -m obpulse.sizing obp_dly_1 --target-ps $$delay --name obp_dly_d$$delay --keep-refused --seeded \
+	    --extracted build/extracted/obp_dly_d$$delay.spice || exit 1; \
+	  $(PYTHON) -m obpulse.sizing obp_ref_chain --target-ps $$delay --name obp_ref_chain_d$$delay --keep-refused --seeded \
+	    --extracted build/extracted/obp_ref_chain_d$$delay.spice || exit 1; \
 	done
 
 pending:

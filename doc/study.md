@@ -11,49 +11,51 @@ Every cell is simulated on the netlist that `signoff extract` writes. Its input 
 
 Each charge ratio is the charge of the cell over that of the BBM cell of the same target delay. It compares the two at equal delay only as far as their mean delays agree.
 
+The area is that of the cell boundary in the drawn layout (build/gds), and the sites are counted along the row. For sg13g2_dlygate4sd3_1 both come from the SIZE of its macro in the kit's LEF.
+
 ### typ_1p20V_25C
 
-| target delay | cell | rise (ps) | fall (ps) | mean (ps) | charge (fC) | charge ratio |
-|---|---|---:|---:|---:|---:|---:|
-| 200 ps | obp_dly_d200 | 216.8 | 437.7 | 327.3 | 41.25 | |
-| 200 ps | obp_ref_chain_d200 | 172.2 | 218.8 | 195.5 | 26.17 | 0.635 |
-| 350 ps | obp_dly_1 | 240.8 | 525.0 | 382.9 | 38.85 | |
-| 350 ps | obp_ref_chain | 380.7 | 308.9 | 344.8 | 31.64 | 0.814 |
-| 350 ps | sg13g2_dlygate4sd3_1 | 385.2 | 399.6 | 392.4 | 48.23 | 1.241 |
-| 750 ps | obp_dly_d750 | 577.4 | 1064.0 | 820.7 | 38.23 | |
-| 750 ps | obp_ref_chain_d750 | 936.9 | 550.5 | 743.7 | 38.20 | 0.999 |
-| 1500 ps | obp_dly_d1500 | 947.2 | 1842.2 | 1394.7 | 44.94 | |
-| 1500 ps | obp_ref_chain_d1500 | 1414.0 | 1433.5 | 1423.8 | 48.85 | 1.087 |
+| target delay | cell | rise (ps) | fall (ps) | mean (ps) | charge (fC) | charge ratio | area (um2) | sites |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| 200 ps | obp_dly_d200 | 306.3 | 349.8 | 328.0 | 44.22 | | 47.17 | 26 |
+| 200 ps | obp_ref_chain_d200 | 202.0 | 202.0 | 202.0 | 26.82 | 0.607 | 18.14 | 10 |
+| 350 ps | obp_dly_1 | 359.8 | 353.6 | 356.7 | 44.09 | | 47.17 | 26 |
+| 350 ps | obp_ref_chain | 359.2 | 345.8 | 352.5 | 32.26 | 0.732 | 19.96 | 11 |
+| 350 ps | sg13g2_dlygate4sd3_1 | 385.2 | 399.6 | 392.4 | 48.23 | 1.094 | 16.33 | 9 |
+| 750 ps | obp_dly_d750 | 725.2 | 709.6 | 717.4 | 41.73 | | 41.73 | 23 |
+| 750 ps | obp_ref_chain_d750 | 783.7 | 774.0 | 778.9 | 39.63 | 0.950 | 23.59 | 13 |
+| 1500 ps | obp_dly_d1500 | 1323.9 | 1356.7 | 1340.3 | 61.52 | | 47.17 | 26 |
+| 1500 ps | obp_ref_chain_d1500 | 1443.5 | 1501.2 | 1472.4 | 49.11 | 0.798 | 29.03 | 16 |
 
 ### slow_1p08V_125C
 
-| target delay | cell | rise (ps) | fall (ps) | mean (ps) | charge (fC) | charge ratio |
-|---|---|---:|---:|---:|---:|---:|
-| 200 ps | obp_dly_d200 | 359.6 | 853.1 | 606.4 | 37.07 | |
-| 200 ps | obp_ref_chain_d200 | 291.9 | 369.8 | 330.8 | 23.56 | 0.636 |
-| 350 ps | obp_dly_1 | 410.9 | 1110.5 | 760.7 | 35.04 | |
-| 350 ps | obp_ref_chain | 638.9 | 500.6 | 569.8 | 28.16 | 0.804 |
-| 350 ps | sg13g2_dlygate4sd3_1 | 616.0 | 647.6 | 631.8 | 42.46 | 1.212 |
-| 750 ps | obp_dly_d750 | 1000.3 | 1991.0 | 1495.6 | 34.17 | |
-| 750 ps | obp_ref_chain_d750 | 1551.6 | 894.6 | 1223.1 | 33.57 | 0.983 |
-| 1500 ps | obp_dly_d1500 | 1583.3 | 3294.7 | 2439.0 | 39.62 | |
-| 1500 ps | obp_ref_chain_d1500 | 2387.0 | 2400.7 | 2393.8 | 42.24 | 1.066 |
+| target delay | cell | rise (ps) | fall (ps) | mean (ps) | charge (fC) | charge ratio | area (um2) | sites |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| 200 ps | obp_dly_d200 | 516.0 | 676.1 | 596.1 | 39.72 | | 47.17 | 26 |
+| 200 ps | obp_ref_chain_d200 | 343.5 | 325.1 | 334.3 | 24.11 | 0.607 | 18.14 | 10 |
+| 350 ps | obp_dly_1 | 609.9 | 704.3 | 657.1 | 39.67 | | 47.17 | 26 |
+| 350 ps | obp_ref_chain | 586.5 | 562.8 | 574.7 | 28.69 | 0.723 | 19.96 | 11 |
+| 350 ps | sg13g2_dlygate4sd3_1 | 616.0 | 647.6 | 631.8 | 42.46 | 1.070 | 16.33 | 9 |
+| 750 ps | obp_dly_d750 | 1245.0 | 1241.6 | 1243.3 | 37.11 | | 41.73 | 23 |
+| 750 ps | obp_ref_chain_d750 | 1304.0 | 1291.3 | 1297.6 | 34.79 | 0.937 | 23.59 | 13 |
+| 1500 ps | obp_dly_d1500 | 2224.4 | 2355.5 | 2289.9 | 53.66 | | 47.17 | 26 |
+| 1500 ps | obp_ref_chain_d1500 | 2380.9 | 2518.8 | 2449.8 | 42.51 | 0.792 | 29.03 | 16 |
 
 ## Sizing
 
-Every cell but the kit's was sized by obpulse/sizing.py for its target delay, with the safeguards of over- and undershoot, steady state and substrate disturbance. Where the loop found no candidate within every limit, the study point keeps the least bad one, and the limits it breaks are listed.
+Every cell but the kit's was sized by obpulse/sizing.py for its target delay on both edges, the delay after a rising and after a falling input edge each within 2 % of the target on the sizing bench, with at most 1.30 between the edges at the slow corner and the safeguards of over- and undershoot, steady state and substrate disturbance. Where the loop found no candidate within every limit, the study point keeps the least bad one, and the limits it breaks are listed, with the edge that misses the target and by how much.
 
 | cell | sizing |
 |---|---|
-| obp_dly_d200 | breaks delay 303.5 ps is 51.7% from the target (limit 2%) |
+| obp_dly_d200 | breaks y goes 0.106 V outside a rail (limit 0.1 V); the rising input edge's delay 303.0 ps is 51.51% over the target of 200 ps (limit 2%); the falling input edge's delay 349.3 ps is 74.66% over the target of 200 ps (limit 2%) |
 | obp_ref_chain_d200 | within every limit |
 | obp_dly_1 | within every limit |
 | obp_ref_chain | within every limit |
 | sg13g2_dlygate4sd3_1 | as shipped |
 | obp_dly_d750 | within every limit |
-| obp_ref_chain_d750 | breaks m goes 0.139 V outside a rail (limit 0.1 V) |
-| obp_dly_d1500 | breaks y goes 0.136 V outside a rail (limit 0.1 V); delay 1420.7 ps is 5.3% from the target (limit 2%) |
-| obp_ref_chain_d1500 | breaks m goes 0.213 V outside a rail (limit 0.1 V); y is 13.8% of VDD from its rail at t_max (limit 5%); delay 1406.8 ps is 6.2% from the target (limit 2%) |
+| obp_ref_chain_d750 | breaks y goes 0.141 V outside a rail (limit 0.1 V); the rising input edge's delay 774.8 ps is 3.30% over the target of 750 ps (limit 2%); the falling input edge's delay 768.7 ps is 2.49% over the target of 750 ps (limit 2%) |
+| obp_dly_d1500 | breaks y goes 0.155 V outside a rail (limit 0.1 V); the rising input edge's delay 1451.5 ps is 3.23% under the target of 1500 ps (limit 2%) |
+| obp_ref_chain_d1500 | breaks y goes 0.248 V outside a rail (limit 0.1 V); y is 15.0% of VDD from its rail at t_max (limit 5%); the rising input edge's delay 1441.5 ps is 3.90% under the target of 1500 ps (limit 2%) |
 
 ## Runs
 
@@ -61,12 +63,12 @@ The driver netlist is sg13g2_inv_1 with SHA-256 2779aabca438. Each figure comes 
 
 | cell | run at typ_1p20V_25C | run at slow_1p08V_125C |
 |---|---|---|
-| obp_dly_d200 | `study obp_dly_d200/typ_1p20V_25C netlist 9ea080253a4f ngspice-45` | `study obp_dly_d200/slow_1p08V_125C netlist 9ea080253a4f ngspice-45` |
-| obp_ref_chain_d200 | `study obp_ref_chain_d200/typ_1p20V_25C netlist c0c199d0b63c ngspice-45` | `study obp_ref_chain_d200/slow_1p08V_125C netlist c0c199d0b63c ngspice-45` |
-| obp_dly_1 | `study obp_dly_1/typ_1p20V_25C netlist ba0fd80432be ngspice-45` | `study obp_dly_1/slow_1p08V_125C netlist ba0fd80432be ngspice-45` |
-| obp_ref_chain | `study obp_ref_chain/typ_1p20V_25C netlist d7c1cc6876ea ngspice-45` | `study obp_ref_chain/slow_1p08V_125C netlist d7c1cc6876ea ngspice-45` |
+| obp_dly_d200 | `study obp_dly_d200/typ_1p20V_25C netlist 051a5fdf740e ngspice-45` | `study obp_dly_d200/slow_1p08V_125C netlist 051a5fdf740e ngspice-45` |
+| obp_ref_chain_d200 | `study obp_ref_chain_d200/typ_1p20V_25C netlist 34c8cb825dda ngspice-45` | `study obp_ref_chain_d200/slow_1p08V_125C netlist 34c8cb825dda ngspice-45` |
+| obp_dly_1 | `study obp_dly_1/typ_1p20V_25C netlist ed6c192983d8 ngspice-45` | `study obp_dly_1/slow_1p08V_125C netlist ed6c192983d8 ngspice-45` |
+| obp_ref_chain | `study obp_ref_chain/typ_1p20V_25C netlist cc01c9b63a52 ngspice-45` | `study obp_ref_chain/slow_1p08V_125C netlist cc01c9b63a52 ngspice-45` |
 | sg13g2_dlygate4sd3_1 | `study sg13g2_dlygate4sd3_1/typ_1p20V_25C netlist feb9835301a9 ngspice-45` | `study sg13g2_dlygate4sd3_1/slow_1p08V_125C netlist feb9835301a9 ngspice-45` |
-| obp_dly_d750 | `study obp_dly_d750/typ_1p20V_25C netlist b2aa6ef1bc54 ngspice-45` | `study obp_dly_d750/slow_1p08V_125C netlist b2aa6ef1bc54 ngspice-45` |
-| obp_ref_chain_d750 | `study obp_ref_chain_d750/typ_1p20V_25C netlist 76d78153d361 ngspice-45` | `study obp_ref_chain_d750/slow_1p08V_125C netlist 76d78153d361 ngspice-45` |
-| obp_dly_d1500 | `study obp_dly_d1500/typ_1p20V_25C netlist e804004e7d42 ngspice-45` | `study obp_dly_d1500/slow_1p08V_125C netlist e804004e7d42 ngspice-45` |
-| obp_ref_chain_d1500 | `study obp_ref_chain_d1500/typ_1p20V_25C netlist 44587aa902b9 ngspice-45` | `study obp_ref_chain_d1500/slow_1p08V_125C netlist 44587aa902b9 ngspice-45` |
+| obp_dly_d750 | `study obp_dly_d750/typ_1p20V_25C netlist 141d60cc4627 ngspice-45` | `study obp_dly_d750/slow_1p08V_125C netlist 141d60cc4627 ngspice-45` |
+| obp_ref_chain_d750 | `study obp_ref_chain_d750/typ_1p20V_25C netlist 3accd21a3be4 ngspice-45` | `study obp_ref_chain_d750/slow_1p08V_125C netlist 3accd21a3be4 ngspice-45` |
+| obp_dly_d1500 | `study obp_dly_d1500/typ_1p20V_25C netlist d48a7375f4d9 ngspice-45` | `study obp_dly_d1500/slow_1p08V_125C netlist d48a7375f4d9 ngspice-45` |
+| obp_ref_chain_d1500 | `study obp_ref_chain_d1500/typ_1p20V_25C netlist 00321ef649d9 ngspice-45` | `study obp_ref_chain_d1500/slow_1p08V_125C netlist 00321ef649d9 ngspice-45` |

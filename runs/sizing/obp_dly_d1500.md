@@ -1,18 +1,19 @@
 # Sizing run of obp_dly_1
 
-obp_dly_1 was sized by `python -m obpulse.sizing obp_dly_1 --target-ps 1500 --name obp_dly_d1500 --keep-refused --extracted build/sizing/wiring/obp_dly_d1500.spice --workers 4` for a mean delay of 1500 ps (the mean of the rising and falling input edges, within 2%) at typ_1p20V_25C, with an input slew of 18.6 ps and 10 fF on X. The objective is the charge drawn from VDD per input pulse. Each candidate was simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source areas and perimeters, and the bulks driven as their own nodes.
+obp_dly_1 was sized by `python -m obpulse.sizing obp_dly_1 --target-ps 1500 --name obp_dly_d1500 --keep-refused --seeded --extracted build/sizing/wiring/obp_dly_d1500_pass2.spice --workers 6` for a delay of 1500 ps on both edges (the delay after a rising and after a falling input edge, each within 2%) at typ_1p20V_25C, with an input slew of 18.6 ps and 10 fF on X. Candidates inside that band are run again at slow_1p08V_125C, where the slower edge may be at most 1.30 times the faster. The objective is the charge drawn from VDD per input pulse. Each candidate was simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source areas and perimeters, and the bulks driven as their own nodes.
 
 | setting | value |
 |---|---|
 | seed | 1 |
 | population | 6 per variable (72 candidates) |
 | generations | 40 |
+| first generation | latin hypercube, with the sizes of cells/obp_dly_d1500/obp_dly_d1500.spice before the run as one member |
 | evaluations | 2952 (distinct decoded candidates) |
-| failed simulations | measure 751 |
-| refusals by limit | delay 2100, disturbance 340, overshoot 2180, settle 1379 |
+| failed simulations | measure 694 |
+| refusals by limit | disturbance 466, falling edge 2153, overshoot 2239, rising edge 2187, settle 1709 |
 | t_max | 2 ns |
-| wiring | 22 capacitors of obp_dly_d1500.spice (SHA-256 d9a32961e12d), devices with the kit's post-layout option |
-| wall time | 12.2 min on 4 workers |
+| wiring | 23 capacitors of obp_dly_d1500_pass2.spice (SHA-256 9f4046b3800e), devices with the kit's post-layout option |
+| wall time | 7.0 min on 6 workers |
 | ngspice | ngspice-45 |
 
 ## Bounds and result
@@ -21,12 +22,12 @@ obp_dly_1 was sized by `python -m obpulse.sizing obp_dly_1 --target-ps 1500 --na
 |---|---|---|---|---|---|
 | MPI | fixed | fixed | 1.12 | 0.13 | 1 |
 | MNI | fixed | fixed | 0.74 | 0.13 | 1 |
-| MP1 | 0.15 to 1.2 | 0.13 to 6 | 0.21 | 0.445 | 1 |
-| MN1 | 0.15 to 1.2 | 0.13 to 1 | 0.22 | 0.145 | 1 |
-| MPT | 0.15 to 1.2 | 0.13 to 6 | 0.44 | 0.995 | 2 |
-| MNF | 0.15 to 1.2 | 0.13 to 6 | 0.46 | 0.235 | 2 |
-| MP2 | 0.15 to 1.2 | 0.13 to 1 | 0.78 | 0.355 | 3 |
-| MN2 | 0.15 to 1.2 | 0.13 to 1 | 0.2 | 0.165 | 1 |
+| MP1 | 0.15 to 1.2 | 0.13 to 6 | 0.17 | 0.225 | 1 |
+| MN1 | 0.15 to 1.2 | 0.13 to 1 | 0.29 | 0.155 | 1 |
+| MPT | 0.15 to 2.4 | 0.13 to 6 | 1.08 | 0.56 | 4 |
+| MNF | 0.15 to 1.2 | 0.13 to 6 | 0.54 | 1.135 | 2 |
+| MP2 | 0.15 to 1.8 | 0.13 to 1 | 1.12 | 0.395 | 4 |
+| MN2 | 0.15 to 1.2 | 0.13 to 1 | 0.16 | 0.595 | 1 |
 | MPO | fixed | fixed | 1.12 | 0.13 | 1 |
 | MNO | fixed | fixed | 0.74 | 0.13 | 1 |
 
@@ -34,16 +35,18 @@ obp_dly_1 was sized by `python -m obpulse.sizing obp_dly_1 --target-ps 1500 --na
 
 | figure | value | limit |
 |---|---|---|
-| delay, rising input | 971.4 ps | |
-| delay, falling input | 1870.1 ps | |
-| mean delay | 1420.7 ps | 1500 ps within 2% |
-| charge per input pulse | 46.22 fC | smallest |
-| over- or undershoot | 0.136 V (y) | 0.1 V |
-| distance from rail at t_max | 4.07% of VDD (y) | 5% |
-| move under a 0.2 V bulk step | 2.19% of VDD (po) | 10% |
+| delay, rising input, typ_1p20V_25C | 1451.5 ps | 1500 ps within 2% |
+| delay, falling input, typ_1p20V_25C | 1502.8 ps | 1500 ps within 2% |
+| mean delay, typ_1p20V_25C | 1477.2 ps | |
+| slower edge over faster, typ_1p20V_25C | 1.035 | |
+| slower edge over faster, slow_1p08V_125C | not run, outside the typical band | at most 1.30 |
+| charge per input pulse | 67.42 fC | smallest |
+| over- or undershoot | 0.155 V (y) | 0.1 V |
+| distance from rail at t_max | 3.82% of VDD (po) | 5% |
+| move under a 0.2 V bulk step | 2.29% of VDD (po) | 10% |
 | output toggles under the bulk steps | 0 | 0 |
 
-It breaks these limits: y goes 0.136 V outside a rail (limit 0.1 V); delay 1420.7 ps is 5.3% from the target (limit 2%).
+It breaks these limits: y goes 0.155 V outside a rail (limit 0.1 V); the rising input edge's delay 1451.5 ps is 3.23% under the target of 1500 ps (limit 2%).
 
 ## Best charge by generation
 
@@ -89,3 +92,12 @@ It breaks these limits: y goes 0.136 V outside a rail (limit 0.1 V); delay 1420.
 | 38 | 2808 | no feasible candidate |
 | 39 | 2880 | no feasible candidate |
 | 40 | 2952 | no feasible candidate |
+
+## Area
+
+| cell | width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|---|
+| obp_dly_d1500 | 12.48 | 3.78 | 26 | 47.17 |
+| sg13g2_dlygate4sd3_1 | 4.32 | 3.78 | 9 | 16.33 |
+
+The first row is the cell as its macro draws these sizes, in build/sizing/obp_dly_d1500/drawn.

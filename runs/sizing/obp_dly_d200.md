@@ -1,18 +1,19 @@
 # Sizing run of obp_dly_1
 
-obp_dly_1 was sized by `python -m obpulse.sizing obp_dly_1 --target-ps 200 --name obp_dly_d200 --keep-refused --extracted build/sizing/wiring/obp_dly_d200.spice --workers 4` for a mean delay of 200 ps (the mean of the rising and falling input edges, within 2%) at typ_1p20V_25C, with an input slew of 18.6 ps and 10 fF on X. The objective is the charge drawn from VDD per input pulse. Each candidate was simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source areas and perimeters, and the bulks driven as their own nodes.
+obp_dly_1 was sized by `python -m obpulse.sizing obp_dly_1 --target-ps 200 --name obp_dly_d200 --keep-refused --seeded --extracted build/sizing/wiring/obp_dly_d200_pass2.spice --workers 6` for a delay of 200 ps on both edges (the delay after a rising and after a falling input edge, each within 2%) at typ_1p20V_25C, with an input slew of 18.6 ps and 10 fF on X. Candidates inside that band are run again at slow_1p08V_125C, where the slower edge may be at most 1.30 times the faster. The objective is the charge drawn from VDD per input pulse. Each candidate was simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source areas and perimeters, and the bulks driven as their own nodes.
 
 | setting | value |
 |---|---|
 | seed | 1 |
 | population | 6 per variable (72 candidates) |
 | generations | 40 |
+| first generation | latin hypercube, with the sizes of cells/obp_dly_d200/obp_dly_d200.spice before the run as one member |
 | evaluations | 2952 (distinct decoded candidates) |
-| failed simulations | measure 405 |
-| refusals by limit | delay 2547, disturbance 160, overshoot 2442, settle 503 |
+| failed simulations | measure 436 |
+| refusals by limit | disturbance 191, falling edge 2516, overshoot 2165, rising edge 2515, settle 543 |
 | t_max | 2 ns |
-| wiring | 22 capacitors of obp_dly_d200.spice (SHA-256 50fb46e03a48), devices with the kit's post-layout option |
-| wall time | 14.3 min on 4 workers |
+| wiring | 22 capacitors of obp_dly_d200_pass2.spice (SHA-256 051a5fdf740e), devices with the kit's post-layout option |
+| wall time | 7.8 min on 6 workers |
 | ngspice | ngspice-45 |
 
 ## Bounds and result
@@ -21,12 +22,12 @@ obp_dly_1 was sized by `python -m obpulse.sizing obp_dly_1 --target-ps 200 --nam
 |---|---|---|---|---|---|
 | MPI | fixed | fixed | 1.12 | 0.13 | 1 |
 | MNI | fixed | fixed | 0.74 | 0.13 | 1 |
-| MP1 | 0.15 to 1.2 | 0.13 to 6 | 0.66 | 0.17 | 3 |
-| MN1 | 0.15 to 1.2 | 0.13 to 1 | 0.4 | 0.225 | 2 |
-| MPT | 0.15 to 1.2 | 0.13 to 6 | 1.2 | 0.135 | 4 |
-| MNF | 0.15 to 1.2 | 0.13 to 6 | 0.19 | 0.16 | 1 |
-| MP2 | 0.15 to 1.2 | 0.13 to 1 | 1.16 | 0.14 | 4 |
-| MN2 | 0.15 to 1.2 | 0.13 to 1 | 0.36 | 0.14 | 2 |
+| MP1 | 0.15 to 1.2 | 0.13 to 6 | 0.4 | 0.145 | 2 |
+| MN1 | 0.15 to 1.2 | 0.13 to 1 | 0.38 | 0.16 | 2 |
+| MPT | 0.15 to 2.4 | 0.13 to 6 | 2.1 | 0.135 | 7 |
+| MNF | 0.15 to 1.2 | 0.13 to 6 | 0.21 | 0.25 | 1 |
+| MP2 | 0.15 to 1.8 | 0.13 to 1 | 1.8 | 0.135 | 6 |
+| MN2 | 0.15 to 1.2 | 0.13 to 1 | 0.29 | 0.195 | 1 |
 | MPO | fixed | fixed | 1.12 | 0.13 | 1 |
 | MNO | fixed | fixed | 0.74 | 0.13 | 1 |
 
@@ -34,16 +35,18 @@ obp_dly_1 was sized by `python -m obpulse.sizing obp_dly_1 --target-ps 200 --nam
 
 | figure | value | limit |
 |---|---|---|
-| delay, rising input | 200.9 ps | |
-| delay, falling input | 406.1 ps | |
-| mean delay | 303.5 ps | 200 ps within 2% |
-| charge per input pulse | 39.24 fC | smallest |
-| over- or undershoot | 0.099 V (y) | 0.1 V |
-| distance from rail at t_max | 0.00% of VDD (ab) | 5% |
-| move under a 0.2 V bulk step | 1.25% of VDD (no) | 10% |
+| delay, rising input, typ_1p20V_25C | 303.0 ps | 200 ps within 2% |
+| delay, falling input, typ_1p20V_25C | 349.3 ps | 200 ps within 2% |
+| mean delay, typ_1p20V_25C | 326.2 ps | |
+| slower edge over faster, typ_1p20V_25C | 1.153 | |
+| slower edge over faster, slow_1p08V_125C | not run, outside the typical band | at most 1.30 |
+| charge per input pulse | 44.28 fC | smallest |
+| over- or undershoot | 0.106 V (y) | 0.1 V |
+| distance from rail at t_max | 0.00% of VDD (y) | 5% |
+| move under a 0.2 V bulk step | 1.65% of VDD (no) | 10% |
 | output toggles under the bulk steps | 0 | 0 |
 
-It breaks these limits: delay 303.5 ps is 51.7% from the target (limit 2%).
+It breaks these limits: y goes 0.106 V outside a rail (limit 0.1 V); the rising input edge's delay 303.0 ps is 51.51% over the target of 200 ps (limit 2%); the falling input edge's delay 349.3 ps is 74.66% over the target of 200 ps (limit 2%).
 
 ## Best charge by generation
 
@@ -89,3 +92,12 @@ It breaks these limits: delay 303.5 ps is 51.7% from the target (limit 2%).
 | 38 | 2808 | no feasible candidate |
 | 39 | 2880 | no feasible candidate |
 | 40 | 2952 | no feasible candidate |
+
+## Area
+
+| cell | width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|---|
+| obp_dly_d200 | 12.48 | 3.78 | 26 | 47.17 |
+| sg13g2_dlygate4sd3_1 | 4.32 | 3.78 | 9 | 16.33 |
+
+The first row is the cell as its macro draws these sizes, in build/sizing/obp_dly_d200/drawn.

@@ -1,18 +1,19 @@
 # Sizing run of obp_ref_chain
 
-obp_ref_chain was sized by `python -m obpulse.sizing obp_ref_chain --target-ps 1500 --name obp_ref_chain_d1500 --keep-refused --workers 4 --extracted build/sizing/wiring/obp_ref_chain.spice` for a mean delay of 1500 ps (the mean of the rising and falling input edges, within 2%) at typ_1p20V_25C, with an input slew of 18.6 ps and 10 fF on X. The objective is the charge drawn from VDD per input pulse. Each candidate was simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source areas and perimeters, and the bulks driven as their own nodes.
+obp_ref_chain was sized by `python -m obpulse.sizing obp_ref_chain --target-ps 1500 --name obp_ref_chain_d1500 --keep-refused --seeded --extracted build/sizing/wiring/obp_ref_chain_d1500_pass1.spice --workers 4` for a delay of 1500 ps on both edges (the delay after a rising and after a falling input edge, each within 2%) at typ_1p20V_25C, with an input slew of 18.6 ps and 10 fF on X. Candidates inside that band are run again at slow_1p08V_125C, where the slower edge may be at most 1.30 times the faster. The objective is the charge drawn from VDD per input pulse. Each candidate was simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source areas and perimeters, and the bulks driven as their own nodes.
 
 | setting | value |
 |---|---|
 | seed | 1 |
 | population | 6 per variable (48 candidates) |
 | generations | 40 |
+| first generation | latin hypercube, with the sizes of cells/obp_ref_chain_d1500/obp_ref_chain_d1500.spice before the run as one member |
 | evaluations | 1968 (distinct decoded candidates) |
-| failed simulations | measure 308 |
-| refusals by limit | delay 1598, disturbance 445, overshoot 1660, settle 1038 |
+| failed simulations | measure 243 |
+| refusals by limit | disturbance 413, falling edge 1666, overshoot 1725, rising edge 1663, settle 1135 |
 | t_max | 2 ns |
-| wiring | 15 capacitors of obp_ref_chain.spice (SHA-256 0fed19931fc3), devices with the kit's post-layout option |
-| wall time | 10.1 min on 4 workers |
+| wiring | 15 capacitors of obp_ref_chain_d1500_pass1.spice (SHA-256 bd4c1b9f351c), devices with the kit's post-layout option |
+| wall time | 4.0 min on 4 workers |
 | ngspice | ngspice-45 |
 
 ## Bounds and result
@@ -21,10 +22,10 @@ obp_ref_chain was sized by `python -m obpulse.sizing obp_ref_chain --target-ps 1
 |---|---|---|---|---|---|
 | MPI | fixed | fixed | 1.12 | 0.13 | 1 |
 | MNI | fixed | fixed | 0.74 | 0.13 | 1 |
-| MP1 | 0.15 to 0.5 | 0.13 to 6 | 0.17 | 0.625 | 1 |
-| MN1 | 0.15 to 0.5 | 0.13 to 6 | 0.23 | 1.2 | 1 |
-| MP2 | 0.15 to 0.5 | 0.13 to 6 | 0.365 | 2.13 | 1 |
-| MN2 | 0.15 to 0.5 | 0.13 to 6 | 0.405 | 1.01 | 1 |
+| MP1 | 0.15 to 0.5 | 0.13 to 6 | 0.21 | 0.6 | 1 |
+| MN1 | 0.15 to 0.5 | 0.13 to 6 | 0.23 | 1.22 | 1 |
+| MP2 | 0.15 to 0.5 | 0.13 to 6 | 0.35 | 2 | 1 |
+| MN2 | 0.15 to 0.5 | 0.13 to 6 | 0.27 | 1.745 | 1 |
 | MPO | fixed | fixed | 1.12 | 0.13 | 1 |
 | MNO | fixed | fixed | 0.74 | 0.13 | 1 |
 
@@ -32,16 +33,18 @@ obp_ref_chain was sized by `python -m obpulse.sizing obp_ref_chain --target-ps 1
 
 | figure | value | limit |
 |---|---|---|
-| delay, rising input | 1394.2 ps | |
-| delay, falling input | 1419.3 ps | |
-| mean delay | 1406.8 ps | 1500 ps within 2% |
-| charge per input pulse | 48.29 fC | smallest |
-| over- or undershoot | 0.213 V (m) | 0.1 V |
-| distance from rail at t_max | 13.81% of VDD (y) | 5% |
-| move under a 0.2 V bulk step | 4.79% of VDD (y) | 10% |
+| delay, rising input, typ_1p20V_25C | 1441.5 ps | 1500 ps within 2% |
+| delay, falling input, typ_1p20V_25C | 1501.3 ps | 1500 ps within 2% |
+| mean delay, typ_1p20V_25C | 1471.4 ps | |
+| slower edge over faster, typ_1p20V_25C | 1.041 | |
+| slower edge over faster, slow_1p08V_125C | not run, outside the typical band | at most 1.30 |
+| charge per input pulse | 48.81 fC | smallest |
+| over- or undershoot | 0.248 V (y) | 0.1 V |
+| distance from rail at t_max | 14.95% of VDD (y) | 5% |
+| move under a 0.2 V bulk step | 4.44% of VDD (y) | 10% |
 | output toggles under the bulk steps | 0 | 0 |
 
-It breaks these limits: m goes 0.213 V outside a rail (limit 0.1 V); y is 13.8% of VDD from its rail at t_max (limit 5%); delay 1406.8 ps is 6.2% from the target (limit 2%).
+It breaks these limits: y goes 0.248 V outside a rail (limit 0.1 V); y is 15.0% of VDD from its rail at t_max (limit 5%); the rising input edge's delay 1441.5 ps is 3.90% under the target of 1500 ps (limit 2%).
 
 ## Best charge by generation
 
@@ -87,3 +90,11 @@ It breaks these limits: m goes 0.213 V outside a rail (limit 0.1 V); y is 13.8% 
 | 38 | 1872 | no feasible candidate |
 | 39 | 1920 | no feasible candidate |
 | 40 | 1968 | no feasible candidate |
+
+## Area
+
+| cell | width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|---|
+| obp_ref_chain_d1500 | 7.68 | 3.78 | 16 | 29.03 |
+
+The first row is the cell as its macro draws these sizes, in build/sizing/obp_ref_chain_d1500/drawn.

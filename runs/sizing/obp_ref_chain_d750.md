@@ -1,18 +1,19 @@
 # Sizing run of obp_ref_chain
 
-obp_ref_chain was sized by `python -m obpulse.sizing obp_ref_chain --target-ps 750 --name obp_ref_chain_d750 --keep-refused --workers 4 --extracted build/sizing/wiring/obp_ref_chain.spice` for a mean delay of 750 ps (the mean of the rising and falling input edges, within 2%) at typ_1p20V_25C, with an input slew of 18.6 ps and 10 fF on X. The objective is the charge drawn from VDD per input pulse. Each candidate was simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source areas and perimeters, and the bulks driven as their own nodes.
+obp_ref_chain was sized by `python -m obpulse.sizing obp_ref_chain --target-ps 750 --name obp_ref_chain_d750 --keep-refused --seeded --extracted build/sizing/wiring/obp_ref_chain_d750_pass1.spice --workers 4` for a delay of 750 ps on both edges (the delay after a rising and after a falling input edge, each within 2%) at typ_1p20V_25C, with an input slew of 18.6 ps and 10 fF on X. Candidates inside that band are run again at slow_1p08V_125C, where the slower edge may be at most 1.30 times the faster. The objective is the charge drawn from VDD per input pulse. Each candidate was simulated on the schematic, with its sizes put on the pcell grid, the pcell's drain and source areas and perimeters, and the bulks driven as their own nodes.
 
 | setting | value |
 |---|---|
 | seed | 1 |
 | population | 6 per variable (48 candidates) |
 | generations | 40 |
+| first generation | latin hypercube, with the sizes of cells/obp_ref_chain_d750/obp_ref_chain_d750.spice before the run as one member |
 | evaluations | 1968 (distinct decoded candidates) |
-| failed simulations | measure 75 |
-| refusals by limit | delay 1790, disturbance 171, overshoot 1893, settle 488 |
+| failed simulations | measure 47 |
+| refusals by limit | disturbance 103, falling edge 1803, overshoot 1921, rising edge 1821, settle 347 |
 | t_max | 2 ns |
-| wiring | 15 capacitors of obp_ref_chain.spice (SHA-256 0fed19931fc3), devices with the kit's post-layout option |
-| wall time | 7.8 min on 4 workers |
+| wiring | 15 capacitors of obp_ref_chain_d750_pass1.spice (SHA-256 22b0bf5e06ec), devices with the kit's post-layout option |
+| wall time | 3.7 min on 4 workers |
 | ngspice | ngspice-45 |
 
 ## Bounds and result
@@ -21,10 +22,10 @@ obp_ref_chain was sized by `python -m obpulse.sizing obp_ref_chain --target-ps 7
 |---|---|---|---|---|---|
 | MPI | fixed | fixed | 1.12 | 0.13 | 1 |
 | MNI | fixed | fixed | 0.74 | 0.13 | 1 |
-| MP1 | 0.15 to 0.5 | 0.13 to 6 | 0.2 | 0.835 | 1 |
-| MN1 | 0.15 to 0.5 | 0.13 to 6 | 0.16 | 0.32 | 1 |
-| MP2 | 0.15 to 0.5 | 0.13 to 6 | 0.495 | 1.075 | 1 |
-| MN2 | 0.15 to 0.5 | 0.13 to 6 | 0.445 | 0.38 | 1 |
+| MP1 | 0.15 to 0.5 | 0.13 to 6 | 0.18 | 0.405 | 1 |
+| MN1 | 0.15 to 0.5 | 0.13 to 6 | 0.16 | 0.705 | 1 |
+| MP2 | 0.15 to 0.5 | 0.13 to 6 | 0.475 | 1.09 | 1 |
+| MN2 | 0.15 to 0.5 | 0.13 to 6 | 0.355 | 0.945 | 1 |
 | MPO | fixed | fixed | 1.12 | 0.13 | 1 |
 | MNO | fixed | fixed | 0.74 | 0.13 | 1 |
 
@@ -32,16 +33,18 @@ obp_ref_chain was sized by `python -m obpulse.sizing obp_ref_chain --target-ps 7
 
 | figure | value | limit |
 |---|---|---|
-| delay, rising input | 938.4 ps | |
-| delay, falling input | 549.8 ps | |
-| mean delay | 744.1 ps | 750 ps within 2% |
-| charge per input pulse | 38.38 fC | smallest |
-| over- or undershoot | 0.139 V (m) | 0.1 V |
-| distance from rail at t_max | 0.86% of VDD (m) | 5% |
-| move under a 0.2 V bulk step | 3.73% of VDD (m) | 10% |
+| delay, rising input, typ_1p20V_25C | 774.8 ps | 750 ps within 2% |
+| delay, falling input, typ_1p20V_25C | 768.7 ps | 750 ps within 2% |
+| mean delay, typ_1p20V_25C | 771.7 ps | |
+| slower edge over faster, typ_1p20V_25C | 1.008 | |
+| slower edge over faster, slow_1p08V_125C | not run, outside the typical band | at most 1.30 |
+| charge per input pulse | 39.48 fC | smallest |
+| over- or undershoot | 0.141 V (y) | 0.1 V |
+| distance from rail at t_max | 0.05% of VDD (y) | 5% |
+| move under a 0.2 V bulk step | 2.73% of VDD (m) | 10% |
 | output toggles under the bulk steps | 0 | 0 |
 
-It breaks these limits: m goes 0.139 V outside a rail (limit 0.1 V).
+It breaks these limits: y goes 0.141 V outside a rail (limit 0.1 V); the rising input edge's delay 774.8 ps is 3.30% over the target of 750 ps (limit 2%); the falling input edge's delay 768.7 ps is 2.49% over the target of 750 ps (limit 2%).
 
 ## Best charge by generation
 
@@ -87,3 +90,11 @@ It breaks these limits: m goes 0.139 V outside a rail (limit 0.1 V).
 | 38 | 1872 | no feasible candidate |
 | 39 | 1920 | no feasible candidate |
 | 40 | 1968 | no feasible candidate |
+
+## Area
+
+| cell | width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|---|
+| obp_ref_chain_d750 | 6.24 | 3.78 | 13 | 23.59 |
+
+The first row is the cell as its macro draws these sizes, in build/sizing/obp_ref_chain_d750/drawn.
