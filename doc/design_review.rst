@@ -1,9 +1,9 @@
 Design review
 =============
 
-The obpulse architecture, the plan for this library, went through three reviews. The first was made from the requirements and the plan alone, by reviews that had no part in the plan, each hunting one kind of failure across the whole design (ordinary operation, limits and errors, budgets). Every finding was checked against the plan and the kit's files, as set out in "Design review of the plan". The second review found two more cases by reading the plan and the specification, and each was checked with a schematic sketch in ngspice. The third review covered the changes made after the first landing (rows T1 to T5). It ran OpenSTA 3.1.0 on Liberty variants of a pulse generator clocking two sg13g2_dlhrq_1, and ngspice sketches at both corners.
+The obpulse architecture, the plan for this library, went through three reviews. The first was made from the requirements and the plan alone, by reviews that had no part in the plan, each hunting one kind of failure across the whole design (ordinary operation, limits and errors, budgets). Every finding was checked against the plan and the kit's files, as set out in "Design review of the plan". The second review found two more cases by reading the plan and the specification, and each was checked with a schematic sketch in ngspice. The third review covered the changes made after the first landing (rows T1 to T5). It ran OpenSTA 3.1.0 on Liberty variants of a pulse generator clocking two sg13g2_dlhrq_1, and ngspice sketches at both corners. A fourth review covered the changes after the third landing, a delay target that binds both edges and the constraint sweep of the sequential characteriser (rows U1 to U5). Only U3 is listed here so far, because the other four concern the characteriser and are taken up with its repair.
 
-The plan was changed for every finding. The delay cell obp_dly_1 and the pulse generator obp_pgen_1 are built. obp_dly_1 is drawn, characterised and sized by the sizing loop with its safeguards, which covers R7 and R11. obp_pgen_1 is sized by the same loop, drawn, characterised and judged by its own bench at both corners, which covers the pulse generator's part of R2 to R5, R12, S1, T1, T2 and T4. T5 is covered by the LEF writer's tests. The flops' part of these rows, and S2, T3 and the rest, are covered by later steps of the plan. Steps are numbered as in the obpulse architecture, section "Order of work", and the open items are listed in signoff/pending.
+The plan was changed for every finding. The delay cell obp_dly_1 and the pulse generator obp_pgen_1 are built. obp_dly_1 is drawn, characterised and sized by the sizing loop with its safeguards, which covers R7 and R11. obp_pgen_1 is sized by the same loop, drawn, characterised and judged by its own bench at both corners, which covers the pulse generator's part of R2 to R5, R12, S1, T1, T2 and T4. T5 is covered by the LEF writer's tests. obp_dly_1 is sized again with the delay target on both edges and a slow-corner symmetry constraint, which covers U3. The flops' part of these rows, and S2, T3 and the rest, are covered by later steps of the plan. Steps are numbered as in the obpulse architecture, section "Order of work", and the open items are listed in signoff/pending.
 
 Findings
 --------
@@ -112,5 +112,10 @@ Findings
      - low
      - The LEF writer takes ANTENNAGATEAREA and ANTENNADIFFAREA from the netlist that ``signoff extract`` writes from the layout. Its area code is run on the kit's sg13g2_inv_1 and sg13g2_dfrbpq_1 and must give every gate and diffusion area of the kit's LEF.
      - tests/test_lef.py, in place now: the kit's two cells within 1 % (sg13g2_inv_1: 0.2418 and 0.6324 um2), obp_dly_1 against a calculation from its drawn devices, and OpenROAD reading the LEF without a warning. check_antennas on the routed exerciser follows in step 9.
+   * - U3
+     - A band of 2 % on each edge admits a ratio of 1.041 between the edges at the typical corner. Extraction added 1.7 % for obp_dly_1 as first sized, and at the slow corner the edge that passes a low through the triode PMOS slowed 2.12 times against 1.71 for the other, so 1.041 times 1.017 times 1.240 comes to 1.31, over the slow-corner symmetry row of 1.30, with nothing in the loop to see it.
+     - medium
+     - Candidates of a delay cell that meet the typical band on both edges are run again at the slow corner, and the slower edge over the faster there, at most 1.30, is a constraint of the loop. obp_dly_1 was sized that way for 350 ps on both edges.
+     - The loop's tests in tests/test_sizing.py (a ratio just past 1.30 refused with either edge the slower, only candidates inside the band run at the slow corner, a failed slow run fails the candidate), runs/sizing/obp_dly_1.md (1.167 at the slow corner for the chosen sizes, on the wiring of the cell drawn from them), and the rows symmetry_typ and symmetry_slow of obp_dly_1 on its extracted netlist (1.008 at the typical corner and 1.166 at the slow corner, from ``make signoff``).
 
 The sketches for S1 and S2 use near-minimum devices and the kit's gate cells without wiring, at the typical corner (tt, 1.2 V, 25 C) only, and their sizes were written into the decks rather than found by the sizing loop. MFB was sized so that the sketched flop has a write margin of 1.50, which is the most favourable pulse for the hold bound. The slow corner, the extracted netlists and a latch receiving a reduced-swing pulse were not simulated. The decks, the command that runs them and the full figures are in runs/review/README.md.

@@ -103,22 +103,23 @@ Each candidate is one transient run: a rising and a falling input edge (18.6 ps 
 
 | limit | measure | bound |
 |---|---|---|
-| delay | mean of the 50 % delays of both input edges | the target within 2 % |
+| delay | the 50 % delay after a rising and after a falling input edge, each | the target within 2 % |
+| symmetry | the slower edge over the faster at the slow corner, for candidates inside the delay band | at most 1.30 |
 | over- and undershoot | every inner net and the output, after each input edge | 0.10 V outside VSS and VDD |
 | steady state | every net against its rail (the output against the one it must reach) at t_max after each input edge | 5 % of VDD, with t_max 2 ns for delay cells and 1 ns for pulse generators |
 | bulk disturbance | every net against its level when the steps begin | 10 % of VDD, and no output crossing of VDD/2 |
 
-The objective is the charge drawn from VDD over both edges. A candidate whose run fails (an ngspice error, a missing or garbled raw file, a missing signal, an output that never switches) is counted by kind in the run's report and is never chosen.
+Each edge binds the target on its own, because a cell that meets the mean alone can be fast on one edge and slow on the other (obp_dly_1 sized that way came out at 241 ps rising and 525 ps falling on its extracted netlist). The edge that passes a low through the triode PMOS MPT slows more at the slow corner, so candidates inside the typical band are run again at the slow corner and the ratio of their edges there is a constraint. scipy keeps an infeasible trial only where it is no worse on every constraint, so the two edges share one constraint, the distance of the worse edge from the target, and the report counts refusals on each edge apart. The objective is the charge drawn from VDD over both edges. A candidate whose run fails (an ngspice error, a missing or garbled raw file, a missing signal, an output that never switches) is counted by kind in the run's report and is never chosen.
 
-Candidates are simulated with the drain and source areas and perimeters that the PCell draws (`pcell_grid.diffusion`, compared with drawn PCells by `tests/test_sizing.py`) and with the wiring capacitors of the cell's last extraction. With that wiring the devices take the kit's post-layout option (`pre_layout=0`), as in an extracted netlist, because the kit's pre-layout option adds its own estimate of the same parasitics. On the bare schematic, the output of the unit input inverter (ab) overshoots by 0.13 V with the smallest loads, and a first run of the loop on it found no candidate within the 0.10 V limit in 32 generations. On the extracted netlist of the same cell, ab stays within 0.09 V. The sizes are then checked on the new extraction by the safeguard bench at both corners.
+Candidates are simulated with the drain and source areas and perimeters that the PCell draws (`pcell_grid.diffusion`, compared with drawn PCells by `tests/test_sizing.py`). The cell macros put the drain on the first pad and every second one after it, so with an even finger count the drain takes both end pads, and `pcell_grid.diffusion` gives it their area. Each finger is written as a device of its own with its share of the pads (`pcell_grid.finger_diffusion`), as the extraction writes it, because the kit's model ran obp_dly_1 5 % faster with its fingers in one device each (347.0 and 345.9 ps against 365.3 and 368.5 ps on the same bench and wiring), and `tests/results/test_obp_dly_1.py` checks that the sizing netlist of obp_dly_1 has the devices of its extraction. They are simulated with the wiring capacitors of the cell's last extraction. With that wiring the devices take the kit's post-layout option (`pre_layout=0`), as in an extracted netlist, because the kit's pre-layout option adds its own estimate of the same parasitics. On the bare schematic, the output of the unit input inverter (ab) overshoots by 0.13 V with the smallest loads, and a first run of the loop on it found no candidate within the 0.10 V limit in 32 generations. On the extracted netlist of the same cell, ab stays within 0.09 V. The sizes are then checked on the new extraction by the safeguard bench at both corners.
 
-New sizes change the layout, and a new finger count changes its wiring most. So obp_dly_1 was sized in passes, each with the wiring of the layout of the pass before: the first from the cell as drawn before sizing, two more with fingers chosen by the loop, and a last pass at the finger counts of the drawn cell (`cells/obp_dly_1/refine.toml`, which `make size-obp_dly_1` runs). On the extraction of the cell drawn from the last pass, the sizing bench gives a mean delay of 352.4 ps, 37.38 fC per input pulse, and keeps every limit. `runs/sizing/obp_dly_1.md` records the last pass. The BBM study variants had two or three passes with free finger counts and the chain cells one, and the extracted delays of obp_dly_d750 and obp_dly_d1500 still differ from their targets (`doc/study.md`).
+New sizes change the layout, and a new finger count changes its wiring most. So obp_dly_1 is sized in passes, each with the wiring of the layout of the pass before. With the delay bound on both edges, a first pass with free finger counts (`cells/obp_dly_1/sizing.toml`, then with MPT and MP2 no wider than 1.2 um) found no candidate in 40 generations, the least bad at 301.8 ps rising and 443.1 ps falling. Sweeps of single sizes on the sizing bench, run from a script outside the repository, showed that the falling edge shortens mainly with the widths of MPT and MP2, so their ranges in `sizing.toml` were raised to 2.4 and 1.8 um, and they gave start points inside the band. The loop did not improve on such a start within 40 generations, because scipy accepts an infeasible trial only where it is no worse on every constraint, so most of the population never reaches the narrow band. After the sizing bench was changed to write each finger as its own device, the cell was drawn from a start point with seven fingers of MPT and six of MP2, and the last pass ran at those finger counts on the wiring of that layout (`cells/obp_dly_1/refine.toml`, `--seeded`, which `make size-obp_dly_1` runs). It kept its start point (355.1 ps rising, 352.8 ps falling, 44.02 fC per input pulse, 1.167 between the edges at the slow corner), and `runs/sizing/obp_dly_1.md` records it. The cell drawn from it is the layout whose wiring the pass used, and its safeguard bench reads 354.95 and 352.05 ps on the extracted netlist. The BBM study variants had three passes with free finger counts, each on the wiring of the layout of the pass before and the last with each finger as its own device, and the chain cells, which have one finger a device, one or two passes. Each pass was seeded with the variant's sizes before it, or with those of obp_dly_1 or obp_ref_chain for the first. obp_ref_chain itself was seeded with sizes from a sweep of its four devices on the sizing bench, by the same script, because a run from its earlier sizes found none within the overshoot limit.
 
 A pulse generator (`kind = "pulse"`, with a `[pulse]` table) is sized for the least charge per input pulse with its pulse inside the window of `build/window/obp_pgen_1.json`, narrowed by a guard of 5 % at each end. Each candidate is one transient of four instances, at 18.6 and 329.4 ps input slew, each with no load and with the 39 fF target load (eight sg13g2_dlhrq_1 from `build/extracted/sg13g2_dlhrq_1.spice` and a capacitor of the rest), through a rising and a falling edge and the same bulk steps. The limits are the width window, a peak of P at the largest load, P after the falling edge, and the three safeguards, with t_max counted from the input's own 50 % crossing as in the sign-off bench. The peak (0.93 of VDD against the bench's 0.9) and the settling time (0.9 ns against 1 ns) carry a margin, because the sign-off bench, with its latches writing, read P 2.6 % lower and later than the sizing bench at the same sizes. Candidates that meet every limit at the typical corner are run again at the slow corner against its own window. The objective is the charge of the unloaded instance at 18.6 ps. With `--seeded`, the schematic's sizes before the run are one member of the first generation.
 
 obp_pgen_1 was sized in passes on the wiring of its last extraction. The first pass, on the schematic with the kit's pre-layout option, found no candidate within the overshoot limit in 40 generations. The second, on the wiring of the cell as first drawn and with a 39 fF capacitor for the load, gave 24.77 fC per input pulse, but with eight latches writing on P the sign-off bench then read a peak of 0.857 of VDD and a slow-corner settling of 0.11 of VDD, so the load of the loop became the latches and a capacitor, with the margins above. A third pass at those limits found no candidate within the overshoot limit in 24 generations, because MP1 had to hold pint against the keeper on a slow CLK edge and injected its channel charge into pint. With the length of MK sized too, the last pass (`--seeded`, 30 generations, `runs/sizing/obp_pgen_1.md`) gave 24.81 fC and kept every limit at both corners, and on the extraction of the cell drawn from it the sizing bench still keeps every limit. The reports of the earlier passes are not kept.
 
-A run rewrites the sizes in `cells/CELL/CELL.spice`, notes the run there and writes `runs/sizing/CELL.md`. With `--target-ps` and `--name` it writes a study variant instead, a new schematic and a one-line macro that draws it with the cell's own layout code. `make size-study` sizes obp_dly_1 and obp_ref_chain for 200, 750 and 1500 ps. Sizing does not run in CI.
+A run rewrites the sizes in `cells/CELL/CELL.spice`, notes the run there and writes `runs/sizing/CELL.md`. With `--target-ps` and `--name` it writes a study variant instead, a new schematic and a one-line macro that draws it with the cell's own layout code. `make size-study` sizes obp_dly_1 and obp_ref_chain for 200, 750 and 1500 ps, each variant from its own sizes and on the wiring of its own layout. Sizing does not run in CI.
 
 ## Comparison study
 
@@ -131,27 +132,27 @@ The study follows the method of Table 1 of the paper: charge drawn from the cell
 
 obp_ref_chain is the standard delay cell of Figure 9(a) of the paper, two plain inverters between the same unit inverters, sized by the same loop to the same delay. The reference cells and the study points are drawn by the same layout code and are not library cells. `signoff/study.toml` signs them off for drc, lvs, pex, lef and original as blocks, with a function bench in place of Liberty, and carries the comparisons as rows with `stretch = true`, which are printed and gate nothing.
 
-At the typical corner (`doc/study.md`, runs `study CELL/typ_1p20V_25C netlist SHA12 ngspice-45` of the committed netlists), obp_dly_1 has a mean delay of 382.9 ps and draws 38.85 fC per input pulse. obp_ref_chain has 344.8 ps and 31.64 fC, and sg13g2_dlygate4sd3_1 has 392.4 ps and 48.23 fC. So the BBM cell draws 19 % less charge than the kit's delay gate at about the same delay, and 23 % more than a chain of plain inverters sized by the same loop. At 750 ps the two draw the same charge, and at 1500 ps the chain draws 9 % more. The chain keeps the overshoot limit only at 200 and 350 ps. At 750 and 1500 ps its middle node overshoots by 0.14 and 0.21 V. obp_dly_d1500 overshoots by 0.14 V, and obp_dly_d200 reaches 304 ps at best, so those points are the least bad candidates of their runs. The paper's 0.18 um figures are context and not a pass mark, and they are not repeated here.
+At the typical corner (`doc/study.md`, runs `study CELL/typ_1p20V_25C netlist SHA12 ngspice-45` of the committed netlists), obp_dly_1 has delays of 359.8 ps rising and 353.6 ps falling and draws 44.09 fC per input pulse on 47.17 um2 (26 sites). obp_ref_chain has 352.5 ps mean and 32.26 fC on 19.96 um2, and sg13g2_dlygate4sd3_1 has 392.4 ps and 48.23 fC on 16.33 um2. So the BBM cell draws 9 % less charge than the kit's delay gate at about the same delay, and 37 % more than a chain of plain inverters sized by the same loop, at more than twice the area of either. Sized on both edges, it draws more charge than when it was held to the mean delay alone (38.85 fC at 241 and 525 ps), because the falling edge, which passes a low through MPT, needs MPT and MP2 more than twice as wide. At 750 ps the BBM cell draws 5 % more than the chain and at 1500 ps 25 % more. obp_dly_d200 reaches 303.0 and 349.3 ps at best, and obp_dly_d1500 and both chains at 750 and 1500 ps break the overshoot limit, so those points are the least bad candidates of their runs. The paper's 0.18 um figures are context and not a pass mark, and they are not repeated here.
 
 ## Results
 
 | cell | size | area | wiring capacitance |
 |---|---|---|---|
-| obp_dly_1 | 9.60 by 3.78 um (20 sites) | 36.288 um2 | 7.717 fF |
+| obp_dly_1 | 12.48 by 3.78 um (26 sites) | 47.174 um2 | 9.736 fF |
 | obp_pgen_1 | 8.16 by 3.78 um (17 sites) | 30.845 um2 | 6.717 fF |
 
-Figures are from `make signoff` (signoff 1.6c) on the commit that added obp_pgen_1, read from `build/signoff/obpulse/report.json`.
+Figures are from `make signoff` (signoff 1.6c) on the commit that sized obp_dly_1 on both edges, read from `build/signoff/obpulse/report.json`. sg13g2_dlygate4sd3_1 is 4.32 by 3.78 um (9 sites, 16.33 um2).
 
 | figure at 0.174 ns slew | obp_dly_1 typ | sg13g2_dlygate4sd3_1 typ | obp_dly_1 slow | sg13g2_dlygate4sd3_1 slow |
 |---|---|---|---|---|
-| rise delay at 10 fF | 280.8 ps | 447.0 ps | 454.4 ps | 672.7 ps |
-| fall delay at 10 fF | 559.8 ps | 469.6 ps | 1146.1 ps | 707.5 ps |
-| rise plus fall energy at 10 fF | 32.18 fJ | 41.22 fJ | 25.85 fJ | 32.19 fJ |
-| leakage, mean of states | 173.7 pW | 399.9 pW | 929.3 pW | 1811.3 pW |
+| rise delay at 10 fF | 396.4 ps | 447.0 ps | 647.5 ps | 672.7 ps |
+| fall delay at 10 fF | 392.0 ps | 469.6 ps | 742.1 ps | 707.5 ps |
+| rise plus fall energy at 10 fF | 38.45 fJ | 41.22 fJ | 30.83 fJ | 32.19 fJ |
+| leakage, mean of states | 216.1 pW | 399.9 pW | 1274.7 pW | 1811.3 pW |
 
-These figures are copied from `doc/cells/obp_dly_1.md`, which names the characterisation runs (`char obp_dly_1/CORNER netlist ba0fd80432be ngspice-45`) and the kit Liberty files that they come from. The sizes are those of `runs/sizing/obp_dly_1.md`, sized for a mean delay of 350 ps at an 18.6 ps slew. At this slew and 10 fF the mean delay at the typical corner is 420.3 ps for obp_dly_1 and 458.3 ps for the kit cell.
+These figures are copied from `doc/cells/obp_dly_1.md`, which names the characterisation runs (`char obp_dly_1/CORNER netlist ed6c192983d8 ngspice-45`) and the kit Liberty files that they come from. The sizes are those of `runs/sizing/obp_dly_1.md`, sized for 350 ps on both edges at an 18.6 ps slew. At this slew and 10 fF the mean delay at the typical corner is 394.2 ps for obp_dly_1 and 458.3 ps for the kit cell.
 
-The safeguard bench of obp_dly_1 (`benches/obp_dly_1_safeguards.sp`) gives, on the extracted netlist, an over- or undershoot of 0.092 V (limit 0.10 V), every node at its rail 2 ns after each edge, and a move of 4.5 % of VDD under a 0.1 V rail bounce (limit 10 %), with no output toggle, at both corners.
+The safeguard bench of obp_dly_1 (`benches/obp_dly_1_safeguards.sp`) gives, on the extracted netlist, an over- or undershoot of at most 0.089 V (limit 0.10 V), every node at its rail 2 ns after each edge, and a move of at most 4.5 % of VDD under a 0.1 V rail bounce (limit 10 %), with no output toggle, at both corners. The delays at 18.6 ps and 10 fF are 354.95 ps rising and 352.05 ps falling at the typical corner (1.008 between them, limit 1.10), and 597.58 and 697.04 ps at the slow corner (1.166, limit 1.30). The bench prints them as delay_rise_ps, delay_fall_ps and symmetry, and the rows symmetry_typ and symmetry_slow hold the last.
 
 The bench of obp_pgen_1 gives these figures on its extracted netlist, from the same signoff run (`build/signoff/obpulse/spec/pgen/CORNER/post.log`), with P loaded to its max_capacitance of 48 fF.
 
