@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from obpulse import measure, spice
+from obpulse import lef, measure, spice
 from obpulse.liberty import PULSE_TYPES
 from obpulse.measure import MeasureError
 from obpulse.spice import SpiceError
@@ -241,14 +241,10 @@ def connect(netlist, cell, nets):
 
 def lef_area(path, name):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharError(f"LEF {path}: {error.strerror}") from None
-    match = re.search(rf"^MACRO {re.escape(name)}\b.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text,
-                      re.MULTILINE | re.DOTALL)
-    if not match:
-        raise CharError(f"{path}: no SIZE for {name}")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+        width, height = lef.macro_size(path, name)
+    except lef.LefError as error:
+        raise CharError(f"no SIZE for {name}: {error}") from None
+    return round(width * height, 6)
 
 
 # benches

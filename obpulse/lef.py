@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 import tomllib
@@ -12,6 +13,7 @@ from obpulse import row, schematic
 
 REPO = Path(__file__).resolve().parent.parent
 CELLS_PATH = REPO / "cells" / "cells.toml"
+KIT_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 ROW_PATH = row.PATH
 
 METAL = "Metal1"
@@ -244,6 +246,17 @@ def _boundary(path, layout, top, template):
             f"{path}: boundary width {_number(micron(box.width()))} is not a multiple of "
             f"site width {_number(template.site_width)}")
     return box
+
+
+def kit_size(name, template=None, pdk_root=None):
+    """Width and height in um and the site count of a cell of the kit's standard-cell LEF."""
+    template = template or load_template()
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    width, height = macro_size(root / KIT_LEF, name)
+    sites = Decimal(repr(width)) / template.site_width
+    if sites != sites.to_integral_value():
+        raise LefError(f"{name}: width {width:g} um is not a whole number of {template.site_width} um sites")
+    return width, height, int(sites)
 
 
 def drawn_size(path, name, template=None):

@@ -1030,9 +1030,6 @@ def write_result(run, command, name=None, root=REPO, keep_refused=False, area=Tr
     return target, report
 
 
-KIT_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-
-
 def area_section(name, setup, root=REPO):
     """The area of the cell drawn from the new schematic by its own macro, beside the kit cell of the
     setup's compare key."""
@@ -1046,10 +1043,9 @@ def area_section(name, setup, root=REPO):
              f"| {name} | {width:.2f} | {height:.2f} | {sites} | {width * height:.2f} |"]
     if setup.compare:
         try:
-            kit_width, kit_height = lef.macro_size(spice.pdk_root() / KIT_LEF, setup.compare)
+            kit_width, kit_height, kit_sites = lef.kit_size(setup.compare, pdk_root=spice.pdk_root())
         except lef.LefError as error:
             raise SizingError(str(error)) from None
-        kit_sites = round(kit_width / float(lef.load_template().site_width))
         lines.append(f"| {setup.compare} | {kit_width:.2f} | {kit_height:.2f} | {kit_sites} | "
                      f"{kit_width * kit_height:.2f} |")
     lines += ["", f"The first row is the cell as its macro draws these sizes, in build/sizing/{name}/drawn."]

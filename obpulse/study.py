@@ -5,7 +5,6 @@ import os
 import re
 import sys
 from dataclasses import dataclass
-from decimal import Decimal
 from pathlib import Path
 
 from obpulse import characterise, lef, measure, spice
@@ -16,7 +15,6 @@ DRIVER = "sg13g2_inv_1"
 KIT_CELL = "sg13g2_dlygate4sd3_1"
 EXTRACTED = Path("build/extracted")
 GDS = Path("build/gds")
-KIT_LEF = Path(spice.KIT) / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 OUT = Path("build/study")
 CELLS = Path("cells")
 DOC = Path("build/doc/study.md")
@@ -198,19 +196,13 @@ def footprint(cell, gds=GDS):
     """Width and height in um, sites and area in um2: the kit cell's from the kit's LEF, every other
     cell's from the boundary of its drawn layout."""
     try:
-        template = lef.load_template()
         if cell == KIT_CELL:
-            width, height = lef.macro_size(spice.pdk_root() / KIT_LEF, cell)
-            sites = Decimal(repr(width)) / template.site_width
-            if sites != sites.to_integral_value():
-                raise StudyError(f"{cell}: width {width:g} um is not a whole number of "
-                                 f"{template.site_width} um sites")
-            sites = int(sites)
+            width, height, sites = lef.kit_size(cell, pdk_root=spice.pdk_root())
         else:
             path = Path(gds) / f"{cell}.gds"
             if not path.is_file():
                 raise StudyError(f"layout {path} is missing, so the area of {cell} is unknown: draw it first")
-            width, height, sites = lef.drawn_size(path, cell, template)
+            width, height, sites = lef.drawn_size(path, cell)
     except lef.LefError as error:
         raise StudyError(f"area of {cell}: {error}") from None
     return {"width_um": width, "height_um": height, "sites": sites, "area_um2": round(width * height, 4)}

@@ -360,3 +360,15 @@ def test_garbled_macro_size_fails(tmp_path, text, message):
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(lef.LefError, match="No such file"):
         lef.macro_size(tmp_path / "none.lef", "obp_x")
+
+
+def test_kit_size_counts_sites():
+    assert lef.kit_size("sg13g2_dlygate4sd3_1") == (4.32, 3.78, 9)
+
+
+def test_kit_cell_off_the_site_grid_fails(tmp_path):
+    path = tmp_path / lef.KIT_LEF
+    path.parent.mkdir(parents=True)
+    path.write_text("MACRO obp_x\n  SIZE 1.5 BY 3.78 ;\nEND obp_x\n")
+    with pytest.raises(lef.LefError, match="not a whole number of 0.48 um sites"):
+        lef.kit_size("obp_x", pdk_root=tmp_path)
