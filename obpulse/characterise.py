@@ -230,6 +230,17 @@ def subckt_ports(netlist, name):
     return match.group(1).split()
 
 
+def extracted_netlists(folder, names):
+    """The extracted netlist of each named cell, as signoff extract writes them into folder."""
+    found = {}
+    for name in names:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise CharError(f"netlist {path} is missing: run signoff extract signoff/obpulse.toml {' '.join(names)}")
+        found[name] = path
+    return found
+
+
 def connect(netlist, cell, nets):
     """The nets of a bench in the port order of a subcircuit, matched by name without case."""
     ports = subckt_ports(netlist, cell)

@@ -50,24 +50,6 @@ class EnergyError(RuntimeError):
     pass
 
 
-def netlists(extracted=EXTRACTED):
-    found = {}
-    for name in (CELL, LATCH, FLOP):
-        path = Path(extracted) / f"{name}.spice"
-        if not path.is_file():
-            raise EnergyError(f"netlist {path} is missing: run signoff extract signoff/obpulse.toml {LATCH} {FLOP} "
-                              f"{CELL}")
-        found[name] = path
-    return found
-
-
-def connect(netlist, cell, nets):
-    try:
-        return characterise.connect(netlist, cell, nets)
-    except CharError as error:
-        raise EnergyError(str(error)) from None
-
-
 def edges():
     """Starts of the CLK ramps in ns: each cycle rises at its start and falls half a period later."""
     rises = [LEAD + PERIOD * cycle for cycle in range(CYCLES)]
@@ -104,16 +86,16 @@ def energy_deck(corner, found, data):
             f"Vd d 0 {data * vdd:g}", f"Vreset reset_b 0 {vdd:g}",
             "",
             "* pulser group: one pulser, eight latches on P and the wiring of P",
-            f"Xpulser {connect(found[CELL], CELL, {'CLK': 'clk_pulser', 'P': 'p', 'VDD': 'vdd_pulser', 'VSS': '0'})}"
+            f"Xpulser {characterise.connect(found[CELL], CELL, {'CLK': 'clk_pulser', 'P': 'p', 'VDD': 'vdd_pulser', 'VSS': '0'})}"
             f" {CELL}",
             f"Cwire p 0 {WIRE:g}p"]
     for index in range(1, BITS + 1):
         nets = {"Q": f"ql{index}", "D": "d", "GATE": "p", "RESET_B": "reset_b", "VDD": "vdd_latch", "VSS": "0"}
-        body += [f"Xlatch{index} {connect(found[LATCH], LATCH, nets)} {LATCH}", f"Cql{index} ql{index} 0 {Q_LOAD:g}p"]
+        body += [f"Xlatch{index} {characterise.connect(found[LATCH], LATCH, nets)} {LATCH}", f"Cql{index} ql{index} 0 {Q_LOAD:g}p"]
     body += ["", "* flop group: eight flops"]
     for index in range(1, BITS + 1):
         nets = {"Q": f"qf{index}", "CLK": "clk_flop", "D": "d", "RESET_B": "reset_b", "VDD": "vdd_flop", "VSS": "0"}
-        body += [f"Xflop{index} {connect(found[FLOP], FLOP, nets)} {FLOP}", f"Cqf{index} qf{index} 0 {Q_LOAD:g}p"]
+        body += [f"Xflop{index} {characterise.connect(found[FLOP], FLOP, nets)} {FLOP}", f"Cqf{index} qf{index} 0 {Q_LOAD:g}p"]
     title = f"clock energy of {CELL} with {BITS} {LATCH} against {BITS} {FLOP} at {corner.name}, D held at {data}"
     return spice.deck(title, corner, found[CELL], body, f"tran {STEP} {stop():g}n 0 {MAX_STEP}", probes())
 
@@ -229,7 +211,7 @@ def figures(signals, vdd, data):
 # runs
 
 def run(corners, extracted=EXTRACTED, folder=OUT / "runs", workers=None):
-    found = netlists(extracted)
+    found = characterise.extracted_netlists(extracted, (CELL, LATCH, FLOP))
     ngspice = spice.version()
     jobs, keys = [], []
     for corner in corners.values():
@@ -317,7 +299,7 @@ def main(argv=None):
     target.unlink(missing_ok=True)
     try:
         report = run(spice.corners(options.limits), options.extracted, Path(options.out) / "runs", options.workers)
-    except (EnergyError, SpiceError, MeasureError) as error:
+    except (EnergyError, CharError, SpiceError, MeasureError) as error:
         print(f"clock_energy: {error}", file=sys.stderr)
         return 1
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from obpulse import characterise, lef, measure, spice
+from obpulse.characterise import CharError
 from obpulse.measure import MeasureError
 from obpulse.spice import Corner, SpiceError
 
@@ -72,23 +73,6 @@ def subckts(netlist):
             for match in re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)}
 
 
-def ports(netlist, cell):
-    found = subckts(netlist)
-    if cell.lower() not in found:
-        raise StudyError(f"{netlist}: no .subckt {cell}")
-    return found[cell.lower()]
-
-
-def connect(netlist, cell, nets):
-    """An instance line with the cell's ports, in its own order, tied to nets by port name."""
-    order = ports(netlist, cell)
-    by_name = {name.upper(): net for name, net in nets.items()}
-    unknown = [port for port in order if port.upper() not in by_name]
-    if unknown or len(order) != len(by_name):
-        raise StudyError(f"{netlist}: {cell} has ports {' '.join(order)}, the bench needs {' '.join(nets)}")
-    return " ".join(by_name[port.upper()] for port in order)
-
-
 def digest(netlist):
     try:
         return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
@@ -113,8 +97,8 @@ def study_deck(subject, corner, driver, header=None):
     driver_nets = {"A": "drive", "Y": "a", "VDD": "vdd_driver", "VSS": "0"}
     cell_nets = {subject.input: "a", subject.output: "x", "VDD": "vdd_cell", "VSS": "0"}
     body += [
-        f"Xdriver {connect(driver, DRIVER, driver_nets)} {DRIVER}",
-        f"Xdut {connect(subject.netlist, subject.cell, cell_nets)} {subject.cell}",
+        f"Xdriver {characterise.connect(driver, DRIVER, driver_nets)} {DRIVER}",
+        f"Xdut {characterise.connect(subject.netlist, subject.cell, cell_nets)} {subject.cell}",
         f"Vcell vdd_cell 0 {vdd:g}",
         f"Vdriver vdd_driver 0 {vdd:g}",
         f"Vdrive drive 0 {source}",
@@ -446,7 +430,7 @@ def main(argv=None):
                 raise StudyError(f"no corner {', '.join(unknown)} in {options.limits}")
             for path in run_study([known[name] for name in names], workers=options.workers):
                 print(path)
-    except (StudyError, SpiceError, MeasureError) as error:
+    except (StudyError, CharError, SpiceError, MeasureError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     return 0

@@ -185,24 +185,6 @@ def max_capacitance(cells=CELLS, cell=CELL):
     return float(value)
 
 
-def netlists(extracted=EXTRACTED):
-    found = {}
-    for name in (LATCH, DRIVER):
-        path = Path(extracted) / f"{name}.spice"
-        if not path.is_file():
-            raise WindowError(f"netlist {path} is missing: run signoff extract signoff/obpulse.toml {LATCH} "
-                              f"{DRIVER} --out build/signoff/extract-window")
-        found[name] = path
-    return found
-
-
-def connect(netlist, cell, nets):
-    try:
-        return characterise.connect(netlist, cell, nets)
-    except CharError as error:
-        raise WindowError(str(error)) from None
-
-
 def negative_pulse(start, span, slew, vdd):
     """Points of a pulse from vdd that falls at the slope of `slew` for `span` and rises back at the
     same slope; a span shorter than the whole edge leaves it short of 0 V."""
@@ -249,10 +231,10 @@ def trial_deck(case, span, latch, driver, load_pf):
     data += data_edge(case.data, marks.data_set, DATA_SLEW) + data_edge(old, marks.data_back, DATA_SLEW)
     reset = [(0.0, 0.0), *data_edge(1, RELEASE, DATA_SLEW)]
     body = [f".include {Path(driver).resolve()}",
-            f"Xdriver {connect(driver, DRIVER, {'A': 'drive', 'Y': 'gate', 'VDD': 'vdd', 'VSS': '0'})} {DRIVER}"]
+            f"Xdriver {characterise.connect(driver, DRIVER, {'A': 'drive', 'Y': 'gate', 'VDD': 'vdd', 'VSS': '0'})} {DRIVER}"]
     for index in range(1, LATCHES + 1):
         nets = {"Q": f"q{index}", "D": "d", "GATE": "gate", "RESET_B": "reset_b", "VDD": "vdd", "VSS": "0"}
-        body.append(f"Xlatch{index} {connect(latch, LATCH, nets)} {LATCH}")
+        body.append(f"Xlatch{index} {characterise.connect(latch, LATCH, nets)} {LATCH}")
     body += [f"Cwire gate 0 {load_pf - LATCHES * GATE_BUDGET:.6g}p",
              f"Vvdd vdd 0 {vdd:g}",
              f"Vdrive drive 0 {pwl([(0.0, vdd), *drive])}",
@@ -343,7 +325,7 @@ def report(corner_names, searches, load_pf, run):
 def run_window(corners, extracted=EXTRACTED, cells=CELLS, folder=OUT / "runs", workers=None, step=COARSE_STEP,
                load_pf=None):
     """The window file at the max_capacitance of the cell table, or at load_pf where it is given."""
-    found = netlists(extracted)
+    found = characterise.extracted_netlists(extracted, (LATCH, DRIVER))
     load_pf = max_capacitance(cells) if load_pf is None else load_pf
     ngspice = spice.version()
     cases = [Case(corner, slew, data) for corner in corners.values() for slew in DRIVER_SLEWS for data in (0, 1)]

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from obpulse import clock_energy, datasheet, schematic, spice
+from obpulse import characterise, clock_energy, datasheet, schematic, spice
+from obpulse.characterise import CharError
 from obpulse.clock_energy import BITS, NS, EnergyError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -229,7 +230,7 @@ def test_deck_connects_ports_by_name_and_runs_the_schedule(standins):
 def test_deck_without_a_port_is_refused(standins, tmp_path):
     corner = spice.corners(ROOT / "signoff" / "obpulse.limits.toml")["typ_1p20V_25C"]
     standins[clock_energy.FLOP] = standin(tmp_path, clock_energy.FLOP, ["Q", "CLK", "D", "VDD", "VSS"])
-    with pytest.raises(EnergyError, match="sg13g2_dfrbpq_1 has ports Q CLK D VDD VSS, the bench needs"):
+    with pytest.raises(CharError, match="sg13g2_dfrbpq_1 has ports Q CLK D VDD VSS, the bench needs"):
         clock_energy.energy_deck(corner, standins, 0)
 
 
@@ -332,7 +333,7 @@ def typical_run(tmp_path_factory):
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     (folder / f"{clock_energy.CELL}.spice").write_text(SCHEMATIC.read_text())
     corner = spice.corners(ROOT / "signoff" / "obpulse.limits.toml")["typ_1p20V_25C"]
-    result = spice.run(clock_energy.energy_deck(corner, clock_energy.netlists(folder), 0), folder / "run")
+    result = spice.run(clock_energy.energy_deck(corner, characterise.extracted_netlists(folder, (clock_energy.CELL, clock_energy.LATCH, clock_energy.FLOP)), 0), folder / "run")
     return corner.vdd, clock_energy.figures(result.signals, corner.vdd, 0)
 
 

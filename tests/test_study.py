@@ -11,6 +11,7 @@ import pytest
 
 from obpulse import study
 from obpulse.spice import Corner, models_dir, pdk_root
+from obpulse.characterise import CharError
 from obpulse.study import StudyError, Subject
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,9 +71,9 @@ def test_missing_netlist_fails(inverter, tmp_path):
 
 
 def test_netlist_without_the_cell_or_its_pins_fails(inverter, tmp_path):
-    with pytest.raises(StudyError, match="no .subckt obp_dly_1"):
+    with pytest.raises(CharError, match="no .subckt obp_dly_1"):
         study.study_deck(Subject("obp_dly_1", inverter), TYPICAL, inverter)
-    with pytest.raises(StudyError, match="has ports Y A VDD VSS"):
+    with pytest.raises(CharError, match="has ports Y A VDD VSS"):
         study.study_deck(Subject("sg13g2_inv_1", inverter), TYPICAL, inverter)
 
 

@@ -8,6 +8,7 @@ import pytest
 
 from obpulse import characterise, window
 from obpulse.spice import Corner, Result
+from obpulse.characterise import CharError
 from obpulse.window import Case, Outcome, Search, SearchError, WindowError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -224,8 +225,8 @@ def test_max_capacitance_is_read_and_must_exceed_the_latches(tmp_path):
 
 
 def test_missing_netlist_says_how_to_make_it(tmp_path):
-    with pytest.raises(WindowError, match="signoff extract signoff/obpulse.toml sg13g2_dlhrq_1 sg13g2_inv_4"):
-        window.netlists(tmp_path)
+    with pytest.raises(CharError, match="signoff extract signoff/obpulse.toml sg13g2_dlhrq_1 sg13g2_inv_4"):
+        characterise.extracted_netlists(tmp_path, (window.LATCH, window.DRIVER))
 
 
 def test_failed_run_leaves_no_window_file(tmp_path, capsys):
@@ -267,7 +268,7 @@ def test_deck_loads_gate_with_eight_latches_and_the_rest_of_the_load(standins):
 def test_deck_refuses_a_latch_with_other_ports(standins, tmp_path):
     latch, driver = standins
     latch.write_text(".subckt sg13g2_dlhrq_1 Q D GATE VDD VSS\n.ends\n")
-    with pytest.raises(WindowError, match="has ports"):
+    with pytest.raises(CharError, match="has ports"):
         window.trial_deck(Case(TYPICAL, 0.0186, 0), 0.1, latch, driver, 0.039)
 
 
@@ -346,7 +347,7 @@ def extracted(tmp_path_factory):
                           "--to", str(folder), "--out", str(folder / "log")],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return window.netlists(folder)
+    return characterise.extracted_netlists(folder, (window.LATCH, window.DRIVER))
 
 
 def test_write_limit_does_not_follow_the_coarse_step(extracted, tmp_path):
