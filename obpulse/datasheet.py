@@ -987,18 +987,12 @@ def write_pulse_datasheet(cell, char_dir, cells_path, out_dir, window_path, ener
                   digests(run, ("netlist", "dlhrq", "dfrbpq")), digests(points_run, ("netlist", "dlhrq"))]
     check_netlists(named, extracted)
 
-    out_dir = Path(out_dir)
     svg_name = f"{cell}_pulse.svg"
     sources = [(corner, points[corner][0]) for corner in CORNERS]
     page = render_pulse_page(cell, description, sides, windows, energy, sources, svg_name,
                              sites(sides[0].area, row_path))
     svg = render_pulse_svg(cell, {corner: points[corner][1] for corner in CORNERS}, sources)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    page_path = out_dir / f"{cell}.md"
-    svg_path = out_dir / svg_name
-    page_path.write_text(page)
-    svg_path.write_text(svg)
-    return page_path, svg_path
+    return write_page(out_dir, cell, page, svg_name, svg)
 
 
 # command
@@ -1012,10 +1006,14 @@ def write_datasheet(cell, char_dir, compare, cells_path, out_dir, liberty_dir=KI
         check_alike(ours, kit)
         pairs.append((ours, kit))
 
-    out_dir = Path(out_dir)
     svg_name = f"{cell}_delay.svg"
     page = render_page(cell, description, pairs, svg_name)
     svg = render_svg(cell, pairs)
+    return write_page(out_dir, cell, page, svg_name, svg)
+
+
+def write_page(out_dir, cell, page, svg_name, svg):
+    out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     page_path = out_dir / f"{cell}.md"
     svg_path = out_dir / svg_name
