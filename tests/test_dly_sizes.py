@@ -1,13 +1,10 @@
 import re
-import shutil
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from obpulse import build, row, schematic
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "obp_dly_1"
 CORE = ("MP1", "MPT", "MP2", "MN1", "MNF", "MN2")
 
@@ -61,29 +58,8 @@ FINGERS = {
 }
 
 
-@pytest.fixture
-def tree(tmp_path):
-    for folder in ("ruby", "tech"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    shutil.copytree(ROOT / "cells" / CELL, tmp_path / "cells" / CELL)
-    return tmp_path
-
-
 def netlist(tree):
     return tree / "cells" / CELL / f"{CELL}.spice"
-
-
-def resize(tree, sizes):
-    """Set each device to (finger width, L) or (finger width, L, fingers); one finger unless given."""
-    path = netlist(tree)
-    text = path.read_text()
-    for name, size in sizes.items():
-        finger, l, fingers = size if len(size) == 3 else (*size, 1)
-        w = round(finger * fingers, 3)
-        text, count = re.subn(rf"^(X{name} .*?)\bw=\S+ l=\S+ ng=\S+", rf"\g<1>w={w}u l={l}u ng={fingers}", text,
-                              flags=re.MULTILINE)
-        assert count == 1, f"X{name} is not in the schematic copy"
-    path.write_text(text)
 
 
 def drawn_gates(gds):
@@ -113,40 +89,40 @@ def assert_gates_match(tree, gds):
 
 
 @pytest.mark.parametrize("case", SIZES)
-def test_every_gate_has_its_schematic_size(tree, case):
+def test_every_gate_has_its_schematic_size(tree, case, resize):
     resize(tree, SIZES[case])
     gds = build.build(CELL, root=tree, build_dir=tree / "build")
     assert_gates_match(tree, gds)
 
 
 @pytest.mark.parametrize("case", FINGERS)
-def test_every_finger_has_its_schematic_size(tree, case):
+def test_every_finger_has_its_schematic_size(tree, case, resize):
     resize(tree, FINGERS[case])
     gds = build.build(CELL, root=tree, build_dir=tree / "build")
     assert_gates_match(tree, gds)
 
 
 @pytest.mark.parametrize("name, size", [("MPT", (0.305, 0.13)), ("MN1", (0.305, 0.13))])
-def test_core_width_past_the_pad_row_is_refused(tree, name, size):
+def test_core_width_past_the_pad_row_is_refused(tree, name, size, resize):
     resize(tree, {name: size})
     with pytest.raises(build.BuildError, match=f"{name} is too wide for this layout"):
         build.build(CELL, root=tree, build_dir=tree / "build")
 
 
 @pytest.mark.parametrize("name, size", [("MP2", (0.305, 0.13, 2)), ("MNF", (0.305, 2.0, 4))])
-def test_finger_past_the_pad_row_is_refused(tree, name, size):
+def test_finger_past_the_pad_row_is_refused(tree, name, size, resize):
     resize(tree, {name: size})
     with pytest.raises(build.BuildError, match=f"{name} is too wide for this layout"):
         build.build(CELL, root=tree, build_dir=tree / "build")
 
 
-def test_inverter_width_past_the_row_is_refused(tree):
+def test_inverter_width_past_the_row_is_refused(tree, resize):
     resize(tree, {"MNO": (0.745, 0.13)})
     with pytest.raises(build.BuildError, match="MNO is too wide for this layout"):
         build.build(CELL, root=tree, build_dir=tree / "build")
 
 
-def test_second_inverter_finger_is_refused(tree):
+def test_second_inverter_finger_is_refused(tree, resize):
     resize(tree, {"MNO": (0.37, 0.13, 2)})
     with pytest.raises(build.BuildError, match="MNO has 2 fingers"):
         build.build(CELL, root=tree, build_dir=tree / "build")

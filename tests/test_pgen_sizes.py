@@ -1,13 +1,10 @@
 import re
-import shutil
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from obpulse import build, row, schematic
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "obp_pgen_1"
 PROBED = ("pint", "n", "PB", "nx")
 
@@ -26,28 +23,8 @@ SIZES = {
 }
 
 
-@pytest.fixture
-def tree(tmp_path):
-    for folder in ("ruby", "tech"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    shutil.copytree(ROOT / "cells" / CELL, tmp_path / "cells" / CELL)
-    return tmp_path
-
-
 def netlist(tree):
     return tree / "cells" / CELL / f"{CELL}.spice"
-
-
-def resize(tree, sizes):
-    path = netlist(tree)
-    text = path.read_text()
-    for name, size in sizes.items():
-        finger, l, fingers = size if len(size) == 3 else (*size, 1)
-        w = round(finger * fingers, 3)
-        text, count = re.subn(rf"^(X{name} .*?)\bw=\S+ l=\S+ ng=\S+", rf"\g<1>w={w}u l={l}u ng={fingers}", text,
-                              flags=re.MULTILINE)
-        assert count == 1, f"X{name} is not in the schematic copy"
-    path.write_text(text)
 
 
 def drawn(gds):
@@ -79,7 +56,7 @@ def on(region, point):
 
 
 @pytest.mark.parametrize("case", SIZES)
-def test_every_gate_has_its_schematic_size(tree, case):
+def test_every_gate_has_its_schematic_size(tree, case, resize):
     resize(tree, SIZES[case])
     gates, labels, metal, pins = drawn(build.build(CELL, root=tree, build_dir=tree / "build"))
     circuit = schematic.read(netlist(tree), CELL)
@@ -109,7 +86,7 @@ def test_cell_draws_without_mpc(tree):
     ("MNO", (0.745, 0.13, 1), r"MNO finger width 0.745 um is outside the 0.15 to 0.74 um"),
     ("MPO", (0.3, 0.13, 5), r"MPO has 5 fingers; this layout draws 1 to 4"),
 ])
-def test_size_outside_the_envelope_is_refused(tree, name, size, message):
+def test_size_outside_the_envelope_is_refused(tree, name, size, message, resize):
     resize(tree, {name: size})
     with pytest.raises(build.BuildError, match=message):
         build.build(CELL, root=tree, build_dir=tree / "build")
