@@ -73,21 +73,13 @@ def diffusion(w, ng=1):
     """Drain and source areas and perimeters of a device as the pcell draws it, as
     (ad, as, pd, ps) in um2 and um. The drain takes the first pad and every second one after it, as
     the cell macros wire it, so with an even finger count it has both end pads."""
-    if problems(w, 0.13, ng):
-        raise GridError(f"w={w} ng={ng}: " + "; ".join(problems(w, 0.13, ng)))
-    finger = w / ng
-    totals = {"s": [0.0, 0.0], "d": [0.0, 0.0]}
-    for index in range(ng + 1):
-        area, perimeter = _pad(finger, 0 < index < ng)
-        side = totals["d" if index % 2 == 0 else "s"]
-        side[0] += area
-        side[1] += perimeter
-    return (round(totals["d"][0], 6), round(totals["s"][0], 6), round(totals["d"][1], 6), round(totals["s"][1], 6))
+    fingers = finger_diffusion(w, ng)
+    return tuple(round(sum(finger[index] for finger in fingers), 6) for index in range(4))
 
 
 def finger_diffusion(w, ng=1):
-    """(ad, as, pd, ps) of each finger of a device drawn as diffusion() counts it, with a pad between
-    two fingers shared half and half, as the extraction splits it."""
+    """(ad, as, pd, ps) of each finger of a device, with a pad between two fingers shared half and half,
+    as the extraction splits it."""
     if problems(w, 0.13, ng):
         raise GridError(f"w={w} ng={ng}: " + "; ".join(problems(w, 0.13, ng)))
     finger = w / ng

@@ -322,11 +322,9 @@ def figures(setup, circuit, result, timeline, vdd):
     return found
 
 
-
 # pulse generators
 
 PULSE_CONSTRAINTS = 8
-
 
 
 @dataclass(frozen=True)

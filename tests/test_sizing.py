@@ -749,14 +749,6 @@ def test_a_variant_is_seeded_from_its_own_schematic(delay_setup, tmp_path):
 
 # one device a finger
 
-@pytest.mark.parametrize("w, ng", [(0.74, 1), (0.36, 2), (0.9, 3), (1.2, 4), (2.1, 7), (1.8, 6), (4.0, 8)])
-def test_fingers_add_up_to_the_device(w, ng):
-    fingers = pcell_grid.finger_diffusion(w, ng)
-    assert len(fingers) == ng
-    totals = tuple(sum(finger[k] for finger in fingers) for k in range(4))
-    assert totals == pytest.approx(pcell_grid.diffusion(w, ng), abs=1e-6)
-
-
 def test_an_inner_pad_is_shared_half_and_half():
     # 0.3 um fingers: end pads 0.34 by 0.3 um, inner pads 0.38 by 0.3 um
     first, middle, last = pcell_grid.finger_diffusion(0.9, 3)
