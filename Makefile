@@ -50,12 +50,13 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	$(call stage,$(SIGNOFF) extract signoff/obpulse.toml $* --out build/signoff/extract-$*,extraction $*)
 
-# kit cells: the receiving latch and the driver of the pulse width window, and the flop of the energy comparison
-KIT_NETLISTS := build/extracted/sg13g2_dlhrq_1.spice build/extracted/sg13g2_inv_4.spice build/extracted/sg13g2_dfrbpq_1.spice
+# kit cells: the receiving latch and the driver of the pulse width window, the buffer that drives CLK of one
+# pgen bench instance, and the flop of the energy comparison
+KIT_NETLISTS := build/extracted/sg13g2_dlhrq_1.spice build/extracted/sg13g2_inv_4.spice build/extracted/sg13g2_dfrbpq_1.spice build/extracted/sg13g2_buf_1.spice
 WINDOW_NETLISTS := build/extracted/sg13g2_dlhrq_1.spice build/extracted/sg13g2_inv_4.spice
 
 $(KIT_NETLISTS) &:
-	$(call stage,$(SIGNOFF) extract signoff/obpulse.toml sg13g2_dlhrq_1 sg13g2_inv_4 sg13g2_dfrbpq_1 --out build/signoff/extract-kit,extraction kit cells)
+	$(call stage,$(SIGNOFF) extract signoff/obpulse.toml sg13g2_dlhrq_1 sg13g2_inv_4 sg13g2_dfrbpq_1 sg13g2_buf_1 --out build/signoff/extract-kit,extraction kit cells)
 
 window: build/window/obp_pgen_1.json
 

@@ -131,13 +131,20 @@ def report_safeguards(options):
 # pulse generator bench
 
 PGEN_DECK = Path("benches/pgen.sp")
+PGEN_KIT = ("sg13g2_dlhrq_1", "sg13g2_buf_1")
 PGEN_RUNS = ("fast", "slow", "idle")
 PGEN_SLEWS = {"fast": 18.6, "slow": 329.4}
-PGEN_INSTANCES = ("bare", "load")
+PGEN_INSTANCES = ("bare", "load", "kit")
+# xkit takes CLK from a kit buffer, the others from the straight ramp
+PGEN_CLOCKS = {"bare": "v(clk)", "load": "v(clk)", "kit": "v(clk_kit)"}
+PGEN_LOADED = ("load", "kit")
+PGEN_PANELS = ("bare", "load")
 PGEN_INNER = ("pint", "n", "PB", "nx")
 PGEN_POINTS = ("pint", "n", "PB", "P")
-LATCH_OUTPUTS = tuple(f"q{index}" for index in range(1, 9))
+LATCH_OUTPUTS = tuple(f"q{index}" for index in range(1, 17))
 PGEN_T_MAX = 1.0 * NS
+# the deck rounds each of the eight GATE pins to 0.001 fF
+WIRE_TOLERANCE = 0.01e-15
 WRITTEN = 0.10
 
 # schedule of benches/pgen.sp in ns: CLK ramps start at RISES and FALLS, each held window
@@ -196,11 +203,12 @@ def edge_run(signals, label):
     time = _signals(signals)
     vdd = _supply(signals)
     clk, data = signal(signals, "v(clk)"), signal(signals, "v(d)")
+    clocks = {name: signal(signals, node) for name, node in PGEN_CLOCKS.items()}
     outputs = {name: signal(signals, f"v({name})") for name in LATCH_OUTPUTS}
     instances = {name: _instance(signals, name) for name in PGEN_INSTANCES}
     current = -signal(signals, "i(vvdd_bare)")
     found = {key: {} for key in ("width", "load_peak", "fall_peak", "overshoot", "settle", "bounce", "bounce_stack",
-                                 "restore", "charge")}
+                                 "restore", "charge", "kit_slew")}
     found.update(fall_changes=0, bounce_toggles=0, unwritten=[])
 
     for kind, start, end in windows([moment * NS for moment in RISES + FALLS], [moment * NS for moment in HELD],
@@ -221,10 +229,18 @@ def edge_run(signals, label):
 
         rising = round(start / NS, 6) in RISES
         direction = "rise" if rising else "fall"
-        edge = measure.crossing(time, clk, vdd / 2, direction, start, end)
-        where = f"the CLK {direction} at {start / NS:g} ns ({label})"
         found["charge"][round(start / NS, 6)] = measure.integral(time, current, start, end)
         for instance, (low, high, nodes) in instances.items():
+            clock = clocks[instance]
+            edge = measure.crossing(time, clock, vdd / 2, direction, start, end)
+            through = ", through sg13g2_buf_1" if instance == "kit" else ""
+            where = f"the CLK {direction} at {start / NS:g} ns ({label}{through})"
+            if instance == "kit":
+                slew = measure.slew(time, clock, vdd, direction, start, end)
+                if slew * 1e12 > PGEN_SLEWS["slow"] * (1 + 1e-6):
+                    raise BenchError(f"the buffered CLK {direction} at {start / NS:g} ns ({label}) takes {slew * 1e12:.1f} "
+                                     f"ps 20-80, over the CLK max_transition of {PGEN_SLEWS['slow']:g} ps")
+                found["kit_slew"][where] = slew
             output = nodes["P"] - low
             node, figure = safeguards.overshoot(time, nodes, low, high, start, end)
             found["overshoot"][f"{node} of x{instance} after {where}"] = figure
@@ -235,7 +251,7 @@ def edge_run(signals, label):
             peak = measure.peak(time, output, start, end)[1] / vdd
             if rising:
                 found["width"][f"x{instance} after {where}"] = pulse_width(time, output, vdd, start, end)
-                if instance == "load":
+                if instance in PGEN_LOADED:
                     found["load_peak"][f"x{instance} after {where}"] = peak
                 distance = abs(float(np.interp(start, time, high - nodes["n"]))) / vdd
                 found["restore"][f"n of x{instance} before {where}"] = distance
@@ -278,16 +294,27 @@ def idle_run(signals):
     if safeguards.toggles(time, clk, vdd, fall + NS, end):
         raise BenchError("CLK is not held low after its fall")
 
+    # each instance's pulse ends t_max after its own CLK edge, which the buffer of xkit delays
+    starts = {}
+    for instance, node in PGEN_CLOCKS.items():
+        clock = signal(signals, node)
+        edge = measure.crossing(time, clock, vdd / 2, "rise", IDLE_RISE * NS, (IDLE_RISE + 1) * NS)
+        starts[instance] = edge + PGEN_T_MAX
+        measure._window(time, starts[instance], fall)
+        if safeguards.toggles(time, clock, vdd, starts[instance], fall):
+            raise BenchError(f"the CLK of x{instance} is not held high from {starts[instance] / NS:g} ns")
+
     found = {"peak": {}, "current": {}}
     for instance, (low, high, nodes) in instances.items():
-        found["peak"][f"x{instance}"] = measure.peak(time, nodes["P"] - low, begin, fall)[1] / vdd
+        found["peak"][f"x{instance}"] = measure.peak(time, nodes["P"] - low, starts[instance], fall)[1] / vdd
         supply = -signal(signals, f"i(vvdd_{instance})")
         held = measure.integral(time, supply, fall - IDLE_SPAN * NS, fall) / (IDLE_SPAN * NS)
         leakage = measure.integral(time, supply, low_start, end) / (IDLE_SPAN * NS)
         if not leakage > 0:
             raise BenchError(f"x{instance} draws {leakage:g} A with CLK low, which is no leakage current")
         found["current"][f"x{instance}, {held:.4g} A high against {leakage:.4g} A low"] = held / leakage
-    found["changes"] = sum(safeguards.toggles(time, q, vdd, begin, fall) for q in outputs.values())
+    latest = max(starts.values())
+    found["changes"] = sum(safeguards.toggles(time, q, vdd, latest, fall) for q in outputs.values())
     return found
 
 
@@ -320,7 +347,7 @@ def pgen_figures(runs, lower_ps, upper_ps):
     figures["idle_changes"] = (idle["changes"], "Q while CLK is held high")
     where, value = _greatest(idle["current"])
     figures["idle_current"] = (value, where)
-    return {name: figures[name] for name in FORMATS}
+    return {name: figures[name] for name in (*FORMATS, *NOTED)}
 
 
 def edge_figures(runs, lower_ps, upper_ps):
@@ -363,6 +390,8 @@ def edge_figures(runs, lower_ps, upper_ps):
     figures["overshoot_v"] = (value, where)
     where, value = _greatest(_merge(edges, "settle"))
     figures["settle_share"] = (value, where)
+    where, value = _greatest(_merge(edges, "kit_slew"))
+    figures["kit_slew"] = (value, f"slowest buffered CLK edge {value * 1e12:.1f} ps 20-80, {where}")
     return figures
 
 
@@ -371,6 +400,8 @@ FORMATS = {"width_lower": ".4f", "width_upper": ".4f", "width_min_ps": ".2f", "w
            "idle_changes": "d", "idle_current": ".3f", "restore_share": ".4f", "bounce_share": ".4f", "bounce_stack_share": ".4f",
            "bounce_toggles": "d", "charge_fc": ".2f", "overshoot_v": ".4f", "settle_share": ".4f"}
 EDGE_FIGURES = tuple(name for name in FORMATS if not name.startswith("idle_"))
+# figures that the post script prints as comments only
+NOTED = ("kit_slew",)
 # a peak or overshoot that stays inside the rails is printed as 0, since a negative figure would
 # pass a lone max for the wrong reason
 CLAMPED = ("fall_peak", "idle_peak", "overshoot_v")
@@ -381,6 +412,8 @@ def printed(figures):
     for name, (_, where) in figures.items():
         lines.append(f"# {name}: {where}")
     for name, (value, _) in figures.items():
+        if name in NOTED:
+            continue
         if name in CLAMPED:
             value = max(0.0, value)
         lines.append(f"{name} = {value:{FORMATS[name]}}")
@@ -415,16 +448,16 @@ def points(signals, before=0.1, after=1.0):
     if np.count_nonzero(keep) < 2:
         raise BenchError(f"no points around the CLK rise at {RISES[0]:g} ns")
     columns = {"time_ps": (time[keep] - start) * 1e12, "CLK": signal(signals, "v(clk)")[keep]}
-    for instance in PGEN_INSTANCES:
+    for instance in PGEN_PANELS:
         _, _, nodes = _instance(signals, instance)
         for name in PGEN_POINTS:
             columns[f"{name}_{instance}"] = nodes[name][keep]
     return columns
 
 
-def pgen_deck(corner, netlist, latch, deck=PGEN_DECK, last=PGEN_RUNS[-1]):
-    """The bench deck for obpulse.spice: the corner's models, both netlists and the deck's own lines,
-    its control block cut after the write of run `last`."""
+def pgen_deck(corner, netlist, kit, deck=PGEN_DECK, last=PGEN_RUNS[-1]):
+    """The bench deck for obpulse.spice: the corner's models, the cell's netlist, the netlists of the
+    kit cells, and the deck's own lines, its control block cut after the write of run `last`."""
     lines = Path(deck).read_text().splitlines()[1:]
     try:
         opening = next(index for index, line in enumerate(lines) if line.strip().lower() == ".control")
@@ -440,15 +473,30 @@ def pgen_deck(corner, netlist, latch, deck=PGEN_DECK, last=PGEN_RUNS[-1]):
     cut += 1
     while cut < len(control) and control[cut].lstrip().startswith("+"):
         cut += 1
-    body = [f".include {Path(latch).resolve()}", f".param vdd={corner.vdd:g}", *lines[:opening]]
+    body = [*(f".include {Path(path).resolve()}" for path in kit), f".param vdd={corner.vdd:g}", *lines[:opening]]
     return spice.deck(f"pgen bench of obp_pgen_1 at {corner.name}", corner, netlist, body,
                       "\n".join(control[:cut]), ["v(clk)"])
 
 
-def run_pgen(corner, netlist, latch, folder, deck=PGEN_DECK, last=PGEN_RUNS[-1]):
+def run_pgen(corner, netlist, kit, folder, deck=PGEN_DECK, last=PGEN_RUNS[-1]):
     """Run the bench deck through obpulse.spice and read the raw files of its runs up to `last`."""
-    spice.run(pgen_deck(corner, netlist, latch, deck, last), folder)
+    spice.run(pgen_deck(corner, netlist, kit, deck, last), folder)
     return read_pgen_runs(folder, PGEN_RUNS[:PGEN_RUNS.index(last) + 1])
+
+
+def check_wire(runs, corner, cells=window.CELLS):
+    """The wiring capacitor of each run, read from v(wire), must bring P to max_capacitance with the
+    GATE pins at the kit Liberty's rise_capacitance of the corner."""
+    try:
+        expected = (window.max_capacitance(cells) - window.LATCHES * window.gate_capacitance(corner)) * 1e-12
+    except window.WindowError as error:
+        raise BenchError(str(error)) from None
+    for name, signals in runs.items():
+        value = float(signal(signals, "v(wire)")[0])
+        if abs(value - expected) > WIRE_TOLERANCE:
+            raise BenchError(f"the {name} run has {value * 1e15:.3f} fF of wiring on P, where max_capacitance with "
+                             f"the GATE pins of {corner} leaves {expected * 1e15:.3f} fF")
+    return expected
 
 
 def report_pgen(options):
@@ -456,7 +504,9 @@ def report_pgen(options):
         raise BenchError("no corner: SIGNOFF_CORNER is not set and --corner is not given")
     lower, upper = load_window(options.window, options.corner)
     runs = read_pgen_runs(options.folder)
+    wire = check_wire(runs, options.corner)
     figures = pgen_figures(runs, lower, upper)
+    print(f"# wiring on P: {wire * 1e15:.3f} fF")
     print(f"# window at {options.corner}: {lower:g} to {upper:g} ps")
     print("\n".join(printed(figures)))
 

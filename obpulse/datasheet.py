@@ -199,42 +199,6 @@ def read_run(path, cell, corner):
 
 # kit Liberty
 
-def _closing_brace(text, start):
-    depth = 0
-    position = start
-    while position < len(text):
-        character = text[position]
-        if character == '"':
-            position += 1
-            while position < len(text) and text[position] != '"':
-                position += 2 if text[position] == "\\" else 1
-        elif text.startswith("/*", position):
-            end = text.find("*/", position + 2)
-            position = len(text) if end < 0 else end + 1
-        elif character == "{":
-            depth += 1
-        elif character == "}":
-            depth -= 1
-            if depth == 0:
-                return position
-        position += 1
-    return None
-
-
-def cut_cell(text, cell, where):
-    """The library header and the one cell group, as Liberty text."""
-    first = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
-    matches = list(re.finditer(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.MULTILINE))
-    if first is None or not matches:
-        raise DatasheetError(f"{where} has no cell {cell}")
-    if len(matches) > 1:
-        raise DatasheetError(f"{where} defines cell {cell} {len(matches)} times")
-    end = _closing_brace(text, matches[0].end() - 1)
-    if end is None:
-        raise DatasheetError(f"{where}: cell {cell} has no closing brace")
-    return text[:first.start()] + "\n" + text[matches[0].start():end + 1] + "\n}\n"
-
-
 def _parse(text, where):
     try:
         return parse_liberty(text)
@@ -310,7 +274,11 @@ def read_kit(path, cell, corner, pin, related_pin):
         text = path.read_text()
     except OSError as error:
         raise DatasheetError(f"{path}: cannot read kit Liberty: {error.strerror}") from None
-    library = _parse(cut_cell(text, cell, f"kit Liberty {path.name}"), str(path))
+    try:
+        cell_text = liberty.cut_cell(text, cell, f"kit Liberty {path.name}")
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    library = _parse(cell_text, str(path))
     name = library.args[0] if library.args else path.stem
     where = f"kit Liberty {name}"
 

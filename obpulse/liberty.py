@@ -10,6 +10,8 @@ import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
+from obpulse import spice
+
 FORMAT = 1
 GENERATED = "written by python -m obpulse.liberty from characterisation results, do not edit"
 KIT_UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "pW"}
@@ -753,6 +755,73 @@ def write_library(paths, corner, out_path):
 
 
 # reading
+
+def _closing_brace(text, start):
+    depth = 0
+    position = start
+    while position < len(text):
+        character = text[position]
+        if character == '"':
+            position += 1
+            while position < len(text) and text[position] != '"':
+                position += 2 if text[position] == "\\" else 1
+        elif text.startswith("/*", position):
+            end = text.find("*/", position + 2)
+            position = len(text) if end < 0 else end + 1
+        elif character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+            if depth == 0:
+                return position
+        position += 1
+    return None
+
+
+def cut_cell(text, cell, where):
+    """The library header and the one cell group, as Liberty text."""
+    first = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
+    matches = list(re.finditer(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.MULTILINE))
+    if first is None or not matches:
+        raise LibertyError(f"{where} has no cell {cell}")
+    if len(matches) > 1:
+        raise LibertyError(f"{where} defines cell {cell} {len(matches)} times")
+    end = _closing_brace(text, matches[0].end() - 1)
+    if end is None:
+        raise LibertyError(f"{where}: cell {cell} has no closing brace")
+    return text[:first.start()] + "\n" + text[matches[0].start():end + 1] + "\n}\n"
+
+
+def kit_liberty(corner):
+    """The kit's standard cell Liberty of a corner."""
+    return spice.pdk_root() / spice.KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
+
+
+def pin_capacitance(path, cell, pin, key="rise_capacitance"):
+    """A capacitance attribute of one pin of a cell, in pF, from a Liberty file in pF."""
+    path = Path(path)
+    where = f"{path.name} cell {cell} pin {pin}"
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read: {error.strerror}") from None
+    try:
+        library = parse_liberty(cut_cell(text, cell, path.name))
+    except LibertyParserError as error:
+        raise LibertyError(f"{path}: not a Liberty file: {error}") from None
+    units = library.get_attributes("capacitive_load_unit")
+    unit = ",".join(str(_plain(item)).lower() for item in units[0]) if len(units) == 1 else None
+    if unit != "1,pf":
+        raise LibertyError(f"{path}: capacitive_load_unit must be (1,pf), found {unit}")
+    pins = [group for group in library.get_group("cell", cell).get_groups("pin") if _plain(group.args[0]) == pin]
+    if len(pins) != 1:
+        raise LibertyError(f"{where}: found {len(pins)} pin groups")
+    value = pins[0].get(key)
+    try:
+        return float(_plain(value))
+    except (TypeError, ValueError):
+        raise LibertyError(f"{where}: {key} is {value!r}, not a number") from None
+
 
 def read_library(path):
     path = Path(path)

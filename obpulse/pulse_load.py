@@ -13,13 +13,14 @@ from obpulse.spice import SpiceError
 
 CONFIG = Path("signoff/obpulse.toml")
 NETLIST = Path("build/extracted/obp_pgen_1.spice")
-LATCH = Path("build/extracted/sg13g2_dlhrq_1.spice")
+EXTRACTED = Path("build/extracted")
 REPORT = Path("runs/pgen_load.md")
-WIRE = re.compile(r"^\.param wire=\S+$", re.MULTILINE)
+LOAD = re.compile(r"^\.param load=\S+$", re.MULTILINE)
 
-# loads in fF: the eight GATE pins alone up to where the search stops
+# loads in fF, from the eight GATE pins at the window's budget up to where the search stops
 STEP = 1
 CEILING = 100
+FLOOR = math.ceil(window.LATCHES * window.GATE_BUDGET * 1e3)
 
 
 class LoadError(RuntimeError):
@@ -98,31 +99,30 @@ def search(passes, start=39, ceiling=CEILING, floor=None):
 
 
 def deck_at(load_ff, deck=bench.PGEN_DECK):
-    """The bench deck with the capacitor that, with the eight GATE pins at their budget, makes load_ff."""
-    text = Path(deck).read_text()
-    wire = load_ff * 1e-3 - window.LATCHES * window.GATE_BUDGET
-    if wire < 0:
+    """The bench deck with P at load_ff, which the deck splits into the GATE pins and wiring."""
+    if load_ff < FLOOR:
         raise LoadError(f"{load_ff} fF is less than the {window.LATCHES} GATE pins")
-    changed, count = WIRE.subn(f".param wire={wire * 1e3:.4g}f", text)
+    changed, count = LOAD.subn(f".param load={load_ff:g}f", Path(deck).read_text())
     if count != 1:
-        raise LoadError(f"{deck}: no single '.param wire=' line")
+        raise LoadError(f"{deck}: no single '.param load=' line")
     return changed
 
 
-def evaluate(load_ff, corners, folder, limits, netlist, latch):
+def evaluate(load_ff, corners, folder, limits, netlist, extracted):
     """Figures of the runs of CLK edges at every corner with P at load_ff, against the window found
     with GATE at that load, and the rows they break."""
     deck = Path(folder) / f"load_{load_ff}" / "pgen.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(deck_at(load_ff))
     by_name = {corner.name: corner for corner in corners}
-    found, _ = window.run_window(by_name, Path(latch).parent, folder=deck.parent / "window", load_pf=load_ff * 1e-3)
+    found, _ = window.run_window(by_name, extracted, folder=deck.parent / "window", load_pf=load_ff * 1e-3)
+    kit = [Path(extracted) / f"{name}.spice" for name in bench.PGEN_KIT]
     window_path = deck.parent / "window.json"
     window_path.write_text(json.dumps(found))
 
     def one(corner):
         lower, upper = window.load(window_path, corner.name)
-        runs = bench.run_pgen(corner, netlist, latch, deck.parent / corner.name, deck, last="slow")
+        runs = bench.run_pgen(corner, netlist, kit, deck.parent / corner.name, deck, last="slow")
         return corner.name, misses(bench.edge_figures(runs, lower, upper), limits)
 
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
@@ -132,10 +132,10 @@ def evaluate(load_ff, corners, folder, limits, netlist, latch):
 def report(largest, failing, tried, run, target):
     lines = ["# Largest load on P of obp_pgen_1", "",
              f"Written by `python -m obpulse.pulse_load` from run `{run}`. Each load is eight sg13g2_dlhrq_1 "
-             f"GATE pins, budgeted at {window.GATE_BUDGET * 1e3:g} fF each, and a capacitor of the rest. A load passes "
-             "when every binding row of the pgen bench that the runs of CLK edges judge holds at both corners and "
-             "both CLK slew limits, against the window of each corner found by obpulse.window with GATE at that "
-             "same load.", "",
+             "GATE pins, at the kit Liberty's rise_capacitance of the corner, and a capacitor of the rest. A load "
+             "passes when every binding row of the pgen bench that the runs of CLK edges judge holds at both "
+             "corners, at both CLK slew limits and with CLK from a kit buffer, against the window of each corner "
+             f"found by obpulse.window at that same load (GATE pins at {window.GATE_BUDGET * 1e3:g} fF there).", "",
              "| load | result |", "|---|---|"]
     for load in sorted(tried):
         broken = tried[load]
@@ -155,7 +155,7 @@ def report(largest, failing, tried, run, target):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m obpulse.pulse_load")
     parser.add_argument("--netlist", default=str(NETLIST))
-    parser.add_argument("--latch", default=str(LATCH))
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the kit cells' extracted netlists")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--target", type=int, default=39, help="target load in fF, where the search starts")
     parser.add_argument("--report", default=str(REPORT))
@@ -164,19 +164,19 @@ def main(argv=None):
     try:
         limits = rows(options.config)
         corners = list(spice.corners().values())
-        for path in (options.netlist, options.latch):
-            if not Path(path).is_file():
+        netlists = [Path(options.netlist), *(Path(options.extracted) / f"{name}.spice" for name in bench.PGEN_KIT)]
+        for path in netlists:
+            if not path.is_file():
                 raise LoadError(f"{path} is missing: run make first")
-        digests = " ".join(spice.digest(path) for path in (options.netlist, options.latch))
+        digests = " ".join(spice.digest(path) for path in netlists)
         results = {}
 
         def passes(load):
-            results[load] = evaluate(load, corners, options.out, limits, Path(options.netlist), Path(options.latch))
+            results[load] = evaluate(load, corners, options.out, limits, Path(options.netlist), Path(options.extracted))
             print(f"pulse_load: {load} fF: {results[load]}", file=sys.stderr, flush=True)
             return not any(results[load].values())
 
-        floor = math.ceil(window.LATCHES * window.GATE_BUDGET * 1e3)
-        largest, failing, _ = search(passes, options.target, floor=floor)
+        largest, failing, _ = search(passes, options.target, floor=FLOOR)
         run = f"pulse_load obp_pgen_1 {digests} {spice.version()}"
         Path(options.report).write_text(report(largest, failing, results, run, options.target))
     except (LoadError, bench.BenchError, window.WindowError, SpiceError, MeasureError) as error:

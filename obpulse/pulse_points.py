@@ -18,16 +18,16 @@ OUT = Path("build/points")
 # the first run of the bench, stopped once the pulse of its first rising CLK edge (at 5 ns) has
 # settled; the waveforms up to here are those of the whole run, which goes on to 60 ns
 CUT = 6.5
-COLUMNS = ("time_ps", "CLK", *(f"{name}_{instance}" for instance in bench.PGEN_INSTANCES for name in bench.PGEN_POINTS))
+COLUMNS = ("time_ps", "CLK", *(f"{name}_{instance}" for instance in bench.PGEN_PANELS for name in bench.PGEN_POINTS))
 
 
 class PointsError(RuntimeError):
     pass
 
 
-def cut_deck(corner, netlist, latch, deck=bench.PGEN_DECK):
+def cut_deck(corner, netlist, kit, deck=bench.PGEN_DECK):
     """The bench deck cut after its first run, with that run stopped at CUT ns."""
-    text = bench.pgen_deck(corner, netlist, latch, deck, last="fast")
+    text = bench.pgen_deck(corner, netlist, kit, deck, last="fast")
     lines = text.splitlines()
     runs = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
     if len(runs) != 1:
@@ -47,24 +47,25 @@ def cut_deck(corner, netlist, latch, deck=bench.PGEN_DECK):
 
 
 def run(corners, extracted=EXTRACTED, folder=OUT / "runs", workers=None, deck=bench.PGEN_DECK):
-    netlist, latch = Path(extracted) / f"{CELL}.spice", Path(extracted) / f"{LATCH}.spice"
-    for path in (netlist, latch):
+    netlists = {name: Path(extracted) / f"{name}.spice" for name in (CELL, *bench.PGEN_KIT)}
+    for path in netlists.values():
         if not path.is_file():
             raise PointsError(f"netlist {path} is missing: run signoff extract signoff/obpulse.toml {path.stem}")
     ngspice = spice.version()
-    jobs = [(cut_deck(corner, netlist, latch, deck), Path(folder) / corner.name) for corner in corners.values()]
+    kit = [netlists[name] for name in bench.PGEN_KIT]
+    jobs = [(cut_deck(corner, netlists[CELL], kit, deck), Path(folder) / corner.name) for corner in corners.values()]
     # a netlist rewritten while the runs read it would leave them named after the wrong one
-    hashes = {CELL: spice.digest(netlist), LATCH: spice.digest(latch)}
+    hashes = {name: spice.digest(path) for name, path in netlists.items()}
     spice.run_all(jobs, workers)
-    if {CELL: spice.digest(netlist), LATCH: spice.digest(latch)} != hashes:
+    if {name: spice.digest(path) for name, path in netlists.items()} != hashes:
         raise PointsError("the netlists changed during the runs")
     report = {"format": FORMAT, "cell": CELL, "latch": LATCH, "cut_ns": CUT, "slew_ps": bench.PGEN_SLEWS["fast"],
               "netlists": hashes, "corners": {}}
+    kit_hashes = f"dlhrq {hashes['sg13g2_dlhrq_1']} buf1 {hashes['sg13g2_buf_1']}"
     for corner in corners.values():
         columns = bench.points(bench.read_pgen_runs(Path(folder) / corner.name, ("fast",))["fast"])
         report["corners"][corner.name] = {
-            "run": f"pgen first run to {CUT:g} ns {CELL}/{corner.name} netlist {hashes[CELL]} "
-                   f"dlhrq {hashes[LATCH]} {ngspice}",
+            "run": f"pgen first run to {CUT:g} ns {CELL}/{corner.name} netlist {hashes[CELL]} {kit_hashes} {ngspice}",
             "vdd": corner.vdd,
             "columns": {name: [float(f"{value:.6g}") for value in values] for name, values in columns.items()}}
     return report

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from obpulse import liberty, spice
+from obpulse import liberty
 
 SCRIPT = Path(__file__).resolve().parents[1] / "tests" / "cases" / "sta" / "pgen_chain.tcl"
 CELL = "obp_pgen_1"
@@ -44,10 +44,6 @@ class Report:
     required: list = field(default_factory=list)
     borrowing: bool = False
     slack: float | None = None
-
-
-def kit_liberty(corner):
-    return spice.pdk_root() / spice.KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
 def run_sta(kit, ours, script=SCRIPT):
@@ -180,7 +176,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m obpulse.pulse_timing",
                                      description="Time two kit latches clocked by obp_pgen_1 in OpenSTA.")
     parser.add_argument("--liberty", type=Path, default=Path("build/lib/obp_typ_1p20V_25C.lib"))
-    parser.add_argument("--kit", type=Path, default=kit_liberty("typ_1p20V_25C"))
+    parser.add_argument("--kit", type=Path, default=liberty.kit_liberty("typ_1p20V_25C"))
     options = parser.parse_args(argv)
     try:
         text = run_sta(options.kit, options.liberty)

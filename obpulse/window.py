@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from obpulse import characterise, measure, spice
+from obpulse import characterise, liberty, measure, spice
 from obpulse.characterise import CharError
 from obpulse.measure import MeasureError
 from obpulse.spice import Corner, SpiceError
@@ -183,6 +183,14 @@ def max_capacitance(cells=CELLS, cell=CELL):
         raise WindowError(f"{cells}: [{cell}] needs a max_capacitance in pF above the {LATCHES} GATE pins "
                           f"({LATCHES * GATE_BUDGET:g} pF), not {value!r}")
     return float(value)
+
+
+def gate_capacitance(corner):
+    """rise_capacitance of the receiving latch's GATE pin in the kit Liberty of a corner, in pF."""
+    try:
+        return liberty.pin_capacitance(liberty.kit_liberty(corner), LATCH, "GATE")
+    except liberty.LibertyError as error:
+        raise WindowError(str(error)) from None
 
 
 def negative_pulse(start, span, slew, vdd):

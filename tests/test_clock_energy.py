@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from obpulse import characterise, clock_energy, datasheet, schematic, spice
+from obpulse import characterise, clock_energy, datasheet, liberty, schematic, spice
 from obpulse.characterise import CharError
 from obpulse.clock_energy import BITS, NS, EnergyError
 
@@ -305,7 +305,7 @@ EPSILON_0 = 8.854e-12
 
 
 def kit_rise_capacitance(cell, pin):
-    library = parse_liberty(datasheet.cut_cell(TYPICAL_LIBERTY.read_text(), cell, "kit"))
+    library = parse_liberty(liberty.cut_cell(TYPICAL_LIBERTY.read_text(), cell, "kit"))
     return float(library.get_groups("cell", cell)[0].get_groups("pin", pin)[0]["rise_capacitance"]) * 1e-12
 
 
@@ -371,7 +371,7 @@ def test_netlist_rewritten_during_the_runs_is_refused(standins, monkeypatch):
 
 def kit_clock_energy(cell, when):
     """Rise plus fall internal energy of the kit cell's CLK pin at its first slew point, 18.6 ps, in J."""
-    library = parse_liberty(datasheet.cut_cell(TYPICAL_LIBERTY.read_text(), cell, "kit"))
+    library = parse_liberty(liberty.cut_cell(TYPICAL_LIBERTY.read_text(), cell, "kit"))
     pin = library.get_groups("cell", cell)[0].get_groups("pin", "CLK")[0]
     groups = [group for group in pin.get_groups("internal_power") if str(group.get("when")).strip('"') == when]
     assert len(groups) == 1, f"{cell} CLK has {len(groups)} internal_power groups when {when}"

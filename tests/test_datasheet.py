@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from obpulse import datasheet
+from obpulse import datasheet, liberty
 from obpulse.datasheet import DatasheetError, Table
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -104,7 +104,7 @@ def test_axis_step_just_at_and_past_a_step(top, step):
 def test_cut_cell_gives_the_same_tables_as_a_full_parse():
     text = TYPICAL_LIBERTY.read_text()
     full = parse_liberty(text).get_group("cell", KIT_CELL)
-    cut = parse_liberty(datasheet.cut_cell(text, KIT_CELL, "kit")).get_group("cell", KIT_CELL)
+    cut = parse_liberty(liberty.cut_cell(text, KIT_CELL, "kit")).get_group("cell", KIT_CELL)
     assert cut["area"] == full["area"]
     for pin in ("A", "X"):
         assert str(cut.get_group("pin", pin)) == str(full.get_group("pin", pin))
@@ -138,7 +138,7 @@ def test_missing_kit_liberty_is_refused(char, tmp_path):
 @pytest.fixture
 def small_liberty(tmp_path):
     def small_liberty(old, new, count=1):
-        text = datasheet.cut_cell(TYPICAL_LIBERTY.read_text(), KIT_CELL, "kit")
+        text = liberty.cut_cell(TYPICAL_LIBERTY.read_text(), KIT_CELL, "kit")
         assert text.count(old) == count
         text = text.replace(old, new)
         path = tmp_path / "kit.lib"

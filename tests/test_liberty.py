@@ -574,3 +574,43 @@ def test_read_library_refuses(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(liberty.LibertyError, match=message):
         liberty.read_library(path)
+
+
+# pin capacitance of a kit cell
+
+def test_pin_capacitance_of_the_kit_latch():
+    # the kit Liberty's rise_capacitance of sg13g2_dlhrq_1 GATE, and fall_capacitance beside it
+    path = liberty.kit_liberty("typ_1p20V_25C")
+    assert liberty.pin_capacitance(path, "sg13g2_dlhrq_1", "GATE") == 0.00258692
+    assert liberty.pin_capacitance(path, "sg13g2_dlhrq_1", "GATE", "fall_capacitance") == 0.00169151
+    slow = liberty.kit_liberty("slow_1p08V_125C")
+    assert liberty.pin_capacitance(slow, "sg13g2_dlhrq_1", "GATE") == 0.00242486
+
+
+@pytest.fixture
+def small_kit(tmp_path):
+    def small_kit(old="", new=""):
+        text = liberty.cut_cell(KIT_LIBERTY.read_text(), "sg13g2_dlhrq_1", "kit")
+        assert old == "" or text.count(old) == 1
+        path = tmp_path / "kit.lib"
+        path.write_text(text.replace(old, new) if old else text)
+        return path
+    return small_kit
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("rise_capacitance : 0.00258692;", "rise_capacitance : small;", "rise_capacitance is .*small.*not a number"),
+    ("rise_capacitance : 0.00258692;", "", "rise_capacitance is None, not a number"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);", r"must be \(1,pf\), found 1,ff"),
+    ("pin (GATE) {", "pin (G) {", "found 0 pin groups"),
+])
+def test_pin_capacitance_refuses(small_kit, old, new, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.pin_capacitance(small_kit(old, new), "sg13g2_dlhrq_1", "GATE")
+
+
+def test_pin_capacitance_of_a_missing_cell_or_file_fails(small_kit, tmp_path):
+    with pytest.raises(liberty.LibertyError, match="has no cell sg13g2_nocell"):
+        liberty.pin_capacitance(small_kit(), "sg13g2_nocell", "GATE")
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        liberty.pin_capacitance(tmp_path / "nokit.lib", "sg13g2_dlhrq_1", "GATE")

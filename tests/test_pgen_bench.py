@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from obpulse import bench, pcell_grid, schematic, spice
+from obpulse import bench, pcell_grid, schematic, spice, window
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "bench"
@@ -17,8 +17,10 @@ CORNER = "typ_1p20V_25C"
 LOWER, UPPER = 120.0, 300.0
 VDD = 1.2
 NS = 1e-9
-INSTANCES = ("bare", "load")
-OUTPUTS = [f"q{index}" for index in range(1, 9)]
+INSTANCES = ("bare", "load", "kit")
+OUTPUTS = [f"q{index}" for index in range(1, 17)]
+# the buffered CLK of xkit: later than the ramp, and 300 ps 20-80
+KIT_DELAY, KIT_RAMP = 0.1, 0.5
 
 # the limits of the bench's rows: (least, greatest)
 LIMITS = {"width_lower": (1, None), "width_upper": (None, 1), "load_peak": (0.9, None), "written": (1, None),
@@ -44,15 +46,22 @@ def triangle(time, at, width=0.1):
     return np.clip(1 - np.abs(time - at * NS) / (width * NS), 0, None)
 
 
+def wire_at(corner):
+    """The wiring on P that the deck gives at a corner, in F."""
+    return (window.max_capacitance() - window.LATCHES * window.gate_capacitance(corner)) * 1e-12
+
+
 class Run:
     """Ideal waveforms of one run of benches/pgen.sp: every node on its own rail, P pulsing
     DELAY ns after each rising CLK ramp begins, and the latches taking each pulse."""
 
     def __init__(self, time, rises, falls, clock_ramp, bounce):
         self.time = time
-        self.rises = rises
+        self.rises, self.falls = rises, falls
         self.clk = VDD * sum(ramp(time, rise, clock_ramp) - ramp(time, fall, clock_ramp)
                              for rise, fall in zip(rises, falls))
+        self.clk_kit = self.kit_clock(KIT_RAMP)
+        self.wire = wire_at(CORNER)
         high_phase = sum(ramp(time, rise + 0.1, 0.05) - ramp(time, fall + 0.1, 0.05)
                          for rise, fall in zip(rises, falls))
         self.high = {name: np.full_like(time, VDD) for name in INSTANCES}
@@ -70,6 +79,10 @@ class Run:
         self.queues = {name: np.zeros_like(time) for name in OUTPUTS}
         self.data = np.zeros_like(time)
         self.supply = {name: np.zeros_like(time) for name in INSTANCES}
+
+    def kit_clock(self, length, delay=KIT_DELAY):
+        return VDD * sum(ramp(self.time, rise + delay, length) - ramp(self.time, fall + delay, length)
+                         for rise, fall in zip(self.rises, self.falls))
 
     def level(self, instance, node):
         if node == "P":
@@ -95,8 +108,9 @@ class Run:
                                                                          - ramp(self.time, end, 0.01))
 
     def signals(self, leave_out=()):
-        signals = {"time": self.time, "v(clk)": self.clk, "v(vdd_latch)": np.full_like(self.time, VDD),
-                   "v(d)": self.data, "v(reset_b)": VDD * ramp(self.time, 1.0, 0.05)}
+        signals = {"time": self.time, "v(clk)": self.clk, "v(clk_kit)": self.clk_kit,
+                   "v(vdd_latch)": np.full_like(self.time, VDD), "v(d)": self.data,
+                   "v(reset_b)": VDD * ramp(self.time, 1.0, 0.05), "v(wire)": np.full_like(self.time, self.wire)}
         for name in INSTANCES:
             signals[f"v(p_{name})"] = self.node(name, "P")
             signals[f"v(vdd_{name})"] = self.high[name]
@@ -138,10 +152,12 @@ class IdleRun(Run):
 
 
 class Bench:
-    def __init__(self):
+    def __init__(self, corner=CORNER):
         self.fast = EdgeRun()
         self.slow = EdgeRun(clock_ramp=0.549)
         self.idle = IdleRun()
+        for run in (self.fast, self.slow, self.idle):
+            run.wire = wire_at(corner)
 
     def runs(self, leave_out=()):
         return {"fast": self.fast.signals(leave_out), "slow": self.slow.signals(leave_out),
@@ -566,6 +582,104 @@ def test_nx_is_left_out_of_settling_and_of_the_held_nodes():
     assert found["bounce_stack_share"] > 0.1
 
 
+# xkit, whose CLK comes through a kit buffer
+
+@pytest.mark.parametrize("length, allowed", [(0.5488, True), (0.5492, False)])
+def test_buffered_clock_edge_within_the_clk_max_transition(length, allowed):
+    waveforms = Bench()
+    waveforms.slow.clk_kit = waveforms.slow.kit_clock(length)
+    if allowed:
+        assert where(waveforms, "kit_slew").startswith(f"slowest buffered CLK edge {length * 600:.1f} ps 20-80")
+    else:
+        with pytest.raises(bench.BenchError, match="over the CLK max_transition of 329.4 ps"):
+            figures(waveforms)
+
+
+def test_kit_pulse_counts_from_its_own_clock():
+    # P of xkit falls at 6.2 ns: before 1 ns after its own CLK crosses half VDD (6.35 ns, after
+    # 0.1 ns delay and half of 0.5 ns), and after 1 ns past a crossing at the ramp's (6.016 ns)
+    waveforms = Bench()
+    run = waveforms.fast
+    run.pulse["kit"] -= trapezoid(run.time, 5.0 + DELAY, WIDTH)
+    run.pulse["kit"] += trapezoid(run.time, 5.0 + DELAY, 1.0)
+    assert figures(waveforms)["settle_share"] == pytest.approx(0.0, abs=1e-9)
+    run.clk_kit = run.kit_clock(0.031, delay=0.0)
+    assert not meets("settle_share", figures(waveforms)["settle_share"])
+
+
+@pytest.mark.parametrize("delay, counted", [(0.3, False), (0.0, True)])
+def test_idle_peak_starts_one_t_max_after_each_instance_clock(delay, counted):
+    waveforms = Bench()
+    run = waveforms.idle
+    run.clk_kit = run.kit_clock(0.031, delay=delay)
+    run.pulse["kit"] -= trapezoid(run.time, bench.IDLE_RISE + DELAY, WIDTH)
+    run.pulse["kit"] += trapezoid(run.time, bench.IDLE_RISE + DELAY, 1.1)
+    assert (figures(waveforms)["idle_peak"] > 0.5) == counted
+
+
+def test_buffered_clock_that_falls_while_idle_fails():
+    waveforms = Bench()
+    run = waveforms.idle
+    run.clk_kit = run.clk_kit - VDD * triangle(run.time, 50e3, 1.0)
+    with pytest.raises(bench.BenchError, match="the CLK of xkit is not held high"):
+        figures(waveforms)
+
+
+def test_load_peak_of_the_buffered_instance_counts():
+    waveforms = Bench()
+    waveforms.slow.pulse["kit"] -= 0.2 * trapezoid(waveforms.slow.time, 32.0 + DELAY, WIDTH)
+    assert figures(waveforms)["load_peak"] == pytest.approx(0.8, abs=1e-6)
+    assert "xkit after the CLK rise at 32 ns (CLK slew 329.4 ps, through sg13g2_buf_1)" in where(waveforms, "load_peak")
+
+
+def test_latch_of_the_buffered_instance_that_never_switches_is_not_written():
+    waveforms = Bench()
+    waveforms.fast.queues["q12"][:] = 0.0
+    assert figures(waveforms)["written"] == 0
+    assert "q12 after the CLK rise at 5 ns" in where(waveforms, "written")
+
+
+# wiring on P
+
+def test_wiring_against_a_hand_figure():
+    # 48 fF less eight GATE pins at 2.58692 fF (typical) and 2.42486 fF (slow), the kit Liberty's
+    # rise_capacitance of sg13g2_dlhrq_1
+    assert wire_at("typ_1p20V_25C") * 1e15 == pytest.approx(48 - 8 * 2.58692, abs=1e-6)
+    assert wire_at("slow_1p08V_125C") * 1e15 == pytest.approx(48 - 8 * 2.42486, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset, allowed", [(0.009e-15, True), (-0.009e-15, True), (0.011e-15, False),
+                                             (-0.011e-15, False)])
+def test_wiring_tolerance(tmp_path, capsys, offset, allowed):
+    waveforms = Bench()
+    waveforms.slow.wire += offset
+    status, out = post(write_runs(tmp_path, waveforms), capsys)
+    assert (status == 0) == allowed
+    if not allowed:
+        assert "the slow run has" in out.err and " = " not in out.out
+
+
+def test_wiring_of_the_other_corner_fails(tmp_path, capsys):
+    status, out = post(write_runs(tmp_path, Bench("slow_1p08V_125C")), capsys)
+    assert status == 1 and "28.601 fF of wiring on P" in out.err and "leaves 27.305 fF" in out.err
+
+
+def test_wiring_at_an_unknown_corner_fails(tmp_path, capsys):
+    status = bench.main(["pgen", str(write_runs(tmp_path, Bench())), "--window", str(WINDOW), "--corner", "nocorner"])
+    assert status == 1 and "nocorner" in capsys.readouterr().err
+
+
+def test_deck_gives_the_kit_gate_capacitance_of_each_corner():
+    deck = (ROOT / "benches" / "pgen.sp").read_text()
+    expression = re.search(r"^\.param gate=\{(.*)\}$", deck, re.MULTILINE).group(1)
+    pairs = {float(vdd): float(value) for vdd, value in re.findall(r"vdd == ([0-9.]+) \? ([0-9.]+)f", expression)}
+    assert expression.endswith(": 0")
+    corners = spice.corners(ROOT / "signoff" / "obpulse.limits.toml")
+    assert sorted(pairs) == sorted(corner.vdd for corner in corners.values())
+    for name, corner in corners.items():
+        assert pairs[corner.vdd] == pytest.approx(window.gate_capacitance(name) * 1e3, abs=5e-4)
+
+
 # schedule checks
 
 def test_clock_that_moves_in_a_held_window_fails():
@@ -624,7 +738,7 @@ def test_deck_keeps_the_post_schedule():
     stop = ns(re.findall(r"^tran \S+ (\S+)", text, re.MULTILINE)[-1])
     assert stop - bench.IDLE_SPAN > bench.IDLE_FALL
 
-    for source in ("Vvdd_bare", "Vvss_bare", "Vvdd_load", "Vvss_load"):
+    for source in ("Vvdd_bare", "Vvss_bare", "Vvdd_load", "Vvss_load", "Vvdd_kit", "Vvss_kit"):
         points = re.search(rf"^{source} \S+ 0 PWL\((.*?)\)", text, re.MULTILINE).group(1).split()
         moments = [ns(token) for token in points[0::2]]
         levels = points[1::2]
@@ -679,7 +793,7 @@ def test_post_script_prints_every_figure(tmp_path, capsys):
 
 def test_post_script_takes_the_corner_from_signoff(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "slow_1p08V_125C")
-    folder = write_runs(tmp_path, Bench())
+    folder = write_runs(tmp_path, Bench("slow_1p08V_125C"))
     assert bench.main(["pgen", str(folder), "--window", str(WINDOW)]) == 0
     assert "# window at slow_1p08V_125C: 120 to 300 ps" in capsys.readouterr().out
 
@@ -758,9 +872,9 @@ EPSILON_0 = 8.854e-12
 @pytest.fixture(scope="module")
 def first_run(tmp_path_factory):
     corner = spice.corners(ROOT / "signoff" / "obpulse.limits.toml")["typ_1p20V_25C"]
-    latch = spice.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    kit = spice.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     folder = tmp_path_factory.mktemp("pgen")
-    runs = bench.run_pgen(corner, SCHEMATIC, latch, folder / "bench", ROOT / "benches" / "pgen.sp", last="fast")
+    runs = bench.run_pgen(corner, SCHEMATIC, [kit], folder / "bench", ROOT / "benches" / "pgen.sp", last="fast")
     return corner, bench.edge_run(runs["fast"], "CLK slew 18.6 ps"), folder
 
 

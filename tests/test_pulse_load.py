@@ -63,10 +63,17 @@ def test_search_with_nothing_passing_fails():
         pulse_load.search(lambda load: False, floor=23)
 
 
-def test_deck_takes_the_rest_of_the_load_as_wire():
+def test_deck_takes_the_load():
     text = pulse_load.deck_at(45)
-    assert ".param wire=22.52f" in text
-    assert pulse_load.deck_at(39).count(".param wire=16.52f") == 1
+    assert ".param load=45f" in text and ".param load=48f" not in text
+    assert pulse_load.deck_at(39).count(".param load=39f") == 1
+
+
+def test_deck_without_a_load_line_fails(tmp_path):
+    deck = tmp_path / "pgen.sp"
+    deck.write_text(bench.PGEN_DECK.read_text().replace(".param load=48f", ".param wire=25f"))
+    with pytest.raises(LoadError, match="no single '.param load=' line"):
+        pulse_load.deck_at(45, deck)
 
 
 def test_load_under_the_gate_pins_is_refused():

@@ -290,9 +290,9 @@ def typical():
 
 
 def test_cut_deck_differs_from_the_first_run_only_in_its_stop(typical, tmp_path):
-    whole = bench.pgen_deck(typical, tmp_path / "pgen.spice", tmp_path / "latch.spice", ROOT / bench.PGEN_DECK,
+    whole = bench.pgen_deck(typical, tmp_path / "pgen.spice", [tmp_path / "latch.spice"], ROOT / bench.PGEN_DECK,
                             last="fast").splitlines()
-    cut = pulse_points.cut_deck(typical, tmp_path / "pgen.spice", tmp_path / "latch.spice",
+    cut = pulse_points.cut_deck(typical, tmp_path / "pgen.spice", [tmp_path / "latch.spice"],
                                 ROOT / bench.PGEN_DECK).splitlines()
     changed = [(before, after) for before, after in zip(whole, cut) if before != after]
     assert len(whole) == len(cut) and changed == [("tran 2p 60n 0 10p", "tran 2p 6.5n 0 10p")]
@@ -311,7 +311,7 @@ def test_cut_deck_refuses_a_first_run_it_cannot_cut(typical, tmp_path, old, new,
     deck = tmp_path / "pgen.sp"
     deck.write_text(text.replace(old, new))
     with pytest.raises(pulse_points.PointsError, match=message):
-        pulse_points.cut_deck(typical, tmp_path / "pgen.spice", tmp_path / "latch.spice", deck)
+        pulse_points.cut_deck(typical, tmp_path / "pgen.spice", [tmp_path / "latch.spice"], deck)
 
 
 def test_missing_netlist_fails_the_points_command(tmp_path, capsys):
@@ -320,7 +320,7 @@ def test_missing_netlist_fails_the_points_command(tmp_path, capsys):
 
 
 def test_netlist_rewritten_during_the_points_runs_is_refused(tmp_path, monkeypatch):
-    for name in (CELL, "sg13g2_dlhrq_1"):
+    for name in (CELL, *bench.PGEN_KIT):
         (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends {name}\n")
 
     def rewrite(jobs, workers=None):

@@ -10,7 +10,7 @@ from obpulse.pulse_timing import TimingError
 CASES = Path(__file__).parent / "cases"
 PULSE_CASE = CASES / "char" / "obp_case_pulse_typ.json"
 CORNER = "typ_1p20V_25C"
-KIT = pulse_timing.kit_liberty(CORNER)
+KIT = liberty.kit_liberty(CORNER)
 
 
 def case_as_pgen(shift=0.0):

@@ -357,3 +357,13 @@ def test_write_limit_does_not_follow_the_coarse_step(extracted, tmp_path):
     window.close(searches, evaluate)
     first, second = (search.result[0] for search in searches)
     assert abs(first - second) <= 0.005
+
+
+def test_gate_capacitance_reads_the_kit_liberty_of_the_corner():
+    assert window.gate_capacitance("typ_1p20V_25C") == pytest.approx(0.00258692)
+    assert window.gate_capacitance("slow_1p08V_125C") == pytest.approx(0.00242486)
+
+
+def test_gate_capacitance_of_a_corner_without_kit_liberty_fails():
+    with pytest.raises(window.WindowError, match="sg13g2_stdcell_nocorner.lib: cannot read"):
+        window.gate_capacitance("nocorner")

@@ -43,7 +43,15 @@ P clocks kit latches, and sg13g2_dlhrq_1 is the named receiving latch. Its GATE 
 
 These figures are from run `window obp_pgen_1 dlhrq fa87af2ad2f9 inv4 f03a1798a7fa ngspice-45` (`build/window/obp_pgen_1.json`).
 
-The cell has no static logic, so signoff judges it by the bench `benches/pgen.sp` in place of its logic and arcs checks. The deck runs an unloaded obp_pgen_1 and one loaded with eight sg13g2_dlhrq_1 and the rest of max_capacitance as a capacitor, each on its own supply, through two runs of CLK edges (at 18.6 and 329.4 ps CLK slew, the CLK max_transition of the specification) and a run with CLK held high for 100 us. `python -m obpulse.bench pgen` reads the raw files and prints the figures of these rows, each binding at both corners on the extracted netlist.
+The cell has no static logic, so signoff judges it by the bench `benches/pgen.sp` in place of its logic and arcs checks. The deck runs three instances of obp_pgen_1, each on its own supply, through two runs of CLK edges (straight ramps at 18.6 and 329.4 ps CLK slew, the CLK max_transition of the specification) and a run with CLK held high for 100 us.
+
+| instance | CLK | P |
+|---|---|---|
+| xbare | the ramp | unloaded |
+| xload | the ramp | max_capacitance: eight sg13g2_dlhrq_1 and a capacitor of the rest |
+| xkit | the ramp through sg13g2_buf_1, whose output is loaded so that its edge takes just under 329.4 ps 20-80 | as xload |
+
+Each GATE pin counts at the rise_capacitance of the kit Liberty of the corner (2.587 fF typical, 2.425 fF slow), so the capacitor is the most wiring that STA admits under max_capacitance. A kit buffer's edge reaches VDD later than a straight ramp of the same 20-80 time, and so ends the pulse later. `python -m obpulse.bench pgen` reads the raw files and prints the figures of these rows, each binding at both corners on the extracted netlist. It refuses a run whose wiring on P differs from max_capacitance less the corner's GATE pins by more than 0.01 fF, and a buffered CLK edge over 329.4 ps 20-80. The settling and idle high rows of each instance count from the crossing of its own CLK.
 
 | row | figure | limit |
 |---|---|---|
@@ -58,7 +66,7 @@ The cell has no static logic, so signoff judges it by the bench `benches/pgen.sp
 
 nx, the node between the stacked devices of the NAND2, floats at about VDD less a threshold while CLK is high. It holds no level and has no rail to settle to, so it is left out of the settling and rail bounce rows and its move under the rail bounce is printed as a stretch row. The charge per CLK cycle and the narrowest and widest pulse are printed as stretch rows too.
 
-`python -m obpulse.pulse_load` searches the largest load on P, in whole fF from the 39 fF target, at which every binding row of the runs of CLK edges still holds at both corners, and writes `runs/pgen_load.md`. That load is the max_capacitance of P in `cells/cells.toml` and in Liberty. It does not run in CI.
+`python -m obpulse.pulse_load` searches the largest load on P, in whole fF from the 39 fF target, at which every binding row of the runs of CLK edges still holds at both corners, and writes `runs/pgen_load.md`. It sets the load of the deck, which splits it into the GATE pins and wiring as above. That load is the max_capacitance of P in `cells/cells.toml` and in Liberty. It does not run in CI.
 
 In Liberty, P carries `pulse_clock : rise_triggered_high_pulse`, with a `combinational_rise` positive_unate arc from CLK to the start of the pulse and a `combinational_fall` negative_unate arc to its end. OpenSTA 3.1.0 times a latch clocked by P as open from P rising to P falling only in this form and with a propagated clock (`runs/pgen_sta.md`). It makes no minimum pulse width check at a latch clocked by P, so a block that uses obp_pgen_1 needs its own check of the P fall less P rise arrival at each GATE pin against the lower end of the window. signoff's liberty check reads this Liberty but notes that it does not check the senses and arcs of obp_pgen_1, because no state follows from a pulse output. The arc form is checked instead by `tests/results/test_obp_pgen_1.py`, which runs the OpenSTA chain of `runs/pgen_sta.md` on the built typical Liberty and refuses a latch check that is not timed against the P edges of its tables.
 

@@ -68,7 +68,7 @@ The pulse widths at the four points of the timing table lie inside the window at
 
 ![CLK, pint, n and P of obp_pgen_1 on a rising CLK edge](obp_pgen_1_pulse.svg)
 
-The plot shows the first rising CLK edge of the bench's first run, at a CLK slew of 18.6 ps, with P unloaded and with P at its max_capacitance, 8 sg13g2_dlhrq_1 GATE pins and wiring. Time runs from the start of the CLK ramp. The run is stopped at 6.5 ns, once the pulse of this edge has settled. Solid lines are at the typical corner, dashed lines at the slow corner. The waveforms are from run `pgen first run to 6.5 ns obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b dlhrq fa87af2ad2f9 ngspice-45` (typ_1p20V_25C) and run `pgen first run to 6.5 ns obp_pgen_1/slow_1p08V_125C netlist 3d36234cee3b dlhrq fa87af2ad2f9 ngspice-45` (slow_1p08V_125C).
+The plot shows the first rising CLK edge of the bench's first run, at a CLK slew of 18.6 ps, with P unloaded and with P at its max_capacitance, 8 sg13g2_dlhrq_1 GATE pins and wiring. Time runs from the start of the CLK ramp. The run is stopped at 6.5 ns, once the pulse of this edge has settled. Solid lines are at the typical corner, dashed lines at the slow corner. The waveforms are from run `pgen first run to 6.5 ns obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b dlhrq fa87af2ad2f9 buf1 486a3b4596b6 ngspice-45` (typ_1p20V_25C) and run `pgen first run to 6.5 ns obp_pgen_1/slow_1p08V_125C netlist 3d36234cee3b dlhrq fa87af2ad2f9 buf1 486a3b4596b6 ngspice-45` (slow_1p08V_125C).
 
 ## Clock energy per bit
 
