@@ -117,5 +117,10 @@ Findings
      - medium
      - Candidates of a delay cell that meet the typical band on both edges are run again at the slow corner, and the slower edge over the faster there, at most 1.30, is a constraint of the loop. obp_dly_1 was sized that way for 350 ps on both edges.
      - The loop's tests in tests/test_sizing.py (a ratio just past 1.30 refused with either edge the slower, only candidates inside the band run at the slow corner, a failed slow run fails the candidate), runs/sizing/obp_dly_1.md (1.167 at the slow corner for the chosen sizes, on the wiring of the cell drawn from them), and the rows symmetry_typ and symmetry_slow of obp_dly_1 on its extracted netlist (1.008 at the typical corner and 1.166 at the slow corner, from ``make signoff``).
+   * - F1
+     - With P at max_capacitance and CLK from a kit buffer, P sat 0.080 of VDD above VSS 1 ns after CLK (slow corner).
+     - medium
+     - The bench loads P so, and obp_pgen_1 was re-sized at 48 fF.
+     - pgen_settling, both corners.
 
 The sketches for S1 and S2 use near-minimum devices and the kit's gate cells without wiring, at the typical corner (tt, 1.2 V, 25 C) only, and their sizes were written into the decks rather than found by the sizing loop. MFB was sized so that the sketched flop has a write margin of 1.50, which is the most favourable pulse for the hold bound. The slow corner, the extracted netlists and a latch receiving a reduced-swing pulse were not simulated. The decks, the command that runs them and the full figures are in runs/review/README.md.

@@ -129,7 +129,7 @@ def evaluate(load_ff, corners, folder, limits, netlist, extracted):
         return dict(pool.map(one, corners))
 
 
-def report(largest, failing, tried, run, target):
+def report(largest, failing, tried, run, target, stated):
     lines = ["# Largest load on P of obp_pgen_1", "",
              f"Written by `python -m obpulse.pulse_load` from run `{run}`. Each load is eight sg13g2_dlhrq_1 "
              "GATE pins, at the kit Liberty's rise_capacitance of the corner, and a capacitor of the rest. A load "
@@ -147,8 +147,10 @@ def report(largest, failing, tried, run, target):
         lines.append(f"The largest load tried, {largest} fF, passes, and the search stops there.")
     else:
         lines.append(f"The largest load that passes is {largest} fF, and {failing} fF fails.")
-    verdict = "meets" if largest >= target else "misses"
-    lines += [f"The cell's stated max_capacitance on P is {largest} fF, which {verdict} the target of {target} fF.", ""]
+    inside = "within" if stated <= largest else "over"
+    verdict = "meets" if stated >= target else "misses"
+    lines += [f"The max_capacitance that the cell states on P, {stated:g} fF, is {inside} the largest passing load "
+              f"and {verdict} the target of {target} fF.", ""]
     return "\n".join(lines)
 
 
@@ -178,7 +180,8 @@ def main(argv=None):
 
         largest, failing, _ = search(passes, options.target, floor=FLOOR)
         run = f"pulse_load obp_pgen_1 {digests} {spice.version()}"
-        Path(options.report).write_text(report(largest, failing, results, run, options.target))
+        stated = round(window.max_capacitance() * 1e3, 3)
+        Path(options.report).write_text(report(largest, failing, results, run, options.target, stated))
     except (LoadError, bench.BenchError, window.WindowError, SpiceError, MeasureError) as error:
         print(f"pulse_load: {error}", file=sys.stderr)
         return 1

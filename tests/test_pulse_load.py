@@ -87,3 +87,16 @@ def test_committed_deck_and_cell_table_agree():
     cells = tomllib.loads(Path("cells/cells.toml").read_text())
     load = round(cells["obp_pgen_1"]["max_capacitance"] * 1e3, 3)
     assert pulse_load.deck_at(load) == bench.PGEN_DECK.read_text()
+
+
+@pytest.mark.parametrize("stated, target, words", [
+    (48, 39, "48 fF, is within the largest passing load and meets the target of 39 fF."),
+    (53, 39, "53 fF, is over the largest passing load and meets the target of 39 fF."),
+    (38, 39, "38 fF, is within the largest passing load and misses the target of 39 fF."),
+])
+def test_report_sets_the_stated_load_against_the_search(stated, target, words):
+    tried = {39: {"typ": [], "slow": []}, 52: {"typ": [], "slow": []}, 53: {"typ": [], "slow": ["settle_share 0.05"]}}
+    text = pulse_load.report(52, 53, tried, "pulse_load obp_pgen_1 test", target, stated)
+    assert "The largest load that passes is 52 fF, and 53 fF fails." in text
+    assert "| 53 fF | slow: settle_share 0.05 |" in text
+    assert text.rstrip().endswith(words)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from obpulse import build, lef, measure, pcell_grid, schematic, sizing, spice
+from obpulse import build, lef, measure, pcell_grid, schematic, sizing, spice, window
 from obpulse.spice import SpiceError
 
 REPO = Path(__file__).resolve().parent.parent
@@ -569,13 +569,22 @@ def pulse_figures(**change):
 def test_pulse_setup_reads_its_limits(pulse_setup):
     limits = pulse_setup.pulse
     assert limits.slews == (0.0186, 0.3294)
-    assert limits.loads == (0.0, 0.039)
+    assert limits.loads == (0.0, 0.048)
     assert limits.instances()[limits.reference()] == (0.0186, 0.0)
     assert {v.device for v in pulse_setup.variables} >= {"MFB", "MPO", "MNO"}
     assert {(v.device, v.quantity) for v in pulse_setup.variables if v.device == "MK"} == {("MK", "l")}
     assert limits.latch == "sg13g2_dlhrq_1" and limits.latches == 8
-    assert limits.capacitor(0.039) == pytest.approx(0.039 - 8 * 0.00281)
+    assert limits.capacitor(0.048) == pytest.approx(0.048 - 8 * 0.002425)
     assert limits.capacitor(0.0) == 0.0
+
+
+def test_pulse_setup_loads_p_as_the_pgen_bench_does(pulse_setup):
+    # the largest load is max_capacitance, and each GATE pin counts at the least rise_capacitance of
+    # the kit Liberty over the corners, which leaves the most wiring
+    limits = pulse_setup.pulse
+    assert max(limits.loads) == window.max_capacitance()
+    least = min(window.gate_capacitance(corner) for corner in spice.corners(REPO / spice.LIMITS))
+    assert limits.gate_budget == pytest.approx(least, abs=5e-7)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -584,9 +593,9 @@ def test_pulse_setup_reads_its_limits(pulse_setup):
     (("peak = 0.93", "peak = 1.2"), "shares of VDD"),
     (("settle_margin = 0.1", "settle_margin = 0.6"), "settle_margin"),
     (("count = 8", "count = 0"), "count of at least 1"),
-    (("gate_pf = 0.00281", "gate_pf = 0.01"), "smaller than 8"),
+    (("gate_pf = 0.002425", "gate_pf = 0.01"), "smaller than 8"),
     (("slews = [0.0186, 0.3294]", "slews = [0.0186, 0.0186]"), "distinct"),
-    (("loads = [0.0, 0.039]", "loads = [-0.001, 0.039]"), "not below 0"),
+    (("loads = [0.0, 0.048]", "loads = [-0.001, 0.048]"), "not below 0"),
     (("falling = 0.1", "falling = low"), "sizing.toml"),
 ])
 def test_garbled_pulse_setup_fails(tmp_path, change, message):
@@ -687,9 +696,9 @@ def test_pulse_candidate_of_the_schematic_sizes(pulse_setup, receiving_latch, tm
     candidate = sizer.simulate(sizes)
     assert candidate.failure is None
     f = candidate.figures
-    assert set(f["widths"]) == {"18.6 ps, 0 fF", "18.6 ps, 39 fF"}
+    assert set(f["widths"]) == {"18.6 ps, 0 fF", "18.6 ps, 48 fF"}
     # the loaded pulse is wider, because MFB waits for the loaded P
-    assert f["widths"]["18.6 ps, 39 fF"] > f["widths"]["18.6 ps, 0 fF"] > 0.05
+    assert f["widths"]["18.6 ps, 48 fF"] > f["widths"]["18.6 ps, 0 fF"] > 0.05
     assert f["width_low"] == pytest.approx(f["width_least"] / 0.10)
     assert 0.8 < f["peak_loaded"] <= 1.05
     assert f["charge_fc"] > 0

@@ -112,14 +112,14 @@ MACRO obp_pgen_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN obp_pgen_1 0 0 ;
-  SIZE 8.16 BY 3.78 ;
+  SIZE 7.68 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2223 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2249 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.88 1.6 1.06 1.76 ;
@@ -128,9 +128,9 @@ MACRO obp_pgen_1
   PIN P
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.113 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.378 LAYER Metal1 ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.066 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.088 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.68 1.6 5.84 1.76 ;
@@ -142,7 +142,7 @@ MACRO obp_pgen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 8.16 4 ;
+        RECT 0 3.56 7.68 4 ;
     END
   END VDD
   PIN VSS
@@ -151,16 +151,16 @@ MACRO obp_pgen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 8.16 0.22 ;
+        RECT 0 -0.22 7.68 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.12 0.22 0.28 1.16 ;
-      RECT 0.12 1.16 0.35 1.42 ;
+      RECT 0.15 0.22 0.31 1.16 ;
+      RECT 0.15 1.16 0.38 1.42 ;
       RECT 0.19 3.02 0.35 3.56 ;
-      RECT 0.46 0.4 0.72 0.62 ;
-      RECT 0.46 0.62 1.74 0.78 ;
+      RECT 0.49 0.4 0.75 0.62 ;
+      RECT 0.49 0.62 1.74 0.78 ;
       RECT 0.63 1.1 0.99 1.42 ;
       RECT 0.7 1.6 0.88 1.76 ;
       RECT 0.7 1.76 1.06 1.86 ;
@@ -171,30 +171,30 @@ MACRO obp_pgen_1
       RECT 1.24 1.79 1.4 2.04 ;
       RECT 1.27 3.02 1.43 3.56 ;
       RECT 1.58 0.78 1.74 0.94 ;
-      RECT 1.58 0.94 4.3 1.1 ;
+      RECT 1.58 0.94 4.14 1.1 ;
       RECT 1.84 1.1 2 3.28 ;
       RECT 1.92 0.22 2.08 0.76 ;
-      RECT 2.49 0.44 4.85 0.6 ;
+      RECT 2.49 0.44 4.69 0.6 ;
       RECT 2.49 0.6 2.65 0.76 ;
-      RECT 4.04 0.78 4.3 0.94 ;
-      RECT 4.12 3.02 4.28 3.56 ;
-      RECT 4.69 0.6 4.85 3.28 ;
-      RECT 5.06 0.5 5.22 0.55 ;
-      RECT 5.06 0.55 5.59 0.71 ;
-      RECT 5.06 0.71 5.22 0.76 ;
-      RECT 5.43 0.48 5.59 0.55 ;
-      RECT 5.43 0.71 5.59 1.6 ;
-      RECT 5.43 1.6 5.68 1.76 ;
-      RECT 5.43 1.76 5.59 3.3 ;
-      RECT 5.84 1.6 7.63 1.76 ;
-      RECT 5.94 0.22 6.1 0.83 ;
-      RECT 5.94 2.6 6.1 3.56 ;
-      RECT 6.45 0.48 6.61 1.6 ;
-      RECT 6.45 1.76 6.61 3.3 ;
-      RECT 6.96 0.22 7.12 0.83 ;
-      RECT 6.96 2.6 7.12 3.56 ;
-      RECT 7.47 0.48 7.63 1.6 ;
-      RECT 7.47 1.76 7.63 3.3 ;
+      RECT 3.88 0.78 4.14 0.94 ;
+      RECT 3.96 3.02 4.12 3.56 ;
+      RECT 4.53 0.6 4.69 3.28 ;
+      RECT 4.9 0.5 5.06 0.55 ;
+      RECT 4.9 0.55 5.43 0.71 ;
+      RECT 4.9 0.71 5.06 0.76 ;
+      RECT 5.27 0.48 5.43 0.55 ;
+      RECT 5.27 0.71 5.43 1.6 ;
+      RECT 5.27 1.6 5.68 1.76 ;
+      RECT 5.27 1.76 5.43 3.3 ;
+      RECT 5.78 0.22 5.94 1.03 ;
+      RECT 5.78 2.55 5.94 3.56 ;
+      RECT 5.84 1.6 7.47 1.76 ;
+      RECT 6.29 0.48 6.45 1.6 ;
+      RECT 6.29 1.76 6.45 3.3 ;
+      RECT 6.8 0.22 6.96 1.03 ;
+      RECT 6.8 2.55 6.96 3.56 ;
+      RECT 7.31 0.48 7.47 1.6 ;
+      RECT 7.31 1.76 7.47 3.3 ;
   END
 END obp_pgen_1
 

@@ -28,11 +28,11 @@ library (obp_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : obp_slow_1p08V_125C;
-  lu_table_template (delay_4x4) {
+  lu_table_template (delay_4x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
-    index_2 ("0.001, 0.0234, 0.039, 0.048");
+    index_2 ("0.001, 0.0234, 0.048");
   }
   lu_table_template (delay_4x5) {
     variable_1 : input_net_transition;
@@ -44,11 +44,11 @@ library (obp_slow_1p08V_125C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
   }
-  power_lut_template (power_4x4) {
+  power_lut_template (power_4x3) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
-    index_2 ("0.001, 0.0234, 0.039, 0.048");
+    index_2 ("0.001, 0.0234, 0.048");
   }
   power_lut_template (power_4x5) {
     variable_1 : input_transition_time;
@@ -150,20 +150,20 @@ library (obp_slow_1p08V_125C) {
       fall_capacitance : 0.00310223;
     }
   }
-  /* run: char obp_pgen_1/slow_1p08V_125C netlist 3d36234cee3b ngspice-45 */
+  /* run: char obp_pgen_1/slow_1p08V_125C netlist 24e064a02641 ngspice-45 */
   /* The rise_power of P from CLK is the energy of the whole pulse, from the rising CLK
      edge until P has fallen and settled, less leakage over that time and the load's CV2. Its
      fall_power is 0. The falling CLK edge moves no output, and its energy is the fall_power of
      pin CLK. */
   cell (obp_pgen_1) {
-    area : 30.8448;
-    cell_leakage_power : 1401.9772;
+    area : 29.0304;
+    cell_leakage_power : 1503.3459;
     leakage_power () {
-      value : 1325.3686;
+      value : 1434.6479;
       when : "!CLK";
     }
     leakage_power () {
-      value : 1478.5857;
+      value : 1572.044;
       when : "CLK";
     }
     pin (P) {
@@ -175,24 +175,24 @@ library (obp_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_sense : positive_unate;
         timing_type : combinational_rise;
-        cell_rise (delay_4x4) {
+        cell_rise (delay_4x3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
-          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          index_2 ("0.001, 0.0234, 0.048");
           values ( \
-            "0.135887, 0.199829, 0.231757, 0.248909", \
-            "0.169452, 0.233784, 0.265905, 0.283153", \
-            "0.201472, 0.265749, 0.297946, 0.315232", \
-            "0.258327, 0.324619, 0.357051, 0.374408" \
+            "0.131142, 0.186688, 0.231593", \
+            "0.16489, 0.220515, 0.265479", \
+            "0.197499, 0.252989, 0.297977", \
+            "0.255669, 0.312875, 0.358024" \
           );
         }
-        rise_transition (delay_4x4) {
+        rise_transition (delay_4x3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
-          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          index_2 ("0.001, 0.0234, 0.048");
           values ( \
-            "0.0471888, 0.099043, 0.13399, 0.154325", \
-            "0.0476244, 0.0999122, 0.134818, 0.15511", \
-            "0.0480475, 0.100498, 0.13515, 0.155475", \
-            "0.0538689, 0.103121, 0.136878, 0.156862" \
+            "0.0452791, 0.0924943, 0.144337", \
+            "0.0453927, 0.0928377, 0.144745", \
+            "0.0453407, 0.0930995, 0.144986", \
+            "0.0516277, 0.0960428, 0.146396" \
           );
         }
       }
@@ -200,47 +200,47 @@ library (obp_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_sense : negative_unate;
         timing_type : combinational_fall;
-        cell_fall (delay_4x4) {
+        cell_fall (delay_4x3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
-          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          index_2 ("0.001, 0.0234, 0.048");
           values ( \
-            "0.402502, 0.574091, 0.65567, 0.697447", \
-            "0.434356, 0.606635, 0.688319, 0.730076", \
-            "0.46578, 0.638144, 0.719874, 0.761636", \
-            "0.522482, 0.696777, 0.778708, 0.820512" \
+            "0.388888, 0.526624, 0.627019", \
+            "0.421546, 0.55956, 0.659945", \
+            "0.453752, 0.591685, 0.692041", \
+            "0.511611, 0.651268, 0.75173" \
           );
         }
-        fall_transition (delay_4x4) {
+        fall_transition (delay_4x3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
-          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          index_2 ("0.001, 0.0234, 0.048");
           values ( \
-            "0.0553749, 0.112986, 0.152786, 0.17652", \
-            "0.0554793, 0.113091, 0.15285, 0.176682", \
-            "0.0555026, 0.113045, 0.152964, 0.176707", \
-            "0.0555242, 0.113037, 0.152996, 0.176722" \
+            "0.0506083, 0.0882135, 0.127949", \
+            "0.050587, 0.0883949, 0.128049", \
+            "0.0508226, 0.0884621, 0.128177", \
+            "0.0509838, 0.0884839, 0.128208" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_4x4) {
+        rise_power (power_4x3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
-          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          index_2 ("0.001, 0.0234, 0.048");
           values ( \
-            "0.0193052, 0.0209687, 0.0205417, 0.0197219", \
-            "0.0190877, 0.0206999, 0.0202511, 0.0194121", \
-            "0.0190024, 0.0205301, 0.0200691, 0.0192248", \
-            "0.0188857, 0.0203759, 0.0199017, 0.0190526" \
+            "0.0227234, 0.0241889, 0.0230577", \
+            "0.022548, 0.0239565, 0.0227772", \
+            "0.0224784, 0.0237847, 0.0225696", \
+            "0.0223597, 0.0236225, 0.0223656" \
           );
         }
-        fall_power (power_4x4) {
+        fall_power (power_4x3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
-          index_2 ("0.001, 0.0234, 0.039, 0.048");
+          index_2 ("0.001, 0.0234, 0.048");
           values ( \
-            "0, 0, 0, 0", \
-            "0, 0, 0, 0", \
-            "0, 0, 0, 0", \
-            "0, 0, 0, 0" \
+            "0, 0, 0", \
+            "0, 0, 0", \
+            "0, 0, 0", \
+            "0, 0, 0" \
           );
         }
       }
@@ -248,9 +248,9 @@ library (obp_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       max_transition : 0.3294;
-      capacitance : 0.00295763;
-      rise_capacitance : 0.00295737;
-      fall_capacitance : 0.00295789;
+      capacitance : 0.0029194;
+      rise_capacitance : 0.0029192;
+      fall_capacitance : 0.00291961;
       internal_power () {
         rise_power (passive_4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
@@ -261,7 +261,7 @@ library (obp_slow_1p08V_125C) {
         fall_power (passive_4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
           values ( \
-            "0.0062877, 0.0062262, 0.0062051, 0.0061899" \
+            "0.0066659, 0.0066038, 0.0065805, 0.0065619" \
           );
         }
       }

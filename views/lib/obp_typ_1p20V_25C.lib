@@ -156,20 +156,20 @@ library (obp_typ_1p20V_25C) {
       fall_capacitance : 0.0032207;
     }
   }
-  /* run: char obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b ngspice-45 */
+  /* run: char obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 ngspice-45 */
   /* The rise_power of P from CLK is the energy of the whole pulse, from the rising CLK
      edge until P has fallen and settled, less leakage over that time and the load's CV2. Its
      fall_power is 0. The falling CLK edge moves no output, and its energy is the fall_power of
      pin CLK. */
   cell (obp_pgen_1) {
-    area : 30.8448;
-    cell_leakage_power : 323.529;
+    area : 29.0304;
+    cell_leakage_power : 355.5657;
     leakage_power () {
-      value : 229.4767;
+      value : 278.7623;
       when : "!CLK";
     }
     leakage_power () {
-      value : 417.5813;
+      value : 432.3692;
       when : "CLK";
     }
     pin (P) {
@@ -185,20 +185,20 @@ library (obp_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
           index_2 ("0.001, 0.0234, 0.039, 0.048");
           values ( \
-            "0.083354, 0.123578, 0.143812, 0.154702", \
-            "0.115524, 0.155782, 0.17613, 0.187086", \
-            "0.143489, 0.184566, 0.205043, 0.216027", \
-            "0.182916, 0.228224, 0.249534, 0.26081" \
+            "0.0816196, 0.116805, 0.135349, 0.145412", \
+            "0.114225, 0.149362, 0.1679, 0.177978", \
+            "0.143006, 0.178694, 0.197305, 0.207398", \
+            "0.183822, 0.223271, 0.242537, 0.252841" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
           index_2 ("0.001, 0.0234, 0.039, 0.048");
           values ( \
-            "0.0296841, 0.0629365, 0.0851793, 0.0983355", \
-            "0.0301764, 0.0633693, 0.0857436, 0.0989532", \
-            "0.0326057, 0.0646092, 0.0865458, 0.0993935", \
-            "0.0406042, 0.0710756, 0.0918049, 0.104056" \
+            "0.0290024, 0.0589537, 0.0799515, 0.0923999", \
+            "0.0290634, 0.0594297, 0.0803862, 0.0926054", \
+            "0.0315755, 0.0602433, 0.0809073, 0.0933347", \
+            "0.0398617, 0.0668522, 0.0859878, 0.0977581" \
           );
         }
       }
@@ -210,20 +210,20 @@ library (obp_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
           index_2 ("0.001, 0.0234, 0.039, 0.048");
           values ( \
-            "0.242344, 0.349266, 0.398645, 0.423568", \
-            "0.273285, 0.38047, 0.429901, 0.454793", \
-            "0.301009, 0.408974, 0.458501, 0.48342", \
-            "0.343888, 0.453352, 0.503538, 0.528687" \
+            "0.237269, 0.32395, 0.364735, 0.385412", \
+            "0.269091, 0.355808, 0.396548, 0.417195", \
+            "0.297436, 0.384817, 0.425624, 0.446278", \
+            "0.342948, 0.430448, 0.471417, 0.492143" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
           index_2 ("0.001, 0.0234, 0.039, 0.048");
           values ( \
-            "0.0350962, 0.0699471, 0.0937035, 0.10783", \
-            "0.0352598, 0.0697519, 0.0937328, 0.108091", \
-            "0.0351818, 0.0700114, 0.093811, 0.107943", \
-            "0.0357087, 0.0699946, 0.0938334, 0.108193" \
+            "0.0323782, 0.0555688, 0.0708747, 0.080124", \
+            "0.0324899, 0.0556505, 0.0710915, 0.0799261", \
+            "0.0324347, 0.0557389, 0.0707773, 0.0802307", \
+            "0.0329901, 0.0557489, 0.0711715, 0.0801339" \
           );
         }
       }
@@ -233,10 +233,10 @@ library (obp_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
           index_2 ("0.001, 0.0234, 0.039, 0.048");
           values ( \
-            "0.0241891, 0.026152, 0.0253315, 0.0240314", \
-            "0.023901, 0.0256919, 0.0248251, 0.0234952", \
-            "0.0238129, 0.0255115, 0.0246211, 0.0232812", \
-            "0.0234429, 0.0253002, 0.0244729, 0.0231601" \
+            "0.0285414, 0.0302222, 0.0295254, 0.0283288", \
+            "0.0283101, 0.0297983, 0.0290273, 0.0277969", \
+            "0.0282328, 0.0296107, 0.0287952, 0.0275447", \
+            "0.0278463, 0.0294089, 0.0286409, 0.0274003" \
           );
         }
         fall_power (power_4x4) {
@@ -254,9 +254,9 @@ library (obp_typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       max_transition : 0.3294;
-      capacitance : 0.0030244;
-      rise_capacitance : 0.00302423;
-      fall_capacitance : 0.00302457;
+      capacitance : 0.00298439;
+      rise_capacitance : 0.00298429;
+      fall_capacitance : 0.0029845;
       internal_power () {
         rise_power (passive_4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
@@ -267,7 +267,7 @@ library (obp_typ_1p20V_25C) {
         fall_power (passive_4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");
           values ( \
-            "0.0077944, 0.0077146, 0.0077043, 0.0077377" \
+            "0.0082666, 0.0081822, 0.0081675, 0.0081965" \
           );
         }
       }

@@ -21,7 +21,7 @@ endmodule
 module obp_pgen_1 (CLK, P);
   input CLK;
   output P;
-  specparam rise_delay = 0.123578, fall_delay = 0.349266;
+  specparam rise_delay = 0.116805, fall_delay = 0.32395;
   reg pulse, clock;
 
   initial pulse = 1'b0;

@@ -66,11 +66,11 @@ Each GATE pin counts at the rise_capacitance of the kit Liberty of the corner (2
 
 nx, the node between the stacked devices of the NAND2, floats at about VDD less a threshold while CLK is high. It holds no level and has no rail to settle to, so it is left out of the settling and rail bounce rows and its move under the rail bounce is printed as a stretch row. The charge per CLK cycle and the narrowest and widest pulse are printed as stretch rows too.
 
-`python -m obpulse.pulse_load` searches the largest load on P, in whole fF from the 39 fF target, at which every binding row of the runs of CLK edges still holds at both corners, and writes `runs/pgen_load.md`. It sets the load of the deck, which splits it into the GATE pins and wiring as above. That load is the max_capacitance of P in `cells/cells.toml` and in Liberty. It does not run in CI.
+`python -m obpulse.pulse_load` searches the largest load on P, in whole fF from the 39 fF target, at which every binding row of the runs of CLK edges still holds at both corners, and writes `runs/pgen_load.md`. It sets the load of the deck, which splits it into the GATE pins and wiring as above. The max_capacitance of P in `cells/cells.toml` and in Liberty must lie within that load. It does not run in CI.
 
 In Liberty, P carries `pulse_clock : rise_triggered_high_pulse`, with a `combinational_rise` positive_unate arc from CLK to the start of the pulse and a `combinational_fall` negative_unate arc to its end. OpenSTA 3.1.0 times a latch clocked by P as open from P rising to P falling only in this form and with a propagated clock (`runs/pgen_sta.md`). It makes no minimum pulse width check at a latch clocked by P, so a block that uses obp_pgen_1 needs its own check of the P fall less P rise arrival at each GATE pin against the lower end of the window. signoff's liberty check reads this Liberty but notes that it does not check the senses and arcs of obp_pgen_1, because no state follows from a pulse output. The arc form is checked instead by `tests/results/test_obp_pgen_1.py`, which runs the OpenSTA chain of `runs/pgen_sta.md` on the built typical Liberty and refuses a latch check that is not timed against the P edges of its tables.
 
-The datasheet page `doc/cells/obp_pgen_1.md` adds the window, a plot of CLK, pint, n and P from the bench's first run, and the clock energy per bit of obp_pgen_1 with eight sg13g2_dlhrq_1 against eight sg13g2_dfrbpq_1 in one bench (`python -m obpulse.clock_energy`, 4 ns period, D held). At the typical corner each bit behind the shared pulser draws 1.15 times the energy per cycle of one sg13g2_dfrbpq_1 (run `energy obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b dlhrq fa87af2ad2f9 dfrbpq d26c0f2fafab ngspice-45`), and loads the clock tree with 0.11 times its CLK capacitance. A one-bit pulser clocking kit latches is a working pulsed-latch scheme but not an energy saving, as the plan expected.
+The datasheet page `doc/cells/obp_pgen_1.md` adds the window, a plot of CLK, pint, n and P from the bench's first run, and the clock energy per bit of obp_pgen_1 with eight sg13g2_dlhrq_1 against eight sg13g2_dfrbpq_1 in one bench (`python -m obpulse.clock_energy`, 4 ns period, D held). At the typical corner each bit behind the shared pulser draws 1.17 to 1.18 times the energy per cycle of one sg13g2_dfrbpq_1 (run `energy obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 dlhrq fa87af2ad2f9 dfrbpq d26c0f2fafab ngspice-45`), and loads the clock tree with 0.11 times its CLK capacitance. A one-bit pulser clocking kit latches is a working pulsed-latch scheme but not an energy saving, as the plan expected.
 
 ## Characterisation
 
@@ -123,9 +123,9 @@ Candidates are simulated with the drain and source areas and perimeters that the
 
 New sizes change the layout, and a new finger count changes its wiring most. So obp_dly_1 is sized in passes, each with the wiring of the layout of the pass before. With the delay bound on both edges, a first pass with free finger counts (`cells/obp_dly_1/sizing.toml`, then with MPT and MP2 no wider than 1.2 um) found no candidate in 40 generations, the least bad at 301.8 ps rising and 443.1 ps falling. Sweeps of single sizes on the sizing bench, run from a script outside the repository, showed that the falling edge shortens mainly with the widths of MPT and MP2, so their ranges in `sizing.toml` were raised to 2.4 and 1.8 um, and they gave start points inside the band. The loop did not improve on such a start within 40 generations, because scipy accepts an infeasible trial only where it is no worse on every constraint, so most of the population never reaches the narrow band. After the sizing bench was changed to write each finger as its own device, the cell was drawn from a start point with seven fingers of MPT and six of MP2, and the last pass ran at those finger counts on the wiring of that layout (`cells/obp_dly_1/refine.toml`, `--seeded`, which `make size-obp_dly_1` runs). It kept its start point (355.1 ps rising, 352.8 ps falling, 44.02 fC per input pulse, 1.167 between the edges at the slow corner), and `runs/sizing/obp_dly_1.md` records it. The cell drawn from it is the layout whose wiring the pass used, and its safeguard bench reads 354.95 and 352.05 ps on the extracted netlist. The BBM study variants had three passes with free finger counts, each on the wiring of the layout of the pass before and the last with each finger as its own device, and the chain cells, which have one finger a device, one or two passes. Each pass was seeded with the variant's sizes before it, or with those of obp_dly_1 or obp_ref_chain for the first. obp_ref_chain itself was seeded with sizes from a sweep of its four devices on the sizing bench, by the same script, because a run from its earlier sizes found none within the overshoot limit.
 
-A pulse generator (`kind = "pulse"`, with a `[pulse]` table) is sized for the least charge per input pulse with its pulse inside the window of `build/window/obp_pgen_1.json`, narrowed by a guard of 5 % at each end. Each candidate is one transient of four instances, at 18.6 and 329.4 ps input slew, each with no load and with the 39 fF target load (eight sg13g2_dlhrq_1 from `build/extracted/sg13g2_dlhrq_1.spice` and a capacitor of the rest), through a rising and a falling edge and the same bulk steps. The limits are the width window, a peak of P at the largest load, P after the falling edge, and the three safeguards, with t_max counted from the input's own 50 % crossing as in the sign-off bench. The peak (0.93 of VDD against the bench's 0.9) and the settling time (0.9 ns against 1 ns) carry a margin, because the sign-off bench, with its latches writing, read P 2.6 % lower and later than the sizing bench at the same sizes. Candidates that meet every limit at the typical corner are run again at the slow corner against its own window. The objective is the charge of the unloaded instance at 18.6 ps. With `--seeded`, the schematic's sizes before the run are one member of the first generation.
+A pulse generator (`kind = "pulse"`, with a `[pulse]` table) is sized for the least charge per input pulse with its pulse inside the window of `build/window/obp_pgen_1.json`, narrowed by a guard of 5 % at each end. Each candidate is one transient of four instances, at 18.6 and 329.4 ps input slew, each with no load and with P at its max_capacitance of 48 fF (eight sg13g2_dlhrq_1 from `build/extracted/sg13g2_dlhrq_1.spice` and a capacitor of the rest, each GATE pin counted at 2.425 fF, the least rise_capacitance of the kit Liberty over the corners), through a rising and a falling edge and the same bulk steps. The limits are the width window, a peak of P at the largest load, P after the falling edge, and the three safeguards, with t_max counted from the input's own 50 % crossing as in the sign-off bench. The peak (0.93 of VDD against the bench's 0.9) and the settling time (0.9 ns against 1 ns) carry a margin, because the sign-off bench, with its latches writing, read P 2.6 % lower and later than the sizing bench at the same sizes, and because its xkit takes CLK from a kit buffer, which the loop does not simulate. Candidates that meet every limit at the typical corner are run again at the slow corner against its own window. The objective is the charge of the unloaded instance at 18.6 ps. With `--seeded`, the schematic's sizes before the run are one member of the first generation.
 
-obp_pgen_1 was sized in passes on the wiring of its last extraction. The first pass, on the schematic with the kit's pre-layout option, found no candidate within the overshoot limit in 40 generations. The second, on the wiring of the cell as first drawn and with a 39 fF capacitor for the load, gave 24.77 fC per input pulse, but with eight latches writing on P the sign-off bench then read a peak of 0.857 of VDD and a slow-corner settling of 0.11 of VDD, so the load of the loop became the latches and a capacitor, with the margins above. A third pass at those limits found no candidate within the overshoot limit in 24 generations, because MP1 had to hold pint against the keeper on a slow CLK edge and injected its channel charge into pint. With the length of MK sized too, the last pass (`--seeded`, 30 generations, `runs/sizing/obp_pgen_1.md`) gave 24.81 fC and kept every limit at both corners, and on the extraction of the cell drawn from it the sizing bench still keeps every limit. The reports of the earlier passes are not kept.
+obp_pgen_1 is sized on the wiring of its last extraction. The loop's load is eight latches and a capacitor rather than a capacitor alone, because the GATE input loads P more during its edges than a capacitor of the same value would. MK is sized too, because with it fixed MP1 had to hold pint against the keeper on a slow CLK edge, injected its channel charge into pint, and no candidate kept the overshoot limit. The loop did not find candidates at max_capacitance on its own, so sweeps of single sizes on the sizing bench, run from scripts outside the repository, gave the start point. They showed that the fall of P at max_capacitance, which sets the settling row at the slow corner, shortens with a wider MNO, as long as PB, which drives MNO, still rises in time, and that wider MNA and MNB start the pulse sooner on a slow CLK edge, which keeps the narrowest pulse inside the window. The cell was drawn from that start point, and the last pass ran on the wiring of that layout (`--seeded`, 30 generations, `runs/sizing/obp_pgen_1.md`). It kept its start point, 30.98 fC per input pulse, and the cell drawn from it is the layout whose wiring the pass used. The reports of the earlier passes are not kept.
 
 A run rewrites the sizes in `cells/CELL/CELL.spice`, notes the run there and writes `runs/sizing/CELL.md`. With `--target-ps` and `--name` it writes a study variant instead, a new schematic and a one-line macro that draws it with the cell's own layout code. `make size-study` sizes obp_dly_1 and obp_ref_chain for 200, 750 and 1500 ps, each variant from its own sizes and on the wiring of its own layout. Sizing does not run in CI.
 
@@ -147,9 +147,9 @@ At the typical corner (`doc/study.md`, runs `study CELL/typ_1p20V_25C netlist SH
 | cell | size | area | wiring capacitance |
 |---|---|---|---|
 | obp_dly_1 | 12.48 by 3.78 um (26 sites) | 47.174 um2 | 9.736 fF |
-| obp_pgen_1 | 8.16 by 3.78 um (17 sites) | 30.845 um2 | 6.717 fF |
+| obp_pgen_1 | 7.68 by 3.78 um (16 sites) | 29.030 um2 | 6.614 fF |
 
-Figures are from `make signoff` (signoff 1.6c) on the commit that sized obp_dly_1 on both edges, read from `build/signoff/obpulse/report.json`. sg13g2_dlygate4sd3_1 is 4.32 by 3.78 um (9 sites, 16.33 um2).
+Figures are from `make signoff` (signoff 1.6c) on the commit that re-sized obp_pgen_1 at its max_capacitance, read from `build/signoff/obpulse/report.json`. sg13g2_dlygate4sd3_1 is 4.32 by 3.78 um (9 sites, 16.33 um2).
 
 | figure at 0.174 ns slew | obp_dly_1 typ | sg13g2_dlygate4sd3_1 typ | obp_dly_1 slow | sg13g2_dlygate4sd3_1 slow |
 |---|---|---|---|---|
@@ -162,25 +162,25 @@ These figures are copied from `doc/cells/obp_dly_1.md`, which names the characte
 
 The safeguard bench of obp_dly_1 (`benches/obp_dly_1_safeguards.sp`) gives, on the extracted netlist, an over- or undershoot of at most 0.089 V (limit 0.10 V), every node at its rail 2 ns after each edge, and a move of at most 4.5 % of VDD under a 0.1 V rail bounce (limit 10 %), with no output toggle, at both corners. The delays at 18.6 ps and 10 fF are 354.95 ps rising and 352.05 ps falling at the typical corner (1.008 between them, limit 1.10), and 597.58 and 697.04 ps at the slow corner (1.166, limit 1.30). The bench prints them as delay_rise_ps, delay_fall_ps and symmetry, and the rows symmetry_typ and symmetry_slow hold the last.
 
-The bench of obp_pgen_1 gives these figures on its extracted netlist, from the same signoff run (`build/signoff/obpulse/spec/pgen/CORNER/post.log`), with P loaded to its max_capacitance of 48 fF.
+The bench of obp_pgen_1 gives these figures on its extracted netlist, from the same signoff run (`build/signoff/obpulse/spec/pgen/CORNER/post.log`), with P loaded to its max_capacitance of 48 fF, each the worst of the three instances.
 
 | row | limit | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
-| narrowest pulse over the lower end | at least 1 | 1.059 (153.6 ps) | 1.090 (255.8 ps) |
-| widest pulse over the upper end | at most 1 | 0.725 (263.0 ps) | 0.746 (437.7 ps) |
-| peak of P at max_capacitance | at least 0.9 of VDD | 0.931 | 0.951 |
+| narrowest pulse over the lower end | at least 1 | 1.047 (151.8 ps) | 1.064 (249.6 ps) |
+| widest pulse over the upper end | at most 1 | 0.670 (242.7 ps) | 0.674 (395.5 ps) |
+| peak of P at max_capacitance | at least 0.9 of VDD | 0.934 | 0.949 |
 | latches written | 1 | 1 | 1 |
-| peak of P after a falling CLK edge | at most 0.1 of VDD | 0.009 | 0.010 |
-| peak of P while CLK is held high | at most 0.1 of VDD | 0.007 | 0.008 |
-| supply current held high over CLK low | at most 10 | 1.80 | 1.12 |
+| peak of P after a falling CLK edge | at most 0.1 of VDD | 0.007 | 0.007 |
+| peak of P while CLK is held high | at most 0.1 of VDD | 0.006 | 0.006 |
+| supply current held high over CLK low | at most 10 | 1.54 | 1.10 |
 | n before each rising edge | at most 0.05 of VDD | 0 | 0 |
-| rail bounce of pint, n, PB and P | at most 0.1 of VDD | 0.041 | 0.054 |
-| overshoot | at most 0.10 V | 0.096 V | 0.083 V |
-| settling 1 ns after an edge | at most 0.05 of VDD | 0.001 | 0.044 |
-| charge per CLK cycle, unloaded (stretch) | | 26.50 fC | 23.56 fC |
-| rail bounce of nx (stretch) | | 0.092 | 0.106 |
+| rail bounce of pint, n, PB and P | at most 0.1 of VDD | 0.039 | 0.050 |
+| overshoot | at most 0.10 V | 0.071 V | 0.072 V |
+| settling 1 ns after an edge | at most 0.05 of VDD | 0.001 | 0.013 |
+| charge per CLK cycle, unloaded (stretch) | | 30.56 fC | 27.11 fC |
+| rail bounce of nx (stretch) | | 0.094 | 0.107 |
 
-The fault that removes MPC is caught by the restore row (n 0.235 of VDD from VDD at the slow corner), and the fault that lengthens MFB to 1 um by the upper end of the width row (1.104 of the upper end at the slow corner), both in the same run.
+The fault that removes MPC is caught by the restore row (n 0.236 of VDD from VDD at the slow corner), and the fault that lengthens MFB to 1 um by the upper end of the width row (1.008 of the upper end at the slow corner), both in the same run.
 
 ## Repository
 

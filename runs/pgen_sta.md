@@ -2,7 +2,7 @@
 
 The chain in `tests/cases/sta/pgen_chain.v` is a kit sg13g2_dfrbpq_1 whose Q drives the D of an sg13g2_dlhrq_1 (upper), whose Q drives the D of a second sg13g2_dlhrq_1 (lower), whose Q drives the D of a second sg13g2_dfrbpq_1. P of one obp_pgen_1 clocks both latches, and the clock port drives the CLK of obp_pgen_1 and of both flops. RESET_B is tied high. `tests/cases/sta/pgen_chain.tcl` reads the kit's Liberty and ours for one corner, sets a 4 ns clock with set_propagated_clock and an 18.6 ps input transition, and reports setup and hold at each latch D with the clock path expanded, then the path into the second flop, report_clock_min_period and report_check_types.
 
-The Liberty is the committed `views/lib/obp_typ_1p20V_25C.lib`, whose obp_pgen_1 comes from run `char obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b ngspice-45`. The run was made with
+The Liberty is the committed `views/lib/obp_typ_1p20V_25C.lib`, whose obp_pgen_1 comes from run `char obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 ngspice-45`. The run was made with
 
     build/venv/bin/python -m obpulse.pulse_timing --liberty build/lib/obp_typ_1p20V_25C.lib
 
@@ -18,16 +18,16 @@ with OpenSTA 3.1.0, refuses any warning or error in its output, and checks each 
 
 | corner | latch | opens at P rise | closes at P fall | setup slack | hold slack |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | upper | 90.0 ps | 263.6 ps | 3929.3 ps | -71.7 ps |
-| typ_1p20V_25C | lower | 90.0 ps | 263.6 ps | 3816.6 ps | 45.3 ps |
-| slow_1p08V_125C | upper | 145.7 ps | 433.8 ps | 3897.9 ps | -134.4 ps |
-| slow_1p08V_125C | lower | 145.7 ps | 433.8 ps | 3704.6 ps | 63.0 ps |
+| typ_1p20V_25C | upper | 87.4 ps | 254.5 ps | 3926.7 ps | -61.3 ps |
+| typ_1p20V_25C | lower | 87.4 ps | 254.5 ps | 3817.3 ps | 52.3 ps |
+| slow_1p08V_125C | upper | 139.7 ps | 414.0 ps | 3891.8 ps | -111.9 ps |
+| slow_1p08V_125C | lower | 139.7 ps | 414.0 ps | 3706.1 ps | 77.8 ps |
 
-OpenSTA times both latches as open from P rising to P falling. The setup check of each latch is taken at the rising edge of GATE, reached through the combinational_rise arc of obp_pgen_1 (90.0 ps at 4.68 fF at the typical corner), and the latch may borrow up to the time from that edge to P falling less its setup time. The hold check is taken at the falling edge of GATE, reached through the combinational_fall arc (263.6 ps at 5.45 fF), which the report shows as the falling edge of a clock clk'. Each P delay equals our cell_rise or cell_fall table, interpolated at the slew and load of the report, within 0.1 ps.
+OpenSTA times both latches as open from P rising to P falling. The setup check of each latch is taken at the rising edge of GATE, reached through the combinational_rise arc of obp_pgen_1 (87.4 ps at 4.68 fF at the typical corner), and the latch may borrow up to the time from that edge to P falling less its setup time. The hold check is taken at the falling edge of GATE, reached through the combinational_fall arc (254.5 ps at 5.45 fF), which the report shows as the falling edge of a clock clk'. Each P delay equals our cell_rise or cell_fall table, interpolated at the slew and load of the report, within 0.1 ps.
 
-The hold check at the upper latch fails by 71.7 ps at the typical corner and by 134.4 ps at the slow corner. The first flop launches on the same CLK edge that opens the latch, and its Q reaches upper/D at 156.5 ps, while the latch is still open. This is the race of any flop that feeds a pulsed latch on the same clock, and OpenSTA reports it as it is. The lower latch holds, because the upper latch changes its Q only after the lower one has closed. The path from the lower latch into the last flop meets setup by 3614.0 ps and hold by 304.1 ps at the typical corner.
+The hold check at the upper latch fails by 61.3 ps at the typical corner and by 111.9 ps at the slow corner. The first flop launches on the same CLK edge that opens the latch, and its Q reaches upper/D at 156.5 ps, while the latch is still open. This is the race of any flop that feeds a pulsed latch on the same clock, and OpenSTA reports it as it is. The lower latch holds, because the upper latch changes its Q only after the lower one has closed. The path from the lower latch into the last flop meets setup by 3617.4 ps and hold by 301.0 ps at the typical corner.
 
-report_clock_min_period gives 0.39 ns and does not say which path sets it. report_check_types -min_pulse_width -verbose shows the check of least slack, the low phase of first/CLK. OpenSTA makes no minimum pulse width check at a GATE pin clocked by P. With cell_fall edited to cell_rise plus 30 ps in a copy of the Liberty, a pulse of 31.7 ps against the 79.8 ps that sg13g2_dlhrq_1 needs, `report_check_types -min_pulse_width -violators` listed nothing (run on the Liberty of the first extraction of obp_pgen_1). A block that uses obp_pgen_1 needs the project's own check of P fall less P rise at each GATE pin.
+report_clock_min_period gives 0.38 ns and does not say which path sets it. report_check_types -min_pulse_width -verbose shows the check of least slack, the low phase of first/CLK. OpenSTA makes no minimum pulse width check at a GATE pin clocked by P. With cell_fall edited to cell_rise plus 30 ps in a copy of the Liberty, a pulse of 31.7 ps against the 79.8 ps that sg13g2_dlhrq_1 needs, `report_check_types -min_pulse_width -violators` listed nothing (run on the Liberty of the first extraction of obp_pgen_1). A block that uses obp_pgen_1 needs the project's own check of P fall less P rise at each GATE pin.
 
 Without `pulse_clock` on P, OpenSTA 3.1.0 reports no setup check at either latch and then stops with a segmentation fault in report_clock_min_period. `tests/test_pulse_timing.py` keeps that case as a failing one, and `tests/results/test_obp_pgen_1.py` runs the check on the built typical Liberty.
 

@@ -9,49 +9,49 @@ While CLK is low, the inner nodes pint and n are high and P is low. When CLK ris
 
 | Pin | Direction | Function | Capacitance at typ_1p20V_25C (fF) | Capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---:|---:|
-| CLK | input |  | 3.02 rise, 3.02 fall | 2.96 rise, 2.96 fall |
+| CLK | input |  | 2.98 rise, 2.98 fall | 2.92 rise, 2.92 fall |
 | P | output | pulse_clock rise_triggered_high_pulse |  |  |
 
-Capacitances are from run `char obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b ngspice-45` (typ_1p20V_25C) and run `char obp_pgen_1/slow_1p08V_125C netlist 3d36234cee3b ngspice-45` (slow_1p08V_125C).
+Capacitances are from run `char obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 ngspice-45` (typ_1p20V_25C) and run `char obp_pgen_1/slow_1p08V_125C netlist 24e064a02641 ngspice-45` (slow_1p08V_125C).
 
 ## Timing, energy and area
 
-The cell is 8.16 by 3.78 um, or 17 sites of the row. Delays run from CLK at 50 % of the supply swing to P at 50 %, the rise delay to the start of the pulse and the fall delay to its end, and the pulse width is their difference. Slews are measured between 20 % and 80 %. The pulse energy is the internal energy of one pulse, from the rising CLK edge until P has settled low, less leakage and the load's CV2. The falling CLK edge moves no output, and its energy is given at the least load. Leakage is the mean over both CLK states. The loads are 1 fF and the max_capacitance of P.
+The cell is 7.68 by 3.78 um, or 16 sites of the row. Delays run from CLK at 50 % of the supply swing to P at 50 %, the rise delay to the start of the pulse and the fall delay to its end, and the pulse width is their difference. Slews are measured between 20 % and 80 %. The pulse energy is the internal energy of one pulse, from the rising CLK edge until P has settled low, less leakage and the load's CV2. The falling CLK edge moves no output, and its energy is given at the least load. Leakage is the mean over both CLK states. The loads are 1 fF and the max_capacitance of P.
 
 Every figure is a grid point of its table.
 
 | Figure | CLK slew (ps) | Load (fF) | typ_1p20V_25C | slow_1p08V_125C |
 |---|---:|---:|---:|---:|
-| Area (um2) |  |  | 30.84 | 30.84 |
-| Leakage (pW) |  |  | 323.5 | 1402.0 |
-| Rise delay (ps) | 18.6 | 1.00 | 83.4 | 135.9 |
-| Rise delay (ps) | 18.6 | 48.00 | 154.7 | 248.9 |
-| Rise delay (ps) | 329.4 | 1.00 | 182.9 | 258.3 |
-| Rise delay (ps) | 329.4 | 48.00 | 260.8 | 374.4 |
-| Fall delay (ps) | 18.6 | 1.00 | 242.3 | 402.5 |
-| Fall delay (ps) | 18.6 | 48.00 | 423.6 | 697.4 |
-| Fall delay (ps) | 329.4 | 1.00 | 343.9 | 522.5 |
-| Fall delay (ps) | 329.4 | 48.00 | 528.7 | 820.5 |
-| Pulse width (ps) | 18.6 | 1.00 | 159.0 | 266.6 |
-| Pulse width (ps) | 18.6 | 48.00 | 268.9 | 448.5 |
-| Pulse width (ps) | 329.4 | 1.00 | 161.0 | 264.2 |
-| Pulse width (ps) | 329.4 | 48.00 | 267.9 | 446.1 |
-| Rise slew (ps) | 18.6 | 1.00 | 29.7 | 47.2 |
-| Rise slew (ps) | 18.6 | 48.00 | 98.3 | 154.3 |
-| Rise slew (ps) | 329.4 | 1.00 | 40.6 | 53.9 |
-| Rise slew (ps) | 329.4 | 48.00 | 104.1 | 156.9 |
-| Fall slew (ps) | 18.6 | 1.00 | 35.1 | 55.4 |
-| Fall slew (ps) | 18.6 | 48.00 | 107.8 | 176.5 |
-| Fall slew (ps) | 329.4 | 1.00 | 35.7 | 55.5 |
-| Fall slew (ps) | 329.4 | 48.00 | 108.2 | 176.7 |
-| Pulse energy (fJ) | 18.6 | 1.00 | 24.19 | 19.31 |
-| Pulse energy (fJ) | 18.6 | 48.00 | 24.03 | 19.72 |
-| Pulse energy (fJ) | 329.4 | 1.00 | 23.44 | 18.89 |
-| Pulse energy (fJ) | 329.4 | 48.00 | 23.16 | 19.05 |
-| CLK fall energy (fJ) | 18.6 |  | 7.79 | 6.29 |
-| CLK fall energy (fJ) | 329.4 |  | 7.74 | 6.19 |
+| Area (um2) |  |  | 29.03 | 29.03 |
+| Leakage (pW) |  |  | 355.6 | 1503.3 |
+| Rise delay (ps) | 18.6 | 1.00 | 81.6 | 131.1 |
+| Rise delay (ps) | 18.6 | 48.00 | 145.4 | 231.6 |
+| Rise delay (ps) | 329.4 | 1.00 | 183.8 | 255.7 |
+| Rise delay (ps) | 329.4 | 48.00 | 252.8 | 358.0 |
+| Fall delay (ps) | 18.6 | 1.00 | 237.3 | 388.9 |
+| Fall delay (ps) | 18.6 | 48.00 | 385.4 | 627.0 |
+| Fall delay (ps) | 329.4 | 1.00 | 342.9 | 511.6 |
+| Fall delay (ps) | 329.4 | 48.00 | 492.1 | 751.7 |
+| Pulse width (ps) | 18.6 | 1.00 | 155.6 | 257.7 |
+| Pulse width (ps) | 18.6 | 48.00 | 240.0 | 395.4 |
+| Pulse width (ps) | 329.4 | 1.00 | 159.1 | 255.9 |
+| Pulse width (ps) | 329.4 | 48.00 | 239.3 | 393.7 |
+| Rise slew (ps) | 18.6 | 1.00 | 29.0 | 45.3 |
+| Rise slew (ps) | 18.6 | 48.00 | 92.4 | 144.3 |
+| Rise slew (ps) | 329.4 | 1.00 | 39.9 | 51.6 |
+| Rise slew (ps) | 329.4 | 48.00 | 97.8 | 146.4 |
+| Fall slew (ps) | 18.6 | 1.00 | 32.4 | 50.6 |
+| Fall slew (ps) | 18.6 | 48.00 | 80.1 | 127.9 |
+| Fall slew (ps) | 329.4 | 1.00 | 33.0 | 51.0 |
+| Fall slew (ps) | 329.4 | 48.00 | 80.1 | 128.2 |
+| Pulse energy (fJ) | 18.6 | 1.00 | 28.54 | 22.72 |
+| Pulse energy (fJ) | 18.6 | 48.00 | 28.33 | 23.06 |
+| Pulse energy (fJ) | 329.4 | 1.00 | 27.85 | 22.36 |
+| Pulse energy (fJ) | 329.4 | 48.00 | 27.40 | 22.37 |
+| CLK fall energy (fJ) | 18.6 |  | 8.27 | 6.67 |
+| CLK fall energy (fJ) | 329.4 |  | 8.20 | 6.56 |
 
-Figures are from run `char obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b ngspice-45` (typ_1p20V_25C) and run `char obp_pgen_1/slow_1p08V_125C netlist 3d36234cee3b ngspice-45` (slow_1p08V_125C).
+Figures are from run `char obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 ngspice-45` (typ_1p20V_25C) and run `char obp_pgen_1/slow_1p08V_125C netlist 24e064a02641 ngspice-45` (slow_1p08V_125C).
 
 ## Pulse width window
 
@@ -59,8 +59,8 @@ P clocks sg13g2_dlhrq_1 latches. The lower end of the window is 1.5 times the sh
 
 | Corner | Shortest writing pulse (ps) | Lower end (ps) | Upper end (ps) | Widths in the timing table (ps) |
 |---|---:|---:|---:|---:|
-| typ_1p20V_25C | 96.67 | 145.00 | 362.51 | 159.0 to 268.9 |
-| slow_1p08V_125C | 156.45 | 234.68 | 586.69 | 264.2 to 448.5 |
+| typ_1p20V_25C | 96.67 | 145.00 | 362.51 | 155.6 to 240.0 |
+| slow_1p08V_125C | 156.45 | 234.68 | 586.69 | 255.9 to 395.4 |
 
 The pulse widths at the four points of the timing table lie inside the window at both corners. The window is from run `window obp_pgen_1 dlhrq fa87af2ad2f9 inv4 f03a1798a7fa ngspice-45`.
 
@@ -68,7 +68,7 @@ The pulse widths at the four points of the timing table lie inside the window at
 
 ![CLK, pint, n and P of obp_pgen_1 on a rising CLK edge](obp_pgen_1_pulse.svg)
 
-The plot shows the first rising CLK edge of the bench's first run, at a CLK slew of 18.6 ps, with P unloaded and with P at its max_capacitance, 8 sg13g2_dlhrq_1 GATE pins and wiring. Time runs from the start of the CLK ramp. The run is stopped at 6.5 ns, once the pulse of this edge has settled. Solid lines are at the typical corner, dashed lines at the slow corner. The waveforms are from run `pgen first run to 6.5 ns obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b dlhrq fa87af2ad2f9 buf1 486a3b4596b6 ngspice-45` (typ_1p20V_25C) and run `pgen first run to 6.5 ns obp_pgen_1/slow_1p08V_125C netlist 3d36234cee3b dlhrq fa87af2ad2f9 buf1 486a3b4596b6 ngspice-45` (slow_1p08V_125C).
+The plot shows the first rising CLK edge of the bench's first run, at a CLK slew of 18.6 ps, with P unloaded and with P at its max_capacitance, 8 sg13g2_dlhrq_1 GATE pins and wiring. Time runs from the start of the CLK ramp. The run is stopped at 6.5 ns, once the pulse of this edge has settled. Solid lines are at the typical corner, dashed lines at the slow corner. The waveforms are from run `pgen first run to 6.5 ns obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 dlhrq fa87af2ad2f9 buf1 486a3b4596b6 ngspice-45` (typ_1p20V_25C) and run `pgen first run to 6.5 ns obp_pgen_1/slow_1p08V_125C netlist 24e064a02641 dlhrq fa87af2ad2f9 buf1 486a3b4596b6 ngspice-45` (slow_1p08V_125C).
 
 ## Clock energy per bit
 
@@ -76,11 +76,11 @@ One obp_pgen_1 clocks 8 sg13g2_dlhrq_1 latches, and that group is set against 8 
 
 | Figure | obp_pgen_1 and sg13g2_dlhrq_1 typ_1p20V_25C | sg13g2_dfrbpq_1 typ_1p20V_25C | Ratio | obp_pgen_1 and sg13g2_dlhrq_1 slow_1p08V_125C | sg13g2_dfrbpq_1 slow_1p08V_125C | Ratio |
 |---|---:|---:|---:|---:|---:|---:|
-| Energy, D held at 0 (fJ) | 30.95 | 26.81 | 1.15 | 24.92 | 21.59 | 1.15 |
-| At the CLK pin, D held at 0 (fJ) | 0.55 | 4.78 | 0.11 | 0.43 | 3.73 | 0.12 |
-| Energy, D held at 1 (fJ) | 30.83 | 26.87 | 1.15 | 24.84 | 21.64 | 1.15 |
-| At the CLK pin, D held at 1 (fJ) | 0.55 | 4.78 | 0.11 | 0.43 | 3.73 | 0.12 |
-| CLK capacitance, D held at 0 (fF) | 0.38 | 3.32 | 0.11 | 0.37 | 3.20 | 0.12 |
-| CLK capacitance, D held at 1 (fF) | 0.38 | 3.32 | 0.11 | 0.37 | 3.20 | 0.12 |
+| Energy, D held at 0 (fJ) | 31.57 | 26.81 | 1.18 | 25.41 | 21.60 | 1.18 |
+| At the CLK pin, D held at 0 (fJ) | 0.54 | 4.78 | 0.11 | 0.43 | 3.73 | 0.11 |
+| Energy, D held at 1 (fJ) | 31.45 | 26.87 | 1.17 | 25.33 | 21.64 | 1.17 |
+| At the CLK pin, D held at 1 (fJ) | 0.54 | 4.78 | 0.11 | 0.43 | 3.73 | 0.11 |
+| CLK capacitance, D held at 0 (fF) | 0.37 | 3.32 | 0.11 | 0.37 | 3.20 | 0.11 |
+| CLK capacitance, D held at 1 (fF) | 0.37 | 3.32 | 0.11 | 0.37 | 3.20 | 0.11 |
 
-So at typ_1p20V_25C each bit behind a pulser shared among 8 latches draws 1.15 times the energy per cycle of one sg13g2_dfrbpq_1 per bit, and loads the clock tree with 0.11 times the CLK capacitance. Figures are from run `energy obp_pgen_1/typ_1p20V_25C netlist 3d36234cee3b dlhrq fa87af2ad2f9 dfrbpq d26c0f2fafab ngspice-45` (typ_1p20V_25C) and run `energy obp_pgen_1/slow_1p08V_125C netlist 3d36234cee3b dlhrq fa87af2ad2f9 dfrbpq d26c0f2fafab ngspice-45` (slow_1p08V_125C).
+So at typ_1p20V_25C each bit behind a pulser shared among 8 latches draws 1.17 to 1.18 times the energy per cycle of one sg13g2_dfrbpq_1 per bit, and loads the clock tree with 0.11 times the CLK capacitance. Figures are from run `energy obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 dlhrq fa87af2ad2f9 dfrbpq d26c0f2fafab ngspice-45` (typ_1p20V_25C) and run `energy obp_pgen_1/slow_1p08V_125C netlist 24e064a02641 dlhrq fa87af2ad2f9 dfrbpq d26c0f2fafab ngspice-45` (slow_1p08V_125C).
