@@ -137,6 +137,7 @@ PGEN_SLEWS = {"fast": 18.6, "slow": 329.4}
 PGEN_INSTANCES = ("bare", "load", "kit")
 # xkit takes CLK from a kit buffer, the others from the straight ramp
 PGEN_CLOCKS = {"bare": "v(clk)", "load": "v(clk)", "kit": "v(clk_kit)"}
+PGEN_BUFFERS = {"kit": "sg13g2_buf_1"}
 PGEN_LOADED = ("load", "kit")
 PGEN_PANELS = ("bare", "load")
 PGEN_INNER = ("pint", "n", "PB", "nx")
@@ -203,7 +204,7 @@ def edge_run(signals, label):
     time = _signals(signals)
     vdd = _supply(signals)
     clk, data = signal(signals, "v(clk)"), signal(signals, "v(d)")
-    clocks = {name: signal(signals, node) for name, node in PGEN_CLOCKS.items()}
+    clocks = {node: signal(signals, node) for node in PGEN_CLOCKS.values()}
     outputs = {name: signal(signals, f"v({name})") for name in LATCH_OUTPUTS}
     instances = {name: _instance(signals, name) for name in PGEN_INSTANCES}
     current = -signal(signals, "i(vvdd_bare)")
@@ -230,13 +231,15 @@ def edge_run(signals, label):
         rising = round(start / NS, 6) in RISES
         direction = "rise" if rising else "fall"
         found["charge"][round(start / NS, 6)] = measure.integral(time, current, start, end)
+        crossings = {node: measure.crossing(time, clock, vdd / 2, direction, start, end)
+                     for node, clock in clocks.items()}
         for instance, (low, high, nodes) in instances.items():
-            clock = clocks[instance]
-            edge = measure.crossing(time, clock, vdd / 2, direction, start, end)
-            through = ", through sg13g2_buf_1" if instance == "kit" else ""
+            edge = crossings[PGEN_CLOCKS[instance]]
+            buffer = PGEN_BUFFERS.get(instance)
+            through = f", through {buffer}" if buffer else ""
             where = f"the CLK {direction} at {start / NS:g} ns ({label}{through})"
-            if instance == "kit":
-                slew = measure.slew(time, clock, vdd, direction, start, end)
+            if buffer:
+                slew = measure.slew(time, clocks[PGEN_CLOCKS[instance]], vdd, direction, start, end)
                 if slew * 1e12 > PGEN_SLEWS["slow"] * (1 + 1e-6):
                     raise BenchError(f"the buffered CLK {direction} at {start / NS:g} ns ({label}) takes {slew * 1e12:.1f} "
                                      f"ps 20-80, over the CLK max_transition of {PGEN_SLEWS['slow']:g} ps")
@@ -280,12 +283,18 @@ def idle_run(signals):
     instances = {name: _instance(signals, name) for name in PGEN_INSTANCES}
     end = float(time[-1])
 
-    edge = measure.crossing(time, clk, vdd / 2, "rise", IDLE_RISE * NS, (IDLE_RISE + 1) * NS)
-    begin, fall = edge + PGEN_T_MAX, IDLE_FALL * NS
-    measure._window(time, begin, fall)
-    if safeguards.toggles(time, clk, vdd, begin, fall):
-        raise BenchError(f"CLK is not held high from {begin / NS:g} to {fall / NS:g} ns")
-    if safeguards.toggles(time, data, vdd, begin, fall) < 2:
+    # each instance's pulse ends t_max after its own CLK edge, which the buffer of xkit delays
+    fall = IDLE_FALL * NS
+    starts = {}
+    for node in dict.fromkeys(PGEN_CLOCKS.values()):
+        clock = signal(signals, node)
+        begin = measure.crossing(time, clock, vdd / 2, "rise", IDLE_RISE * NS, (IDLE_RISE + 1) * NS) + PGEN_T_MAX
+        measure._window(time, begin, fall)
+        if safeguards.toggles(time, clock, vdd, begin, fall):
+            names = " and ".join(f"x{name}" for name, own in PGEN_CLOCKS.items() if own == node)
+            raise BenchError(f"the CLK of {names} is not held high from {begin / NS:g} to {fall / NS:g} ns")
+        starts.update({name: begin for name, own in PGEN_CLOCKS.items() if own == node})
+    if safeguards.toggles(time, data, vdd, min(starts.values()), fall) < 2:
         raise BenchError("D is not toggled while CLK is held high")
     low_start = end - IDLE_SPAN * NS
     if not fall + PGEN_T_MAX < low_start:
@@ -293,16 +302,6 @@ def idle_run(signals):
     measure.crossing(time, clk, vdd / 2, "fall", fall, fall + NS)
     if safeguards.toggles(time, clk, vdd, fall + NS, end):
         raise BenchError("CLK is not held low after its fall")
-
-    # each instance's pulse ends t_max after its own CLK edge, which the buffer of xkit delays
-    starts = {}
-    for instance, node in PGEN_CLOCKS.items():
-        clock = signal(signals, node)
-        edge = measure.crossing(time, clock, vdd / 2, "rise", IDLE_RISE * NS, (IDLE_RISE + 1) * NS)
-        starts[instance] = edge + PGEN_T_MAX
-        measure._window(time, starts[instance], fall)
-        if safeguards.toggles(time, clock, vdd, starts[instance], fall):
-            raise BenchError(f"the CLK of x{instance} is not held high from {starts[instance] / NS:g} ns")
 
     found = {"peak": {}, "current": {}}
     for instance, (low, high, nodes) in instances.items():

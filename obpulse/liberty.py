@@ -15,6 +15,7 @@ from obpulse import spice
 FORMAT = 1
 GENERATED = "written by python -m obpulse.liberty from characterisation results, do not edit"
 KIT_UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "pW"}
+CAPACITANCE_UNITS = {"pf": 1.0, "ff": 1e-3}
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 DELAY_PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
@@ -797,8 +798,22 @@ def kit_liberty(corner):
     return spice.pdk_root() / spice.KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
+def load_scale(library):
+    """pF per capacitance unit of a library."""
+    values = library.get_attributes("capacitive_load_unit")
+    if len(values) != 1 or not isinstance(values[0], list) or len(values[0]) != 2:
+        raise LibertyError("library has no single capacitive_load_unit (scale, unit)")
+    scale, unit = (str(_plain(item)) for item in values[0])
+    if unit.lower() not in CAPACITANCE_UNITS:
+        raise LibertyError(f"capacitive_load_unit {unit} is neither pf nor ff")
+    try:
+        return float(scale) * CAPACITANCE_UNITS[unit.lower()]
+    except ValueError:
+        raise LibertyError(f"capacitive_load_unit scale {scale!r} is not a number") from None
+
+
 def pin_capacitance(path, cell, pin, key="rise_capacitance"):
-    """A capacitance attribute of one pin of a cell, in pF, from a Liberty file in pF."""
+    """A capacitance attribute of one pin of a cell, in pF."""
     path = Path(path)
     where = f"{path.name} cell {cell} pin {pin}"
     try:
@@ -809,16 +824,14 @@ def pin_capacitance(path, cell, pin, key="rise_capacitance"):
         library = parse_liberty(cut_cell(text, cell, path.name))
     except LibertyParserError as error:
         raise LibertyError(f"{path}: not a Liberty file: {error}") from None
-    units = library.get_attributes("capacitive_load_unit")
-    unit = ",".join(str(_plain(item)).lower() for item in units[0]) if len(units) == 1 else None
-    if unit != "1,pf":
-        raise LibertyError(f"{path}: capacitive_load_unit must be (1,pf), found {unit}")
-    pins = [group for group in library.get_group("cell", cell).get_groups("pin") if _plain(group.args[0]) == pin]
-    if len(pins) != 1:
-        raise LibertyError(f"{where}: found {len(pins)} pin groups")
-    value = pins[0].get(key)
     try:
-        return float(_plain(value))
+        scale = load_scale(library)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    cell_group = _only(library.get_groups("cell", cell), f"cell {cell} in {path.name}")
+    value = _only(cell_group.get_groups("pin", pin), f"pin {pin} in cell {cell}").get(key)
+    try:
+        return float(_plain(value)) * scale
     except (TypeError, ValueError):
         raise LibertyError(f"{where}: {key} is {value!r}, not a number") from None
 

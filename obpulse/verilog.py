@@ -17,7 +17,6 @@ SLEW_VARIABLES = {
     "constrained_pin_transition", "related_pin_transition",
 }
 LOAD_VARIABLES = {"total_output_net_capacitance"}
-CAPACITANCE_UNITS = {"pf": 1.0, "ff": 1e-3}
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 UNMODELLED_GROUPS = ("latch", "latch_bank", "ff_bank", "statetable", "bus", "bundle")
@@ -273,17 +272,10 @@ def read_library(path):
 
 
 def _load_scale(library):
-    """pF per capacitance unit of the library."""
-    values = library.get_attributes("capacitive_load_unit")
-    if len(values) != 1 or not isinstance(values[0], list) or len(values[0]) != 2:
-        raise VerilogError("library has no single capacitive_load_unit (scale, unit)")
-    scale, unit = (_text(item) for item in values[0])
-    if unit.lower() not in CAPACITANCE_UNITS:
-        raise VerilogError(f"capacitive_load_unit {unit} is neither pf nor ff")
     try:
-        return float(scale) * CAPACITANCE_UNITS[unit.lower()]
-    except ValueError:
-        raise VerilogError(f"capacitive_load_unit scale {scale!r} is not a number") from None
+        return liberty.load_scale(library)
+    except liberty.LibertyError as error:
+        raise VerilogError(str(error)) from None
 
 
 def _check_time_unit(library):

@@ -601,12 +601,18 @@ def small_kit(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("rise_capacitance : 0.00258692;", "rise_capacitance : small;", "rise_capacitance is .*small.*not a number"),
     ("rise_capacitance : 0.00258692;", "", "rise_capacitance is None, not a number"),
-    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);", r"must be \(1,pf\), found 1,ff"),
-    ("pin (GATE) {", "pin (G) {", "found 0 pin groups"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,nf);", "capacitive_load_unit nf is neither pf nor ff"),
+    ("pin (GATE) {", "pin (G) {", "no pin GATE in cell sg13g2_dlhrq_1"),
 ])
 def test_pin_capacitance_refuses(small_kit, old, new, message):
     with pytest.raises(liberty.LibertyError, match=message):
         liberty.pin_capacitance(small_kit(old, new), "sg13g2_dlhrq_1", "GATE")
+
+
+def test_pin_capacitance_in_ff_is_scaled(small_kit):
+    path = small_kit("rise_capacitance : 0.00258692;", "rise_capacitance : 2.58692;")
+    path.write_text(path.read_text().replace("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);"))
+    assert liberty.pin_capacitance(path, "sg13g2_dlhrq_1", "GATE") == pytest.approx(0.00258692)
 
 
 def test_pin_capacitance_of_a_missing_cell_or_file_fails(small_kit, tmp_path):
