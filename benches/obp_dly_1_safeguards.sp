@@ -12,9 +12,12 @@ Vvdd vdd 0 PWL(0 {vdd} 6.5n {vdd} 6.55n {vdd-0.1} 8.5n {vdd-0.1} 8.55n {vdd}
 Vvss vss 0 PWL(0 0 10.5n 0 10.55n 0.1 12.5n 0.1 12.55n 0
 + 24n 0 24.05n 0.1 26n 0.1 26.05n 0)
 
+* the 31 ps input edge kicks ab over VDD for about 20 ps, and a largest step of 1 ps reads that peak
+* within 0.001 V of a 0.5 ps step
 .control
 set filetype=binary
-tran 2p 28n 0 10p
+set num_threads=1
+tran 2p 28n 0 1p
 write safeguards.raw v(a) v(x) v(xdut.ab) v(xdut.po) v(xdut.no) v(xdut.y) v(vdd) v(vss)
 .endc
 .end

@@ -21,7 +21,8 @@ REPO = Path(__file__).resolve().parent.parent
 CORNER = "typ_1p20V_25C"
 SLOW_CORNER = "slow_1p08V_125C"
 T_MAX = {"delay": 2.0, "pulse": 1.0}
-STEP = "5p"
+# the input edge kicks ab over VDD for about 20 ps, which a 5 ps step reads up to 0.006 V low
+STEP = "1p"
 # the pulse bench carries sixteen receiving latches, and a pulse of 150 ps or more reads to well under
 # 1 ps from interpolated points 10 ps apart
 PULSE_STEP = "10p"
