@@ -116,7 +116,7 @@ Findings
      - A band of 2 % on each edge admits a ratio of 1.041 between the edges at the typical corner. Extraction added 1.7 % for obp_dly_1 as first sized, and at the slow corner the edge that passes a low through the triode PMOS slowed 2.12 times against 1.71 for the other, so 1.041 times 1.017 times 1.240 comes to 1.31, over the slow-corner symmetry row of 1.30, with nothing in the loop to see it.
      - medium
      - Candidates of a delay cell that meet the typical band on both edges are run again at the slow corner, and the slower edge over the faster there, at most 1.30, is a constraint of the loop. obp_dly_1 was sized that way for 350 ps on both edges.
-     - The loop's tests in tests/test_sizing.py (a ratio just past 1.30 refused with either edge the slower, only candidates inside the band run at the slow corner, a failed slow run fails the candidate), runs/sizing/obp_dly_1.md (1.167 at the slow corner for the chosen sizes, on the wiring of the cell drawn from them), and the rows symmetry_typ and symmetry_slow of obp_dly_1 on its extracted netlist (1.008 at the typical corner and 1.166 at the slow corner, from ``make signoff``).
+     - The loop's tests in tests/test_sizing.py (a ratio just past 1.30 refused with either edge the slower, only candidates inside the band run at the slow corner, a failed slow run fails the candidate), runs/sizing/obp_dly_1.md (1.167 at the slow corner for the chosen sizes, on the wiring of the cell first drawn from them), and the rows symmetry_typ and symmetry_slow of obp_dly_1 on its extracted netlist (1.006 at the typical corner and 1.167 at the slow corner, from ``make signoff``).
    * - F1
      - With P at max_capacitance and CLK from a kit buffer, P sat 0.080 of VDD above VSS 1 ns after CLK (slow corner).
      - medium

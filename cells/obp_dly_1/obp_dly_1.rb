@@ -121,19 +121,29 @@ end
 a_cx = mpi.gate[0] - 0.08
 b.poly_contact(a_cx, track_ab, :x)
 ab_x = b.column(mpi.right_pad)
-b.pin("A", b.column(mpi.left_pad), n_inv_top + 0.18, ab_x - 0.18, p_inv_bottom - 0.20)
+b.pin("A", b.column(mpi.left_pad), n_inv_top + 0.18, ab_x - 0.18, track_ab + 0.23)
 
-# ab: strap, wire to the MP1 gate, poly strip under the po, tie and no straps to the MN1 gates
+# ab: drain straps, a loop across the gap, wire to the MP1 gate, poly strip under the po, tie and no straps
+# to the MN1 gates
+# the drains are joined 0.34 um to the right of their column rather than along it, because a strap beside
+# the A gate and pin couples the input edge onto ab, which then overshoots VDD at the slow corner
 mp1_strips = b.gate_strips(mp1)
 mn1_strips = b.gate_strips(mn1)
-b.metal_box(ab_x, n_inv, ab_x + 0.16, mpi.pad_span[1])
+loop_x = ab_x + 0.16 + 0.18
+loop_bottom = n_inv_top - 0.16
+loop_top = (mp1.fingers > 1 ? row_below_p[0] : mp1.pad_span[0]) - 0.18
+b.metal_box(ab_x, n_inv, ab_x + 0.16, n_inv_top)
+b.metal_box(ab_x, loop_top - 0.16, ab_x + 0.16, mpi.pad_span[1])
+b.metal_box(ab_x, loop_bottom, loop_x + 0.16, n_inv_top)
+b.metal_box(ab_x, loop_top - 0.16, loop_x + 0.16, loop_top)
+b.metal_box(loop_x, loop_bottom, loop_x + 0.16, loop_top)
 ab_cx = Obp.snap(mp1_strips.first[1] - 0.15)
 mp1_strips.each { |strip| b.poly_box(strip[0], track_ab - 0.06, strip[1], mp1.channel[0]) }
 b.poly_contact(ab_cx, track_ab)
-b.metal_box(ab_x, track_ab - 0.08, ab_cx + 0.08, track_ab + 0.08)
+b.metal_box(loop_x, track_ab - 0.08, ab_cx + 0.08, track_ab + 0.08)
 b.poly_box(mp1_strips.first[0], track_ab - 0.06, mn1_strips.last[1], track_ab + 0.07)
 mn1_strips.each { |strip| b.poly_box(strip[0], mn1.channel[1], strip[1], track_ab + 0.07) }
-b.node_label("ab", ab_x + 0.08, (n_inv_top + p_inv_bottom) / 2.0)
+b.node_label("ab", loop_x + 0.08, (loop_bottom + loop_top) / 2.0)
 
 # po: strap from the MNF pad to the MPT pad, bridge to the MP1 pad, riser to the top bus that feeds the MP2 gates
 po_x = b.column(mpt.left_pad)

@@ -22,7 +22,7 @@ MACRO obp_dly_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.19 1.48 0.52 1.94 ;
+        RECT 0.19 1.48 0.52 1.81 ;
     END
   END A
   PIN X
@@ -56,9 +56,13 @@ MACRO obp_dly_1
     LAYER Metal1 ;
       RECT 0.19 0.22 0.35 1.3 ;
       RECT 0.19 2.14 0.35 3.56 ;
-      RECT 0.7 0.56 0.86 1.5 ;
-      RECT 0.7 1.5 1.63 1.66 ;
-      RECT 0.7 1.66 0.86 3.26 ;
+      RECT 0.7 0.56 0.86 1.14 ;
+      RECT 0.7 1.14 1.2 1.3 ;
+      RECT 0.7 1.88 1.2 2.04 ;
+      RECT 0.7 2.04 0.86 3.26 ;
+      RECT 1.04 1.3 1.2 1.5 ;
+      RECT 1.04 1.5 1.63 1.66 ;
+      RECT 1.04 1.66 1.2 1.88 ;
       RECT 1.21 2.22 2.63 2.38 ;
       RECT 1.21 2.38 1.37 2.84 ;
       RECT 1.47 1.45 1.63 1.5 ;

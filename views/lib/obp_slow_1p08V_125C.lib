@@ -56,7 +56,7 @@ library (obp_slow_1p08V_125C) {
     index_1 ("0.0186, 0.174, 0.6408, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
-  /* run: char obp_dly_1/slow_1p08V_125C netlist ed6c192983d8 ngspice-45 */
+  /* run: char obp_dly_1/slow_1p08V_125C netlist ecb786ffd62b ngspice-45 */
   cell (obp_dly_1) {
     area : 47.1744;
     cell_leakage_power : 1274.7196;
@@ -81,40 +81,40 @@ library (obp_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.535979, 0.661636, 0.730662, 1.02952, 1.8578", \
-            "0.597003, 0.722659, 0.791691, 1.09053, 1.91881", \
-            "0.692779, 0.818432, 0.887477, 1.18633, 2.01461", \
-            "0.885686, 1.0114, 1.08043, 1.37928, 2.20756" \
+            "0.535081, 0.660726, 0.729765, 1.02862, 1.8569", \
+            "0.595746, 0.721404, 0.790435, 1.08928, 1.91757", \
+            "0.690545, 0.81617, 0.88521, 1.18405, 2.01233", \
+            "0.881741, 1.00752, 1.07655, 1.37541, 2.2037" \
           );
         }
         rise_transition (delay_4x5) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0512642, 0.172311, 0.263865, 0.68552, 1.87063", \
-            "0.0511375, 0.172326, 0.263874, 0.685512, 1.87063", \
-            "0.05149, 0.172267, 0.263907, 0.685523, 1.87063", \
-            "0.0516795, 0.172333, 0.26389, 0.685516, 1.87063" \
+            "0.0513844, 0.172288, 0.263878, 0.685523, 1.87063", \
+            "0.0512232, 0.172316, 0.26389, 0.685519, 1.87063", \
+            "0.05159, 0.172231, 0.263894, 0.685516, 1.87063", \
+            "0.0513087, 0.172398, 0.2639, 0.685525, 1.87063" \
           );
         }
         cell_fall (delay_4x5) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.635877, 0.747915, 0.804815, 1.05709, 1.76038", \
-            "0.697055, 0.809065, 0.865971, 1.11825, 1.82154", \
-            "0.784079, 0.896115, 0.95301, 1.20529, 1.90858", \
-            "0.928287, 1.04032, 1.09719, 1.34946, 2.05276" \
+            "0.634839, 0.746876, 0.803773, 1.05605, 1.75934", \
+            "0.69562, 0.807656, 0.864557, 1.11684, 1.82012", \
+            "0.781718, 0.89372, 0.950605, 1.20289, 1.90618", \
+            "0.924437, 1.0364, 1.09329, 1.34555, 2.04885" \
           );
         }
         fall_transition (delay_4x5) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0737621, 0.135548, 0.206577, 0.543112, 1.488", \
-            "0.0737869, 0.135564, 0.206533, 0.543124, 1.488", \
-            "0.073765, 0.135542, 0.206582, 0.543108, 1.488", \
-            "0.073784, 0.135575, 0.206586, 0.543115, 1.488" \
+            "0.0737206, 0.135512, 0.206586, 0.543105, 1.48801", \
+            "0.07377, 0.135554, 0.206573, 0.543114, 1.488", \
+            "0.073757, 0.135562, 0.206576, 0.543119, 1.488", \
+            "0.0738094, 0.135575, 0.206546, 0.543128, 1.488" \
           );
         }
       }
@@ -124,20 +124,20 @@ library (obp_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0131957, 0.0133396, 0.0133939, 0.0134804, 0.0135212", \
-            "0.0129782, 0.0131221, 0.0131765, 0.0132629, 0.0133037", \
-            "0.0134431, 0.0135866, 0.013641, 0.0137274, 0.0137684", \
-            "0.0164095, 0.0165515, 0.0166056, 0.0166923, 0.0167338" \
+            "0.0132377, 0.0133816, 0.013436, 0.0135224, 0.0135632", \
+            "0.013044, 0.0131879, 0.0132423, 0.0133287, 0.0133695", \
+            "0.0135177, 0.0136612, 0.0137156, 0.013802, 0.013843", \
+            "0.0164929, 0.0166348, 0.0166889, 0.0167756, 0.0168171" \
           );
         }
         fall_power (power_4x5) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0179902, 0.0179251, 0.0179702, 0.0180609, 0.018109", \
-            "0.0178166, 0.0177517, 0.0177966, 0.0178873, 0.0179356", \
-            "0.0182389, 0.0181736, 0.0182182, 0.0183085, 0.018357", \
-            "0.0210418, 0.0209756, 0.0210194, 0.0211091, 0.021158" \
+            "0.0178109, 0.0177457, 0.0177908, 0.0178815, 0.0179296", \
+            "0.0176578, 0.0175929, 0.0176377, 0.0177284, 0.0177767", \
+            "0.0180883, 0.0180228, 0.0180674, 0.0181578, 0.0182063", \
+            "0.0209015, 0.0208353, 0.0208791, 0.0209687, 0.0210177" \
           );
         }
       }
@@ -145,9 +145,9 @@ library (obp_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00310225;
-      rise_capacitance : 0.00310228;
-      fall_capacitance : 0.00310223;
+      capacitance : 0.00291745;
+      rise_capacitance : 0.00291746;
+      fall_capacitance : 0.00291744;
     }
   }
   /* run: char obp_pgen_1/slow_1p08V_125C netlist 24e064a02641 ngspice-45 */

@@ -56,7 +56,7 @@ library (obp_typ_1p20V_25C) {
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
-  /* run: char obp_dly_1/typ_1p20V_25C netlist ed6c192983d8 ngspice-45 */
+  /* run: char obp_dly_1/typ_1p20V_25C netlist ecb786ffd62b ngspice-45 */
   cell (obp_dly_1) {
     area : 47.1744;
     cell_leakage_power : 216.1227;
@@ -81,44 +81,44 @@ library (obp_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.316565, 0.395406, 0.439302, 0.629951, 1.15854", \
-            "0.364714, 0.443539, 0.487449, 0.678091, 1.20668", \
-            "0.430789, 0.509507, 0.553442, 0.744086, 1.27267", \
-            "0.487008, 0.565882, 0.609796, 0.800438, 1.32902", \
-            "0.570335, 0.649375, 0.693292, 0.883968, 1.41253" \
+            "0.316045, 0.394883, 0.438785, 0.629431, 1.15802", \
+            "0.363791, 0.44259, 0.486511, 0.67715, 1.20573", \
+            "0.429126, 0.507945, 0.551861, 0.742509, 1.27109", \
+            "0.485063, 0.563867, 0.607805, 0.798445, 1.32702", \
+            "0.567865, 0.646822, 0.690769, 0.881441, 1.41" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0314756, 0.110108, 0.169581, 0.442608, 1.20948", \
-            "0.0315658, 0.110091, 0.169558, 0.442589, 1.20947", \
-            "0.0321186, 0.109938, 0.169478, 0.442612, 1.20948", \
-            "0.0316858, 0.110118, 0.169572, 0.442585, 1.20947", \
-            "0.031794, 0.110222, 0.169638, 0.442636, 1.20947" \
+            "0.0314399, 0.110107, 0.169575, 0.442602, 1.20948", \
+            "0.0317756, 0.110056, 0.169529, 0.442586, 1.20947", \
+            "0.0319318, 0.10998, 0.169542, 0.442621, 1.20947", \
+            "0.0320453, 0.110014, 0.169496, 0.442604, 1.20946", \
+            "0.0322469, 0.110103, 0.169548, 0.442643, 1.20947" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.318985, 0.382696, 0.417003, 0.568106, 0.988625", \
-            "0.366324, 0.430115, 0.464448, 0.615551, 1.03607", \
-            "0.422691, 0.486417, 0.520693, 0.671817, 1.09233", \
-            "0.463906, 0.527605, 0.56188, 0.712992, 1.13352", \
-            "0.513271, 0.577085, 0.611391, 0.762484, 1.18301" \
+            "0.318317, 0.382065, 0.416379, 0.567481, 0.988", \
+            "0.365236, 0.429051, 0.463374, 0.61448, 1.03499", \
+            "0.421179, 0.484774, 0.519062, 0.670168, 1.09069", \
+            "0.461909, 0.525545, 0.559838, 0.710939, 1.13146", \
+            "0.510645, 0.574527, 0.608843, 0.759939, 1.18046" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0362286, 0.0808056, 0.124292, 0.32737, 0.896958", \
-            "0.0361682, 0.0806665, 0.124281, 0.327368, 0.89696", \
-            "0.0358681, 0.0807443, 0.124241, 0.327344, 0.896957", \
-            "0.0358678, 0.0807684, 0.124308, 0.327337, 0.896959", \
-            "0.0363517, 0.0808174, 0.12432, 0.327363, 0.896958" \
+            "0.0362644, 0.0807763, 0.124298, 0.327376, 0.896977", \
+            "0.0359007, 0.0805415, 0.124241, 0.327361, 0.89696", \
+            "0.0359739, 0.0808207, 0.124261, 0.327327, 0.89695", \
+            "0.0361372, 0.0808275, 0.124283, 0.327361, 0.896959", \
+            "0.0359629, 0.0805767, 0.124261, 0.327353, 0.89696" \
           );
         }
       }
@@ -128,22 +128,22 @@ library (obp_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0162807, 0.0164342, 0.0165029, 0.0166137, 0.0166689", \
-            "0.0162267, 0.0163799, 0.0164487, 0.0165594, 0.0166146", \
-            "0.0176907, 0.0178436, 0.0179118, 0.0180224, 0.0180778", \
-            "0.0201268, 0.0202781, 0.0203466, 0.0204577, 0.0205133", \
-            "0.025403, 0.0255493, 0.0256172, 0.0257284, 0.0257856" \
+            "0.0163407, 0.016494, 0.0165628, 0.0166735, 0.0167287", \
+            "0.0163131, 0.0164662, 0.016535, 0.0166457, 0.0167009", \
+            "0.0177879, 0.017941, 0.0180092, 0.0181198, 0.0181752", \
+            "0.0202309, 0.0203821, 0.0204506, 0.0205617, 0.0206173", \
+            "0.0255143, 0.0256605, 0.0257284, 0.0258396, 0.0258968" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
           values ( \
-            "0.0221144, 0.022136, 0.0222023, 0.0223103, 0.0223604", \
-            "0.0221507, 0.0221712, 0.0222381, 0.0223451, 0.0223955", \
-            "0.0236105, 0.0236303, 0.0236967, 0.0238035, 0.0238543", \
-            "0.026013, 0.0260319, 0.0260978, 0.0262045, 0.0262557", \
-            "0.0312313, 0.0312484, 0.0313132, 0.0314198, 0.0314717" \
+            "0.0219031, 0.0219247, 0.0219909, 0.0220989, 0.0221491", \
+            "0.0219603, 0.0219808, 0.0220478, 0.0221548, 0.0222052", \
+            "0.0234302, 0.0234499, 0.0235163, 0.0236231, 0.0236739", \
+            "0.0258388, 0.0258577, 0.0259235, 0.0260302, 0.0260814", \
+            "0.0310638, 0.031081, 0.0311458, 0.0312524, 0.0313044" \
           );
         }
       }
@@ -151,9 +151,9 @@ library (obp_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00322047;
-      rise_capacitance : 0.00322024;
-      fall_capacitance : 0.0032207;
+      capacitance : 0.00303571;
+      rise_capacitance : 0.00303547;
+      fall_capacitance : 0.00303594;
     }
   }
   /* run: char obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 ngspice-45 */

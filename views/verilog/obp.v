@@ -12,7 +12,7 @@ module obp_dly_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.395406, 0.382696);
+    (A => X) = (0.394883, 0.382065);
   endspecify
 endmodule
 `endcelldefine

@@ -121,7 +121,7 @@ Each edge binds the target on its own, because a cell that meets the mean alone 
 
 Candidates are simulated with the drain and source areas and perimeters that the PCell draws (`pcell_grid.diffusion`, compared with drawn PCells by `tests/test_sizing.py`). The cell macros put the drain on the first pad and every second one after it, so with an even finger count the drain takes both end pads, and `pcell_grid.diffusion` gives it their area. Each finger is written as a device of its own with its share of the pads (`pcell_grid.finger_diffusion`), as the extraction writes it, because the kit's model ran obp_dly_1 5 % faster with its fingers in one device each (347.0 and 345.9 ps against 365.3 and 368.5 ps on the same bench and wiring), and `tests/results/test_obp_dly_1.py` checks that the sizing netlist of obp_dly_1 has the devices of its extraction. They are simulated with the wiring capacitors of the cell's last extraction. With that wiring the devices take the kit's post-layout option (`pre_layout=0`), as in an extracted netlist, because the kit's pre-layout option adds its own estimate of the same parasitics. On the bare schematic, the output of the unit input inverter (ab) overshoots by 0.13 V with the smallest loads, and a first run of the loop on it found no candidate within the 0.10 V limit in 32 generations. On the extracted netlist of the same cell, ab stays within 0.09 V. The sizes are then checked on the new extraction by the safeguard bench at both corners.
 
-New sizes change the layout, and a new finger count changes its wiring most. So obp_dly_1 is sized in passes, each with the wiring of the layout of the pass before. With the delay bound on both edges, a first pass with free finger counts (`cells/obp_dly_1/sizing.toml`, then with MPT and MP2 no wider than 1.2 um) found no candidate in 40 generations, the least bad at 301.8 ps rising and 443.1 ps falling. Sweeps of single sizes on the sizing bench, run from a script outside the repository, showed that the falling edge shortens mainly with the widths of MPT and MP2, so their ranges in `sizing.toml` were raised to 2.4 and 1.8 um, and they gave start points inside the band. The loop did not improve on such a start within 40 generations, because scipy accepts an infeasible trial only where it is no worse on every constraint, so most of the population never reaches the narrow band. After the sizing bench was changed to write each finger as its own device, the cell was drawn from a start point with seven fingers of MPT and six of MP2, and the last pass ran at those finger counts on the wiring of that layout (`cells/obp_dly_1/refine.toml`, `--seeded`, which `make size-obp_dly_1` runs). It kept its start point (355.1 ps rising, 352.8 ps falling, 44.02 fC per input pulse, 1.167 between the edges at the slow corner), and `runs/sizing/obp_dly_1.md` records it. The cell drawn from it is the layout whose wiring the pass used, and its safeguard bench reads 355.12 and 353.08 ps on the extracted netlist. The BBM study variants had three passes with free finger counts, each on the wiring of the layout of the pass before and the last with each finger as its own device, and the chain cells, which have one finger a device, one or two passes. Each pass was seeded with the variant's sizes before it, or with those of obp_dly_1 or obp_ref_chain for the first. obp_ref_chain itself was seeded with sizes from a sweep of its four devices on the sizing bench, by the same script, because a run from its earlier sizes found none within the overshoot limit.
+New sizes change the layout, and a new finger count changes its wiring most. So obp_dly_1 is sized in passes, each with the wiring of the layout of the pass before. With the delay bound on both edges, a first pass with free finger counts (`cells/obp_dly_1/sizing.toml`, then with MPT and MP2 no wider than 1.2 um) found no candidate in 40 generations, the least bad at 301.8 ps rising and 443.1 ps falling. Sweeps of single sizes on the sizing bench, run from a script outside the repository, showed that the falling edge shortens mainly with the widths of MPT and MP2, so their ranges in `sizing.toml` were raised to 2.4 and 1.8 um, and they gave start points inside the band. The loop did not improve on such a start within 40 generations, because scipy accepts an infeasible trial only where it is no worse on every constraint, so most of the population never reaches the narrow band. After the sizing bench was changed to write each finger as its own device, the cell was drawn from a start point with seven fingers of MPT and six of MP2, and the last pass ran at those finger counts on the wiring of that layout (`cells/obp_dly_1/refine.toml`, `--seeded`, which `make size-obp_dly_1` runs). It kept its start point (355.1 ps rising, 352.8 ps falling, 44.02 fC per input pulse, 1.167 between the edges at the slow corner), and `runs/sizing/obp_dly_1.md` records it. The cell drawn from it is the layout whose wiring the pass used, except that the drains of the input inverter were later joined clear of the A gate and pin, and its safeguard bench reads 354.58 and 352.43 ps on the extracted netlist. The BBM study variants had three passes with free finger counts, each on the wiring of the layout of the pass before and the last with each finger as its own device, and the chain cells, which have one finger a device, one or two passes. Each pass was seeded with the variant's sizes before it, or with those of obp_dly_1 or obp_ref_chain for the first. obp_ref_chain itself was seeded with sizes from a sweep of its four devices on the sizing bench, by the same script, because a run from its earlier sizes found none within the overshoot limit.
 
 A pulse generator (`kind = "pulse"`, with a `[pulse]` table) is sized for the least charge per input pulse with its pulse inside the window of `build/window/obp_pgen_1.json`, narrowed by a guard of 5 % at each end. Each candidate is one transient of four instances, at 18.6 and 329.4 ps input slew, each with no load and with P at its max_capacitance of 48 fF (eight sg13g2_dlhrq_1 from `build/extracted/sg13g2_dlhrq_1.spice` and a capacitor of the rest, each GATE pin counted at 2.425 fF, the least rise_capacitance of the kit Liberty over the corners), through a rising and a falling edge and the same bulk steps. The limits are the width window, a peak of P at the largest load, P after the falling edge, and the three safeguards, with t_max counted from the input's own 50 % crossing as in the sign-off bench. The peak (0.93 of VDD against the bench's 0.9) and the settling time (0.9 ns against 1 ns) carry a margin, because the sign-off bench, with its latches writing, read P 2.6 % lower and later than the sizing bench at the same sizes, and because its xkit takes CLK from a kit buffer, which the loop does not simulate. Candidates that meet every limit at the typical corner are run again at the slow corner against its own window. The objective is the charge of the unloaded instance at 18.6 ps. With `--seeded`, the schematic's sizes before the run are one member of the first generation.
 
@@ -140,27 +140,27 @@ The study follows the method of Table 1 of the paper: charge drawn from the cell
 
 obp_ref_chain is the standard delay cell of Figure 9(a) of the paper, two plain inverters between the same unit inverters, sized by the same loop to the same delay. The reference cells and the study points are drawn by the same layout code and are not library cells. `signoff/study.toml` signs them off for drc, lvs, pex, lef and original as blocks, with a function bench in place of Liberty, and carries the comparisons as rows with `stretch = true`, which are printed and gate nothing.
 
-At the typical corner (`doc/study.md`, runs `study CELL/typ_1p20V_25C netlist SHA12 ngspice-45` of the committed netlists), obp_dly_1 has delays of 359.8 ps rising and 353.6 ps falling and draws 44.09 fC per input pulse on 47.17 um2 (26 sites). obp_ref_chain has 352.5 ps mean and 32.26 fC on 19.96 um2, and sg13g2_dlygate4sd3_1 has 392.4 ps and 48.23 fC on 16.33 um2. So the BBM cell draws 9 % less charge than the kit's delay gate at about the same delay, and 37 % more than a chain of plain inverters sized by the same loop, at more than twice the area of either. Sized on both edges, it draws more charge than when it was held to the mean delay alone (38.85 fC at 241 and 525 ps), because the falling edge, which passes a low through MPT, needs MPT and MP2 more than twice as wide. At 750 ps the BBM cell draws 5 % more than the chain and at 1500 ps 25 % more. obp_dly_d200 reaches 303.0 and 349.3 ps at best, and obp_dly_d1500 and both chains at 750 and 1500 ps break the overshoot limit, so those points are the least bad candidates of their runs. The paper's 0.18 um figures are context and not a pass mark, and they are not repeated here.
+At the typical corner (`doc/study.md`, runs `study CELL/typ_1p20V_25C netlist SHA12 ngspice-45` of the committed netlists), obp_dly_1 has delays of 358.8 ps rising and 352.6 ps falling and draws 43.96 fC per input pulse on 47.17 um2 (26 sites). obp_ref_chain has 352.5 ps mean and 32.26 fC on 19.96 um2, and sg13g2_dlygate4sd3_1 has 392.4 ps and 48.23 fC on 16.33 um2. So the BBM cell draws 9 % less charge than the kit's delay gate at about the same delay, and 36 % more than a chain of plain inverters sized by the same loop, at more than twice the area of either. Sized on both edges, it draws more charge than when it was held to the mean delay alone (38.85 fC at 241 and 525 ps), because the falling edge, which passes a low through MPT, needs MPT and MP2 more than twice as wide. At 750 ps the BBM cell draws 5 % more than the chain and at 1500 ps 25 % more. obp_dly_d200 reaches 303.0 and 349.3 ps at best, and obp_dly_d1500 and both chains at 750 and 1500 ps break the overshoot limit, so those points are the least bad candidates of their runs. The paper's 0.18 um figures are context and not a pass mark, and they are not repeated here.
 
 ## Results
 
 | cell | size | area | wiring capacitance |
 |---|---|---|---|
-| obp_dly_1 | 12.48 by 3.78 um (26 sites) | 47.174 um2 | 9.736 fF |
+| obp_dly_1 | 12.48 by 3.78 um (26 sites) | 47.174 um2 | 9.650 fF |
 | obp_pgen_1 | 7.68 by 3.78 um (16 sites) | 29.030 um2 | 6.614 fF |
 
-Figures are from `make signoff` (signoff 1.6c) on the commit that re-sized obp_pgen_1 at its max_capacitance, read from `build/signoff/obpulse/report.json`. sg13g2_dlygate4sd3_1 is 4.32 by 3.78 um (9 sites, 16.33 um2).
+Figures are from `make signoff` (signoff 1.6c) on the commit that moved the ab strap of obp_dly_1 clear of its A gate, read from `build/signoff/obpulse/report.json`. sg13g2_dlygate4sd3_1 is 4.32 by 3.78 um (9 sites, 16.33 um2).
 
 | figure at 0.174 ns slew | obp_dly_1 typ | sg13g2_dlygate4sd3_1 typ | obp_dly_1 slow | sg13g2_dlygate4sd3_1 slow |
 |---|---|---|---|---|
-| rise delay at 10 fF | 396.4 ps | 447.0 ps | 647.5 ps | 672.7 ps |
-| fall delay at 10 fF | 392.0 ps | 469.6 ps | 742.1 ps | 707.5 ps |
-| rise plus fall energy at 10 fF | 38.45 fJ | 41.22 fJ | 30.83 fJ | 32.19 fJ |
+| rise delay at 10 fF | 395.5 ps | 447.0 ps | 646.2 ps | 672.7 ps |
+| fall delay at 10 fF | 390.9 ps | 469.6 ps | 740.6 ps | 707.5 ps |
+| rise plus fall energy at 10 fF | 38.34 fJ | 41.22 fJ | 30.73 fJ | 32.19 fJ |
 | leakage, mean of states | 216.1 pW | 399.9 pW | 1274.7 pW | 1811.3 pW |
 
-These figures are copied from `doc/cells/obp_dly_1.md`, which names the characterisation runs (`char obp_dly_1/CORNER netlist ed6c192983d8 ngspice-45`) and the kit Liberty files that they come from. The sizes are those of `runs/sizing/obp_dly_1.md`, sized for 350 ps on both edges at an 18.6 ps slew. At this slew and 10 fF the mean delay at the typical corner is 394.2 ps for obp_dly_1 and 458.3 ps for the kit cell.
+These figures are copied from `doc/cells/obp_dly_1.md`, which names the characterisation runs (`char obp_dly_1/CORNER netlist ecb786ffd62b ngspice-45`) and the kit Liberty files that they come from. The sizes are those of `runs/sizing/obp_dly_1.md`, sized for 350 ps on both edges at an 18.6 ps slew. At this slew and 10 fF the mean delay at the typical corner is 393.2 ps for obp_dly_1 and 458.3 ps for the kit cell.
 
-The safeguard bench of obp_dly_1 (`benches/obp_dly_1_safeguards.sp`, largest time step 1 ps) gives, on the extracted netlist, every node at its rail 2 ns after each edge and a move of at most 4.5 % of VDD under a 0.1 V rail bounce (limit 10 %), with no output toggle, at both corners. The over- or undershoot is 0.088 V at the typical corner, and at the slow corner ab rises 0.105 V over VDD after a rising A edge, which misses the 0.10 V limit and is listed in `signoff/pending`. The delays at 18.6 ps and 10 fF are 355.12 ps rising and 353.08 ps falling at the typical corner (1.006 between them, limit 1.10), and 598.11 and 698.22 ps at the slow corner (1.167, limit 1.30). The bench prints them as delay_rise_ps, delay_fall_ps and symmetry, and the rows symmetry_typ and symmetry_slow hold the last.
+The safeguard bench of obp_dly_1 (`benches/obp_dly_1_safeguards.sp`, largest time step 1 ps) gives, on the extracted netlist, an over- or undershoot of at most 0.084 V at the typical corner and 0.096 V at the slow corner (limit 0.10 V), where ab rises over VDD after a rising A edge, every node at its rail 2 ns after each edge, and a move of at most 4.5 % of VDD under a 0.1 V rail bounce (limit 10 %), with no output toggle, at both corners. The delays at 18.6 ps and 10 fF are 354.58 ps rising and 352.43 ps falling at the typical corner (1.006 between them, limit 1.10), and 597.18 and 697.16 ps at the slow corner (1.167, limit 1.30). The bench prints them as delay_rise_ps, delay_fall_ps and symmetry, and the rows symmetry_typ and symmetry_slow hold the last.
 
 The bench of obp_pgen_1 gives these figures on its extracted netlist, from the same signoff run (`build/signoff/obpulse/spec/pgen/CORNER/post.log`), with P loaded to its max_capacitance of 48 fF, each the worst of the three instances.
 

@@ -17,29 +17,29 @@ The area is that of the cell boundary in the drawn layout (build/gds), and the s
 
 | target delay | cell | rise (ps) | fall (ps) | mean (ps) | charge (fC) | charge ratio | area (um2) | sites |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| 200 ps | obp_dly_d200 | 306.3 | 349.8 | 328.0 | 44.22 | | 47.17 | 26 |
-| 200 ps | obp_ref_chain_d200 | 202.0 | 202.0 | 202.0 | 26.82 | 0.607 | 18.14 | 10 |
-| 350 ps | obp_dly_1 | 359.8 | 353.6 | 356.7 | 44.09 | | 47.17 | 26 |
-| 350 ps | obp_ref_chain | 359.2 | 345.8 | 352.5 | 32.26 | 0.732 | 19.96 | 11 |
-| 350 ps | sg13g2_dlygate4sd3_1 | 385.2 | 399.6 | 392.4 | 48.23 | 1.094 | 16.33 | 9 |
-| 750 ps | obp_dly_d750 | 725.2 | 709.6 | 717.4 | 41.73 | | 41.73 | 23 |
-| 750 ps | obp_ref_chain_d750 | 783.7 | 774.0 | 778.9 | 39.63 | 0.950 | 23.59 | 13 |
-| 1500 ps | obp_dly_d1500 | 1323.9 | 1356.7 | 1340.3 | 61.52 | | 47.17 | 26 |
-| 1500 ps | obp_ref_chain_d1500 | 1443.5 | 1501.2 | 1472.4 | 49.11 | 0.798 | 29.03 | 16 |
+| 200 ps | obp_dly_d200 | 305.2 | 348.9 | 327.0 | 44.09 | | 47.17 | 26 |
+| 200 ps | obp_ref_chain_d200 | 202.0 | 202.0 | 202.0 | 26.82 | 0.608 | 18.14 | 10 |
+| 350 ps | obp_dly_1 | 358.8 | 352.6 | 355.7 | 43.96 | | 47.17 | 26 |
+| 350 ps | obp_ref_chain | 359.2 | 345.8 | 352.5 | 32.26 | 0.734 | 19.96 | 11 |
+| 350 ps | sg13g2_dlygate4sd3_1 | 385.2 | 399.6 | 392.4 | 48.23 | 1.097 | 16.33 | 9 |
+| 750 ps | obp_dly_d750 | 724.3 | 708.7 | 716.5 | 41.61 | | 41.73 | 23 |
+| 750 ps | obp_ref_chain_d750 | 783.7 | 774.0 | 778.9 | 39.63 | 0.953 | 23.59 | 13 |
+| 1500 ps | obp_dly_d1500 | 1323.0 | 1355.8 | 1339.4 | 61.40 | | 47.17 | 26 |
+| 1500 ps | obp_ref_chain_d1500 | 1443.5 | 1501.2 | 1472.4 | 49.11 | 0.800 | 29.03 | 16 |
 
 ### slow_1p08V_125C
 
 | target delay | cell | rise (ps) | fall (ps) | mean (ps) | charge (fC) | charge ratio | area (um2) | sites |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| 200 ps | obp_dly_d200 | 516.0 | 676.1 | 596.1 | 39.72 | | 47.17 | 26 |
-| 200 ps | obp_ref_chain_d200 | 343.5 | 325.1 | 334.3 | 24.11 | 0.607 | 18.14 | 10 |
-| 350 ps | obp_dly_1 | 609.9 | 704.3 | 657.1 | 39.67 | | 47.17 | 26 |
-| 350 ps | obp_ref_chain | 586.5 | 562.8 | 574.7 | 28.69 | 0.723 | 19.96 | 11 |
-| 350 ps | sg13g2_dlygate4sd3_1 | 616.0 | 647.6 | 631.8 | 42.46 | 1.070 | 16.33 | 9 |
-| 750 ps | obp_dly_d750 | 1245.0 | 1241.6 | 1243.3 | 37.11 | | 41.73 | 23 |
-| 750 ps | obp_ref_chain_d750 | 1304.0 | 1291.3 | 1297.6 | 34.79 | 0.937 | 23.59 | 13 |
-| 1500 ps | obp_dly_d1500 | 2224.4 | 2355.5 | 2289.9 | 53.66 | | 47.17 | 26 |
-| 1500 ps | obp_ref_chain_d1500 | 2380.9 | 2518.8 | 2449.8 | 42.51 | 0.792 | 29.03 | 16 |
+| 200 ps | obp_dly_d200 | 514.3 | 674.6 | 594.4 | 39.60 | | 47.17 | 26 |
+| 200 ps | obp_ref_chain_d200 | 343.5 | 325.1 | 334.3 | 24.11 | 0.609 | 18.14 | 10 |
+| 350 ps | obp_dly_1 | 608.1 | 702.6 | 655.4 | 39.54 | | 47.17 | 26 |
+| 350 ps | obp_ref_chain | 586.5 | 562.8 | 574.7 | 28.69 | 0.726 | 19.96 | 11 |
+| 350 ps | sg13g2_dlygate4sd3_1 | 616.0 | 647.6 | 631.8 | 42.46 | 1.074 | 16.33 | 9 |
+| 750 ps | obp_dly_d750 | 1243.5 | 1240.2 | 1241.8 | 37.00 | | 41.73 | 23 |
+| 750 ps | obp_ref_chain_d750 | 1304.0 | 1291.3 | 1297.6 | 34.79 | 0.940 | 23.59 | 13 |
+| 1500 ps | obp_dly_d1500 | 2222.8 | 2354.1 | 2288.4 | 53.55 | | 47.17 | 26 |
+| 1500 ps | obp_ref_chain_d1500 | 2380.9 | 2518.8 | 2449.8 | 42.51 | 0.794 | 29.03 | 16 |
 
 ## Sizing
 
@@ -63,12 +63,12 @@ The driver netlist is sg13g2_inv_1 with SHA-256 2779aabca438. Each figure comes 
 
 | cell | run at typ_1p20V_25C | run at slow_1p08V_125C |
 |---|---|---|
-| obp_dly_d200 | `study obp_dly_d200/typ_1p20V_25C netlist 051a5fdf740e ngspice-45` | `study obp_dly_d200/slow_1p08V_125C netlist 051a5fdf740e ngspice-45` |
+| obp_dly_d200 | `study obp_dly_d200/typ_1p20V_25C netlist 8195ece0f4e7 ngspice-45` | `study obp_dly_d200/slow_1p08V_125C netlist 8195ece0f4e7 ngspice-45` |
 | obp_ref_chain_d200 | `study obp_ref_chain_d200/typ_1p20V_25C netlist 34c8cb825dda ngspice-45` | `study obp_ref_chain_d200/slow_1p08V_125C netlist 34c8cb825dda ngspice-45` |
-| obp_dly_1 | `study obp_dly_1/typ_1p20V_25C netlist ed6c192983d8 ngspice-45` | `study obp_dly_1/slow_1p08V_125C netlist ed6c192983d8 ngspice-45` |
+| obp_dly_1 | `study obp_dly_1/typ_1p20V_25C netlist ecb786ffd62b ngspice-45` | `study obp_dly_1/slow_1p08V_125C netlist ecb786ffd62b ngspice-45` |
 | obp_ref_chain | `study obp_ref_chain/typ_1p20V_25C netlist cc01c9b63a52 ngspice-45` | `study obp_ref_chain/slow_1p08V_125C netlist cc01c9b63a52 ngspice-45` |
 | sg13g2_dlygate4sd3_1 | `study sg13g2_dlygate4sd3_1/typ_1p20V_25C netlist feb9835301a9 ngspice-45` | `study sg13g2_dlygate4sd3_1/slow_1p08V_125C netlist feb9835301a9 ngspice-45` |
-| obp_dly_d750 | `study obp_dly_d750/typ_1p20V_25C netlist 141d60cc4627 ngspice-45` | `study obp_dly_d750/slow_1p08V_125C netlist 141d60cc4627 ngspice-45` |
+| obp_dly_d750 | `study obp_dly_d750/typ_1p20V_25C netlist 7062674ecfb2 ngspice-45` | `study obp_dly_d750/slow_1p08V_125C netlist 7062674ecfb2 ngspice-45` |
 | obp_ref_chain_d750 | `study obp_ref_chain_d750/typ_1p20V_25C netlist 3accd21a3be4 ngspice-45` | `study obp_ref_chain_d750/slow_1p08V_125C netlist 3accd21a3be4 ngspice-45` |
-| obp_dly_d1500 | `study obp_dly_d1500/typ_1p20V_25C netlist d48a7375f4d9 ngspice-45` | `study obp_dly_d1500/slow_1p08V_125C netlist d48a7375f4d9 ngspice-45` |
+| obp_dly_d1500 | `study obp_dly_d1500/typ_1p20V_25C netlist 66e9464038ab ngspice-45` | `study obp_dly_d1500/slow_1p08V_125C netlist 66e9464038ab ngspice-45` |
 | obp_ref_chain_d1500 | `study obp_ref_chain_d1500/typ_1p20V_25C netlist 00321ef649d9 ngspice-45` | `study obp_ref_chain_d1500/slow_1p08V_125C netlist 00321ef649d9 ngspice-45` |

@@ -7,10 +7,10 @@ obp_dly_1 is a non-inverting delay cell. A break-before-make (BBM) stage between
 
 | Pin | Direction | Function | Capacitance at typ_1p20V_25C (fF) | Capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---:|---:|
-| A | input |  | 3.22 rise, 3.22 fall | 3.10 rise, 3.10 fall |
+| A | input |  | 3.04 rise, 3.04 fall | 2.92 rise, 2.92 fall |
 | X | output | A |  |  |
 
-Capacitances are from run `char obp_dly_1/typ_1p20V_25C netlist ed6c192983d8 ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ed6c192983d8 ngspice-45` (slow_1p08V_125C).
+Capacitances are from run `char obp_dly_1/typ_1p20V_25C netlist ecb786ffd62b ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ecb786ffd62b ngspice-45` (slow_1p08V_125C).
 
 ## Timing, energy and area
 
@@ -23,29 +23,29 @@ A point that is not a grid point of a table is interpolated bilinearly between t
 | Area (um2) |  | 47.17 | 16.33 | 2.89 | 47.17 | 16.33 | 2.89 |
 | Sites |  | 26 | 9 | 2.89 | 26 | 9 | 2.89 |
 | Leakage (pW) |  | 216.1 | 399.9 | 0.54 | 1274.7 | 1811.3 | 0.70 |
-| Rise delay (ps) | 1.00 | 364.7 | 415.7 | 0.88 | 597.0 | 622.4 | 0.96 |
-| Rise delay (ps) | 10.00 | 396.4 | 447.0 | 0.89 | 647.5 | 672.7 | 0.96 |
-| Rise delay (ps) | 39.00 | 487.4 | 538.5 | 0.91 | 791.7 | 818.0 | 0.97 |
-| Fall delay (ps) | 1.00 | 366.3 | 438.2 | 0.84 | 697.1 | 657.3 | 1.06 |
-| Fall delay (ps) | 10.00 | 392.0 | 469.6 | 0.83 | 742.1 | 707.5 | 1.05 |
-| Fall delay (ps) | 39.00 | 464.4 | 555.9 | 0.84 | 866.0 | 846.4 | 1.02 |
-| Rise slew (ps) | 1.00 | 31.6 | 27.5 | 1.15 | 51.1 | 45.9 | 1.11 |
-| Rise slew (ps) | 10.00 | 63.1 | 61.7 | 1.02 | 99.8 | 98.9 | 1.01 |
-| Rise slew (ps) | 39.00 | 169.6 | 173.3 | 0.98 | 263.9 | 270.7 | 0.97 |
-| Fall slew (ps) | 1.00 | 36.2 | 31.3 | 1.16 | 73.8 | 50.1 | 1.47 |
-| Fall slew (ps) | 10.00 | 54.0 | 58.9 | 0.92 | 98.6 | 94.8 | 1.04 |
-| Fall slew (ps) | 39.00 | 124.3 | 144.1 | 0.86 | 206.5 | 234.0 | 0.88 |
-| Rise energy (fJ) | 1.00 | 16.23 | 20.65 | 0.79 | 12.98 | 16.13 | 0.80 |
-| Rise energy (fJ) | 10.00 | 16.29 | 20.78 | 0.78 | 13.04 | 16.21 | 0.80 |
-| Rise energy (fJ) | 39.00 | 16.45 | 21.14 | 0.78 | 13.18 | 16.40 | 0.80 |
-| Fall energy (fJ) | 1.00 | 22.15 | 20.28 | 1.09 | 17.82 | 15.86 | 1.12 |
-| Fall energy (fJ) | 10.00 | 22.16 | 20.44 | 1.08 | 17.79 | 15.98 | 1.11 |
-| Fall energy (fJ) | 39.00 | 22.24 | 20.81 | 1.07 | 17.80 | 16.20 | 1.10 |
+| Rise delay (ps) | 1.00 | 363.8 | 415.7 | 0.88 | 595.7 | 622.4 | 0.96 |
+| Rise delay (ps) | 10.00 | 395.5 | 447.0 | 0.88 | 646.2 | 672.7 | 0.96 |
+| Rise delay (ps) | 39.00 | 486.5 | 538.5 | 0.90 | 790.4 | 818.0 | 0.97 |
+| Fall delay (ps) | 1.00 | 365.2 | 438.2 | 0.83 | 695.6 | 657.3 | 1.06 |
+| Fall delay (ps) | 10.00 | 390.9 | 469.6 | 0.83 | 740.6 | 707.5 | 1.05 |
+| Fall delay (ps) | 39.00 | 463.4 | 555.9 | 0.83 | 864.6 | 846.4 | 1.02 |
+| Rise slew (ps) | 1.00 | 31.8 | 27.5 | 1.16 | 51.2 | 45.9 | 1.12 |
+| Rise slew (ps) | 10.00 | 63.2 | 61.7 | 1.03 | 99.9 | 98.9 | 1.01 |
+| Rise slew (ps) | 39.00 | 169.5 | 173.3 | 0.98 | 263.9 | 270.7 | 0.97 |
+| Fall slew (ps) | 1.00 | 35.9 | 31.3 | 1.15 | 73.8 | 50.1 | 1.47 |
+| Fall slew (ps) | 10.00 | 53.8 | 58.9 | 0.91 | 98.6 | 94.8 | 1.04 |
+| Fall slew (ps) | 39.00 | 124.2 | 144.1 | 0.86 | 206.6 | 234.0 | 0.88 |
+| Rise energy (fJ) | 1.00 | 16.31 | 20.65 | 0.79 | 13.04 | 16.13 | 0.81 |
+| Rise energy (fJ) | 10.00 | 16.37 | 20.78 | 0.79 | 13.10 | 16.21 | 0.81 |
+| Rise energy (fJ) | 39.00 | 16.54 | 21.14 | 0.78 | 13.24 | 16.40 | 0.81 |
+| Fall energy (fJ) | 1.00 | 21.96 | 20.28 | 1.08 | 17.66 | 15.86 | 1.11 |
+| Fall energy (fJ) | 10.00 | 21.97 | 20.44 | 1.07 | 17.63 | 15.98 | 1.10 |
+| Fall energy (fJ) | 39.00 | 22.05 | 20.81 | 1.06 | 17.64 | 16.20 | 1.09 |
 
-Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist ed6c192983d8 ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ed6c192983d8 ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
+Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist ecb786ffd62b ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ecb786ffd62b ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
 
 ## Delay against load
 
 ![Delay of obp_dly_1 and sg13g2_dlygate4sd3_1 against load at an input slew of 174.0 ps](obp_dly_1_delay.svg)
 
-The curves join the load grid points of each table at an input slew of 174.0 ps. Solid lines are at the typical corner, dashed lines at the slow corner. Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist ed6c192983d8 ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ed6c192983d8 ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
+The curves join the load grid points of each table at an input slew of 174.0 ps. Solid lines are at the typical corner, dashed lines at the slow corner. Figures of obp_dly_1 are from run `char obp_dly_1/typ_1p20V_25C netlist ecb786ffd62b ngspice-45` (typ_1p20V_25C) and run `char obp_dly_1/slow_1p08V_125C netlist ecb786ffd62b ngspice-45` (slow_1p08V_125C). Figures of sg13g2_dlygate4sd3_1 are from kit Liberty sg13g2_stdcell_typ_1p20V_25C and kit Liberty sg13g2_stdcell_slow_1p08V_125C.
