@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from obpulse import measure, safeguards, spice, window
+from obpulse import liberty, measure, safeguards, spice, window
 from obpulse.measure import MeasureError
 from obpulse.spice import SpiceError
 
@@ -510,6 +510,132 @@ def report_pgen(options):
     print("\n".join(printed(figures)))
 
 
+# least CLK high and low time bench
+
+MIN_PULSE_RAW = "pgen_min_pulse.raw"
+LIBERTY = "build/lib/obp_{corner}.lib"
+# each case holds one CLK phase at its least time in Liberty, at one CLK slew in ps
+MIN_PULSE_CASES = {f"{level}_{name}": (level, slew) for level in ("high", "low") for name, slew in PGEN_SLEWS.items()}
+# schedule of benches/pgen_min_pulse.sp in ns: each test is (CLK rise that starts the short high phase or
+# ends the short low phase, value written, D set back)
+MIN_PULSE_TESTS = ((8.0, 1, 11.0), (23.0, 0, 26.0))
+# the short phase lies within SPAN of its test edge, Q holds the old value for HELD before it and the new
+# one for KEPT after D is set back
+MIN_PULSE_SPAN = 3.0
+MIN_PULSE_HELD = 2.0
+MIN_PULSE_KEPT = 2.0
+# CLK time and edge slews against Liberty and the slew of the case
+CLK_TOLERANCE = 1e-12
+
+
+def min_pulse_times(path):
+    """Each case's least CLK high or low time in s, from the min_pulse_width of CLK of obp_pgen_1 in a
+    Liberty file, at the case's CLK slew."""
+    try:
+        widths = liberty.min_pulse_width(path, window.CELL, "CLK")
+        return {case: widths.at(slew * 1e-3, level) * NS for case, (level, slew) in MIN_PULSE_CASES.items()}
+    except liberty.LibertyError as error:
+        raise BenchError(f"{error}, so the bench cannot run at the least CLK high and low time") from None
+
+
+def short_phase(time, clock, vdd, level, edge):
+    """Width at half vdd of the short CLK phase at a test edge, and the slews of its two edges. Each
+    slew is twice the time from the 20 % or 80 % level on the side of the rail that the phase leaves
+    to 50 %, since the phase may turn before it reaches the other rail."""
+    after, before = edge - MIN_PULSE_SPAN * NS, edge + MIN_PULSE_SPAN * NS
+    first, second = ("rise", "fall") if level == "high" else ("fall", "rise")
+    outer = 0.2 if level == "high" else 0.8
+    leave = measure.crossing(time, clock, outer * vdd, first, after, before)
+    start = measure.crossing(time, clock, vdd / 2, first, leave, before)
+    end = measure.crossing(time, clock, vdd / 2, second, start, before)
+    back = measure.crossing(time, clock, outer * vdd, second, end, before)
+    return end - start, (2 * (start - leave), 2 * (back - end))
+
+
+def _check_data(time, data, vdd):
+    for edge, value, back in MIN_PULSE_TESTS:
+        if not measure.settled(time, data, value * vdd, WRITTEN * vdd, (edge - 1) * NS, (edge + 1) * NS):
+            raise BenchError(f"D is not at {value} from 1 ns before to 1 ns after the CLK rise at {edge:g} ns")
+        try:
+            measure.crossing(time, data, vdd / 2, "fall" if value else "rise", back * NS, (back + 1) * NS)
+        except MeasureError:
+            raise BenchError(f"D is not set back from {value} at {back:g} ns") from None
+
+
+def min_pulse_run(signals, expected):
+    """Figures of the least CLK high and low time bench, with each case's least time from Liberty in
+    s. A CLK time or slew that is not the case's refuses the run, and so does a latch that does not
+    hold the other value before its test."""
+    time = _signals(signals)
+    vdd = float(signal(signals, "v(vdd)")[0])
+    if not vdd > 0:
+        raise BenchError(f"the supply is {vdd:g} V")
+    _check_data(time, signal(signals, "v(d)"), vdd)
+    found = {"cases": {}, "unwritten": []}
+
+    for case, (level, slew) in MIN_PULSE_CASES.items():
+        clock, output = signal(signals, f"v(clk_{case})"), signal(signals, f"v(p_{case})")
+        outputs = {index: signal(signals, f"v(q_{case}_{index})") for index in range(1, window.LATCHES + 1)}
+        for edge, value, back in MIN_PULSE_TESTS:
+            where = f"x{case} at {edge:g} ns"
+            try:
+                width, slews = short_phase(time, clock, vdd, level, edge * NS)
+            except MeasureError as error:
+                raise BenchError(f"CLK of {where} has no short {level} phase ({error})") from None
+            if abs(width - expected[case]) > CLK_TOLERANCE:
+                raise BenchError(f"CLK of {where} is {level} for {width * 1e12:.2f} ps, where Liberty states "
+                                 f"{expected[case] * 1e12:.2f} ps at {slew:g} ps slew")
+            for edge_slew in slews:
+                if abs(edge_slew - slew * 1e-12) > CLK_TOLERANCE:
+                    raise BenchError(f"CLK of {where} has an edge of {edge_slew * 1e12:.2f} ps 20-80, not "
+                                     f"{slew:g} ps")
+
+            start, stop = edge * NS, (edge + MIN_PULSE_SPAN) * NS
+            found["cases"][f"x{case}, data {value}"] = {
+                "level": level, "slew": slew, "clock": width, "width": pulse_width(time, output, vdd, start, stop),
+                "peak": measure.peak(time, output, start, stop)[1] / vdd}
+            for index, q in outputs.items():
+                if not measure.settled(time, q, (1 - value) * vdd, WRITTEN * vdd, (edge - MIN_PULSE_HELD) * NS,
+                                       start):
+                    raise BenchError(f"Q of latch {index} of x{case} does not hold {1 - value} before the CLK rise "
+                                     f"at {edge:g} ns")
+                if not measure.settled(time, q, value * vdd, WRITTEN * vdd, back * NS,
+                                       (back + MIN_PULSE_KEPT) * NS):
+                    found["unwritten"].append(f"q_{case}_{index} after the CLK rise at {edge:g} ns")
+    found["written"] = 0 if found["unwritten"] else 1
+    return found
+
+
+def min_pulse_lines(found):
+    lines = []
+    for name, case in found["cases"].items():
+        lines.append(f"# {name}: CLK {case['level']} {case['clock'] * 1e12:.2f} ps at {case['slew']:g} ps slew, "
+                     f"P {case['width'] * 1e12:.2f} ps at 50 % and peak {case['peak']:.4f} of VDD")
+    unwritten = found["unwritten"]
+    if unwritten:
+        listed = "; ".join(unwritten[:4]) + (f"; and {len(unwritten) - 4} more" if len(unwritten) > 4 else "")
+        lines.append(f"# not written: {listed}")
+    lines.append(f"written = {found['written']}")
+    return lines
+
+
+def report_min_pulse(options):
+    if not options.corner:
+        raise BenchError("no corner: SIGNOFF_CORNER is not set and --corner is not given")
+    path = Path(options.liberty or LIBERTY.format(corner=options.corner))
+    expected = min_pulse_times(path)
+    raw = Path(options.folder) / MIN_PULSE_RAW
+    try:
+        signals = spice.read_raw(raw)[1]
+    except OSError as error:
+        raise BenchError(f"{raw}: {error.strerror}") from None
+    wire = check_wire({"min_pulse": signals}, options.corner)
+    found = min_pulse_run(signals, expected)
+    print(f"# wiring on P: {wire * 1e15:.3f} fF")
+    print(f"# least CLK times from {path}")
+    print("\n".join(min_pulse_lines(found)))
+
+
 def times(text):
     try:
         return [float(part) * NS for part in text.split(",")]
@@ -529,10 +655,16 @@ def main(argv=None):
     pgen.add_argument("folder")
     pgen.add_argument("--window", required=True, help="window file of obp_pgen_1")
     pgen.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default: $SIGNOFF_CORNER")
+    least = commands.add_parser("pgen_min_pulse", help="written figure of the least CLK high and low time bench")
+    least.add_argument("folder")
+    least.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default: $SIGNOFF_CORNER")
+    least.add_argument("--liberty", help=f"Liberty of the corner, default: {LIBERTY.format(corner='CORNER')}")
     options = parser.parse_args(argv)
     try:
         if options.command == "pgen":
             report_pgen(options)
+        elif options.command == "pgen_min_pulse":
+            report_min_pulse(options)
         else:
             report_safeguards(options)
     except (BenchError, SpiceError, MeasureError) as error:

@@ -16,6 +16,7 @@ FORMAT = 1
 GENERATED = "written by python -m obpulse.liberty from characterisation results, do not edit"
 KIT_UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "pW"}
 CAPACITANCE_UNITS = {"pf": 1.0, "ff": 1e-3}
+TIME_UNITS = {"ns": 1.0, "ps": 1e-3}
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 DELAY_PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
@@ -812,10 +813,21 @@ def load_scale(library):
         raise LibertyError(f"capacitive_load_unit scale {scale!r} is not a number") from None
 
 
-def pin_capacitance(path, cell, pin, key="rise_capacitance"):
-    """A capacitance attribute of one pin of a cell, in pF."""
+def time_scale(library):
+    """ns per time unit of a library."""
+    values = library.get_attributes("time_unit")
+    if len(values) != 1:
+        raise LibertyError("library has no single time_unit")
+    unit = str(_plain(values[0])).replace(" ", "").lower()
+    match = re.fullmatch(r"(1|10|100)(ns|ps)", unit)
+    if match is None:
+        raise LibertyError(f"time_unit {unit} is not 1, 10 or 100 ns or ps")
+    return int(match.group(1)) * TIME_UNITS[match.group(2)]
+
+
+def _cell_library(path, cell):
+    """One cell of a Liberty file, parsed with the library header, and the cell group."""
     path = Path(path)
-    where = f"{path.name} cell {cell} pin {pin}"
     try:
         text = path.read_text(encoding="utf-8")
     except OSError as error:
@@ -824,11 +836,18 @@ def pin_capacitance(path, cell, pin, key="rise_capacitance"):
         library = parse_liberty(cut_cell(text, cell, path.name))
     except LibertyParserError as error:
         raise LibertyError(f"{path}: not a Liberty file: {error}") from None
+    return library, _only(library.get_groups("cell", cell), f"cell {cell} in {path.name}")
+
+
+def pin_capacitance(path, cell, pin, key="rise_capacitance"):
+    """A capacitance attribute of one pin of a cell, in pF."""
+    path = Path(path)
+    where = f"{path.name} cell {cell} pin {pin}"
+    library, cell_group = _cell_library(path, cell)
     try:
         scale = load_scale(library)
     except LibertyError as error:
         raise LibertyError(f"{path}: {error}") from None
-    cell_group = _only(library.get_groups("cell", cell), f"cell {cell} in {path.name}")
     value = _only(cell_group.get_groups("pin", pin), f"pin {pin} in cell {cell}").get(key)
     try:
         return float(_plain(value)) * scale
@@ -899,9 +918,12 @@ def table(library, cell, pin, related_pin, name, when=None):
         groups = [group for group in groups if "when" not in group] or groups
     holders = [group for group in groups if group.get_groups(name)]
     holder = _only(holders, f"{name} table in {kind} {arc}")
-    data = holder.get_group(name)
-    where = f"{arc} {name}"
+    return _lookup(library, holder.get_group(name), f"{arc} {name}")
 
+
+def _lookup(library, data, where):
+    """Index_1, index_2 and values of a table group, the indices from its template where the group
+    gives none."""
     template = data.args[0] if data.args else "scalar"
     shapes = library.get_groups("lu_table_template", template) + library.get_groups(
         "power_lut_template", template)
@@ -917,6 +939,75 @@ def table(library, cell, pin, related_pin, name, when=None):
     if values.size != math.prod(shape):
         raise LibertyError(f"{where}: {values.size} values for a {'x'.join(map(str, shape))} table")
     return index_1, index_2, values.reshape(shape)
+
+
+@dataclass(frozen=True)
+class PulseWidths:
+    """Least high and low time of a pin in ns, each over the pin's slew index in ns (empty for a
+    scalar group), or None where the group states none."""
+    where: str
+    index: np.ndarray
+    high: np.ndarray | None
+    low: np.ndarray | None
+
+    def at(self, slew, level):
+        """The least high or low time at an index point of the slew, in ns. A scalar holds at any slew."""
+        if level not in ("high", "low"):
+            raise LibertyError(f"{level!r} is neither high nor low")
+        values = self.high if level == "high" else self.low
+        if values is None:
+            raise MissingEntryError(f"{self.where} states no least {level} time")
+        if not self.index.size:
+            return float(values)
+        matches = np.flatnonzero(np.isclose(self.index, slew, rtol=1e-6, atol=0))
+        if not matches.size:
+            raise LibertyError(f"{self.where}: slew {figure(slew)} ns is not a point of the index "
+                               f"({_figures(self.index)} ns)")
+        return float(values[matches[0]])
+
+
+def min_pulse_width(path, cell, pin):
+    """The min_pulse_width group of a pin: rise_constraint is the least high time and fall_constraint
+    the least low time, each a scalar or a table over one slew index, as the kit writes it."""
+    path = Path(path)
+    where = f"{path.name} cell {cell} pin {pin}"
+    library, cell_group = _cell_library(path, cell)
+    try:
+        scale = time_scale(library)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    pin_group = _only(cell_group.get_groups("pin", pin), f"pin {pin} in cell {cell}")
+    groups = [group for group in pin_group.get_groups("timing")
+              if _plain(group.get("timing_type")) == "min_pulse_width"]
+    group = _only(groups, f"min_pulse_width group on pin {pin} of cell {cell} in {path.name}")
+    related = _plain(group.get("related_pin"))
+    if related is not None and str(related).split() != [pin]:
+        raise LibertyError(f"{where}: min_pulse_width relates to {related}, not to the pin itself")
+
+    found, index = {}, None
+    for level, name in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        tables = group.get_groups(name)
+        if not tables:
+            found[level] = None
+            continue
+        place = f"{where} min_pulse_width {name}"
+        data = _only(tables, place)
+        index_1, index_2, values = _lookup(library, data, place)
+        if index_2.size or values.ndim > 1:
+            raise LibertyError(f"{place}: a table over two indices, where the kit gives one over the slew")
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise LibertyError(f"{place}: {', '.join(f'{value:g}' for value in values.ravel())} are not all "
+                               "positive times")
+        if np.any(np.diff(index_1) <= 0) or not np.all(np.isfinite(index_1)):
+            raise LibertyError(f"{place}: index {', '.join(f'{value:g}' for value in index_1)} does not rise")
+        if index is not None and (index.shape != index_1.shape or not np.allclose(index, index_1 * scale)):
+            raise LibertyError(f"{where}: rise_constraint and fall_constraint of min_pulse_width have "
+                               "different indices")
+        index = index_1 * scale
+        found[level] = values * scale
+    if index is None:
+        raise MissingEntryError(f"{where}: min_pulse_width has neither rise_constraint nor fall_constraint")
+    return PulseWidths(where, index, found["high"], found["low"])
 
 
 def main(argv=None):

@@ -620,3 +620,150 @@ def test_pin_capacitance_of_a_missing_cell_or_file_fails(small_kit, tmp_path):
         liberty.pin_capacitance(small_kit(), "sg13g2_nocell", "GATE")
     with pytest.raises(liberty.LibertyError, match="cannot read"):
         liberty.pin_capacitance(tmp_path / "nokit.lib", "sg13g2_dlhrq_1", "GATE")
+
+
+# least pulse width
+
+MIN_PULSE = Path(__file__).parent / "cases" / "bench" / "min_pulse_table.lib"
+MIN_PULSE_SCALAR = Path(__file__).parent / "cases" / "bench" / "min_pulse_scalar.lib"
+
+
+@pytest.fixture
+def min_pulse_case(tmp_path):
+    def min_pulse_case(old="", new="", source=MIN_PULSE):
+        text = source.read_text()
+        assert old == "" or text.count(old) >= 1
+        path = tmp_path / "min_pulse.lib"
+        path.write_text(text.replace(old, new) if old else text)
+        return path
+    return min_pulse_case
+
+
+def test_min_pulse_width_of_the_kit_flop():
+    widths = liberty.min_pulse_width(KIT_LIBERTY, "sg13g2_dfrbpq_1", "CLK")
+    np.testing.assert_allclose(widths.index, [0.0186, 0.51636, 1.263, 2.5074])
+    assert widths.at(0.0186, "high") == 0.0926208
+    assert widths.at(0.0186, "low") == 0.131073
+    assert widths.at(2.5074, "high") == 4.13818
+
+
+def test_min_pulse_width_of_a_pin_with_a_low_time_only():
+    widths = liberty.min_pulse_width(KIT_LIBERTY, "sg13g2_dfrbpq_1", "RESET_B")
+    assert widths.high is None and widths.at(0.0186, "low") == 0.111847
+    with pytest.raises(liberty.MissingEntryError, match="RESET_B states no least high time"):
+        widths.at(0.0186, "high")
+
+
+def test_min_pulse_width_table():
+    widths = liberty.min_pulse_width(MIN_PULSE, "obp_pgen_1", "CLK")
+    assert [widths.at(slew, "high") for slew in (0.0186, 0.3294)] == [0.15, 0.4]
+    assert [widths.at(slew, "low") for slew in (0.0186, 0.3294)] == [0.2, 0.45]
+
+
+def test_min_pulse_width_scalar_holds_at_any_slew():
+    widths = liberty.min_pulse_width(MIN_PULSE_SCALAR, "obp_pgen_1", "CLK")
+    assert widths.index.size == 0
+    for slew in (0.0186, 0.2, 0.3294):
+        assert widths.at(slew, "high") == 0.15 and widths.at(slew, "low") == 0.2
+
+
+def test_min_pulse_width_index_from_the_template(min_pulse_case):
+    path = min_pulse_case('          index_1 ("0.0186, 0.0966, 0.174, 0.3294");\n', "")
+    assert "index_1" not in path.read_text().split("cell (obp_pgen_1)")[1]
+    assert liberty.min_pulse_width(path, "obp_pgen_1", "CLK").at(0.174, "low") == 0.3
+
+
+@pytest.mark.parametrize("order", ["rise first", "fall first"])
+def test_min_pulse_width_reads_rise_as_high_in_either_order(min_pulse_case, order):
+    path = min_pulse_case()
+    if order == "fall first":
+        text = path.read_text()
+        rise = text[text.index("        rise_constraint"):text.index("        fall_constraint")]
+        fall_end = text.index("        }\n", text.index("        fall_constraint")) + len("        }\n")
+        fall = text[text.index("        fall_constraint"):fall_end]
+        path.write_text(text.replace(rise + fall, fall + rise))
+        assert path.read_text().index("fall_constraint") < path.read_text().index("rise_constraint")
+    widths = liberty.min_pulse_width(path, "obp_pgen_1", "CLK")
+    assert widths.at(0.0966, "high") == 0.18 and widths.at(0.0966, "low") == 0.24
+
+
+def test_min_pulse_width_in_ps_is_scaled(min_pulse_case):
+    path = min_pulse_case('time_unit : "1ns";', 'time_unit : "1ps";')
+    path.write_text(path.read_text().replace('"0.15, 0.18, 0.22, 0.4"', '"150, 180, 220, 400"')
+                    .replace("0.0186, 0.0966, 0.174, 0.3294", "18.6, 96.6, 174, 329.4"))
+    widths = liberty.min_pulse_width(path, "obp_pgen_1", "CLK")
+    assert widths.at(0.3294, "high") == pytest.approx(0.4) and widths.at(0.0186, "low") == pytest.approx(0.0002)
+
+
+def test_min_pulse_width_slew_off_the_index_fails():
+    widths = liberty.min_pulse_width(MIN_PULSE, "obp_pgen_1", "CLK")
+    for slew in (0.2, 0.3293, 0.6408):
+        with pytest.raises(liberty.LibertyError, match=r"is not a point of the index \(0.0186, 0.0966, 0.174, 0.3294"):
+            widths.at(slew, "high")
+
+
+def test_min_pulse_width_missing_group_fails(min_pulse_case):
+    path = min_pulse_case("timing_type : min_pulse_width;", "timing_type : setup_rising;")
+    with pytest.raises(liberty.MissingEntryError, match="no min_pulse_width group on pin CLK of cell obp_pgen_1"):
+        liberty.min_pulse_width(path, "obp_pgen_1", "CLK")
+
+
+def test_min_pulse_width_of_a_kit_pin_without_one_fails():
+    with pytest.raises(liberty.MissingEntryError, match="no min_pulse_width group on pin A of cell sg13g2_inv_1"):
+        liberty.min_pulse_width(KIT_LIBERTY, "sg13g2_inv_1", "A")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"0.15, 0.18, 0.22, 0.4"', '"0.15, 0.18, short, 0.4"', "not a list of numbers"),
+    ('"0.15, 0.18, 0.22, 0.4"', '"0.15, 0.18, nan, 0.4"', "are not all positive times"),
+    ('"0.15, 0.18, 0.22, 0.4"', '"0.15, 0.18, -0.22, 0.4"', "are not all positive times"),
+    ('"0.15, 0.18, 0.22, 0.4"', '"0.15, 0.18, 0.22"', "3 values for a 4 table"),
+    ('"0.2, 0.24, 0.3, 0.45"', '"0.2, 0.24, 0.3, 0.45", "0.2, 0.24, 0.3, 0.45"', "8 values for a 4 table"),
+    ('time_unit : "1ns";', 'time_unit : "1s";', "time_unit 1s is not"),
+    ('pin (CLK) {', 'pin (CK) {', "no pin CLK in cell obp_pgen_1"),
+    ('related_pin : "CLK";', 'related_pin : "P";', "relates to P, not to the pin itself"),
+    ('"0.0186, 0.0966, 0.174, 0.3294"', '"0.0186, 0.174, 0.0966, 0.3294"', "0.174, 0.0966, 0.3294 does not rise"),
+    ("_constraint (mpw_4)", "_power (mpw_4)", "min_pulse_width has neither"),
+])
+def test_min_pulse_width_refuses(min_pulse_case, old, new, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.min_pulse_width(min_pulse_case(old, new), "obp_pgen_1", "CLK")
+
+
+def test_min_pulse_width_refuses_a_two_index_table(min_pulse_case):
+    path = min_pulse_case('    variable_1 : constrained_pin_transition;\n',
+                          '    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n'
+                          '    index_2 ("0.0186, 0.3294");\n')
+    text = path.read_text()
+    for index in range(2):
+        text = text.replace('          index_1 ("0.0186, 0.0966, 0.174, 0.3294");\n', "", 1)
+    path.write_text(text.replace('"0.15, 0.18, 0.22, 0.4"', '"0.15, 0.18", "0.22, 0.4", "0.3, 0.3", "0.4, 0.4"')
+                    .replace('"0.2, 0.24, 0.3, 0.45"', '"0.2, 0.24", "0.3, 0.45", "0.5, 0.5", "0.6, 0.6"'))
+    with pytest.raises(liberty.LibertyError, match="a table over two indices"):
+        liberty.min_pulse_width(path, "obp_pgen_1", "CLK")
+
+
+def test_min_pulse_width_refuses_unequal_indices(min_pulse_case):
+    path = min_pulse_case()
+    text = path.read_text()
+    fall = text.index("fall_constraint")
+    text = text[:fall] + text[fall:].replace("0.0186, 0.0966, 0.174, 0.3294", "0.0186, 0.0966, 0.174, 0.6408", 1)
+    path.write_text(text)
+    with pytest.raises(liberty.LibertyError, match="different indices"):
+        liberty.min_pulse_width(path, "obp_pgen_1", "CLK")
+
+
+def test_min_pulse_width_refuses_a_repeated_group(min_pulse_case):
+    path = min_pulse_case()
+    text = path.read_text()
+    group = text[text.index("      timing () {"):text.index("\n    }\n  }\n}")]
+    path.write_text(text.replace(group, group + "\n" + group))
+    with pytest.raises(liberty.LibertyError, match="2 of min_pulse_width group"):
+        liberty.min_pulse_width(path, "obp_pgen_1", "CLK")
+
+
+def test_min_pulse_width_of_a_missing_cell_or_file_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="has no cell obp_nocell"):
+        liberty.min_pulse_width(MIN_PULSE, "obp_nocell", "CLK")
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        liberty.min_pulse_width(tmp_path / "nokit.lib", "obp_pgen_1", "CLK")

@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -669,8 +670,9 @@ def test_wiring_at_an_unknown_corner_fails(tmp_path, capsys):
     assert status == 1 and "nocorner" in capsys.readouterr().err
 
 
-def test_deck_gives_the_kit_gate_capacitance_of_each_corner():
-    deck = (ROOT / "benches" / "pgen.sp").read_text()
+@pytest.mark.parametrize("name", ["pgen.sp", "pgen_min_pulse.sp"])
+def test_deck_gives_the_kit_gate_capacitance_of_each_corner(name):
+    deck = (ROOT / "benches" / name).read_text()
     expression = re.search(r"^\.param gate=\{(.*)\}$", deck, re.MULTILINE).group(1)
     pairs = {float(vdd): float(value) for vdd, value in re.findall(r"vdd == ([0-9.]+) \? ([0-9.]+)f", expression)}
     assert expression.endswith(": 0")
@@ -924,3 +926,389 @@ def test_charge_against_switched_capacitance(first_run):
     hand = sum(switched_capacitance(node) for node in ("pint", "n", "PB", "P")) * corner.vdd
     cycles = [found["charge"][rise] + found["charge"][fall] for rise, fall in zip(bench.RISES, bench.FALLS)]
     assert np.mean(cycles) == pytest.approx(hand, rel=0.30)
+
+
+# least CLK high and low time bench
+
+MIN_PULSE_LIBERTY = CASES / "min_pulse_table.lib"
+# the least CLK times of min_pulse_table.lib in ns, at 18.6 and 329.4 ps
+MIN_PULSE_TIMES = {"high_fast": 0.15, "high_slow": 0.4, "low_fast": 0.2, "low_slow": 0.45}
+MIN_PULSE_RAMPS = {"fast": 0.031, "slow": 0.549}
+MIN_PULSE_CASES = tuple(MIN_PULSE_TIMES)
+TEST1, TEST2 = (test[0] for test in bench.MIN_PULSE_TESTS)
+# the full pulse that stores 1 between the tests, and the end of the run, in ns
+PRESET, MIN_PULSE_STOP = 15.0, 28.0
+
+
+def phase_points(level, start, width, ramp):
+    """A short CLK phase from `start` as the deck writes it, in ns and shares of VDD: straight ramps that
+    meet short of the rail where the phase is shorter than its ramp."""
+    top = min(ramp, (ramp + width) / 2)
+    end = max(width, top + 1e-5)
+    swing = min(1.0, (ramp + width) / (2 * ramp))
+    if level == "high":
+        return [(start, 0.0), (start + top, swing), (start + end, swing), (start + width + ramp, 0.0)]
+    return [(start, 1.0), (start + top, 1 - swing), (start + end, 1 - swing), (start + width + ramp, 1.0)]
+
+
+class MinPulseRun:
+    """Ideal waveforms of benches/pgen_min_pulse.sp: each case's CLK as the deck draws it, P pulsing
+    DELAY ns after each rising CLK edge, and every latch taking each test."""
+
+    def __init__(self, times=MIN_PULSE_TIMES, corner=CORNER, second=None, ramps=None):
+        self.times = dict(times)
+        self.second = dict(second or times)
+        self.ramps = {case: MIN_PULSE_RAMPS[case.split("_")[1]] for case in MIN_PULSE_CASES}
+        self.ramps.update(ramps or {})
+        self.points = {case: self.clock_points(case) for case in MIN_PULSE_CASES}
+        grid = np.round(np.arange(0, 5601) * 0.005, 6)
+        corners = [moment for points in self.points.values() for moment, _ in points]
+        self.time = np.unique(np.concatenate([grid, corners])) * NS
+        self.wire = wire_at(corner)
+        self.data = VDD * (ramp(self.time, 5.0, 0.05) - ramp(self.time, 11.0, 0.05) + ramp(self.time, 12.0, 0.05)
+                           - ramp(self.time, 18.0, 0.05) + ramp(self.time, 26.0, 0.05))
+        self.clocks, self.pulses, self.queues = {}, {}, {}
+        for case in MIN_PULSE_CASES:
+            moments, levels = zip(*self.points[case])
+            self.clocks[case] = VDD * np.interp(self.time, np.array(moments) * NS, levels)
+            rises = [moment for moment in (2.0, TEST1, PRESET, TEST2) if case.startswith("low") or moment != 2.0]
+            self.pulses[case] = VDD * sum(trapezoid(self.time, rise + self.ramps[case] / 2 + DELAY, WIDTH)
+                                          for rise in rises)
+            written = ramp(self.time, TEST1 + 0.5, 0.05) - ramp(self.time, TEST2 + 0.5, 0.05)
+            for index in range(1, 9):
+                self.queues[case, index] = VDD * written
+
+    def clock_points(self, case):
+        level, first, second, length = case.split("_")[0], self.times[case], self.second[case], self.ramps[case]
+        if level == "high":
+            points = [(0.0, 0.0), *phase_points("high", TEST1, first, length), (PRESET, 0.0), (PRESET + length, 1.0),
+                      (19.0, 1.0), (19.0 + length, 0.0), *phase_points("high", TEST2, second, length)]
+        else:
+            points = [(0.0, 0.0), (2.0, 0.0), (2.0 + length, 1.0), *phase_points("low", TEST1 - first, first, length),
+                      (13.0, 1.0), (13.0 + length, 0.0), (PRESET, 0.0), (PRESET + length, 1.0),
+                      *phase_points("low", TEST2 - second, second, length)]
+        return points + [(MIN_PULSE_STOP, points[-1][1])]
+
+    def signals(self, leave_out=()):
+        signals = {"time": self.time, "v(vdd)": np.full_like(self.time, VDD), "v(d)": self.data,
+                   "v(reset_b)": VDD * ramp(self.time, 1.0, 0.05), "v(wire)": np.full_like(self.time, self.wire)}
+        for case in MIN_PULSE_CASES:
+            signals[f"v(clk_{case})"] = self.clocks[case]
+            signals[f"v(p_{case})"] = self.pulses[case]
+            for index in range(1, 9):
+                signals[f"v(q_{case}_{index})"] = self.queues[case, index]
+        return {name: value for name, value in signals.items() if name not in leave_out}
+
+
+def expected(times=MIN_PULSE_TIMES):
+    return {case: width * NS for case, width in times.items()}
+
+
+def min_pulse(run, times=MIN_PULSE_TIMES):
+    return bench.min_pulse_run(run.signals(), expected(times))
+
+
+def test_min_pulse_clean_run():
+    found = min_pulse(MinPulseRun())
+    assert found["written"] == 1 and found["unwritten"] == []
+    assert len(found["cases"]) == 8
+    for name, case in found["cases"].items():
+        width = MIN_PULSE_TIMES[name.split(",")[0][1:]]
+        assert case["clock"] == pytest.approx(width * NS, abs=0.05e-12), name
+        assert case["width"] == pytest.approx(WIDTH * NS, abs=1e-15) and case["peak"] == pytest.approx(1.0)
+
+
+def test_min_pulse_reads_a_phase_shorter_than_its_ramp():
+    run = MinPulseRun()
+    inside = (run.time >= TEST1 * NS) & (run.time <= (TEST1 + 1) * NS)
+    assert run.clocks["high_slow"][inside].max() == pytest.approx(VDD * (0.549 + 0.4) / (2 * 0.549), rel=1e-3)
+    assert run.clocks["low_slow"][inside].min() < 0.1 * VDD
+    assert min_pulse(run)["written"] == 1
+
+
+@pytest.mark.parametrize("case, offset, allowed", [
+    ("high_fast", 0.99e-3, True), ("high_fast", -0.99e-3, True), ("high_fast", 1.01e-3, False),
+    ("high_fast", -1.01e-3, False), ("low_slow", 0.99e-3, True), ("low_slow", -0.99e-3, True),
+    ("low_slow", 1.01e-3, False), ("low_slow", -1.01e-3, False),
+])
+def test_min_pulse_clock_time_tolerance(case, offset, allowed):
+    times = dict(MIN_PULSE_TIMES)
+    times[case] += offset
+    run = MinPulseRun(times)
+    if allowed:
+        assert min_pulse(run)["written"] == 1
+    else:
+        level = case.split("_")[0]
+        with pytest.raises(bench.BenchError, match=rf"CLK of x{case} at 8 ns is {level} for .* where Liberty states"):
+            min_pulse(run)
+
+
+@pytest.mark.parametrize("case, offset", [("high_slow", 0.002), ("low_fast", -0.002)])
+def test_min_pulse_clock_time_of_the_second_test_counts(case, offset):
+    second = dict(MIN_PULSE_TIMES)
+    second[case] += offset
+    with pytest.raises(bench.BenchError, match=rf"CLK of x{case} at 23 ns is"):
+        min_pulse(MinPulseRun(second=second))
+
+
+@pytest.mark.parametrize("case, length, allowed", [
+    ("high_slow", 0.5506, True), ("high_slow", 0.5474, True), ("high_slow", 0.5507, False),
+    ("high_slow", 0.5473, False),
+    ("low_fast", 0.0326, True), ("low_fast", 0.0293, False),
+])
+def test_min_pulse_clock_slew_tolerance(case, length, allowed):
+    # the slew is 0.6 of the ramp: 1.6 ps off the ramp is 0.96 ps off the slew, and 1.7 ps is 1.02 ps
+    run = MinPulseRun(ramps={case: length})
+    if allowed:
+        assert min_pulse(run)["written"] == 1
+    else:
+        with pytest.raises(bench.BenchError, match=rf"CLK of x{case} at 8 ns has an edge of"):
+            min_pulse(run)
+
+
+def test_min_pulse_against_other_times_fails():
+    with pytest.raises(bench.BenchError, match=r"CLK of xhigh_fast at 8 ns is high for 150.00 ps, where Liberty "
+                                               r"states 200.00 ps at 18.6 ps slew"):
+        min_pulse(MinPulseRun(), dict(MIN_PULSE_TIMES, high_fast=0.2))
+
+
+@pytest.mark.parametrize("case, edge", [("high_fast", TEST1), ("low_slow", TEST2), ("high_slow", TEST2),
+                                        ("low_fast", TEST1)])
+def test_min_pulse_one_latch_not_written(case, edge):
+    run = MinPulseRun()
+    if edge == TEST1:
+        # the 1 is stored by the full pulse in between instead
+        run.queues[case, 3] = VDD * (ramp(run.time, PRESET + 0.5, 0.05) - ramp(run.time, TEST2 + 0.5, 0.05))
+    else:
+        run.queues[case, 3] = VDD * ramp(run.time, TEST1 + 0.5, 0.05)
+    found = min_pulse(run)
+    assert found["written"] == 0
+    assert found["unwritten"] == [f"q_{case}_3 after the CLK rise at {edge:g} ns"]
+
+
+@pytest.mark.parametrize("edge, value, back", bench.MIN_PULSE_TESTS)
+def test_min_pulse_latch_that_loses_the_value_is_not_written(edge, value, back):
+    run = MinPulseRun()
+    # Q follows D back, and a 1 lost after the first test comes back with the full pulse
+    lost = ramp(run.time, back + 0.02, 0.05)
+    if value:
+        run.queues["low_fast", 8] -= VDD * (lost - ramp(run.time, PRESET + 0.5, 0.05))
+    else:
+        run.queues["low_fast", 8] += VDD * lost
+    found = min_pulse(run)
+    assert found["written"] == 0 and found["unwritten"] == [f"q_low_fast_8 after the CLK rise at {edge:g} ns"]
+
+
+@pytest.mark.parametrize("level, written", [(0.89, 0), (0.91, 1)])
+def test_min_pulse_written_within_a_tenth_of_vdd(level, written):
+    run = MinPulseRun()
+    run.queues["high_slow", 5] = VDD * (ramp(run.time, TEST1 + 0.5, 0.05) - level * ramp(run.time, TEST2 + 0.5, 0.05))
+    assert min_pulse(run)["written"] == written
+
+
+def test_min_pulse_latch_not_holding_before_its_test_fails():
+    run = MinPulseRun()
+    run.queues["low_slow", 2] = VDD * (ramp(run.time, TEST1 + 0.5, 0.05) - ramp(run.time, 19.0, 0.05))
+    with pytest.raises(bench.BenchError, match="Q of latch 2 of xlow_slow does not hold 1 before the CLK rise at 23"):
+        min_pulse(run)
+
+
+def test_min_pulse_missing_pulse_gives_zero_width():
+    run = MinPulseRun()
+    run.pulses["high_fast"] -= VDD * trapezoid(run.time, TEST1 + 0.031 / 2 + DELAY, WIDTH)
+    run.queues["high_fast", 1] = VDD * (ramp(run.time, PRESET + 0.5, 0.05) - ramp(run.time, TEST2 + 0.5, 0.05))
+    found = min_pulse(run)
+    assert found["cases"]["xhigh_fast, data 1"]["width"] == 0.0 and found["written"] == 0
+
+
+def test_min_pulse_d_set_late_fails():
+    run = MinPulseRun()
+    run.data = VDD * (ramp(run.time, 7.5, 0.05) - ramp(run.time, 11.0, 0.05) + ramp(run.time, 12.0, 0.05)
+                      - ramp(run.time, 18.0, 0.05) + ramp(run.time, 26.0, 0.05))
+    with pytest.raises(bench.BenchError, match="D is not at 1 from 1 ns before"):
+        min_pulse(run)
+
+
+def test_min_pulse_d_not_set_back_fails():
+    run = MinPulseRun()
+    run.data = VDD * (ramp(run.time, 5.0, 0.05) - ramp(run.time, 11.0, 0.05) + ramp(run.time, 12.0, 0.05)
+                      - ramp(run.time, 18.0, 0.05))
+    with pytest.raises(bench.BenchError, match="D is not set back from 0 at 26 ns"):
+        min_pulse(run)
+
+
+# the post script of the least CLK time bench
+
+def write_min_pulse(folder, run, leave_out=()):
+    write_raw(folder / bench.MIN_PULSE_RAW, run.signals(leave_out))
+    return folder
+
+
+def post_min_pulse(folder, capsys, liberty=MIN_PULSE_LIBERTY, corner=CORNER):
+    status = bench.main(["pgen_min_pulse", str(folder), "--corner", corner, "--liberty", str(liberty)])
+    return status, capsys.readouterr()
+
+
+def test_min_pulse_post_prints_written(tmp_path, capsys):
+    status, out = post_min_pulse(write_min_pulse(tmp_path, MinPulseRun()), capsys)
+    assert status == 0, out.err
+    assert re.findall(r"^(\w+) = (\S+)$", out.out, re.MULTILINE) == [("written", "1")]
+    # the deck's 10 fs top lengthens a phase shorter than its ramp by 0.0065 ps
+    assert "# xlow_slow, data 0: CLK low 450.01 ps at 329.4 ps slew, P 200.00 ps at 50 % and peak 1.0000 of VDD" \
+        in out.out
+    assert "# xhigh_fast, data 1: CLK high 150.00 ps at 18.6 ps slew" in out.out
+
+
+def test_min_pulse_post_prints_what_was_not_written(tmp_path, capsys):
+    run = MinPulseRun()
+    run.queues["high_slow", 6] = VDD * ramp(run.time, TEST1 + 0.5, 0.05)
+    status, out = post_min_pulse(write_min_pulse(tmp_path, run), capsys)
+    assert status == 0 and "written = 0" in out.out
+    assert "# not written: q_high_slow_6 after the CLK rise at 23 ns" in out.out
+
+
+def test_min_pulse_post_reads_the_scalar_form(tmp_path, capsys):
+    times = dict(MIN_PULSE_TIMES, high_slow=0.15, low_slow=0.2)
+    status, out = post_min_pulse(write_min_pulse(tmp_path, MinPulseRun(times)), capsys, CASES / "min_pulse_scalar.lib")
+    assert status == 0 and "written = 1" in out.out
+
+
+def test_min_pulse_post_takes_the_corner_liberty(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "LIBERTY", str(tmp_path / "obp_{corner}.lib"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_1p08V_125C")
+    shutil.copy(MIN_PULSE_LIBERTY, tmp_path / "obp_slow_1p08V_125C.lib")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    assert bench.main(["pgen_min_pulse", str(write_min_pulse(folder, MinPulseRun(corner="slow_1p08V_125C")))]) == 0
+    assert f"# least CLK times from {tmp_path / 'obp_slow_1p08V_125C.lib'}" in capsys.readouterr().out
+
+
+def test_min_pulse_post_names_the_built_liberty(tmp_path, capsys):
+    status = bench.main(["pgen_min_pulse", str(write_min_pulse(tmp_path, MinPulseRun())), "--corner", "nocorner"])
+    out = capsys.readouterr()
+    assert status == 1 and "build/lib/obp_nocorner.lib: cannot read" in out.err and " = " not in out.out
+
+
+def test_min_pulse_post_without_a_min_pulse_width_fails(tmp_path, capsys):
+    liberty_path = tmp_path / "none.lib"
+    liberty_path.write_text(MIN_PULSE_LIBERTY.read_text().replace("min_pulse_width", "setup_rising"))
+    status, out = post_min_pulse(write_min_pulse(tmp_path, MinPulseRun()), capsys, liberty_path)
+    assert status == 1 and " = " not in out.out
+    assert "no min_pulse_width group on pin CLK of cell obp_pgen_1" in out.err
+    assert "so the bench cannot run at the least CLK high and low time" in out.err
+
+
+def test_min_pulse_post_with_a_slew_off_the_index_fails(tmp_path, capsys):
+    liberty_path = tmp_path / "index.lib"
+    liberty_path.write_text(MIN_PULSE_LIBERTY.read_text().replace("0.174, 0.3294", "0.174, 0.6408"))
+    status, out = post_min_pulse(write_min_pulse(tmp_path, MinPulseRun()), capsys, liberty_path)
+    assert status == 1 and "slew 0.3294 ns is not a point of the index" in out.err and " = " not in out.out
+
+
+def test_min_pulse_post_with_a_garbled_liberty_fails(tmp_path, capsys):
+    liberty_path = tmp_path / "garbled.lib"
+    liberty_path.write_text(MIN_PULSE_LIBERTY.read_text().replace('"0.2, 0.24, 0.3, 0.45"', '"0.2, 0.24, 0.3, long"'))
+    status, out = post_min_pulse(write_min_pulse(tmp_path, MinPulseRun()), capsys, liberty_path)
+    assert status == 1 and "not a list of numbers" in out.err and " = " not in out.out
+
+
+def test_min_pulse_post_at_the_other_corner_fails_on_the_wiring(tmp_path, capsys):
+    status, out = post_min_pulse(write_min_pulse(tmp_path, MinPulseRun(corner="slow_1p08V_125C")), capsys)
+    assert status == 1 and "the min_pulse run has 28.601 fF of wiring on P" in out.err and " = " not in out.out
+
+
+def test_min_pulse_post_without_a_raw_file_fails(tmp_path, capsys):
+    status, out = post_min_pulse(tmp_path, capsys)
+    assert status == 1 and "pgen_min_pulse.raw" in out.err
+
+
+@pytest.mark.parametrize("name", ["v(clk_low_slow)", "v(p_high_fast)", "v(q_low_fast_8)", "v(vdd)", "v(wire)", "v(d)"])
+def test_min_pulse_post_with_a_missing_signal_fails(tmp_path, capsys, name):
+    status, out = post_min_pulse(write_min_pulse(tmp_path, MinPulseRun(), leave_out=(name,)), capsys)
+    assert status == 1 and f"no signal {name}" in out.err
+
+
+def test_min_pulse_post_module_exits_non_zero(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "obpulse.bench", "pgen_min_pulse", str(tmp_path), "--corner", CORNER,
+                          "--liberty", str(MIN_PULSE_LIBERTY)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1 and "bench:" in run.stderr
+
+
+# the least CLK time deck
+
+MIN_PULSE_DECK = ROOT / "benches" / "pgen_min_pulse.sp"
+
+
+def deck_parameters(text):
+    text = re.sub(r"\n\+", " ", text)
+    return dict(re.findall(r"(\w+)=(\{[^}]*\}|\S+)", " ".join(re.findall(r"^\.param (.*)$", text, re.MULTILINE))))
+
+
+def ns(value):
+    scale = {"n": 1.0, "p": 1e-3, "f": 1e-6}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value) * 1e9
+
+
+def test_min_pulse_deck_has_one_loaded_pulser_a_case():
+    text = MIN_PULSE_DECK.read_text()
+    for case in MIN_PULSE_CASES:
+        pulser = re.findall(rf"^X{case} (\S+) (\S+) vdd 0 obp_pgen_1$", text, re.MULTILINE)
+        assert pulser == [(f"clk_{case}", f"p_{case}")]
+        latches = re.findall(rf"^Xlatch_{case}_(\d) q_{case}_\1 d p_{case} reset_b vdd 0 sg13g2_dlhrq_1$", text,
+                             re.MULTILINE)
+        assert latches == [str(index) for index in range(1, 9)]
+        assert re.findall(rf"^Cwire_{case} (\S+) 0 \{{wire\}}$", text, re.MULTILINE) == [f"p_{case}"]
+        assert len(re.findall(rf"^Vclk_{case} clk_{case} 0 PWL\(", text, re.MULTILINE)) == 1
+    assert re.search(r"^\.param wire=\{load - 8\*gate\}$", text, re.MULTILINE)
+    assert ns(deck_parameters(text)["load"]) * 1e-9 == pytest.approx(window.max_capacitance() * 1e-12, abs=1e-18)
+    assert re.search(r"^Vwire wire 0 \{wire\}$", text, re.MULTILINE)
+
+
+def test_min_pulse_deck_states_a_time_a_corner_with_no_fallback():
+    parameters = deck_parameters(MIN_PULSE_DECK.read_text())
+    corners = spice.corners(ROOT / "signoff" / "obpulse.limits.toml")
+    for case in MIN_PULSE_CASES:
+        expression = parameters[case]
+        pairs = dict(re.findall(r"vdd == ([0-9.]+) \? ([0-9.]+p)", expression))
+        assert sorted(float(vdd) for vdd in pairs) == sorted(corner.vdd for corner in corners.values()), case
+        assert expression.endswith(": 0}"), case
+
+
+def test_min_pulse_deck_keeps_the_post_schedule():
+    text = re.sub(r"\n\+", " ", MIN_PULSE_DECK.read_text())
+    parameters = deck_parameters(text)
+    first, second = bench.MIN_PULSE_TESTS
+    assert (ns(parameters["test1"]), ns(parameters["test2"])) == (first[0], second[0])
+    assert ns(parameters["ramp_fast"]) == pytest.approx(bench.PGEN_SLEWS["fast"] / 0.6 * 1e-3, abs=1e-6)
+    assert ns(parameters["ramp_slow"]) == pytest.approx(bench.PGEN_SLEWS["slow"] / 0.6 * 1e-3, abs=1e-6)
+    points = re.search(r"^Vd d 0 PWL\((.*?)\)", text, re.MULTILINE).group(1).split()
+    moments, levels = [ns(token) for token in points[0::2]], points[1::2]
+    steps = [(moments[index], levels[index + 1]) for index in range(len(levels) - 1)
+             if levels[index] != levels[index + 1]]
+    for edge, value, back in bench.MIN_PULSE_TESTS:
+        before = [level for moment, level in steps if moment <= edge - 1]
+        assert before[-1] == ("{vdd}" if value else "0"), f"D is not at {value} before {edge} ns"
+        assert not [moment for moment, _ in steps if edge - 1 < moment < back], f"D moves during the test at {edge} ns"
+        assert (back, "0" if value else "{vdd}") in steps
+    assert ns(re.search(r"^tran \S+ (\S+)", text, re.MULTILINE).group(1)) == MIN_PULSE_STOP
+    assert second[2] + bench.MIN_PULSE_KEPT <= MIN_PULSE_STOP
+    # the synthetic waveforms above follow the deck's preset and first edge
+    assert (ns(parameters["first"]), ns(parameters["preset_fall"]), ns(parameters["preset"]),
+            ns(parameters["preset_end"])) == (2.0, 13.0, PRESET, 19.0)
+
+
+def test_min_pulse_deck_draws_the_short_phase_as_the_tests_do():
+    parameters = deck_parameters(MIN_PULSE_DECK.read_text())
+    for case in MIN_PULSE_CASES:
+        speed = case.split("_")[1]
+        assert parameters[f"top_{case}"] == f"{{min(ramp_{speed}, (ramp_{speed} + {case})/2)}}"
+        assert parameters[f"end_{case}"] == f"{{max({case}, top_{case} + 10f)}}"
+        assert parameters[f"swing_{case}"] == f"{{vdd*min(1, (ramp_{speed} + {case})/(2*ramp_{speed}))}}"
+
+
+def test_min_pulse_bench_and_row_in_the_configuration():
+    config = tomllib.loads((ROOT / "signoff" / "obpulse.toml").read_text())
+    entry = next(item for item in config["bench"] if item["name"] == "pgen_min_pulse")
+    assert entry["deck"] == "benches/pgen_min_pulse.sp" and " pgen_min_pulse $SIGNOFF_DIR" in entry["post"]
+    row = next(item for item in config["spec"] if item["name"] == "pgen_min_pulse_written")
+    assert (row["figure"], row["min"], row["max"]) == ("pgen_min_pulse.written", 1, 1)

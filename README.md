@@ -24,7 +24,7 @@ Extraction uses Magic through `signoff extract`, which writes the netlist that e
 | cell | function | state |
 |---|---|---|
 | obp_dly_1 | X follows A after the BBM delay (PtNf form, with unit inverters at input and output) | sized, drawn and characterised; drc, abutment, lvs, pex, lef, original, liberty, logic, arcs, spec and rebuilt pass |
-| obp_pgen_1 | one positive pulse on P for each rising edge of CLK, for clocking the kit's latches | sized, drawn and characterised; drc, abutment, lvs, pex, lef, original, liberty, spec (its bench in place of logic and arcs), faults and rebuilt pass |
+| obp_pgen_1 | one positive pulse on P for each rising edge of CLK, for clocking the kit's latches | sized, drawn and characterised; drc, abutment, lvs, pex, lef, original, liberty, spec (its bench in place of logic and arcs), faults and rebuilt pass, apart from the pending least CLK time row |
 
 Each cell has a datasheet page in `doc/cells/`. The other cells of the plan, the routed block and the demonstrator are not built yet. Each is a row of `signoff/pending`, which CI prints.
 
@@ -65,6 +65,21 @@ Each GATE pin counts at the rise_capacitance of the kit Liberty of the corner (2
 | pgen_overshoot, pgen_settling | excursion outside the rails after a CLK edge, and distance from the rail 1 ns after it | at most 0.10 V, at most 0.05 of VDD |
 
 nx, the node between the stacked devices of the NAND2, floats at about VDD less a threshold while CLK is high. It holds no level and has no rail to settle to, so it is left out of the settling and rail bounce rows and its move under the rail bounce is printed as a stretch row. The charge per CLK cycle and the narrowest and widest pulse are printed as stretch rows too.
+
+The bench `benches/pgen_min_pulse.sp` holds obp_pgen_1 to the least CLK high and low time that its Liberty states (the min_pulse_width of CLK). It runs four instances, each on its own CLK with the load of xload, and each holds one CLK phase at the time that Liberty states for the corner and slew:
+
+| instance | short phase | CLK slew |
+|---|---|---|
+| xhigh_fast | high, after a long low phase | 18.6 ps |
+| xhigh_slow | high, after a long low phase | 329.4 ps |
+| xlow_fast | low, after at least 5 ns high | 18.6 ps |
+| xlow_slow | low, after at least 5 ns high | 329.4 ps |
+
+The latches take 1 over a stored 0 on the pulse of the first short phase. A full pulse then stores 1, and the latches take 0 on the pulse of the second short phase. Times are measured at 50 % from CLK crossing to CLK crossing on straight ramps, and a phase shorter than its ramp (31 ps for 18.6 ps, 549 ps for 329.4 ps) turns where its two ramps meet, short of the rail. A short high phase ends the pulse through the NAND2, and a short low phase leaves n unrestored.
+
+`python -m obpulse.bench pgen_min_pulse` reads the times from the corner's Liberty (`build/lib/obp_CORNER.lib`) at the case's slew, which must be a point of the table's index. It refuses a run whose CLK phase differs from that time by more than 1 ps, whose CLK edges are more than 1 ps off the slew, or whose wiring on P is not that of the pgen bench. It prints `written = 1` (row pgen_min_pulse_written) only when every latch of every case takes the new D and holds it for 2 ns after D returns, and it prints the width and peak of each pulse of P as comments. The deck states the times by supply, so they must follow Liberty by hand, as its load follows max_capacitance.
+
+Liberty states no min_pulse_width on CLK of obp_pgen_1 yet, so the post script fails and the row is pending. Until then the deck runs 200 ps at 18.6 ps and 300 ps at 329.4 ps for both phases at both corners. With those times written into a copy of the built Liberty, the bench read `written = 0` at both corners. xlow_slow was not written at the typical corner, and xhigh_fast, xhigh_slow and xlow_slow were not written at the slow corner.
 
 `python -m obpulse.pulse_load` searches the largest load on P, in whole fF from the 39 fF target, at which every binding row of the runs of CLK edges still holds at both corners, and writes `runs/pgen_load.md`. It sets the load of the deck, which splits it into the GATE pins and wiring as above. The max_capacitance of P in `cells/cells.toml` and in Liberty must lie within that load. It does not run in CI.
 
