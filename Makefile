@@ -69,6 +69,9 @@ char: $(CHAR)
 build/char/%.json: build/extracted/$$(firstword $$(subst /, ,$$*)).spice build/lef/obp.lef cells/cells.toml obpulse/characterise.py obpulse/pulse.py obpulse/sequential.py obpulse/spice.py obpulse/measure.py | $(VENV)
 	$(call stage,$(PYTHON) -m obpulse.characterise $(firstword $(subst /, ,$*)) --corner $(notdir $*),characterisation $*)
 
+# the least CLK phases of obp_pgen_1 are searched with the receiving latches on P and inside the pulse width window
+$(CORNERS:%=build/char/obp_pgen_1/%.json): build/extracted/sg13g2_dlhrq_1.spice build/window/obp_pgen_1.json obpulse/window.py
+
 check-char: $(CHAR) | $(VENV)
 	$(call stage,$(PYTHON) -m pytest -q tests/results,characterisation checks)
 

@@ -547,7 +547,7 @@ class Characteriser:
         return leakage, capacitance, timing, power, bend_record
 
 
-def characterise(cell, corner, netlist, lef, folder, workers=None):
+def characterise(cell, corner, netlist, lef, folder, workers=None, window=None, extracted=None):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharError(f"netlist {netlist} is missing: run signoff extract signoff/obpulse.toml {cell.name} first")
@@ -558,7 +558,8 @@ def characterise(cell, corner, netlist, lef, folder, workers=None):
         characteriser = SequentialCharacteriser(cell, corner, netlist, folder, workers)
     elif cell.pulse:
         from obpulse.pulse import PulseCharacteriser
-        characteriser = PulseCharacteriser(cell, corner, netlist, folder, workers)
+        options = {key: value for key, value in (("window_path", window), ("extracted", extracted)) if value}
+        characteriser = PulseCharacteriser(cell, corner, netlist, folder, workers, **options)
     else:
         characteriser = Characteriser(cell, corner, netlist, folder, workers)
     leakage, capacitance, timing, power, bend_record = characteriser.run()
@@ -572,7 +573,7 @@ def characterise(cell, corner, netlist, lef, folder, workers=None):
         else:
             pins[pin] = {"direction": "output", "function": cell.functions[pin]}
         pins[pin].update(min_capacitance=LOADS[0], max_capacitance=cell.max_capacitance)
-    return {
+    result = {
         "format": 1,
         "cell": cell.name,
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
@@ -594,6 +595,9 @@ def characterise(cell, corner, netlist, lef, folder, workers=None):
         "runs": {kind: {"count": characteriser.counts[kind], "seconds": round(characteriser.seconds[kind], 2)}
                  for kind in characteriser.counts},
     }
+    if getattr(characteriser, "phase_record", None) is not None:
+        result["min_pulse_width_search"] = characteriser.phase_record
+    return result
 
 
 def main(argv=None):
@@ -605,6 +609,8 @@ def main(argv=None):
     parser.add_argument("--cells", default="cells/cells.toml")
     parser.add_argument("--limits", default=str(spice.LIMITS))
     parser.add_argument("--out", default="build/char")
+    parser.add_argument("--window", help="window file of a pulse cell (default build/window/obp_pgen_1.json)")
+    parser.add_argument("--extracted", help="folder of the receiving latch of a pulse cell (default build/extracted)")
     parser.add_argument("-j", "--workers", type=int)
     options = parser.parse_args(argv)
     try:
@@ -617,7 +623,8 @@ def main(argv=None):
         netlist = options.netlist or f"build/extracted/{cell.name}.spice"
         for name in names:
             folder = Path(options.out) / cell.name / name
-            result = characterise(cell, known[name], netlist, options.lef, folder, options.workers)
+            result = characterise(cell, known[name], netlist, options.lef, folder, options.workers, options.window,
+                                  options.extracted)
             target = Path(options.out) / cell.name / f"{name}.json"
             target.write_text(json.dumps(result, indent=1) + "\n")
             runs = ", ".join(f"{kind} {value['count']} in {value['seconds']:.1f} s" for kind, value in result["runs"].items())

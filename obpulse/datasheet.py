@@ -12,7 +12,7 @@ from xml.sax.saxutils import escape
 
 from liberty.parser import parse_liberty
 
-from obpulse import clock_energy, liberty, pulse_points, row, spice, window
+from obpulse import clock_energy, liberty, pulse, pulse_points, row, spice, window
 
 REPO = Path(__file__).resolve().parent.parent
 CELLS_PATH = REPO / "cells" / "cells.toml"
@@ -577,6 +577,25 @@ class PulseSide:
     max_capacitance: float
     tables: dict
     clock_fall: tuple
+    phases: tuple
+    phases_run: str
+    phases_window: str
+
+
+def read_phases(path, result, clock, where):
+    """The least clock high and low over the clock's slew, the run of their search and the window run
+    that the search took its window from."""
+    own = [entry for entry in result.min_pulse_width if entry["pin"] == clock]
+    if len(own) != 1 or own[0]["index_1"] is None or own[0]["high"] is None or own[0]["low"] is None:
+        raise DatasheetError(f"{where}: needs one min_pulse_width table of {clock} with high and low")
+    record = json_file(path).get("min_pulse_width_search")
+    runs = [record.get(key) if isinstance(record, dict) else None for key in ("run", "window")]
+    for run, start in zip(runs, ("phases ", "window ")):
+        if not isinstance(run, str) or not run.startswith(start) or "`" in run or "\n" in run:
+            raise DatasheetError(f"{where}: min_pulse_width_search needs a one-line run starting {start.strip()!r},"
+                                 f" found {run!r}")
+    phases = (tuple(own[0]["index_1"]), tuple(own[0]["high"]), tuple(own[0]["low"]))
+    return phases, runs[0], runs[1]
 
 
 def read_pulse_run(path, cell, corner):
@@ -611,11 +630,12 @@ def read_pulse_run(path, cell, corner):
 
     leakage = [state["value"] for state in result.leakage]
     pin = result.pins[clock]
+    phases, phases_run, phases_window = read_phases(path, result, clock, where)
     return PulseSide(corner=corner, run=result.run, area=result.area, leakage=sum(leakage) / len(leakage),
                      vdd=result.corner["vdd"],
                      clock=Pin(clock, "input", None, pin["rise_capacitance"], pin["fall_capacitance"]),
                      output=output, max_capacitance=result.pins[output]["max_capacitance"], tables=tables,
-                     clock_fall=clock_fall)
+                     clock_fall=clock_fall, phases=phases, phases_run=phases_run, phases_window=phases_window)
 
 
 def sites(area, row_path=None):
@@ -780,6 +800,8 @@ def render_pulse_page(cell, description, sides, windows, energy, points_runs, sv
     lines += ["", f"The pulse widths at the four points of the timing table {verdict}."
               f" The window is from run {_join([f'`{run}`' for run in runs])}.", ""]
 
+    lines += phases_section(sides, first_window)
+
     lines += ["## Waveforms", "",
               f"![{clock}, pint, n and {output} of {cell} on a rising {clock} edge]({svg_name})", "",
               f"The plot shows the first rising {clock} edge of the bench's first run, at a {clock} slew of"
@@ -791,6 +813,36 @@ def render_pulse_page(cell, description, sides, windows, energy, points_runs, sv
 
     lines += energy_section(cell, sides, energy, first_window["latch"])
     return "\n".join(lines)
+
+
+def phases_section(sides, first_window):
+    first = sides[0]
+    clock, output = first.clock.name, first.output
+    slews = first.phases[0]
+    if any(side.phases[0] != slews for side in sides):
+        raise DatasheetError(f"the least {clock} high and low are tabled over different {clock} slews at the corners")
+    lines = [f"## Least {clock} high and low", "",
+             f"{output} must make a working pulse on every rising {clock} edge, which bounds how short a {clock}"
+             f" phase may be. The least high time is that of the high phase that begins with the rising edge, and"
+             f" the least low time that of a low phase between a long high phase and the rising edge. A phase"
+             f" works when the pulse of that edge, with {output} at its max_capacitance"
+             f" ({first_window['latches']} {first_window['latch']} GATE pins and wiring), writes every latch at"
+             f" both data values so that it holds after D returns, lies inside the window, peaks at"
+             f" {_number(100 * pulse.PEAK, 0)} % of VDD or more, and rises and falls within"
+             f" {_number(100 * pulse.DELAY_LIMIT, 0)} % of its delays after long phases in the same run. Phases are"
+             f" taken between the 50 % crossings of straight {clock} ramps.", "",
+             f"| {clock} slew (ps) | " + " | ".join(f"Least {level} at {side.corner} (ps)" for side in sides
+                                                     for level in ("high", "low")) + " |",
+             "|---:|" + "---:|" * (2 * len(sides))]
+    for position, slew in enumerate(slews):
+        cells = [_number(slew * 1000, 1)]
+        cells += [_number(side.phases[column][position] * 1000, 1) for side in sides for column in (1, 2)]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", f"These are the min_pulse_width tables of pin {clock} in Liberty, from"
+              f" {_join([f'run `{side.phases_run}` ({side.corner})' for side in sides])}."
+              f" OpenSTA 3.1.0 does not check this limit at {clock_energy.CELL}, so a block must check its {clock}"
+              " phases itself.", ""]
+    return lines
 
 
 def _pulse_figure(side, name, slew, load):
@@ -951,7 +1003,11 @@ def write_pulse_datasheet(cell, char_dir, cells_path, out_dir, window_path, ener
         windows.append(entry)
         energy[corner] = {"run": run, "figures": figures}
         points[corner] = (points_run, columns)
-        named += [digests(side.run, ("netlist",)), digests(entry["run"], ("dlhrq", "inv4")),
+        if side.phases_window != entry["run"]:
+            raise DatasheetError(f"the least {side.clock.name} phases of {corner} were searched in window run"
+                                 f" `{side.phases_window}`, the window file is from run `{entry['run']}`")
+        named += [digests(side.run, ("netlist",)), digests(side.phases_run, ("netlist", "dlhrq")),
+                  digests(entry["run"], ("dlhrq", "inv4")),
                   digests(run, ("netlist", "dlhrq", "dfrbpq")), digests(points_run, ("netlist", "dlhrq"))]
     check_netlists(named, extracted)
 

@@ -38,6 +38,7 @@ TEMPLATES = {
     "power": ("power_lut_template", "input_transition_time", "total_output_net_capacitance"),
     "passive": ("power_lut_template", "input_transition_time", None),
     "constraint": ("lu_table_template", "constrained_pin_transition", "related_pin_transition"),
+    "mpw": ("lu_table_template", "constrained_pin_transition", None),
 }
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
@@ -331,20 +332,50 @@ def _check_constraints(data, where, pins):
     return constraints
 
 
+def _width(value, where):
+    value = _real(value, where)
+    if not math.isfinite(value) or value <= 0:
+        raise LibertyError(f"{where}: {json.dumps(value)} is not a positive width")
+    return value
+
+
 def _check_pulse_widths(data, where, pins):
+    """Least high and low time of an input, each a number or a table over the pin's own slew."""
     widths = []
     for number, entry in enumerate(_field(data, "min_pulse_width", where, _list)):
         place = f"{where}.min_pulse_width[{number}]"
         entry = _object(entry, place)
-        width = {"pin": _pin_name(_key(entry, "pin", place), f"{place}.pin", pins, "input")}
+        width = {"pin": _pin_name(_key(entry, "pin", place), f"{place}.pin", pins, "input"), "index_1": None}
+        if entry.get("index_1") is not None:
+            width["index_1"] = _axis(entry, "index_1", place)
+            if not width["index_1"][0] > 0:
+                raise LibertyError(f"{place}.index_1: slews must be positive, the first is {width['index_1'][0]!r}")
         for level in ("high", "low"):
             value = _key(entry, level, place)
-            width[level] = None if value is None else _real(value, f"{place}.{level}")
+            if value is None:
+                width[level] = None
+            elif width["index_1"] is None:
+                width[level] = _width(value, f"{place}.{level}")
+            else:
+                width[level] = [_width(item, f"{place}.{level}[{position}]")
+                                for position, item in enumerate(_row(entry, level, width["index_1"], place))]
         if width["high"] is None and width["low"] is None:
             raise LibertyError(f"{place}: neither high nor low")
         widths.append(width)
     _refuse_repeats(widths, ("pin",), f"{where}.min_pulse_width")
     return widths
+
+
+def _check_pulse_clock_widths(arcs, widths, where, pins):
+    """The clock of a pulse_clock output states its least high and low time as tables over its slew."""
+    for name, pin in pins.items():
+        if pin["direction"] != "output" or pin["pulse_clock"] is None:
+            continue
+        clock = next(arc["related_pin"] for arc in arcs if arc["pin"] == name)
+        own = [width for width in widths if width["pin"] == clock]
+        if not own or own[0]["index_1"] is None or own[0]["high"] is None or own[0]["low"] is None:
+            raise LibertyError(f"{where}.min_pulse_width: pulse_clock pin {name} needs a table of the least high "
+                               f"and low time of {clock} over its slew")
 
 
 def _check_sequential(data, where, pins):
@@ -417,6 +448,7 @@ def check_result(data, where):
         min_pulse_width=_check_pulse_widths(data, where, pins),
         sequential=_check_sequential(data, where, pins),
     )
+    _check_pulse_clock_widths(result.arcs, result.min_pulse_width, where, pins)
     _check_references(result)
     return result
 
@@ -570,12 +602,16 @@ def _constraint_group(constraint, templates):
     ], groups=tables)
 
 
-def _pulse_width_group(width):
+def _pulse_width_group(width, templates):
     tables = []
-    if width["high"] is not None:
-        tables.append(_scalar_group("rise_constraint", width["high"]))
-    if width["low"] is not None:
-        tables.append(_scalar_group("fall_constraint", width["low"]))
+    for level, name in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        if width[level] is None:
+            continue
+        if width["index_1"] is None:
+            tables.append(_scalar_group(name, width[level]))
+        else:
+            template = templates.name("mpw", width["index_1"], None)
+            tables.append(_table_group(name, template, width["index_1"], None, width[level]))
     return Group("timing", [], attributes=[
         Attribute("related_pin", EscapedString(width["pin"])),
         Attribute("timing_type", "min_pulse_width"),
@@ -627,7 +663,7 @@ def _pin_group(name, result, templates):
     groups = [_arc_group(arc, templates) for arc in result.arcs if arc["pin"] == name]
     groups += [_constraint_group(constraint, templates)
                for constraint in result.constraints if constraint["pin"] == name]
-    groups += [_pulse_width_group(width) for width in result.min_pulse_width if width["pin"] == name]
+    groups += [_pulse_width_group(width, templates) for width in result.min_pulse_width if width["pin"] == name]
     groups += [_power_group(power, templates) for power in result.power if power["pin"] == name]
     return Group("pin", [name], attributes=attributes, groups=groups)
 

@@ -474,6 +474,70 @@ def test_pulse_cell_beside_a_combinational_cell(tmp_path):
     assert text.count("/* The rise_power") == 1
 
 
+def test_pulse_clock_states_its_least_phases_as_tables():
+    library = liberty.read_library(PULSE_EXPECTED)
+    case = load_pulse_case()["min_pulse_width"][0]
+    timings = pin_group(library, "CLK", "obp_case_pgen").get_groups("timing")
+    assert [(plain(group["timing_type"]), plain(group["related_pin"])) for group in timings] == [
+        ("min_pulse_width", "CLK")]
+    for name, level in (("rise_constraint", "high"), ("fall_constraint", "low")):
+        table = timings[0].get_group(name)
+        assert table.args == ["mpw_4"]
+        np.testing.assert_allclose(numbers(table["index_1"]), case["index_1"])
+        np.testing.assert_allclose(numbers(table["values"]), case[level], rtol=1e-6)
+    template = library.get_group("lu_table_template", "mpw_4")
+    assert template["variable_1"] == "constrained_pin_transition" and "variable_2" not in template
+    np.testing.assert_allclose(numbers(template["index_1"]), case["index_1"])
+
+
+def test_flop_keeps_scalar_least_phases_beside_a_pulse_table(tmp_path):
+    library = read_text(tmp_path, write(tmp_path, flop_case(), load_pulse_case()))
+    clock = pin_group(library, "CLK", "obp_case_ff").get_group("timing")
+    assert clock.get_group("rise_constraint").args == ["scalar"]
+    assert scalar_value(clock, "rise_constraint") == pytest.approx(0.112)
+    assert pin_group(library, "CLK", "obp_case_pgen").get_group("timing").get_group("rise_constraint").args == [
+        "mpw_4"]
+
+
+def widths(*keys):
+    return ("min_pulse_width", 0, *keys)
+
+
+@pytest.mark.parametrize("mutate,message", [
+    (lambda case: case["min_pulse_width"][0]["high"].pop(), r"min_pulse_width\[0\].high: 3 values for 4 index_1"),
+    (lambda case: case["min_pulse_width"][0]["low"].append(0.5), r"min_pulse_width\[0\].low: 5 values for 4 index_1"),
+    (set_to([0.0186, 0.174, 0.0966, 0.3294], *widths("index_1")), r"index_1: not strictly increasing"),
+    (set_to([0.0186, 0.0966, 0.0966, 0.3294], *widths("index_1")), r"index_1: not strictly increasing"),
+    (set_to([], *widths("index_1")), r"index_1: empty"),
+    (set_to([-0.0186, 0.0966, 0.174, 0.3294], *widths("index_1")), r"index_1: slews must be positive"),
+    (set_to(-0.18, *widths("high", 0)), r"high\[0\]: -0.18 is not a positive width"),
+    (set_to(0, *widths("low", 3)), r"low\[3\]: 0.0 is not a positive width"),
+    (set_to("0.18", *widths("high", 0)), r"high\[0\]: expected a number"),
+    (set_to(None, *widths("high", 0)), r"high\[0\]: expected a number"),
+    (set_to("0.18, 0.25", *widths("high")), r"high: expected a list"),
+    (set_to(None, *widths("low")), "needs a table of the least high and low time of CLK"),
+    (set_to(None, *widths("high")), "needs a table of the least high and low time of CLK"),
+    (lambda case: case["min_pulse_width"][0].pop("index_1"), r"min_pulse_width\[0\].high: expected a number"),
+    (lambda case: case["min_pulse_width"][0].update(index_1=None, high=0.18, low=0.14),
+     "needs a table of the least high and low time of CLK"),
+    (set_to([], "min_pulse_width"), "needs a table of the least high and low time of CLK"),
+    (lambda case: case.pop("min_pulse_width"), "missing key 'min_pulse_width'"),
+])
+def test_refused_pulse_clock_table(tmp_path, mutate, message):
+    case = load_pulse_case()
+    mutate(case)
+    with pytest.raises(liberty.LibertyError, match=message):
+        write(tmp_path, case)
+
+
+@pytest.mark.parametrize("value,message", [(-0.112, "is not a positive width"), ("0.112", "expected a number")])
+def test_refused_scalar_flop_width(tmp_path, value, message):
+    case = flop_case()
+    case["min_pulse_width"][0]["high"] = value
+    with pytest.raises(liberty.LibertyError, match=message):
+        write(tmp_path, case)
+
+
 def pop_arc(number):
     return lambda case: case["arcs"].pop(number)
 

@@ -153,6 +153,12 @@ class Stub(pulse.PulseCharacteriser):
     def capacitance(self):
         return {"CLK": {"rise_capacitance": 0.0047, "fall_capacitance": 0.0047}}
 
+    def phase_tables(self):
+        widths = [{"pin": "CLK", "index_1": [0.0186, 0.0966, 0.174, 0.3294], "high": [0.18, 0.25, 0.33, 0.47],
+                   "low": [0.14, 0.2, 0.26, 0.38]}]
+        return widths, {"run": "phases obp_case_pgen/typ_1p20V_25C netlist 0123456789ab dlhrq 0123456789ab "
+                               "ngspice-45"}
+
     def points(self, points, leakage):
         found = {}
         for item in points:
@@ -233,7 +239,13 @@ def test_result_file_of_a_pulse_cell_passes_the_liberty_checks(tmp_path, monkeyp
     lef = tmp_path / "a.lef"
     lef.write_text("MACRO obp_case_pgen\n  SIZE 2.88 BY 3.78 ;\nEND obp_case_pgen\n")
     stub, run = Stub(), pulse.PulseCharacteriser.run
-    monkeypatch.setattr(pulse.PulseCharacteriser, "run", lambda self: run(stub))
+
+    def stubbed(self):
+        found = run(stub)
+        self.pulse_widths, self.phase_record = stub.pulse_widths, stub.phase_record
+        return found
+
+    monkeypatch.setattr(pulse.PulseCharacteriser, "run", stubbed)
     monkeypatch.setattr(spice, "version", lambda: "ngspice-45")
     result = char.characterise(PULSER, TYPICAL, netlist, lef, tmp_path / "out")
     assert result["pins"]["P"] == {"direction": "output", "pulse_clock": "rise_triggered_high_pulse",
@@ -242,3 +254,366 @@ def test_result_file_of_a_pulse_cell_passes_the_liberty_checks(tmp_path, monkeyp
     checked = liberty.check_result(json.loads(json.dumps(result)), "result")
     assert [arc["timing_type"] for arc in checked.arcs] == ["combinational_rise", "combinational_fall"]
     assert checked.power[1]["tables"]["fall_power"] == result["power"][1]["fall_power"]
+    assert checked.min_pulse_width == [{"pin": "CLK", **Stub().phase_tables()[0][0]}]
+    assert result["min_pulse_width_search"]["run"].startswith("phases obp_case_pgen/typ_1p20V_25C")
+
+
+# least clock phases
+
+LOWER, UPPER = 0.145, 0.3625
+REFERENCE = (0.14, 0.38)
+
+
+def outcome(**changes):
+    figures = {"written": (True, True), "width": 0.24, "peak": 0.94, "rise": REFERENCE[0], "fall": REFERENCE[1],
+               "reference": REFERENCE}
+    figures.update(changes)
+    return pulse.PhaseOutcome(**figures)
+
+
+def test_a_trial_like_its_reference_works():
+    verdict = pulse.judge(outcome(), LOWER, UPPER)
+    assert verdict.works and verdict.missed == ()
+    assert verdict.levels["rise_ratio"] == pytest.approx(1.0) and verdict.levels["fall_ratio"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("written", [(False, True), (True, False), (False, False)])
+def test_every_latch_must_be_written_at_both_data_values(written):
+    assert pulse.judge(outcome(written=written), LOWER, UPPER).missed == ("written",)
+
+
+@pytest.mark.parametrize("width,works", [
+    (LOWER + 1e-6, True), (LOWER - 1e-6, False), (UPPER - 1e-6, True), (UPPER + 1e-6, False), (None, False),
+])
+def test_pulse_must_lie_within_the_window(width, works):
+    verdict = pulse.judge(outcome(width=width), LOWER, UPPER)
+    assert verdict.works == works and verdict.missed == (() if works else ("width",))
+
+
+def test_a_second_pulse_misses_the_window():
+    assert pulse.judge(outcome(twice=True), LOWER, UPPER).missed == ("width",)
+
+
+@pytest.mark.parametrize("peak,works", [(0.9001, True), (0.8999, False)])
+def test_pulse_must_peak_at_ninety_percent(peak, works):
+    assert pulse.judge(outcome(peak=peak), LOWER, UPPER).missed == (() if works else ("peak",))
+
+
+@pytest.mark.parametrize("edge,index", [("rise", 0), ("fall", 1)])
+@pytest.mark.parametrize("ratio,works", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_each_edge_must_keep_within_ten_percent_of_its_reference(edge, index, ratio, works):
+    verdict = pulse.judge(outcome(**{edge: REFERENCE[index] * ratio}), LOWER, UPPER)
+    assert verdict.missed == (() if works else ("delay",))
+    assert verdict.levels[f"{edge}_ratio"] == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("rise,fall", [(1.2, 1.0), (1.0, 1.2), (0.8, 1.0), (1.0, 0.8)])
+def test_the_worse_edge_binds_in_either_order(rise, fall):
+    verdict = pulse.judge(outcome(rise=REFERENCE[0] * rise, fall=REFERENCE[1] * fall), LOWER, UPPER)
+    assert verdict.missed == ("delay",)
+
+
+def test_a_pulse_that_never_falls_misses_window_and_delay():
+    assert pulse.judge(outcome(width=None, fall=None), LOWER, UPPER).missed == ("width", "delay")
+
+
+def test_no_pulse_misses_every_criterion():
+    verdict = pulse.judge(outcome(written=(False, False), width=None, peak=0.3, rise=None, fall=None), LOWER, UPPER)
+    assert verdict.missed == ("written", "width", "peak", "delay")
+    assert [pulse.CRITERIA[name] for name in verdict.missed] == ["a", "b", "c", "d"]
+
+
+@pytest.mark.parametrize("changes,message", [
+    ({"width": float("nan")}, "the pulse width is nan"),
+    ({"peak": "0.94"}, "the peak of P is '0.94'"),
+    ({"peak": None}, "the peak of P is missing"),
+    ({"rise": float("inf")}, "the rise delay is inf"),
+    ({"reference": (0.14, None)}, "are not two positive delays"),
+    ({"reference": (0.0, 0.38)}, "are not two positive delays"),
+    ({"reference": (0.14,)}, "are not two positive delays"),
+    ({"written": (True,)}, "is not a pair of booleans"),
+    ({"written": (1, 1)}, "is not a pair of booleans"),
+])
+def test_garbled_outcome_fails(changes, message):
+    with pytest.raises(MeasureError, match=message):
+        pulse.judge(outcome(**changes), LOWER, UPPER)
+
+
+# phase search on made-up outcomes
+
+def verdict(works):
+    return pulse.Verdict(works, () if works else ("delay",), {})
+
+
+def made_up(rule):
+    def evaluate(pending):
+        return [[verdict(rule(time)) for time in times] for _, times in pending]
+    return evaluate
+
+
+def test_search_steps_down_to_its_first_failure_and_closes_above_it():
+    search = pulse.PhaseSearch("made up")
+    rounds = pulse.close([search], made_up(lambda time: time >= 0.3337))
+    least, greatest = search.result
+    assert greatest < 0.3337 <= least and least - greatest <= pulse.CLOSING + 1e-9
+    coarse = [round(1.0 - 0.05 * index, 4) for index in range(15)]
+    assert set(coarse) <= set(search.points) and min(search.points) == 0.3
+    assert search.bracket() == (0.3, 1.0) and len(search.points) <= pulse.TRIALS
+    assert rounds == 15 + 3
+
+
+@pytest.mark.parametrize("least,closes", [(0.302, True), (0.3021, False)])
+def test_search_closes_only_within_its_limit(least, closes):
+    search = pulse.PhaseSearch("made up", points={0.3: verdict(False), least: verdict(True), 1.0: verdict(True)})
+    proposals = search.proposals()
+    assert (proposals == [] and search.result == (least, 0.3)) if closes else (proposals and search.result is None)
+    assert all(0.3 < time < least for time in proposals)
+
+
+def test_search_whose_longest_trial_fails():
+    with pytest.raises(MeasureError, match="no trial works up to 1000.0 ps"):
+        pulse.close([pulse.PhaseSearch("made up")], made_up(lambda time: False))
+
+
+def test_search_whose_shortest_trial_works_fails():
+    with pytest.raises(MeasureError, match="the shortest trial already works"):
+        pulse.close([pulse.PhaseSearch("made up")], made_up(lambda time: True))
+
+
+@pytest.mark.parametrize("pocket", [(0.31, 0.315), (0.34, 0.341)])
+def test_search_refuses_alternating_outcomes(pocket):
+    """Failing under 0.35 ns but for a pocket that the first or the second split of the span hits."""
+    search = pulse.PhaseSearch("made up", points={0.3: verdict(False), 0.35: verdict(True), 1.0: verdict(True)})
+    with pytest.raises(MeasureError, match="working and failing trials alternate"):
+        pulse.close([search], made_up(lambda time: time >= 0.35 or pocket[0] <= time <= pocket[1]))
+
+
+def test_search_refuses_a_working_trial_below_a_failing_one():
+    search = pulse.PhaseSearch("made up", points={0.2: verdict(True), 0.25: verdict(False), 0.3: verdict(True)})
+    with pytest.raises(MeasureError, match=r"working and failing trials alternate \(200.0 ps works, 250.0 ps fails"):
+        search.proposals()
+
+
+def test_a_working_phase_under_the_first_failure_is_not_searched():
+    """The cell works at 0.2 ns but fails from 0.22 to 0.29 ns; the search stops stepping down at its first
+    failure, 0.25 ns, and the least phase is the one from which every longer phase works."""
+    search = pulse.PhaseSearch("made up")
+    pulse.close([search], made_up(lambda time: 0.195 <= time <= 0.215 or time >= 0.2937))
+    assert search.result[1] < 0.2937 <= search.result[0] and min(search.points) == 0.25
+
+
+def test_search_that_does_not_close_fails():
+    with pytest.raises(MeasureError, match="does not close in 16 trials"):
+        pulse.close([pulse.PhaseSearch("made up", trials=16)], made_up(lambda time: time >= 0.3337))
+
+
+def test_search_cannot_split_below_its_resolution():
+    search = pulse.PhaseSearch("made up", closing=0.00001, points={0.3: verdict(False), 0.3001: verdict(True)})
+    with pytest.raises(MeasureError, match="cannot split"):
+        search.proposals()
+
+
+def test_close_refuses_missing_verdicts():
+    with pytest.raises(MeasureError, match="did not return a verdict for every trial"):
+        pulse.close([pulse.PhaseSearch("made up")], lambda pending: [[verdict(True)] * 2 for _ in pending])
+
+
+# trial schedule
+
+@pytest.mark.parametrize("slew", [0.0186, 0.3294])
+def test_high_trials_follow_long_phases(slew):
+    clock, data, blocks, end = pulse.schedule("high", [0.05, 0.6], slew)
+    edges = [middle for _, middle in clock]
+    for number, block in enumerate(blocks):
+        reference, fall, rise, trial_fall = edges[4 * number:4 * number + 4]
+        assert (reference, rise) == (block.reference, block.rise)
+        assert fall - reference == pytest.approx(pulse.LONG) and rise - fall == pytest.approx(pulse.LONG)
+        assert trial_fall - rise == pytest.approx(block.time)
+        assert reference < block.move < rise and block.back == pytest.approx(rise + pulse.RETURN)
+        assert block.back + pulse.KEEP <= block.read + 1e-9
+    assert edges[4] - edges[3] >= pulse.LONG - 1e-9
+    assert data == [(1, blocks[0].move), (0, blocks[0].back), (1, blocks[1].move), (0, blocks[1].back)]
+    assert end > blocks[-1].read
+
+
+def test_low_trials_are_the_low_phase_before_the_trial_edge():
+    clock, data, blocks, end = pulse.schedule("low", [0.2], 0.174)
+    assert [level for level, _ in clock] == [1, 0, 1, 0]
+    fall, rise = clock[1][1], clock[2][1]
+    assert rise - fall == pytest.approx(0.2) and clock[3][1] - rise == pytest.approx(pulse.LONG)
+    assert blocks[0].move < fall and blocks[0].read > blocks[0].back + pulse.KEEP
+
+
+def test_a_phase_shorter_than_the_ramp_keeps_its_fifty_percent_crossings():
+    slew = 0.3294
+    clock, _, blocks, _ = pulse.schedule("low", [0.1], slew)
+    points = pulse.clock_points(clock, char.ramp(slew))
+    t = np.linspace(0, blocks[0].read, 200001)
+    level = np.interp(t, *zip(*points))
+    from obpulse import measure
+    fall = measure.crossing(t, level, 0.5, "fall", clock[1][1] - 0.3)
+    rise = measure.crossing(t, level, 0.5, "rise", fall)
+    assert rise - fall == pytest.approx(0.1, abs=1e-5)
+    assert min(level[(t > fall) & (t < rise)]) == pytest.approx(0.5 - 0.1 / (2 * char.ramp(slew)), abs=1e-4)
+
+
+@pytest.mark.parametrize("phase,times,message", [
+    ("middle", [0.1], "neither high nor low"), ("high", [], "not all positive"), ("low", [0.1, 0.0], "not all positive"),
+])
+def test_schedule_refuses(phase, times, message):
+    with pytest.raises(CharError, match=message):
+        pulse.schedule(phase, times, 0.0186)
+
+
+# one trial block from made-up waveforms
+
+PHASE_VDD = 1.2
+
+
+def ramp_between(t, middle, length):
+    return np.clip((t - middle) / length + 0.5, 0, 1)
+
+
+def block_waves(phase="high", time=0.6, rise=0.14, fall=0.38, reference=REFERENCE, top=1.0,
+                written=(True, True), second=False, old_before=True):
+    """Waveforms of one block: CLK from the schedule, P as straight pulses after the reference and the
+    trial CLK edges, and latch outputs that move to the new value after the trial pulse."""
+    slew = 0.0186
+    clock, _, blocks, end = pulse.schedule(phase, [time], slew)
+    block = blocks[0]
+    t = np.linspace(0, end, 100001)
+    clk = np.interp(t, *zip(*pulse.clock_points(clock, char.ramp(slew))))
+    edge = 0.02
+
+    def pulse_at(start, stop, height=1.0):
+        return height * (ramp_between(t, start, edge) - ramp_between(t, stop, edge))
+
+    p = pulse_at(block.reference + reference[0], block.reference + reference[1])
+    if rise is not None:
+        p += pulse_at(block.rise + rise, block.rise + (fall if fall is not None else end + 1), top)
+    if second:
+        p += pulse_at(block.back + 0.1, block.back + 0.2)
+    signals = {"time": t * 1e-9, "v(clk)": clk * PHASE_VDD, "v(p)": p * PHASE_VDD}
+    moved = block.rise + (fall or 0.5) + 0.05
+    for index in range(1, 9):
+        old = 0 if index <= 4 else 1
+        level = np.full_like(t, float(old if old_before else 1 - old))
+        data = 1 - old
+        if written[data]:
+            level = np.where(t > moved, 1 - old, level)
+        signals[f"v(q{index})"] = level * PHASE_VDD
+    return Result(None, "tran", signals), block
+
+
+def test_outcome_of_a_block_reads_both_pulses():
+    result, block = block_waves()
+    found = pulse.phase_outcome(result, block, PHASE_VDD)
+    assert found.reference == pytest.approx(REFERENCE, abs=1e-4)
+    assert found.rise == pytest.approx(0.14, abs=1e-4) and found.fall == pytest.approx(0.38, abs=1e-4)
+    assert found.width == pytest.approx(0.24, abs=1e-4) and found.peak == pytest.approx(1.0)
+    assert found.written == (True, True) and not found.twice
+    assert pulse.judge(found, LOWER, UPPER).works
+
+
+@pytest.mark.parametrize("written", [(False, True), (True, False)])
+def test_outcome_reads_each_data_value(written):
+    result, block = block_waves(written=written)
+    assert pulse.phase_outcome(result, block, PHASE_VDD).written == written
+
+
+@pytest.mark.parametrize("phase", ["high", "low"])
+def test_outcome_without_a_trial_pulse(phase):
+    result, block = block_waves(phase=phase, rise=None)
+    found = pulse.phase_outcome(result, block, PHASE_VDD)
+    assert found.rise is None and found.fall is None and found.width is None and found.peak < 0.01
+    assert pulse.judge(found, LOWER, UPPER).missed == ("width", "peak", "delay")
+
+
+def test_outcome_of_a_pulse_that_never_falls():
+    result, block = block_waves(fall=None)
+    found = pulse.phase_outcome(result, block, PHASE_VDD)
+    assert found.rise == pytest.approx(0.14, abs=1e-4) and found.fall is None and found.width is None
+
+
+def test_outcome_sees_a_second_pulse():
+    result, block = block_waves(second=True)
+    assert pulse.phase_outcome(result, block, PHASE_VDD).twice
+
+
+def test_a_block_whose_reference_does_not_pulse_fails():
+    result, block = block_waves(reference=(0.14, 1.6))
+    with pytest.raises(MeasureError, match="reference pulse of P does not rise and fall before D moves"):
+        pulse.phase_outcome(result, block, PHASE_VDD)
+
+
+def test_a_reference_too_slow_for_the_bench_fails():
+    result, block = block_waves(reference=(0.14, 1.02))
+    with pytest.raises(MeasureError, match="too late for D to return"):
+        pulse.phase_outcome(result, block, PHASE_VDD)
+
+
+def test_a_latch_off_its_old_value_before_the_trial_fails():
+    result, block = block_waves(old_before=False)
+    with pytest.raises(MeasureError, match="Q of latch 1 does not hold 0 before the trial"):
+        pulse.phase_outcome(result, block, PHASE_VDD)
+
+
+@pytest.mark.parametrize("missing", ["v(p)", "v(clk)", "v(q8)"])
+def test_outcome_with_a_missing_signal_fails(missing):
+    result, block = block_waves()
+    del result.signals[missing]
+    with pytest.raises(SpiceError, match="no signal"):
+        pulse.phase_outcome(result, block, PHASE_VDD)
+
+
+# inputs of the least phase search
+
+def phase_characteriser(tmp_path, window_file, max_capacitance=0.039, latch=True):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt obp_case_pgen CLK P VDD VSS\n.ends\n")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir(exist_ok=True)
+    if latch:
+        (extracted / "sg13g2_dlhrq_1.spice").write_text(".subckt sg13g2_dlhrq_1 D GATE RESET_B Q VDD VSS\n.ends\n")
+    cell = Cell("obp_case_pgen", ("CLK",), ("P",), {}, max_capacitance, pulse=PULSER.pulse)
+    return pulse.PulseCharacteriser(cell, TYPICAL, netlist, tmp_path / "out", window_path=window_file,
+                                    extracted=extracted)
+
+
+WINDOW_RUN = "window obp_pgen_1 dlhrq 0123456789ab inv4 0123456789ab ngspice-45"
+
+
+def window_file(tmp_path, run=WINDOW_RUN):
+    data = json.loads((ROOT / "tests" / "cases" / "window" / "good.json").read_text())
+    data["run"] = run
+    path = tmp_path / "window.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_phase_load_takes_both_window_ends_and_the_wiring_beside_the_latches(tmp_path):
+    good = window_file(tmp_path)
+    latch, ends, wire, run = phase_characteriser(tmp_path, good).phase_load()
+    corner = json.loads(good.read_text())["corners"]["typ_1p20V_25C"]
+    assert ends == pytest.approx((corner["lower_ps"] / 1e3, corner["upper_ps"] / 1e3))
+    assert wire == pytest.approx(0.039 - 8 * 0.00258692, abs=1e-8)
+    assert run == WINDOW_RUN and latch.name == "sg13g2_dlhrq_1.spice"
+
+
+@pytest.mark.parametrize("name,changes,message", [
+    ("absent.json", {}, "window file .*absent.json is missing"),
+    ("garbled.json", {}, "garbled.json"),
+    ("good.json", {"latch": False}, "sg13g2_dlhrq_1.spice is missing"),
+    ("good.json", {"max_capacitance": 0.02}, "leaves no wiring beside 8 sg13g2_dlhrq_1 GATE pins"),
+])
+def test_phase_load_refuses_missing_or_garbled_inputs(tmp_path, name, changes, message):
+    path = window_file(tmp_path) if name == "good.json" else ROOT / "tests" / "cases" / "window" / name
+    characteriser = phase_characteriser(tmp_path, path, **changes)
+    with pytest.raises(CharError, match=message):
+        characteriser.phase_load()
+
+
+@pytest.mark.parametrize("run", ["window obp_pgen_1\nsecond line", "test case", None])
+def test_phase_load_refuses_a_window_file_without_its_run(tmp_path, run):
+    with pytest.raises(CharError, match="is not one line naming a window run"):
+        phase_characteriser(tmp_path, window_file(tmp_path, run)).phase_load()

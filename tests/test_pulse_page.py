@@ -92,12 +92,24 @@ def test_page_figures_by_hand(page_files):
     assert "The cell is 9.60 by 3.78 um, or 20 sites of the row." in page
 
 
+def test_least_phases_by_hand(page_files):
+    page = page_files[0].read_text()
+
+    # make_case.py: least high 0.17 + 0.9 slew and least low 0.13 + 0.75 slew in ns, 1.7 times at the slow corner
+    high, low = 0.17 + 0.9 * 0.3294, 0.13 + 0.75 * 0.3294
+    assert table_row(page, "329.4") == [f"{high * 1000:.1f}", f"{low * 1000:.1f}", f"{1.7 * high * 1000:.1f}",
+                                        f"{1.7 * low * 1000:.1f}"] == ["466.5", "377.1", "793.0", "641.0"]
+    assert table_row(page, "18.6")[:2] == ["186.7", "143.9"]
+    assert "OpenSTA 3.1.0 does not check this limit at obp_pgen_1, so a block must check its CLK phases itself." in page
+
+
 def test_page_names_every_run(page_files, tmp_path):
     page = page_files[0].read_text()
     digests = make_case.standins(tmp_path)
     netlist, latch = digests["obp_pgen_1"], digests["sg13g2_dlhrq_1"]
     for corner in (TYPICAL, SLOW):
         assert f"run `char {CELL}/{corner} netlist {netlist} ngspice-45` ({corner})" in page
+        assert f"run `phases {CELL}/{corner} netlist {netlist} dlhrq {latch} ngspice-45` ({corner})" in page
         assert (f"run `pgen first run to 6.5 ns {CELL}/{corner} netlist {netlist} dlhrq {latch} ngspice-45`"
                 f" ({corner})") in page
         assert (f"run `energy {CELL}/{corner} netlist {netlist} dlhrq {latch} dfrbpq"
@@ -239,6 +251,25 @@ def test_netlist_changed_since_the_runs_is_refused(case, tmp_path):
     with pytest.raises(DatasheetError, match="but .*sg13g2_dfrbpq_1.spice is [0-9a-f]{12}: rerun them on it"):
         write(case, tmp_path / "out")
     assert write(case, tmp_path / "apart", extracted=None)[0].read_text() == (CASES / f"{CELL}.md").read_text()
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda data: data["min_pulse_width"][0].update(low=None), "needs a table of the least high and low time"),
+    (lambda data: data.pop("min_pulse_width_search"), "min_pulse_width_search needs a one-line run starting 'phases'"),
+    (lambda data: data["min_pulse_width_search"].update(run="phases obp_pgen_1\nnetlist"), "needs a one-line run"),
+    (lambda data: data["min_pulse_width_search"].pop("window"), "needs a one-line run starting 'window'"),
+    (lambda data: data["min_pulse_width_search"].update(window="window obp_pgen_1 dlhrq 0123456789ab"),
+     "were searched in window run `window obp_pgen_1 dlhrq 0123456789ab`"),
+    (lambda data: data["min_pulse_width_search"].update(
+        run=re.sub(r"dlhrq \w+", "dlhrq 0123456789ab", data["min_pulse_width_search"]["run"])),
+     "the runs name different netlists of sg13g2_dlhrq_1"),
+    (lambda data: data["min_pulse_width"][0].update(index_1=[0.0186, 0.0966, 0.174, 0.3]),
+     "tabled over different CLK slews at the corners"),
+])
+def test_garbled_least_phases_are_refused(case, tmp_path, change, message):
+    edit(case / "char" / CELL / f"{SLOW}.json", change)
+    with pytest.raises(DatasheetError, match=message):
+        write(case, tmp_path / "out")
 
 
 def test_missing_netlist_is_refused(case, tmp_path):

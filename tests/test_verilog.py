@@ -233,11 +233,15 @@ def pulse_entries():
 
 def test_pulse_model_states_the_liberty_entries(pulse_file):
     rise, fall = pulse_entries()
+    widths = json.loads(PULSE_CASE.read_text())["min_pulse_width"][0]
+    stated = widths["index_1"].index(STATED_SLEW)
     text = module(pulse_file.read_text(), "obp_case_pgen")
     assert "module obp_case_pgen (CLK, P);" in text
     assert f"  specparam rise_delay = {rise!r}, fall_delay = {fall!r};" in text
     assert specify(pulse_file.read_text(), "obp_case_pgen") == [
-        "(posedge CLK => (P : 1'b1)) = (rise_delay, fall_delay);"]
+        "(posedge CLK => (P : 1'b1)) = (rise_delay, fall_delay);",
+        f"$width(posedge CLK, {widths['high'][stated]!r}, 0, notifier);",
+        f"$width(negedge CLK, {widths['low'][stated]!r}, 0, notifier);"]
     assert "(here 0.0234 pF)" in pulse_file.read_text()
 
 

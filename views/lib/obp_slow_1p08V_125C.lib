@@ -40,6 +40,10 @@ library (obp_slow_1p08V_125C) {
     index_1 ("0.0186, 0.174, 0.6408, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
+  lu_table_template (mpw_4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+  }
   power_lut_template (passive_4) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
@@ -251,6 +255,22 @@ library (obp_slow_1p08V_125C) {
       capacitance : 0.0029194;
       rise_capacitance : 0.0029192;
       fall_capacitance : 0.00291961;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          values ( \
+            "0.2844, 0.4329, 0.5117, 0.6454" \
+          );
+        }
+        fall_constraint (mpw_4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          values ( \
+            "0.2414, 0.3031, 0.3672, 0.5015" \
+          );
+        }
+      }
       internal_power () {
         rise_power (passive_4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");

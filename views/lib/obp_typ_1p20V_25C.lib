@@ -40,6 +40,10 @@ library (obp_typ_1p20V_25C) {
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.108, 0.3");
   }
+  lu_table_template (mpw_4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+  }
   power_lut_template (passive_4) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
@@ -257,6 +261,22 @@ library (obp_typ_1p20V_25C) {
       capacitance : 0.00298439;
       rise_capacitance : 0.00298429;
       fall_capacitance : 0.0029845;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          values ( \
+            "0.1765, 0.2945, 0.3578, 0.4609" \
+          );
+        }
+        fall_constraint (mpw_4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          values ( \
+            "0.1492, 0.2078, 0.2742, 0.382" \
+          );
+        }
+      }
       internal_power () {
         rise_power (passive_4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");

@@ -1,6 +1,7 @@
 // written by obpulse.verilog from the Liberty library obp_typ_1p20V_25C
 // specify values from Liberty tables are entries, not interpolated, at input slew 0.0186 ns
 // (the least in the library) and at each table's load index nearest 0.0234 pF (here 0.0234 pF)
+// timing checks take the same slew on both pins
 // ports are inputs first, unlike the kit's models, so cells are connected by name
 `timescale 1ns/1ps
 
@@ -21,6 +22,7 @@ endmodule
 module obp_pgen_1 (CLK, P);
   input CLK;
   output P;
+  reg notifier;
   specparam rise_delay = 0.116805, fall_delay = 0.32395;
   reg pulse, clock;
 
@@ -40,6 +42,8 @@ module obp_pgen_1 (CLK, P);
 
   specify
     (posedge CLK => (P : 1'b1)) = (rise_delay, fall_delay);
+    $width(posedge CLK, 0.1765, 0, notifier);
+    $width(negedge CLK, 0.1492, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -1,11 +1,17 @@
 """Writes obp_case_typ.json and obp_case_pulse_typ.json, characterisation results with made-up but
-plausible values, of a buffer and of a pulse generator.
+plausible values, of a buffer and of a pulse generator, and the expected Liberty of each,
+obp_case_typ.lib and obp_case_pulse_typ.lib, through python -m obpulse.liberty.
 
 The tables follow simple formulas so that a reader can check any entry by hand:
-delay = d0 + k_slew * slew + r * load, slew_out = s0 + 2.2 * r * load, energy constant per edge.
+delay = d0 + k_slew * slew + r * load, slew_out = s0 + 2.2 * r * load, energy constant per edge,
+and the least CLK high and low of the pulse generator w0 + k_slew * slew.
 """
 import json
+import sys
 from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+REPO = HERE.parents[2]
 
 SLEWS = [0.0186, 0.0966, 0.174, 0.6408, 2.5074]
 LOADS = [0.001, 0.039, 0.108, 0.3]
@@ -19,6 +25,10 @@ def table(offset, per_slew, per_load, slews=SLEWS, loads=LOADS):
 
 def pulse_table(offset, per_slew, per_load):
     return table(offset, per_slew, per_load, CLOCK_SLEWS, PULSE_LOADS)
+
+
+def phase_row(offset, per_slew):
+    return [round(offset + per_slew * s, 6) for s in CLOCK_SLEWS]
 
 
 def pulse_case():
@@ -60,7 +70,8 @@ def pulse_case():
              "rise_power": [0.0] * 4, "fall_power": [round(0.0084 + 0.0003 * s, 6) for s in CLOCK_SLEWS]},
         ],
         "constraints": [],
-        "min_pulse_width": [],
+        "min_pulse_width": [{"pin": "CLK", "index_1": CLOCK_SLEWS, "high": phase_row(0.17, 0.9),
+                             "low": phase_row(0.13, 0.75)}],
         "sequential": None,
     }
 
@@ -108,8 +119,13 @@ def main():
         "min_pulse_width": [],
         "sequential": None,
     }
-    Path(__file__).with_name("obp_case_typ.json").write_text(json.dumps(case, indent=1) + "\n")
-    Path(__file__).with_name("obp_case_pulse_typ.json").write_text(json.dumps(pulse_case(), indent=1) + "\n")
+    sys.path.insert(0, str(REPO))
+    from obpulse import liberty
+
+    for name, data in (("obp_case_typ", case), ("obp_case_pulse_typ", pulse_case())):
+        path = HERE / f"{name}.json"
+        path.write_text(json.dumps(data, indent=1) + "\n")
+        liberty.write_library([path], data["corner"]["name"], HERE / f"{name}.lib")
 
 
 if __name__ == "__main__":

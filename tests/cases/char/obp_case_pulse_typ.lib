@@ -34,6 +34,10 @@ library (obp_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
     index_2 ("0.001, 0.0234, 0.039");
   }
+  lu_table_template (mpw_4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+  }
   power_lut_template (passive_4) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294");
@@ -145,6 +149,22 @@ library (obp_typ_1p20V_25C) {
       capacitance : 0.004695;
       rise_capacitance : 0.00468;
       fall_capacitance : 0.00471;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          values ( \
+            "0.18674, 0.25694, 0.3266, 0.46646" \
+          );
+        }
+        fall_constraint (mpw_4) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294");
+          values ( \
+            "0.14395, 0.20245, 0.2605, 0.37705" \
+          );
+        }
+      }
       internal_power () {
         rise_power (passive_4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294");

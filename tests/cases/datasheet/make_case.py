@@ -68,7 +68,8 @@ def write_char(folder):
     return Path(folder)
 
 
-# pulse generator case: obp_pgen_1 with made-up tables, window, bench points and clock energy
+# pulse generator case: obp_pgen_1 with made-up tables, least clock phases, window, bench points and clock
+# energy
 
 PULSE_CELL = "obp_pgen_1"
 CORNERS = {"typ_1p20V_25C": {"process": "tt", "vdd": 1.2, "temp": 25},
@@ -99,7 +100,7 @@ def standins(folder):
     return found
 
 
-def pulse_char(corner, netlist):
+def pulse_char(corner, found):
     slow = corner != "typ_1p20V_25C"
     scale = {name: (PULSE_SLOW["energy"] if name == "rise_power" else PULSE_SLOW["delay"]) if slow else 1.0
              for name in PULSE_TABLES}
@@ -109,6 +110,7 @@ def pulse_char(corner, netlist):
         return [[round((base + per_slew * slew + per_load * load) * scale[name], 7) for load in PULSE_LOADS]
                 for slew in PULSE_SLEWS]
 
+    netlist = found["obp_pgen_1"]
     capacitance = PULSE_SLOW["capacitance"] if slow else 1.0
     leakage = PULSE_SLOW["leakage"] if slow else 1.0
     common = {"pin": "P", "related_pin": "CLK", "when": None, "index_1": PULSE_SLEWS, "index_2": PULSE_LOADS}
@@ -133,7 +135,14 @@ def pulse_char(corner, netlist):
                   {"pin": "CLK", "related_pin": None, "when": None, "index_1": PULSE_SLEWS,
                    "rise_power": [0.0] * len(PULSE_SLEWS),
                    "fall_power": [round((0.0092 - 0.001 * slew) * scale["rise_power"], 7) for slew in PULSE_SLEWS]}],
-        "constraints": [], "min_pulse_width": [], "sequential": None,
+        "constraints": [],
+        "min_pulse_width": [{"pin": "CLK", "index_1": PULSE_SLEWS,
+                             "high": [round((0.17 + 0.9 * slew) * scale["cell_rise"], 6) for slew in PULSE_SLEWS],
+                             "low": [round((0.13 + 0.75 * slew) * scale["cell_rise"], 6) for slew in PULSE_SLEWS]}],
+        "sequential": None,
+        "min_pulse_width_search": {
+            "run": f"phases {PULSE_CELL}/{corner} netlist {netlist} dlhrq {found['sg13g2_dlhrq_1']} ngspice-45",
+            "window": pulse_window(found)["run"]},
     }
 
 
@@ -205,7 +214,7 @@ def write_pulse(folder):
     cell_folder = folder / "char" / PULSE_CELL
     cell_folder.mkdir(parents=True, exist_ok=True)
     for corner in CORNERS:
-        (cell_folder / f"{corner}.json").write_text(json.dumps(pulse_char(corner, found["obp_pgen_1"]), indent=1))
+        (cell_folder / f"{corner}.json").write_text(json.dumps(pulse_char(corner, found), indent=1))
     for name, data in (("window", pulse_window(found)), ("energy", pulse_energy(found)),
                        ("points", pulse_points(found))):
         (folder / f"{name}.json").write_text(json.dumps(data, indent=1) + "\n")

@@ -83,7 +83,7 @@ Liberty states no min_pulse_width on CLK of obp_pgen_1 yet, so the post script f
 
 `python -m obpulse.pulse_load` searches the largest load on P, in whole fF from the 39 fF target, at which every binding row of the runs of CLK edges still holds at both corners, and writes `runs/pgen_load.md`. It sets the load of the deck, which splits it into the GATE pins and wiring as above. The max_capacitance of P in `cells/cells.toml` and in Liberty must lie within that load. It does not run in CI.
 
-In Liberty, P carries `pulse_clock : rise_triggered_high_pulse`, with a `combinational_rise` positive_unate arc from CLK to the start of the pulse and a `combinational_fall` negative_unate arc to its end. OpenSTA 3.1.0 times a latch clocked by P as open from P rising to P falling only in this form and with a propagated clock (`runs/pgen_sta.md`). It makes no minimum pulse width check at a latch clocked by P, so a block that uses obp_pgen_1 needs its own check of the P fall less P rise arrival at each GATE pin against the lower end of the window. signoff's liberty check reads this Liberty but notes that it does not check the senses and arcs of obp_pgen_1, because no state follows from a pulse output. The arc form is checked instead by `tests/results/test_obp_pgen_1.py`, which runs the OpenSTA chain of `runs/pgen_sta.md` on the built typical Liberty and refuses a latch check that is not timed against the P edges of its tables.
+In Liberty, P carries `pulse_clock : rise_triggered_high_pulse`, with a `combinational_rise` positive_unate arc from CLK to the start of the pulse and a `combinational_fall` negative_unate arc to its end. CLK carries a `min_pulse_width` timing group related to itself, whose `rise_constraint` and `fall_constraint` are tables of the least CLK high and low time over the CLK slew, in the kit's form for its flops (a template over `constrained_pin_transition`). OpenSTA 3.1.0 times a latch clocked by P as open from P rising to P falling only in this form and with a propagated clock (`runs/pgen_sta.md`). It makes no minimum pulse width check at a latch clocked by P, so a block that uses obp_pgen_1 needs its own check of the P fall less P rise arrival at each GATE pin against the lower end of the window. Nor does it check the least CLK high and low at obp_pgen_1 itself, in any Liberty form tried (pin attributes, `clock : true`, and tables over either index variable), while it does check them at the kit's sg13g2_dfrbpq_1. So a block must check the CLK phases at each obp_pgen_1 itself. signoff's liberty check reads this Liberty but notes that it does not check the senses and arcs of obp_pgen_1, because no state follows from a pulse output. The arc form is checked instead by `tests/results/test_obp_pgen_1.py`, which runs the OpenSTA chain of `runs/pgen_sta.md` on the built typical Liberty and refuses a latch check that is not timed against the P edges of its tables.
 
 The datasheet page `doc/cells/obp_pgen_1.md` adds the window, a plot of CLK, pint, n and P from the bench's first run, and the clock energy per bit of obp_pgen_1 with eight sg13g2_dlhrq_1 against eight sg13g2_dfrbpq_1 in one bench (`python -m obpulse.clock_energy`, 4 ns period, D held). At the typical corner each bit behind the shared pulser draws 1.17 to 1.18 times the energy per cycle of one sg13g2_dfrbpq_1 (run `energy obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 dlhrq fa87af2ad2f9 dfrbpq d26c0f2fafab ngspice-45`), and loads the clock tree with 0.11 times its CLK capacitance. A one-bit pulser clocking kit latches is a working pulsed-latch scheme but not an energy saving, as the plan expected.
 
@@ -108,6 +108,7 @@ Thresholds and units are those of the kit's Liberty: delays at 50 %, slews from 
 | clock to output (flops) | as the delay tables, on CLK slews 0.0186 to 0.3294 ns, both output edges in one run |
 | setup, hold, recovery and removal | on 3 by 3 slews (data 0.0186, 0.174, 0.6408 ns, CLK 0.0186, 0.174, 0.3294 ns), the data edge at which clock to output has grown by 10 %, from 12 trials and up to three finer runs of 6, read off the interpolated push-out curve; removal, where the output must not move, at a move of 10 % of VDD |
 | least pulse width | CLK high, CLK low and the clear or preset, by the same sweep at 18.6 ps slews, the greater over both stored values |
+| least CLK high and low (pulse generators) | a table over the CLK slew index, searched with the receiving latches on P, as below |
 | leakage (flops) | each reachable state is set by a transient, and the operating point is then solved from its final net voltages |
 
 Each run is a single-thread ngspice process in its own folder under `build/char/CELL/CORNER/runs/`, and the runs are spread over every core the process may use. The transient step is 10 ps and every measure interpolates. An ngspice error, a measure that finds no crossing, or an output that has not settled within 2 % of its rail before the next edge stops the run with a message, and nothing is written. The same netlist gives the same tables on any number of workers.
@@ -116,7 +117,20 @@ A flop is named by an `ff` entry in `cells/cells.toml` (`clocked_on`, `next_stat
 
 A pulse generator is named by a `pulse` entry (`clock`, and `type`, which is `rise_triggered_high_pulse`) in place of `function`, and its clock is its only input. Its runs take CLK slews up to 0.3294 ns, the CLK max_transition, and loads from 1 fF to the cell's max_capacitance, with the kit's load points between them kept by the bend rule. The rising CLK edge of each run gives both arcs to P, `combinational_rise` (positive_unate, cell_rise and rise_transition) to the start of the pulse and `combinational_fall` (negative_unate, cell_fall and fall_transition) to its end, and Liberty gives P `pulse_clock : rise_triggered_high_pulse` in place of a function. The rise_power of P is the energy of the whole pulse, from the rising CLK edge until P has fallen and settled, less leakage and the load's CV2, and its fall_power is 0. The falling CLK edge moves no output, and its energy at 1 fF is the fall_power of the CLK pin's own internal_power. A run stops if P never crosses 50 %, peaks below 80 %, pulses twice, crosses 50 % on the falling CLK edge or has not returned within 2 % of VSS before the next edge. `runs/pgen_sta.md` records how OpenSTA times two kit latches clocked by P.
 
+The least CLK high and low of a pulse generator are searched at each corner and at each CLK slew of its index. P carries its max_capacitance, made of eight extracted sg13g2_dlhrq_1, whose GATE pins count at the kit Liberty's rise_capacitance of the corner, and a capacitor of the rest. Latches 1 to 4 take D and latches 5 to 8 its complement, so every trial writes both values. Each trial is a block of its own in a run. A reference pulse with long phases (1.5 ns between 50 % crossings) stores the old value, D moves, and the trial follows: a high phase of the trial time that begins with a rising CLK edge after a long low phase, or a low phase of the trial time between a long high phase and a rising CLK edge. D returns 1.2 ns after the trial edge, and the latches are read before the next block. Phases are measured between 50 % crossings of straight CLK ramps, which meet midway where a phase is shorter than a ramp. A trial works when the pulse of its rising edge meets every row below.
+
+| criterion | figure | bound |
+|---|---|---|
+| (a) written | each latch after D has returned | the new value, within 10 % of VDD |
+| (b) width | P at 50 %, one pulse | inside the pulse width window of the corner (`build/window/obp_pgen_1.json`) |
+| (c) peak | P | at least 0.9 of VDD |
+| (d) delay | CLK rising to P rising, and to P falling, at 50 % | each within 10 % of its delay after the reference edge of the same block |
+
+Criterion (d) is the push-out bound of the flops' constraints, applied to both edges of P, because a falling CLK ramp that arrives during the pulse can end it through the NAND2 rather than MFB, later than its `combinational_fall` arc states. The search steps down from a high or low time of 1.0 ns in steps of 50 ps, one trial a round, until a trial fails. It then splits the span between the greatest failing and the least working trial into four, three trials a round, until the span is 2 ps or less, and the least working trial is the table entry. A working trial under a failing one stops the characterisation with a message, and so does a search that needs more than 32 trials.
+
 `tests/results/` holds the checks of the characterised figures that `make` runs after characterisation. One delay and one slew of each edge must equal a deck written apart from the characteriser (`tests/cases/char/second_delay.sp`, ngspice measures) within 1 %, the pin capacitance must lie within 30 % of the gate area times the oxide capacitance of the kit's model cards plus the extracted wiring, and the energy of a rise and a fall must lie within 30 % of the CV2 of the switched nodes (gate, zero-bias junction and wiring capacitance of ab, po, no, y and X).
+
+The least CLK high and low of obp_pgen_1 at the slow corner and 329.4 ps are simulated again in a deck written apart from the characteriser (`tests/cases/char/least_phase.sp`, with its own latches, ramps and ngspice measures). At 1.01 times the table entry of each phase the cell must meet the four criteria of the search, judged from that deck's measures, and at 0.7 times the entry it must miss one of them. The same check at the entry itself is kept as an expected failure for the low phase, whose rise of P comes 10.2 % late in that deck against 9.96 % in the characteriser's run, a difference of about 1 ps of low time.
 
 ## Sizing
 
@@ -194,6 +208,17 @@ The bench of obp_pgen_1 gives these figures on its extracted netlist, from the s
 | settling 1 ns after an edge | at most 0.05 of VDD | 0.001 | 0.013 |
 | charge per CLK cycle, unloaded (stretch) | | 30.56 fC | 27.11 fC |
 | rail bounce of nx (stretch) | | 0.094 | 0.107 |
+
+The least CLK high and low of obp_pgen_1, its `min_pulse_width` tables at max_capacitance, are these, each with the criterion that its greatest failing trial missed. They are from runs `phases obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 dlhrq fa87af2ad2f9 ngspice-45` and `phases obp_pgen_1/slow_1p08V_125C netlist 24e064a02641 dlhrq fa87af2ad2f9 ngspice-45`.
+
+| CLK slew | high, typ_1p20V_25C | low, typ_1p20V_25C | high, slow_1p08V_125C | low, slow_1p08V_125C |
+|---|---|---|---|---|
+| 18.6 ps | 176.5 ps (c) | 149.2 ps (d) | 284.4 ps (c) | 241.4 ps (d) |
+| 96.6 ps | 294.5 ps (d) | 207.8 ps (c) | 432.9 ps (d) | 303.1 ps (d) |
+| 174.0 ps | 357.8 ps (d) | 274.2 ps (c) | 511.7 ps (d) | 367.2 ps (d) |
+| 329.4 ps | 460.9 ps (d) | 382.0 ps (c) | 645.4 ps (d) | 501.5 ps (d) |
+
+Where (d) binds, P falls more than 10 % late after a short high phase and rises more than 10 % late after a short low phase. The least high time at the slow corner and 329.4 ps is longer than a whole CLK ramp of that slew (549 ps). A sweep of every point in 10 ps steps from 50 ps to 1.0 ns, run from a script outside the repository on the same netlists, found at each point that every trial from the first failing trial of the search up to the table entry fails and every trial from there to 1.0 ns works. Under the first failing trial, the cell also works at high times of 200 to 210 ps (typical corner, 96.6 ps slew), 310 to 340 ps and 330 to 350 ps (slow corner, 96.6 and 174 ps), where the falling CLK edge ends the pulse through the NAND2 close enough to the time of its arcs. Those spans are not admitted by the tables.
 
 The fault that removes MPC is caught by the restore row (n 0.236 of VDD from VDD at the slow corner), and the fault that lengthens MFB to 1 um by the upper end of the width row (1.008 of the upper end at the slow corner), both in the same run.
 

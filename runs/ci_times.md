@@ -36,6 +36,8 @@ One run of each kind, timed by `runs/deck_times.py obp_dly_1` on one core (media
 
 The whole characterisation of obp_dly_1 under `taskset -c 7` took 56 s for both corners: 2 leakage, 1 capacitance and 40 delay runs at each corner, the delay runs taking 26.0 s (typical) and 27.8 s (slow), about 0.67 s a run. Both tables came out equal to those of the 8-core run.
 
+The characterisation of obp_pgen_1 with its least CLK high and low search took 318 runs for both corners under `taskset -c 0-3` with 4 workers: 2 leakage, 1 capacitance and 16 delay runs at each corner, and 150 (typical) and 130 (slow) runs of the search, which took 174.7 s and 193.3 s. The whole took 6 min 17 s and 1142 core-seconds (19.0 core-minutes, user and system time). Without the search, at the commit before it, the same command took 38 runs, 7.0 s and 20 core-seconds. A search trial simulates eight extracted sg13g2_dlhrq_1 on P for about 6 ns, at about 0.5 s of one core for each ns.
+
 ## Estimate for the nine cells
 
 The kit's sg13g2_dfrbpq_1 was characterised at the typical corner as a stand-in for the flops (`runs/kit_flop.md`): 217 runs, 9.9 core-minutes, 120 of the runs and about 80 % of the time in the constraint sweeps (setup, hold, recovery and removal on 3 by 3 slews, and the least pulse widths). The plan's nine cells are six flops, two pulse generators and obp_dly_1.
@@ -43,8 +45,8 @@ The kit's sg13g2_dfrbpq_1 was characterised at the typical corner as a stand-in 
 | part | core-minutes |
 |---|---|
 | six flops at two corners, 9.9 each | 119 |
-| two pulse generators at two corners, taken as obp_dly_1 | 4 |
+| two pulse generators at two corners, 19.0 each as obp_pgen_1 with its least CLK phase search | 38 |
 | obp_dly_1 at two corners | 1 |
-| total | 124 |
+| total | 158 |
 
-About 124 core-minutes is 62 minutes on 2 cores, against 30 core-minutes (15 minutes on 2 cores) in the plan's budget, and it would take the whole CI run to about 90 minutes on 2 cores. So the estimate does not fit. It is a row of `signoff/pending` (`ci:characterisation_budget`) until the characterisation is brought back inside 30 core-minutes. The levers are the constraint sweeps (12 coarse trials and up to three finer runs of 6 for each table point, where a first guess from the neighbouring point would do with fewer), the length of each run (a delay run of obp_dly_1 holds each edge for 4 ns plus 30 ns/pF of load, much longer than it needs to settle), and the candidate points that test for bends (24 runs a combinational arc).
+About 158 core-minutes is 79 minutes on 2 cores, against 30 core-minutes (15 minutes on 2 cores) in the plan's budget, and it would take the whole CI run to about 107 minutes on 2 cores. So the estimate does not fit. It is a row of `signoff/pending` (`ci:characterisation_budget`) until the characterisation is brought back inside 30 core-minutes. The levers are the constraint sweeps (12 coarse trials and up to three finer runs of 6 for each table point, where a first guess from the neighbouring point would do with fewer), the length of each run (a delay run of obp_dly_1 holds each edge for 4 ns plus 30 ns/pF of load, much longer than it needs to settle), and the candidate points that test for bends (24 runs a combinational arc).

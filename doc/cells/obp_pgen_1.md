@@ -64,6 +64,19 @@ P clocks sg13g2_dlhrq_1 latches. The lower end of the window is 1.5 times the sh
 
 The pulse widths at the four points of the timing table lie inside the window at both corners. The window is from run `window obp_pgen_1 dlhrq fa87af2ad2f9 inv4 f03a1798a7fa ngspice-45`.
 
+## Least CLK high and low
+
+P must make a working pulse on every rising CLK edge, which bounds how short a CLK phase may be. The least high time is that of the high phase that begins with the rising edge, and the least low time that of a low phase between a long high phase and the rising edge. A phase works when the pulse of that edge, with P at its max_capacitance (8 sg13g2_dlhrq_1 GATE pins and wiring), writes every latch at both data values so that it holds after D returns, lies inside the window, peaks at 90 % of VDD or more, and rises and falls within 10 % of its delays after long phases in the same run. Phases are taken between the 50 % crossings of straight CLK ramps.
+
+| CLK slew (ps) | Least high at typ_1p20V_25C (ps) | Least low at typ_1p20V_25C (ps) | Least high at slow_1p08V_125C (ps) | Least low at slow_1p08V_125C (ps) |
+|---:|---:|---:|---:|---:|
+| 18.6 | 176.5 | 149.2 | 284.4 | 241.4 |
+| 96.6 | 294.5 | 207.8 | 432.9 | 303.1 |
+| 174.0 | 357.8 | 274.2 | 511.7 | 367.2 |
+| 329.4 | 460.9 | 382.0 | 645.4 | 501.5 |
+
+These are the min_pulse_width tables of pin CLK in Liberty, from run `phases obp_pgen_1/typ_1p20V_25C netlist 24e064a02641 dlhrq fa87af2ad2f9 ngspice-45` (typ_1p20V_25C) and run `phases obp_pgen_1/slow_1p08V_125C netlist 24e064a02641 dlhrq fa87af2ad2f9 ngspice-45` (slow_1p08V_125C). OpenSTA 3.1.0 does not check this limit at obp_pgen_1, so a block must check its CLK phases itself.
+
 ## Waveforms
 
 ![CLK, pint, n and P of obp_pgen_1 on a rising CLK edge](obp_pgen_1_pulse.svg)
