@@ -54,13 +54,11 @@ Cwire_low_slow p_low_slow 0 {wire}
 Vwire wire 0 {wire}
 
 * least CLK high and low time of obp_pgen_1 by supply, which the post script holds to the min_pulse_width
-* of CLK in the corner's Liberty. Liberty states none yet, so both corners take stand-in times: at the slow
-* corner, 300 ps at 329.4 ps slew and 200 ps at 18.6 ps leave the latches unwritten in every case but the
-* low time at 18.6 ps.
-.param high_fast={vdd == 1.2 ? 200p : vdd == 1.08 ? 200p : 0}
-.param high_slow={vdd == 1.2 ? 300p : vdd == 1.08 ? 300p : 0}
-.param low_fast={vdd == 1.2 ? 200p : vdd == 1.08 ? 200p : 0}
-.param low_slow={vdd == 1.2 ? 300p : vdd == 1.08 ? 300p : 0}
+* of CLK in the corner's Liberty
+.param high_fast={vdd == 1.2 ? 176.5p : vdd == 1.08 ? 284.4p : 0}
+.param high_slow={vdd == 1.2 ? 460.9p : vdd == 1.08 ? 645.4p : 0}
+.param low_fast={vdd == 1.2 ? 149.2p : vdd == 1.08 ? 241.4p : 0}
+.param low_slow={vdd == 1.2 ? 382.0p : vdd == 1.08 ? 501.5p : 0}
 
 * CLK: straight ramps of slew / 0.6 (31 ps for 18.6 ps, 549 ps for 329.4 ps). A short phase that ends
 * before its ramp reaches the rail turns where the two ramps meet, on a 10 fs top so that the PWL times

@@ -122,5 +122,10 @@ Findings
      - medium
      - The bench loads P so, and obp_pgen_1 was re-sized at 48 fF.
      - pgen_settling, both corners.
+   * - F2
+     - A rising A kicked ab of obp_dly_1 0.105 V over VDD, and obp_pgen_1 stated no least CLK high or low.
+     - medium
+     - ab's strap runs clear of the A gate, and Liberty states min_pulse_width on CLK.
+     - overshoot and pgen_min_pulse_written, both corners.
 
 The sketches for S1 and S2 use near-minimum devices and the kit's gate cells without wiring, at the typical corner (tt, 1.2 V, 25 C) only, and their sizes were written into the decks rather than found by the sizing loop. MFB was sized so that the sketched flop has a write margin of 1.50, which is the most favourable pulse for the hold bound. The slow corner, the extracted netlists and a latch receiving a reduced-swing pulse were not simulated. The decks, the command that runs them and the full figures are in runs/review/README.md.

@@ -79,7 +79,7 @@ The latches take 1 over a stored 0 on the pulse of the first short phase. A full
 
 `python -m obpulse.bench pgen_min_pulse` reads the times from the corner's Liberty (`build/lib/obp_CORNER.lib`) at the case's slew, which must be a point of the table's index. It refuses a run whose CLK phase differs from that time by more than 1 ps, whose CLK edges are more than 1 ps off the slew, or whose wiring on P is not that of the pgen bench. It prints `written = 1` (row pgen_min_pulse_written) only when every latch of every case takes the new D and holds it for 2 ns after D returns, and it prints the width and peak of each pulse of P as comments. The deck states the times by supply, so they must follow Liberty by hand, as its load follows max_capacitance.
 
-Liberty states no min_pulse_width on CLK of obp_pgen_1 yet, so the post script fails and the row is pending. Until then the deck runs 200 ps at 18.6 ps and 300 ps at 329.4 ps for both phases at both corners. With those times written into a copy of the built Liberty, the bench read `written = 0` at both corners. xlow_slow was not written at the typical corner, and xhigh_fast, xhigh_slow and xlow_slow were not written at the slow corner.
+At the times of the committed Liberty, `make signoff` on the commit that set the deck to them read `written = 1` at both corners, with P 222.0 to 465.8 ps wide at 50 % and peaking at 0.897 to 0.970 of VDD (`build/signoff/obpulse/spec/pgen_min_pulse/CORNER/post.log`). Where the peak bounds the search of a least time (high at 18.6 ps at both corners, low at 329.4 ps at the typical corner), this bench reads the peak up to 0.003 of VDD under the 0.9 of VDD that the search asks for, which its row does not judge.
 
 `python -m obpulse.pulse_load` searches the largest load on P, in whole fF from the 39 fF target, at which every binding row of the runs of CLK edges still holds at both corners, and writes `runs/pgen_load.md`. It sets the load of the deck, which splits it into the GATE pins and wiring as above. The max_capacitance of P in `cells/cells.toml` and in Liberty must lie within that load. It does not run in CI.
 
