@@ -487,7 +487,7 @@ def check_wire(runs, corner, cells=window.CELLS):
     """The wiring capacitor of each run, read from v(wire), must bring P to max_capacitance with the
     GATE pins at the kit Liberty's rise_capacitance of the corner."""
     try:
-        expected = (window.max_capacitance(cells) - window.LATCHES * window.gate_capacitance(corner)) * 1e-12
+        expected = window.wiring(window.max_capacitance(cells), corner) * 1e-12
     except window.WindowError as error:
         raise BenchError(str(error)) from None
     for name, signals in runs.items():

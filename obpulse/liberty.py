@@ -875,16 +875,22 @@ def _cell_library(path, cell):
     return library, _only(library.get_groups("cell", cell), f"cell {cell} in {path.name}")
 
 
+def _pin_of(path, cell, pin, scale_of):
+    """The parsed library, one pin group of a cell and the library's unit scale that scale_of reads."""
+    library, cell_group = _cell_library(path, cell)
+    try:
+        scale = scale_of(library)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    return library, _only(cell_group.get_groups("pin", pin), f"pin {pin} in cell {cell}"), scale
+
+
 def pin_capacitance(path, cell, pin, key="rise_capacitance"):
     """A capacitance attribute of one pin of a cell, in pF."""
     path = Path(path)
     where = f"{path.name} cell {cell} pin {pin}"
-    library, cell_group = _cell_library(path, cell)
-    try:
-        scale = load_scale(library)
-    except LibertyError as error:
-        raise LibertyError(f"{path}: {error}") from None
-    value = _only(cell_group.get_groups("pin", pin), f"pin {pin} in cell {cell}").get(key)
+    _, pin_group, scale = _pin_of(path, cell, pin, load_scale)
+    value = pin_group.get(key)
     try:
         return float(_plain(value)) * scale
     except (TypeError, ValueError):
@@ -1007,12 +1013,7 @@ def min_pulse_width(path, cell, pin):
     the least low time, each a scalar or a table over one slew index, as the kit writes it."""
     path = Path(path)
     where = f"{path.name} cell {cell} pin {pin}"
-    library, cell_group = _cell_library(path, cell)
-    try:
-        scale = time_scale(library)
-    except LibertyError as error:
-        raise LibertyError(f"{path}: {error}") from None
-    pin_group = _only(cell_group.get_groups("pin", pin), f"pin {pin} in cell {cell}")
+    library, pin_group, scale = _pin_of(path, cell, pin, time_scale)
     groups = [group for group in pin_group.get_groups("timing")
               if _plain(group.get("timing_type")) == "min_pulse_width"]
     group = _only(groups, f"min_pulse_width group on pin {pin} of cell {cell} in {path.name}")

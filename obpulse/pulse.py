@@ -455,7 +455,7 @@ class PulseCharacteriser(Characteriser):
         latch = extracted_netlists(self.extracted, (window.LATCH,))[window.LATCH]
         try:
             lower, upper = (end / 1e3 for end in window.load(self.window_path, self.corner.name))
-            wire = self.cell.max_capacitance - window.LATCHES * window.gate_capacitance(self.corner.name)
+            wire = window.wiring(self.cell.max_capacitance, self.corner.name)
         except window.WindowError as error:
             raise CharError(str(error)) from None
         run = json.loads(self.window_path.read_text()).get("run")

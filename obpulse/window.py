@@ -193,6 +193,11 @@ def gate_capacitance(corner):
         raise WindowError(str(error)) from None
 
 
+def wiring(load_pf, corner):
+    """Capacitance on P beside the GATE pins of the receiving latches when P carries load_pf, in pF."""
+    return load_pf - LATCHES * gate_capacitance(corner)
+
+
 def negative_pulse(start, span, slew, vdd):
     """Points of a pulse from vdd that falls at the slope of `slew` for `span` and rises back at the
     same slope; a span shorter than the whole edge leaves it short of 0 V."""

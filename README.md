@@ -77,7 +77,7 @@ The bench `benches/pgen_min_pulse.sp` holds obp_pgen_1 to the least CLK high and
 
 The latches take 1 over a stored 0 on the pulse of the first short phase. A full pulse then stores 1, and the latches take 0 on the pulse of the second short phase. Times are measured at 50 % from CLK crossing to CLK crossing on straight ramps, and a phase shorter than its ramp (31 ps for 18.6 ps, 549 ps for 329.4 ps) turns where its two ramps meet, short of the rail. A short high phase ends the pulse through the NAND2, and a short low phase leaves n unrestored.
 
-`python -m obpulse.bench pgen_min_pulse` reads the times from the corner's Liberty (`build/lib/obp_CORNER.lib`) at the case's slew, which must be a point of the table's index. It refuses a run whose CLK phase differs from that time by more than 1 ps, whose CLK edges are more than 1 ps off the slew, or whose wiring on P is not that of the pgen bench. It prints `written = 1` (row pgen_min_pulse_written) only when every latch of every case takes the new D and holds it for 2 ns after D returns, and it prints the width and peak of each pulse of P as comments. The deck states the times by supply, so they must follow Liberty by hand, as its load follows max_capacitance.
+`python -m obpulse.bench pgen_min_pulse` reads the times from the corner's Liberty (`build/lib/obp_CORNER.lib`) at the case's slew, which must be a point of the table's index. It refuses a run whose CLK phase differs from that time by more than 1 ps, whose CLK edges are more than 1 ps off the slew, or whose wiring on P is not that of the pgen bench. It prints `written = 1` (row pgen_min_pulse_written) only when every latch of every case takes the new D and holds it for 2 ns after D returns, and it prints the width and peak of each pulse of P as comments. The deck states the times by supply. When Liberty changes, the deck must be edited to match, and the post script refuses the run until it is, as its load follows max_capacitance.
 
 At the times of the committed Liberty, `make signoff` on the commit that set the deck to them read `written = 1` at both corners, with P 222.0 to 465.8 ps wide at 50 % and peaking at 0.897 to 0.970 of VDD (`build/signoff/obpulse/spec/pgen_min_pulse/CORNER/post.log`). Where the peak bounds the search of a least time (high at 18.6 ps at both corners, low at 329.4 ps at the typical corner), this bench reads the peak up to 0.003 of VDD under the 0.9 of VDD that the search asks for, which its row does not judge.
 
