@@ -127,5 +127,10 @@ Findings
      - medium
      - ab's strap runs clear of the A gate, and Liberty states min_pulse_width on CLK.
      - overshoot and pgen_min_pulse_written, both corners.
+   * - F3
+     - At the slow process and supply, the falling delay of obp_dly_1 grows as temperature falls, past its 125 C Liberty.
+     - medium
+     - None in the cell; README asks for timing at the lowest operating temperature.
+     - Nothing; no Liberty below 125 C.
 
 The sketches for S1 and S2 use near-minimum devices and the kit's gate cells without wiring, at the typical corner (tt, 1.2 V, 25 C) only, and their sizes were written into the decks rather than found by the sizing loop. MFB was sized so that the sketched flop has a write margin of 1.50, which is the most favourable pulse for the hold bound. The slow corner, the extracted netlists and a latch receiving a reduced-swing pulse were not simulated. The decks, the command that runs them and the full figures are in runs/review/README.md.

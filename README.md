@@ -96,6 +96,8 @@ The datasheet page `doc/cells/obp_pgen_1.md` adds the window, a plot of CLK, pin
 | typ_1p20V_25C | mos_tt | 1.20 V | 25 C | `views/lib/obp_typ_1p20V_25C.lib` |
 | slow_1p08V_125C | mos_ss, res_wcs, cap_wcs | 1.08 V | 125 C | `views/lib/obp_slow_1p08V_125C.lib` |
 
+The slow corner is not the slowest for every arc. At the slow process and supply the falling delay of obp_dly_1 grows as the temperature falls, because MPT, a PMOS whose gate is held at VSS, passes a low only down to about |Vtp|, and |Vtp| rises as the temperature falls. So the slow Liberty, at 125 C, does not bound that delay at lower temperatures, and no Liberty of this library covers the slow process and supply below 125 C. A block that uses obp_dly_1 must also be timed at its lowest operating temperature. The CLK to P delays of obp_pgen_1 grow the same way, by less.
+
 Thresholds and units are those of the kit's Liberty: delays at 50 %, slews from 20 % to 80 %, ns, pF, pJ and pW. The input is a straight ramp whose 20 % to 80 % time is the table's slew. Each delay run carries a rising and a falling input edge, and both output edges are measured in it.
 
 | figure | measured as |
