@@ -105,11 +105,16 @@ def edge_delays(signals, edges, held, pin_in="a", pin_out="x"):
     return delays
 
 
-def report_safeguards(options):
+def read_signals(path):
+    """The signals of an ngspice raw file; a missing or unreadable file stops the report."""
     try:
-        _, signals = spice.read_raw(options.raw)
+        return spice.read_raw(path)[1]
     except OSError as error:
-        raise BenchError(f"{options.raw}: {error.strerror}") from None
+        raise BenchError(f"{path}: {error.strerror}") from None
+
+
+def report_safeguards(options):
+    signals = read_signals(options.raw)
     figures = safeguard_figures(signals, options.edges, options.held, options.t_max * NS)
     delays = edge_delays(signals, options.edges, options.held)
     rise, fall = delays.get("rise"), delays.get("fall")
@@ -421,14 +426,7 @@ def printed(figures):
 
 def read_pgen_runs(folder, names=PGEN_RUNS):
     """The signals of the bench's runs, by name, from the raw files in its run folder."""
-    runs = {}
-    for name in names:
-        path = Path(folder) / f"pgen_{name}.raw"
-        try:
-            runs[name] = spice.read_raw(path)[1]
-        except OSError as error:
-            raise BenchError(f"{path}: {error.strerror}") from None
-    return runs
+    return {name: read_signals(Path(folder) / f"pgen_{name}.raw") for name in names}
 
 
 def load_window(path, corner):
@@ -498,10 +496,14 @@ def check_wire(runs, corner, cells=window.CELLS):
     return expected
 
 
-def report_pgen(options):
+def corner_of(options):
     if not options.corner:
         raise BenchError("no corner: SIGNOFF_CORNER is not set and --corner is not given")
-    lower, upper = load_window(options.window, options.corner)
+    return options.corner
+
+
+def report_pgen(options):
+    lower, upper = load_window(options.window, corner_of(options))
     runs = read_pgen_runs(options.folder)
     wire = check_wire(runs, options.corner)
     figures = pgen_figures(runs, lower, upper)
@@ -620,15 +622,9 @@ def min_pulse_lines(found):
 
 
 def report_min_pulse(options):
-    if not options.corner:
-        raise BenchError("no corner: SIGNOFF_CORNER is not set and --corner is not given")
-    path = Path(options.liberty or LIBERTY.format(corner=options.corner))
+    path = Path(options.liberty or LIBERTY.format(corner=corner_of(options)))
     expected = min_pulse_times(path)
-    raw = Path(options.folder) / MIN_PULSE_RAW
-    try:
-        signals = spice.read_raw(raw)[1]
-    except OSError as error:
-        raise BenchError(f"{raw}: {error.strerror}") from None
+    signals = read_signals(Path(options.folder) / MIN_PULSE_RAW)
     wire = check_wire({"min_pulse": signals}, options.corner)
     found = min_pulse_run(signals, expected)
     print(f"# wiring on P: {wire * 1e15:.3f} fF")

@@ -800,7 +800,7 @@ def render_pulse_page(cell, description, sides, windows, energy, points_runs, sv
     lines += ["", f"The pulse widths at the four points of the timing table {verdict}."
               f" The window is from run {_join([f'`{run}`' for run in runs])}.", ""]
 
-    lines += phases_section(sides, first_window)
+    lines += phases_section(cell, sides, first_window)
 
     lines += ["## Waveforms", "",
               f"![{clock}, pint, n and {output} of {cell} on a rising {clock} edge]({svg_name})", "",
@@ -815,7 +815,7 @@ def render_pulse_page(cell, description, sides, windows, energy, points_runs, sv
     return "\n".join(lines)
 
 
-def phases_section(sides, first_window):
+def phases_section(cell, sides, first_window):
     first = sides[0]
     clock, output = first.clock.name, first.output
     slews = first.phases[0]
@@ -840,7 +840,7 @@ def phases_section(sides, first_window):
         lines.append("| " + " | ".join(cells) + " |")
     lines += ["", f"These are the min_pulse_width tables of pin {clock} in Liberty, from"
               f" {_join([f'run `{side.phases_run}` ({side.corner})' for side in sides])}."
-              f" OpenSTA 3.1.0 does not check this limit at {clock_energy.CELL}, so a block must check its {clock}"
+              f" OpenSTA 3.1.0 does not check this limit at {cell}, so a block must check its {clock}"
               " phases itself.", ""]
     return lines
 

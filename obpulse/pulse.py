@@ -20,7 +20,6 @@ WINDOW = Path("build/window/obp_pgen_1.json")
 PHASES = ("high", "low")
 PEAK = 0.9
 DELAY_LIMIT = 0.10
-WRITTEN = 0.10
 TOP = 1.0
 STEP_DOWN = 0.05
 SHORTEST = 0.05
@@ -239,23 +238,6 @@ class PhaseSearch:
                          for time, verdict in sorted(self.points.items()))
 
 
-def close(searches, evaluate):
-    """Run searches side by side, a round at a time; evaluate takes (search, times) pairs and returns
-    a list of verdicts for each, in order. Returns the number of rounds."""
-    rounds = 0
-    while True:
-        pending = [(search, times) for search in searches for times in [search.proposals()] if times]
-        if not pending:
-            return rounds
-        found = evaluate(pending)
-        if len(found) != len(pending) or any(len(verdicts) != len(times)
-                                             for (_, times), verdicts in zip(pending, found)):
-            raise MeasureError("the evaluation did not return a verdict for every trial asked for")
-        for (search, times), verdicts in zip(pending, found):
-            search.points.update(zip(times, verdicts))
-        rounds += 1
-
-
 def clock_points(edges, length, start=0):
     """Points of a waveform between 0 and 1 from its edges, each (level, 50 % crossing), as straight
     ramps of `length`; two edges closer than that meet where their ramps cross."""
@@ -348,11 +330,11 @@ def phase_outcome(result, block, vdd, clock="CLK", output="P"):
     if (1 + DELAY_LIMIT) * reference[1] > RETURN - MARGIN:
         raise MeasureError(f"{where}: the reference pulse ends {reference[1] * 1e3:.1f} ps after {clock}, too late "
                            f"for D to return {RETURN:g} ns after the trial edge")
-    if not measure.settled(t, p, 0.0, WRITTEN * vdd, block.move - MARGIN, block.begin):
+    if not measure.settled(t, p, 0.0, window.WRITTEN * vdd, block.move - MARGIN, block.begin):
         raise MeasureError(f"{where}: {output} is not low from before D moves until the trial {clock} edge")
     levels = [OLD] * half + [1 - OLD] * half
     for index, (q, old) in enumerate(zip(outputs, levels)):
-        if not measure.settled(t, q, old * vdd, WRITTEN * vdd, block.move, block.begin):
+        if not measure.settled(t, q, old * vdd, window.WRITTEN * vdd, block.move, block.begin):
             raise MeasureError(f"{where}: Q of latch {index + 1} does not hold {old} before the trial {clock} edge")
 
     # trial pulse
@@ -370,7 +352,7 @@ def phase_outcome(result, block, vdd, clock="CLK", output="P"):
     except MeasureError:
         pass
     ends = [float(np.interp(block.read, t, q)) for q in outputs]
-    found = [abs(level - (1 - old) * vdd) <= WRITTEN * vdd for level, old in zip(ends, levels)]
+    found = [abs(level - (1 - old) * vdd) <= window.WRITTEN * vdd for level, old in zip(ends, levels)]
     written = {NEW: all(found[:half]), OLD: all(found[half:])}
     width = None if fall is None else fall - rise
     return PhaseOutcome((written[0], written[1]), width, peak, rise, fall, reference, twice)
@@ -489,11 +471,15 @@ class PulseCharacteriser(Characteriser):
         return spice.deck(title, self.corner, self.netlist, body, f"tran {STEP} {end:.6f}n", probes), blocks
 
     def phase_evaluator(self, latch, window_ends, wire, outcomes):
-        """An evaluate function for close(): the trials of a search go into runs of PER_RUN blocks."""
+        """An evaluate function for window.close(), which asks for (search, time) pairs: the trials of
+        a search go into runs of PER_RUN blocks."""
 
         def evaluate(pending):
+            asked = {}
+            for search, time in pending:
+                asked.setdefault(search.name, (search, []))[1].append(time)
             jobs, keys = [], []
-            for search, times in pending:
+            for search, times in asked.values():
                 for first in range(0, len(times), PER_RUN):
                     text, blocks = self.phase_deck(search.phase, search.slew, times[first:first + PER_RUN],
                                                    latch, wire)
@@ -511,7 +497,7 @@ class PulseCharacteriser(Characteriser):
                         raise MeasureError(f"{search.name}: {error}") from None
                     outcomes[search.name, block.time] = outcome
                     verdicts[search.name, block.time] = verdict
-            return [[verdicts[search.name, time] for time in times] for search, times in pending]
+            return [verdicts[search.name, time] for search, time in pending]
 
         return evaluate
 
@@ -522,7 +508,7 @@ class PulseCharacteriser(Characteriser):
         searches = [PhaseSearch(f"{self.cell.name} least {self.clock} {phase} at slew {slew:g} ns", phase, slew)
                     for phase in PHASES for slew in CLOCK_INDEX]
         outcomes = {}
-        rounds = close(searches, self.phase_evaluator(latch, window_ends, wire, outcomes))
+        rounds = window.close(searches, self.phase_evaluator(latch, window_ends, wire, outcomes))
 
         tables = {phase: [round(search.result[0], 6) for search in searches if search.phase == phase]
                   for phase in PHASES}

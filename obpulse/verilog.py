@@ -279,9 +279,12 @@ def _load_scale(library):
 
 
 def _check_time_unit(library):
-    unit = _one(library, "time_unit", "library", "1ns").replace(" ", "").lower()
-    if unit != "1ns":
-        raise VerilogError(f"time_unit is {unit}, but the models are written in ns")
+    try:
+        scale = liberty.time_scale(library)
+    except liberty.LibertyError as error:
+        raise VerilogError(str(error)) from None
+    if scale != 1.0:
+        raise VerilogError(f"time_unit is {scale:g} ns, but the models are written in 1 ns")
 
 
 # tables

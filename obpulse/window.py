@@ -132,8 +132,8 @@ class Search:
 
 
 def close(searches, evaluate):
-    """Run searches side by side, each round in one batch; evaluate takes (search, span) pairs
-    and returns their outcomes in order."""
+    """Run searches side by side, each round in one batch; evaluate takes (search, proposal) pairs,
+    one for each proposal of each search, and returns their outcomes in order."""
     rounds = 0
     while True:
         pending = [(search, span) for search in searches for span in search.proposals()]

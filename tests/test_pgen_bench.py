@@ -1183,6 +1183,13 @@ def test_min_pulse_post_takes_the_corner_liberty(tmp_path, capsys, monkeypatch):
     assert f"# least CLK times from {tmp_path / 'obp_slow_1p08V_125C.lib'}" in capsys.readouterr().out
 
 
+def test_min_pulse_post_without_a_corner_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    status = bench.main(["pgen_min_pulse", str(write_min_pulse(tmp_path, MinPulseRun()))])
+    out = capsys.readouterr()
+    assert status == 1 and "no corner" in out.err and " = " not in out.out
+
+
 def test_min_pulse_post_names_the_built_liberty(tmp_path, capsys):
     status = bench.main(["pgen_min_pulse", str(write_min_pulse(tmp_path, MinPulseRun())), "--corner", "nocorner"])
     out = capsys.readouterr()

@@ -5,10 +5,11 @@ import numpy as np
 import pytest
 
 from obpulse import characterise as char
-from obpulse import liberty, pulse, spice
+from obpulse import liberty, pulse, spice, window
 from obpulse.characterise import Arc, Cell, CharError, Point
 from obpulse.measure import MeasureError
 from obpulse.spice import Corner, Result, SpiceError
+from obpulse.window import WindowError
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -347,13 +348,13 @@ def verdict(works):
 
 def made_up(rule):
     def evaluate(pending):
-        return [[verdict(rule(time)) for time in times] for _, times in pending]
+        return [verdict(rule(time)) for _, time in pending]
     return evaluate
 
 
 def test_search_steps_down_to_its_first_failure_and_closes_above_it():
     search = pulse.PhaseSearch("made up")
-    rounds = pulse.close([search], made_up(lambda time: time >= 0.3337))
+    rounds = window.close([search], made_up(lambda time: time >= 0.3337))
     least, greatest = search.result
     assert greatest < 0.3337 <= least and least - greatest <= pulse.CLOSING + 1e-9
     coarse = [round(1.0 - 0.05 * index, 4) for index in range(15)]
@@ -372,12 +373,12 @@ def test_search_closes_only_within_its_limit(least, closes):
 
 def test_search_whose_longest_trial_fails():
     with pytest.raises(MeasureError, match="no trial works up to 1000.0 ps"):
-        pulse.close([pulse.PhaseSearch("made up")], made_up(lambda time: False))
+        window.close([pulse.PhaseSearch("made up")], made_up(lambda time: False))
 
 
 def test_search_whose_shortest_trial_works_fails():
     with pytest.raises(MeasureError, match="the shortest trial already works"):
-        pulse.close([pulse.PhaseSearch("made up")], made_up(lambda time: True))
+        window.close([pulse.PhaseSearch("made up")], made_up(lambda time: True))
 
 
 @pytest.mark.parametrize("pocket", [(0.31, 0.315), (0.34, 0.341)])
@@ -385,7 +386,7 @@ def test_search_refuses_alternating_outcomes(pocket):
     """Failing under 0.35 ns but for a pocket that the first or the second split of the span hits."""
     search = pulse.PhaseSearch("made up", points={0.3: verdict(False), 0.35: verdict(True), 1.0: verdict(True)})
     with pytest.raises(MeasureError, match="working and failing trials alternate"):
-        pulse.close([search], made_up(lambda time: time >= 0.35 or pocket[0] <= time <= pocket[1]))
+        window.close([search], made_up(lambda time: time >= 0.35 or pocket[0] <= time <= pocket[1]))
 
 
 def test_search_refuses_a_working_trial_below_a_failing_one():
@@ -398,13 +399,13 @@ def test_a_working_phase_under_the_first_failure_is_not_searched():
     """The cell works at 0.2 ns but fails from 0.22 to 0.29 ns; the search stops stepping down at its first
     failure, 0.25 ns, and the least phase is the one from which every longer phase works."""
     search = pulse.PhaseSearch("made up")
-    pulse.close([search], made_up(lambda time: 0.195 <= time <= 0.215 or time >= 0.2937))
+    window.close([search], made_up(lambda time: 0.195 <= time <= 0.215 or time >= 0.2937))
     assert search.result[1] < 0.2937 <= search.result[0] and min(search.points) == 0.25
 
 
 def test_search_that_does_not_close_fails():
     with pytest.raises(MeasureError, match="does not close in 16 trials"):
-        pulse.close([pulse.PhaseSearch("made up", trials=16)], made_up(lambda time: time >= 0.3337))
+        window.close([pulse.PhaseSearch("made up", trials=16)], made_up(lambda time: time >= 0.3337))
 
 
 def test_search_cannot_split_below_its_resolution():
@@ -413,9 +414,12 @@ def test_search_cannot_split_below_its_resolution():
         search.proposals()
 
 
-def test_close_refuses_missing_verdicts():
-    with pytest.raises(MeasureError, match="did not return a verdict for every trial"):
-        pulse.close([pulse.PhaseSearch("made up")], lambda pending: [[verdict(True)] * 2 for _ in pending])
+@pytest.mark.parametrize("extra", [-1, 1])
+def test_close_refuses_a_verdict_count_other_than_asked(extra):
+    """Refinement asks for three trials; an answer one short or one over stops the search."""
+    search = pulse.PhaseSearch("made up", points={0.3: verdict(False), 0.35: verdict(True), 1.0: verdict(True)})
+    with pytest.raises(WindowError, match=f"3 trials were asked for and {3 + extra} came back"):
+        window.close([search], lambda pending: [verdict(True)] * (len(pending) + extra))
 
 
 # trial schedule

@@ -379,7 +379,10 @@ def test_command_line_reports_errors(tmp_path, capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     ("cell (obp_case_buf) {", "cell (obp_case_buf)", "not a Liberty file"),
-    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit is 1ps"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit is 0.001 ns"),
+    ('time_unit : "1ns";', 'time_unit : "10ns";', "time_unit is 10 ns"),
+    ('time_unit : "1ns";', "", "no single time_unit"),
+    ('time_unit : "1ns";', 'time_unit : "1 fortnight";', "is not 1, 10 or 100 ns or ps"),
     ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, nf);", "neither pf nor ff"),
     ("capacitive_load_unit (1, pf);", "", "no single capacitive_load_unit"),
     ('"0.1011, 0.1122, 0.1233, 0.1544"', '"0.1011, 0.1122, 0.1233"', "values do not match"),
